@@ -1,0 +1,65 @@
+"""Datasheet curves from the typical-corner runs of the last `signoff run`.
+
+Reads the bench outputs in build/signoff/tia/spec/<bench>/tt/ (written by ngspice
+wrdata) and writes small PNGs into docs/: transimpedance vs frequency, input noise
+density, the pulse and the pulse train. Usage: python3 tools/plots.py [RUNROOT]."""
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from meas import lib  # noqa: E402
+
+ROOT = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tia/spec"
+OUT = "docs"
+
+
+def run(bench):
+    path = os.path.join(ROOT, bench, "tt")
+    if not os.path.isdir(path):
+        sys.exit(f"plots: no run folder {path}: run `signoff run signoff/tia.toml` first")
+    return path
+
+
+def save(fig, name):
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, name), dpi=80)
+    plt.close(fig)
+
+
+def main():
+    c = lib.read(os.path.join(run("ac"), "ac.txt"), ["frequency", "zt_re", "zt_im"])
+    zt = np.abs(c["zt_re"] + 1j * c["zt_im"])
+    fig, ax = plt.subplots(figsize=(5, 3))
+    ax.semilogx(c["frequency"], 20 * np.log10(zt))
+    ax.set(xlabel="frequency (Hz)", ylabel="|Zt| (dBOhm)", ylim=(60, 110),
+           title="transimpedance, tt, schematic (signoff run, bench ac)")
+    ax.grid(True, which="both", alpha=0.3)
+    save(fig, "zt.png")
+
+    fig, ax = plt.subplots(figsize=(5, 3))
+    for file, label in (("noise.txt", "0 uA"), ("noise_amb.txt", "10 uA ambient")):
+        n = lib.read(os.path.join(run("noise"), file), ["frequency", "inoise_spectrum"])
+        ax.loglog(n["frequency"], n["inoise_spectrum"] * 1e12, label=label)
+    ax.set(xlabel="frequency (Hz)", ylabel="input noise (pA/rtHz)",
+           title="input-referred noise, tt, schematic (bench noise)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+    save(fig, "noise.png")
+
+    for bench, file, title in (("pulse", "pulse.txt", "0.5 uA x 1 us pulse"),
+                               ("train", "train.txt", "0.1/0.3/1 uA pulses on 10 uA ambient")):
+        w = lib.read(os.path.join(run(bench), file), ["time", "vout"])
+        fig, ax = plt.subplots(figsize=(5, 3))
+        ax.plot(w["time"] * 1e6, w["vout"])
+        ax.set(xlabel="time (us)", ylabel="out (V)", title=f"{title}, tt, schematic (bench {bench})")
+        ax.grid(True, alpha=0.3)
+        save(fig, f"{bench}.png")
+
+
+if __name__ == "__main__":
+    main()

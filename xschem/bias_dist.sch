@@ -1,0 +1,466 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias_dist: gate lines of the receiver core, buffer and servo from the reference currents ibn, ibp; en low: NMOS lines to vss, PMOS lines, vg2 and g2 to vdd} 0 -420 0 0 0.5 0.5 {}
+C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=en}
+C {devices/iopin.sym} -400 -180 0 0 {name=p4 lab=ibn}
+C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=ibp}
+C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=vbp_gb}
+C {devices/opin.sym} -400 -60 0 0 {name=p7 lab=vbn_cas}
+C {devices/opin.sym} -400 -20 0 0 {name=p8 lab=vbn_x}
+C {devices/opin.sym} -400 20 0 0 {name=p9 lab=vbn_xc}
+C {devices/opin.sym} -400 60 0 0 {name=p10 lab=vbn_buf}
+C {devices/opin.sym} -400 100 0 0 {name=p11 lab=ib_srv}
+C {devices/opin.sym} -400 140 0 0 {name=p12 lab=vg2}
+C {devices/iopin.sym} -400 180 0 0 {name=p13 lab=g2}
+T {enable and wake-up window} -60 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MEP W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 lab=en_b}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=en}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=l3 lab=vdd}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vdd}
+T {MEP W=0.84 L=0.15: en_b = not en} 110 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -70 0 0 {name=MEN W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l5 lab=en_b}
+C {devices/lab_pin.sym} -20 -70 0 0 {name=l6 lab=en}
+C {devices/lab_pin.sym} 20 -40 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l8 lab=vss}
+T {MEN W=0.42 L=0.15: en_b = not en} 110 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=MDP W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 90 0 1 {name=l9 lab=n1}
+C {devices/lab_pin.sym} -20 60 0 0 {name=l10 lab=en}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l12 lab=vdd}
+T {MDP W=0.84 L=0.15: holds the window node at vdd while en is low} 110 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 190 0 0 {name=MDN W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 160 0 1 {name=l13 lab=n1}
+C {devices/lab_pin.sym} -20 190 0 0 {name=l14 lab=en}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l15 lab=ns1}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l16 lab=vss}
+T {MDN W=0.42 L=0.15: switch of the starved pull-down} 110 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=MDS W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 290 0 1 {name=l17 lab=ns1}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l18 lab=ibn}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 20 320 0 1 {name=l20 lab=vss}
+T {MDS W=0.5 L=20: ~0.13 uA from ibn discharges CDL: window ~12 us, tracks the reference} 110 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 450 0 0 {name=CDL W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 420 0 1 {name=l21 lab=n1}
+C {devices/lab_pin.sym} 0 480 0 1 {name=l22 lab=vss}
+T {CDL 26x26: 1.4 pF window timing cap} 110 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 580 0 0 {name=MWP W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l23 lab=en_d}
+C {devices/lab_pin.sym} -20 580 0 0 {name=l24 lab=n1}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l25 lab=vdd}
+C {devices/lab_pin.sym} 20 580 0 1 {name=l26 lab=vdd}
+T {MWP W=0.42 L=1: long L: small crowbar current on the slow ramp} 110 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 710 0 0 {name=MWN W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 680 0 1 {name=l27 lab=en_d}
+C {devices/lab_pin.sym} -20 710 0 0 {name=l28 lab=n1}
+C {devices/lab_pin.sym} 20 740 0 1 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 20 710 0 1 {name=l30 lab=vss}
+T {MWN W=0.42 L=1: long L: small crowbar current on the slow ramp} 110 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 840 0 0 {name=MBP W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l31 lab=byp}
+C {devices/lab_pin.sym} -20 840 0 0 {name=l32 lab=en_d}
+C {devices/lab_pin.sym} 20 810 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 20 840 0 1 {name=l34 lab=vdd}
+T {MBP W=0.84 L=0.15: byp = not en_d} 110 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 970 0 0 {name=MBN W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 940 0 1 {name=l35 lab=byp}
+C {devices/lab_pin.sym} -20 970 0 0 {name=l36 lab=en_d}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l38 lab=vss}
+T {MBN W=0.42 L=0.15: byp = not en_d} 110 960 0 0 0.2 0.2 {}
+T {reference loads (5 uA each)} 840 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MIN W=2 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l39 lab=ibn}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l40 lab=ibn}
+C {devices/lab_pin.sym} 920 -170 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l42 lab=vss}
+T {MIN W=2 L=2: load of the reference: 5 uA; unit of the NMOS mirrors} 1010 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -70 0 0 {name=MIP W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 -40 0 1 {name=l43 lab=ibp}
+C {devices/lab_pin.sym} 880 -70 0 0 {name=l44 lab=ibp}
+C {devices/lab_pin.sym} 920 -100 0 1 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 920 -70 0 1 {name=l46 lab=vdd}
+T {MIP W=4 L=2: load of the reference: 5 uA; unit of the PMOS mirrors} 1010 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=SIN W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l47 lab=ibn}
+C {devices/lab_pin.sym} 880 60 0 0 {name=l48 lab=en_b}
+C {devices/lab_pin.sym} 920 90 0 1 {name=l49 lab=vss}
+C {devices/lab_pin.sym} 920 60 0 1 {name=l50 lab=vss}
+T {SIN W=0.42 L=0.15: en low: NMOS mirrors off} 1010 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 190 0 0 {name=SIP W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 220 0 1 {name=l51 lab=ibp}
+C {devices/lab_pin.sym} 880 190 0 0 {name=l52 lab=en}
+C {devices/lab_pin.sym} 920 160 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 920 190 0 1 {name=l54 lab=vdd}
+T {SIP W=0.84 L=0.15: en low: PMOS mirrors off, ib_srv carries nothing} 1010 180 0 0 0.2 0.2 {}
+T {vbp_gb: gate of M3 (200 uA)} 1740 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MGP W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -170 0 1 {name=l55 lab=ngb}
+C {devices/lab_pin.sym} 1780 -200 0 0 {name=l56 lab=ibp}
+C {devices/lab_pin.sym} 1820 -230 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 1820 -200 0 1 {name=l58 lab=vdd}
+T {MGP W=4 L=2: 1 PMOS unit: 5 uA into the sink diode} 1910 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -70 0 0 {name=MGN W=40 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -100 0 1 {name=l59 lab=ngb}
+C {devices/lab_pin.sym} 1780 -70 0 0 {name=l60 lab=ngb}
+C {devices/lab_pin.sym} 1820 -40 0 1 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 1820 -70 0 1 {name=l62 lab=vss}
+T {MGN W=40 L=4: wide sink diode, VDSAT ~0.07 V: sinks work at 0.18 V (ss_cold)} 1910 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 60 0 0 {name=SGN W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 30 0 1 {name=l63 lab=ngb}
+C {devices/lab_pin.sym} 1780 60 0 0 {name=l64 lab=en_b}
+C {devices/lab_pin.sym} 1820 90 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 1820 60 0 1 {name=l66 lab=vss}
+T {SGN W=0.42 L=0.15: en low: sink off} 1910 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 190 0 0 {name=MGS1 W=41.6 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 160 0 1 {name=l67 lab=dgb}
+C {devices/lab_pin.sym} 1780 190 0 0 {name=l68 lab=ngb}
+C {devices/lab_pin.sym} 1820 220 0 1 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 1820 190 0 1 {name=l70 lab=vss}
+T {MGS1 W=41.6 L=4: 1 of 5 sinks, 5.2 uA each: W 4 % over MGN sets M3 at 200 uA (tt)} 1910 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 320 0 0 {name=MGS2 W=41.6 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 290 0 1 {name=l71 lab=dgb}
+C {devices/lab_pin.sym} 1780 320 0 0 {name=l72 lab=ngb}
+C {devices/lab_pin.sym} 1820 350 0 1 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 1820 320 0 1 {name=l74 lab=vss}
+T {MGS2 W=41.6 L=4: 1 of 5 sinks, 5.2 uA each: W 4 % over MGN sets M3 at 200 uA (tt)} 1910 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 450 0 0 {name=MGS3 W=41.6 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 420 0 1 {name=l75 lab=dgb}
+C {devices/lab_pin.sym} 1780 450 0 0 {name=l76 lab=ngb}
+C {devices/lab_pin.sym} 1820 480 0 1 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 1820 450 0 1 {name=l78 lab=vss}
+T {MGS3 W=41.6 L=4: 1 of 5 sinks, 5.2 uA each: W 4 % over MGN sets M3 at 200 uA (tt)} 1910 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 580 0 0 {name=MGS4 W=41.6 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 550 0 1 {name=l79 lab=dgb}
+C {devices/lab_pin.sym} 1780 580 0 0 {name=l80 lab=ngb}
+C {devices/lab_pin.sym} 1820 610 0 1 {name=l81 lab=vss}
+C {devices/lab_pin.sym} 1820 580 0 1 {name=l82 lab=vss}
+T {MGS4 W=41.6 L=4: 1 of 5 sinks, 5.2 uA each: W 4 % over MGN sets M3 at 200 uA (tt)} 1910 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 710 0 0 {name=MGS5 W=41.6 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 680 0 1 {name=l83 lab=dgb}
+C {devices/lab_pin.sym} 1780 710 0 0 {name=l84 lab=ngb}
+C {devices/lab_pin.sym} 1820 740 0 1 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 1820 710 0 1 {name=l86 lab=vss}
+T {MGS5 W=41.6 L=4: 1 of 5 sinks, 5.2 uA each: W 4 % over MGN sets M3 at 200 uA (tt)} 1910 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 840 0 0 {name=MGD W=10 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 870 0 1 {name=l87 lab=dgb}
+C {devices/lab_pin.sym} 1780 840 0 0 {name=l88 lab=dgb}
+C {devices/lab_pin.sym} 1820 810 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 1820 840 0 1 {name=l90 lab=vdd}
+T {MGD W=10 L=2: one finger of M3 (W=10 L=2) at 25 uA: M3 = 8 x} 1910 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 970 0 0 {name=SGD W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=l91 lab=dgb}
+C {devices/lab_pin.sym} 1780 970 0 0 {name=l92 lab=en}
+C {devices/lab_pin.sym} 1820 940 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1820 970 0 1 {name=l94 lab=vdd}
+T {SGD W=0.84 L=0.15: en low: line to vdd} 1910 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1100 0 0 {name=MGYN W=1 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1070 0 1 {name=l95 lab=dgb}
+C {devices/lab_pin.sym} 1780 1100 0 0 {name=l96 lab=byp}
+C {devices/lab_pin.sym} 1820 1130 0 1 {name=l97 lab=vbp_gb}
+C {devices/lab_pin.sym} 1820 1100 0 1 {name=l98 lab=vss}
+T {MGYN W=1 L=0.15: window bypass of the filter} 1910 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1230 0 0 {name=MGYP W=1 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1260 0 1 {name=l99 lab=vbp_gb}
+C {devices/lab_pin.sym} 1780 1230 0 0 {name=l100 lab=en_d}
+C {devices/lab_pin.sym} 1820 1200 0 1 {name=l101 lab=dgb}
+C {devices/lab_pin.sym} 1820 1230 0 1 {name=l102 lab=vdd}
+T {MGYP W=1 L=0.15: window bypass; passes vdd while en is low} 1910 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1360 0 0 {name=MGA W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1330 0 1 {name=l103 lab=dgb}
+C {devices/lab_pin.sym} 1780 1360 0 0 {name=l104 lab=pgb}
+C {devices/lab_pin.sym} 1820 1390 0 1 {name=l105 lab=mgb}
+C {devices/lab_pin.sym} 1820 1360 0 1 {name=l106 lab=vss}
+T {MGA W=0.42 L=20: pseudo-resistor half, subthreshold} 1910 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1490 0 0 {name=MGB W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1460 0 1 {name=l107 lab=mgb}
+C {devices/lab_pin.sym} 1780 1490 0 0 {name=l108 lab=pgb}
+C {devices/lab_pin.sym} 1820 1520 0 1 {name=l109 lab=vbp_gb}
+C {devices/lab_pin.sym} 1820 1490 0 1 {name=l110 lab=vss}
+T {MGB W=0.42 L=20: pseudo-resistor half: ~3 GOhm pair (tt)} 1910 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1620 0 0 {name=MGR W=150 L=0.5 nf=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1590 0 1 {name=l111 lab=pgb}
+C {devices/lab_pin.sym} 1780 1620 0 0 {name=l112 lab=pgb}
+C {devices/lab_pin.sym} 1820 1650 0 1 {name=l113 lab=dgb}
+C {devices/lab_pin.sym} 1820 1620 0 1 {name=l114 lab=vss}
+T {MGR W=150 L=0.5 nf=10: replica: gate drive of the pair from 0.11 uA} 1910 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1750 0 0 {name=MGF W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1780 0 1 {name=l115 lab=pgb}
+C {devices/lab_pin.sym} 1780 1750 0 0 {name=l116 lab=ibp}
+C {devices/lab_pin.sym} 1820 1720 0 1 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 1820 1750 0 1 {name=l118 lab=vdd}
+T {MGF W=0.5 L=20: 0.11 uA from ibp: R of the pair tracks a current} 1910 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1880 0 0 {name=SGP W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1850 0 1 {name=l119 lab=pgb}
+C {devices/lab_pin.sym} 1780 1880 0 0 {name=l120 lab=en_b}
+C {devices/lab_pin.sym} 1820 1910 0 1 {name=l121 lab=vss}
+C {devices/lab_pin.sym} 1820 1880 0 1 {name=l122 lab=vss}
+T {SGP W=0.42 L=0.15: en low: pair gate defined} 1910 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2010 0 0 {name=CGB W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1980 0 1 {name=l123 lab=vdd}
+C {devices/lab_pin.sym} 1800 2040 0 1 {name=l124 lab=vbp_gb}
+T {CGB 45x45: 4.1 pF to vdd: 1 nV/rtHz at 100 kHz with the pair} 1910 2000 0 0 0.2 0.2 {}
+T {vbn_x: gate of M5 (11 uA)} 2640 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -200 0 0 {name=MXF W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -170 0 1 {name=l125 lab=dx}
+C {devices/lab_pin.sym} 2680 -200 0 0 {name=l126 lab=ibp}
+C {devices/lab_pin.sym} 2720 -230 0 1 {name=l127 lab=vdd}
+C {devices/lab_pin.sym} 2720 -200 0 1 {name=l128 lab=vdd}
+T {MXF W=4 L=2: 1 PMOS unit: 5 uA} 2810 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -70 0 0 {name=MXD W=1.95 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -100 0 1 {name=l129 lab=dx}
+C {devices/lab_pin.sym} 2680 -70 0 0 {name=l130 lab=dx}
+C {devices/lab_pin.sym} 2720 -40 0 1 {name=l131 lab=vss}
+C {devices/lab_pin.sym} 2720 -70 0 1 {name=l132 lab=vss}
+T {MXD W=1.95 L=4: copy of M5 (L=4); W sets M5 at 11 uA (tt)} 2810 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 60 0 0 {name=SXD W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 30 0 1 {name=l133 lab=dx}
+C {devices/lab_pin.sym} 2680 60 0 0 {name=l134 lab=en_b}
+C {devices/lab_pin.sym} 2720 90 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 2720 60 0 1 {name=l136 lab=vss}
+T {SXD W=0.42 L=0.15: en low: line to vss} 2810 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 190 0 0 {name=MXY W=1 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 160 0 1 {name=l137 lab=dx}
+C {devices/lab_pin.sym} 2680 190 0 0 {name=l138 lab=byp}
+C {devices/lab_pin.sym} 2720 220 0 1 {name=l139 lab=vbn_x}
+C {devices/lab_pin.sym} 2720 190 0 1 {name=l140 lab=vss}
+T {MXY W=1 L=0.15: window bypass (lvt: on with the line at 0.87 V, vdd 1.62 V)} 2810 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 320 0 0 {name=MXA W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 290 0 1 {name=l141 lab=dx}
+C {devices/lab_pin.sym} 2680 320 0 0 {name=l142 lab=pgx}
+C {devices/lab_pin.sym} 2720 350 0 1 {name=l143 lab=mx}
+C {devices/lab_pin.sym} 2720 320 0 1 {name=l144 lab=vss}
+T {MXA W=0.42 L=20: pseudo-resistor half, subthreshold} 2810 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 450 0 0 {name=MXB W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 420 0 1 {name=l145 lab=mx}
+C {devices/lab_pin.sym} 2680 450 0 0 {name=l146 lab=pgx}
+C {devices/lab_pin.sym} 2720 480 0 1 {name=l147 lab=vbn_x}
+C {devices/lab_pin.sym} 2720 450 0 1 {name=l148 lab=vss}
+T {MXB W=0.42 L=20: pseudo-resistor half: ~5 GOhm pair (tt)} 2810 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 580 0 0 {name=MXR W=250 L=0.5 nf=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 550 0 1 {name=l149 lab=pgx}
+C {devices/lab_pin.sym} 2680 580 0 0 {name=l150 lab=pgx}
+C {devices/lab_pin.sym} 2720 610 0 1 {name=l151 lab=dx}
+C {devices/lab_pin.sym} 2720 580 0 1 {name=l152 lab=vss}
+T {MXR W=250 L=0.5 nf=10: replica: gate drive of the pair from 0.11 uA} 2810 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 710 0 0 {name=MXG W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 740 0 1 {name=l153 lab=pgx}
+C {devices/lab_pin.sym} 2680 710 0 0 {name=l154 lab=ibp}
+C {devices/lab_pin.sym} 2720 680 0 1 {name=l155 lab=vdd}
+C {devices/lab_pin.sym} 2720 710 0 1 {name=l156 lab=vdd}
+T {MXG W=0.5 L=20: 0.11 uA from ibp} 2810 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 840 0 0 {name=SXP W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 810 0 1 {name=l157 lab=pgx}
+C {devices/lab_pin.sym} 2680 840 0 0 {name=l158 lab=en_b}
+C {devices/lab_pin.sym} 2720 870 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 2720 840 0 1 {name=l160 lab=vss}
+T {SXP W=0.42 L=0.15: en low: pair gate defined} 2810 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 970 0 0 {name=CX W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 940 0 1 {name=l161 lab=vbn_x}
+C {devices/lab_pin.sym} 2700 1000 0 1 {name=l162 lab=vss}
+T {CX 45x45: 4.1 pF to vss: 1 nV/rtHz at 100 kHz with the pair} 2810 960 0 0 0.2 0.2 {}
+T {vbn_buf: buffer sink (100 uA)} 3540 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -200 0 0 {name=MUF W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -170 0 1 {name=l163 lab=dbuf}
+C {devices/lab_pin.sym} 3580 -200 0 0 {name=l164 lab=ibp}
+C {devices/lab_pin.sym} 3620 -230 0 1 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 3620 -200 0 1 {name=l166 lab=vdd}
+T {MUF W=4 L=2: 1 PMOS unit: 5 uA = 100 uA / 20} 3710 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -70 0 0 {name=MUT W=1.6 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -100 0 1 {name=l167 lab=dbuf}
+C {devices/lab_pin.sym} 3580 -70 0 0 {name=l168 lab=dbuf}
+C {devices/lab_pin.sym} 3620 -40 0 1 {name=l169 lab=mbuf}
+C {devices/lab_pin.sym} 3620 -70 0 1 {name=l170 lab=vss}
+T {MUT W=1.6 L=0.5: top of the buffer sink (32/0.5) / 20} 3710 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 60 0 0 {name=MUB W=1.6 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 30 0 1 {name=l171 lab=mbuf}
+C {devices/lab_pin.sym} 3580 60 0 0 {name=l172 lab=dbuf}
+C {devices/lab_pin.sym} 3620 90 0 1 {name=l173 lab=vss}
+C {devices/lab_pin.sym} 3620 60 0 1 {name=l174 lab=vss}
+T {MUB W=1.6 L=4: bottom (8/1): W/L / 20 as 1.6/4, wide to avoid the narrow-W shift} 3710 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 190 0 0 {name=RUB L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3600 160 0 1 {name=l175 lab=dbuf}
+C {devices/lab_pin.sym} 3600 220 0 1 {name=l176 lab=vbn_buf}
+C {devices/lab_pin.sym} 3580 190 0 0 {name=l177 lab=vss}
+T {RUB 0p35 L=60: 50 kOhm: tau 0.13 us with CUB} 3710 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 320 0 0 {name=CUB W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 290 0 1 {name=l178 lab=vbn_buf}
+C {devices/lab_pin.sym} 3600 350 0 1 {name=l179 lab=vss}
+T {CUB 30x30: 1.8 pF} 3710 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 450 0 0 {name=SUB W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 420 0 1 {name=l180 lab=vbn_buf}
+C {devices/lab_pin.sym} 3580 450 0 0 {name=l181 lab=en_b}
+C {devices/lab_pin.sym} 3620 480 0 1 {name=l182 lab=vss}
+C {devices/lab_pin.sym} 3620 450 0 1 {name=l183 lab=vss}
+T {SUB W=0.42 L=0.15: en low: line to vss} 3710 440 0 0 0.2 0.2 {}
+T {vbn_cas: cascode M4} 4440 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -200 0 0 {name=MCF W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -170 0 1 {name=l184 lab=dcas}
+C {devices/lab_pin.sym} 4480 -200 0 0 {name=l185 lab=ibp}
+C {devices/lab_pin.sym} 4520 -230 0 1 {name=l186 lab=vdd}
+C {devices/lab_pin.sym} 4520 -200 0 1 {name=l187 lab=vdd}
+T {MCF W=4 L=2: 1 PMOS unit: 5 uA} 4610 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -70 0 0 {name=MCT W=2 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 -100 0 1 {name=l188 lab=dcas}
+C {devices/lab_pin.sym} 4480 -70 0 0 {name=l189 lab=dcas}
+C {devices/lab_pin.sym} 4520 -40 0 1 {name=l190 lab=mcas}
+C {devices/lab_pin.sym} 4520 -70 0 1 {name=l191 lab=vss}
+T {MCT W=2 L=0.15: M4 / 50 at M4's 2.5 uA/um} 4610 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 60 0 0 {name=MCB W=0.42 L=1.2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 30 0 1 {name=l192 lab=mcas}
+C {devices/lab_pin.sym} 4480 60 0 0 {name=l193 lab=dcas}
+C {devices/lab_pin.sym} 4520 90 0 1 {name=l194 lab=vss}
+C {devices/lab_pin.sym} 4520 60 0 1 {name=l195 lab=vss}
+T {MCB W=0.42 L=1.2: triode: mcas ~0.25 V puts M1's drain at 0.27-0.32 V} 4610 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4500 190 0 0 {name=RCS L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 4500 160 0 1 {name=l196 lab=dcas}
+C {devices/lab_pin.sym} 4500 220 0 1 {name=l197 lab=vbn_cas}
+C {devices/lab_pin.sym} 4480 190 0 0 {name=l198 lab=vss}
+T {RCS 0p35 L=60: 50 kOhm: tau 0.13 us with CCS} 4610 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4500 320 0 0 {name=CCS W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 290 0 1 {name=l199 lab=vbn_cas}
+C {devices/lab_pin.sym} 4500 350 0 1 {name=l200 lab=vss}
+T {CCS 30x30: 1.8 pF} 4610 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 450 0 0 {name=SCS W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4520 420 0 1 {name=l201 lab=vbn_cas}
+C {devices/lab_pin.sym} 4480 450 0 0 {name=l202 lab=en_b}
+C {devices/lab_pin.sym} 4520 480 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 4520 450 0 1 {name=l204 lab=vss}
+T {SCS W=0.42 L=0.15: en low: line to vss} 4610 440 0 0 0.2 0.2 {}
+T {vbn_xc: cascode M5c} 5340 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 -200 0 0 {name=MYF W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -170 0 1 {name=l205 lab=dxc}
+C {devices/lab_pin.sym} 5380 -200 0 0 {name=l206 lab=ibp}
+C {devices/lab_pin.sym} 5420 -230 0 1 {name=l207 lab=vdd}
+C {devices/lab_pin.sym} 5420 -200 0 1 {name=l208 lab=vdd}
+T {MYF W=4 L=2: 1 PMOS unit: 5 uA} 5510 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 -70 0 0 {name=MYT W=2 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 -100 0 1 {name=l209 lab=dxc}
+C {devices/lab_pin.sym} 5380 -70 0 0 {name=l210 lab=dxc}
+C {devices/lab_pin.sym} 5420 -40 0 1 {name=l211 lab=mxc}
+C {devices/lab_pin.sym} 5420 -70 0 1 {name=l212 lab=vss}
+T {MYT W=2 L=0.5: M5c / 2} 5510 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 60 0 0 {name=MYB W=0.55 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 30 0 1 {name=l213 lab=mxc}
+C {devices/lab_pin.sym} 5380 60 0 0 {name=l214 lab=dxc}
+C {devices/lab_pin.sym} 5420 90 0 1 {name=l215 lab=vss}
+C {devices/lab_pin.sym} 5420 60 0 1 {name=l216 lab=vss}
+T {MYB W=0.55 L=4: triode: M5's drain at its VDSAT + 0.12..0.18 V} 5510 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5400 190 0 0 {name=RYS L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 5400 160 0 1 {name=l217 lab=dxc}
+C {devices/lab_pin.sym} 5400 220 0 1 {name=l218 lab=vbn_xc}
+C {devices/lab_pin.sym} 5380 190 0 0 {name=l219 lab=vss}
+T {RYS 0p35 L=60: 50 kOhm: tau 0.13 us with CYS} 5510 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5400 320 0 0 {name=CYS W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 5400 290 0 1 {name=l220 lab=vbn_xc}
+C {devices/lab_pin.sym} 5400 350 0 1 {name=l221 lab=vss}
+T {CYS 30x30: 1.8 pF} 5510 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 450 0 0 {name=SYS W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5420 420 0 1 {name=l222 lab=vbn_xc}
+C {devices/lab_pin.sym} 5380 450 0 0 {name=l223 lab=en_b}
+C {devices/lab_pin.sym} 5420 480 0 1 {name=l224 lab=vss}
+C {devices/lab_pin.sym} 5420 450 0 1 {name=l225 lab=vss}
+T {SYS W=0.42 L=0.15: en low: line to vss} 5510 440 0 0 0.2 0.2 {}
+T {ib_srv: 1 uA out} 6240 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 -200 0 0 {name=MSV W=2 L=5.4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6320 -170 0 1 {name=l226 lab=ib_srv}
+C {devices/lab_pin.sym} 6280 -200 0 0 {name=l227 lab=ibp}
+C {devices/lab_pin.sym} 6320 -230 0 1 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 6320 -200 0 1 {name=l229 lab=vdd}
+T {MSV W=2 L=5.4: 1 uA = ibp / 5; long L keeps the ratio flat over corners} 6410 -210 0 0 0.2 0.2 {}
+T {vg2 and the g2 pseudo-resistor} 7140 -330 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 -200 0 0 {name=RV0 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 -230 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 7200 -170 0 1 {name=l231 lab=vg2}
+C {devices/lab_pin.sym} 7180 -200 0 0 {name=l232 lab=vss}
+T {RV0 0p35 L=195: 1 of 8 equal units (150 kOhm): vdd - vg2 = vdd/8, ratio of like resistors} 7310 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 -70 0 0 {name=RV1 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 -100 0 1 {name=l233 lab=vg2}
+C {devices/lab_pin.sym} 7200 -40 0 1 {name=l234 lab=nd1}
+C {devices/lab_pin.sym} 7180 -70 0 0 {name=l235 lab=vss}
+T {RV1 0p35 L=195: unit 2 of 8: 1.5 uA total} 7310 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 60 0 0 {name=RV2 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 30 0 1 {name=l236 lab=nd1}
+C {devices/lab_pin.sym} 7200 90 0 1 {name=l237 lab=nd2}
+C {devices/lab_pin.sym} 7180 60 0 0 {name=l238 lab=vss}
+T {RV2 0p35 L=195: unit 3 of 8: 1.5 uA total} 7310 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 190 0 0 {name=RV3 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 160 0 1 {name=l239 lab=nd2}
+C {devices/lab_pin.sym} 7200 220 0 1 {name=l240 lab=nd3}
+C {devices/lab_pin.sym} 7180 190 0 0 {name=l241 lab=vss}
+T {RV3 0p35 L=195: unit 4 of 8: 1.5 uA total} 7310 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 320 0 0 {name=RV4 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 290 0 1 {name=l242 lab=nd3}
+C {devices/lab_pin.sym} 7200 350 0 1 {name=l243 lab=nd4}
+C {devices/lab_pin.sym} 7180 320 0 0 {name=l244 lab=vss}
+T {RV4 0p35 L=195: unit 5 of 8: 1.5 uA total} 7310 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 450 0 0 {name=RV5 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 420 0 1 {name=l245 lab=nd4}
+C {devices/lab_pin.sym} 7200 480 0 1 {name=l246 lab=nd5}
+C {devices/lab_pin.sym} 7180 450 0 0 {name=l247 lab=vss}
+T {RV5 0p35 L=195: unit 6 of 8: 1.5 uA total} 7310 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 580 0 0 {name=RV6 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 550 0 1 {name=l248 lab=nd5}
+C {devices/lab_pin.sym} 7200 610 0 1 {name=l249 lab=nd6}
+C {devices/lab_pin.sym} 7180 580 0 0 {name=l250 lab=vss}
+T {RV6 0p35 L=195: unit 7 of 8: 1.5 uA total} 7310 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 710 0 0 {name=RV7 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 680 0 1 {name=l251 lab=nd6}
+C {devices/lab_pin.sym} 7200 740 0 1 {name=l252 lab=nbot}
+C {devices/lab_pin.sym} 7180 710 0 0 {name=l253 lab=vss}
+T {RV7 0p35 L=195: unit 8 of 8: 1.5 uA total} 7310 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 840 0 0 {name=SVD W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 810 0 1 {name=l254 lab=nbot}
+C {devices/lab_pin.sym} 7180 840 0 0 {name=l255 lab=en}
+C {devices/lab_pin.sym} 7220 870 0 1 {name=l256 lab=vss}
+C {devices/lab_pin.sym} 7220 840 0 1 {name=l257 lab=vss}
+T {SVD W=0.84 L=0.15: en low: divider off, vg2 = vdd} 7310 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 970 0 0 {name=CVG W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 7200 940 0 1 {name=l258 lab=vdd}
+C {devices/lab_pin.sym} 7200 1000 0 1 {name=l259 lab=vg2}
+T {CVG 20x20: 0.8 pF: vg2 follows vdd at high frequency} 7310 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 1100 0 0 {name=MPA W=1 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 1130 0 1 {name=l260 lab=vg2}
+C {devices/lab_pin.sym} 7180 1100 0 0 {name=l261 lab=pg2}
+C {devices/lab_pin.sym} 7220 1070 0 1 {name=l262 lab=mg2}
+C {devices/lab_pin.sym} 7220 1100 0 1 {name=l263 lab=vdd}
+T {MPA W=1 L=20: pseudo-resistor half, subthreshold} 7310 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 1230 0 0 {name=MPB W=1 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 1260 0 1 {name=l264 lab=mg2}
+C {devices/lab_pin.sym} 7180 1230 0 0 {name=l265 lab=pg2}
+C {devices/lab_pin.sym} 7220 1200 0 1 {name=l266 lab=g2}
+C {devices/lab_pin.sym} 7220 1230 0 1 {name=l267 lab=vdd}
+T {MPB W=1 L=20: pseudo-resistor half: ~0.6 GOhm pair, 54 Hz with Cc} 7310 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 1360 0 0 {name=MPR W=60 L=0.5 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 1390 0 1 {name=l268 lab=pg2}
+C {devices/lab_pin.sym} 7180 1360 0 0 {name=l269 lab=pg2}
+C {devices/lab_pin.sym} 7220 1330 0 1 {name=l270 lab=vg2}
+C {devices/lab_pin.sym} 7220 1360 0 1 {name=l271 lab=vdd}
+T {MPR W=60 L=0.5 nf=4: replica: gate drive of the pair from 0.13 uA} 7310 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 1490 0 0 {name=MPS W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 1460 0 1 {name=l272 lab=pg2}
+C {devices/lab_pin.sym} 7180 1490 0 0 {name=l273 lab=ibn}
+C {devices/lab_pin.sym} 7220 1520 0 1 {name=l274 lab=vss}
+C {devices/lab_pin.sym} 7220 1490 0 1 {name=l275 lab=vss}
+T {MPS W=0.5 L=20: 0.13 uA from ibn: R tracks a current, not off-current} 7310 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 1620 0 0 {name=SPG W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 1650 0 1 {name=l276 lab=pg2}
+C {devices/lab_pin.sym} 7180 1620 0 0 {name=l277 lab=en}
+C {devices/lab_pin.sym} 7220 1590 0 1 {name=l278 lab=vdd}
+C {devices/lab_pin.sym} 7220 1620 0 1 {name=l279 lab=vdd}
+T {SPG W=0.84 L=0.15: en low: pair gate to vdd} 7310 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 1750 0 0 {name=MPY W=1 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 1780 0 1 {name=l280 lab=g2}
+C {devices/lab_pin.sym} 7180 1750 0 0 {name=l281 lab=en_d}
+C {devices/lab_pin.sym} 7220 1720 0 1 {name=l282 lab=vg2}
+C {devices/lab_pin.sym} 7220 1750 0 1 {name=l283 lab=vdd}
+T {MPY W=1 L=0.15: window bypass: g2 to vg2 (vdd while en is low)} 7310 1740 0 0 0.2 0.2 {}

@@ -1,0 +1,3 @@
+# Project xschemrc: the kit's set-up, then this folder on the symbol path.
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

@@ -1,0 +1,64 @@
+# Design failures met on the way
+
+Each entry: symptom, cause, fix, and the run that showed it. Runs named
+`explore/...` are scratch decks of the block while it was sized (ideal bias
+sources, not part of the product); `signoff sim BENCH --corner tt` runs are
+of the receiver as committed at that time.
+
+1. **x sink in triode, follower current a quarter of its target.**
+   Symptom: out1 at 1.74 V (V_R2 = 60 mV, I2 ~ 2.5 uA instead of 11 uA); M5's
+   drain at 0.17-0.2 V. Cause: M5 (W=2, L=4) under a cascode biased at 0.9 V
+   left M5 no V_DS. Fix: M5 W=4 L=4 and the cascode line at ~1.1 V (M5's drain at
+   ~0.33 V). Run: explore/core0 (.dc sweep of the M5 gate line at tt).
+2. **M5's noise twice the estimate.** Symptom: with M5 W=4 L=2 the .noise listing
+   gave M5 1.05 nA integrated over 100 kHz-10 MHz (0.33 pA/rtHz), the second
+   largest source. Cause: gm5 ~ 60-180 uS; its current noise at x is divided only by
+   G, and above ~3 MHz less. Fix so far: M5 W=4 L=4 (gm5 ~ 60 uS). Still 0.33 pA/rtHz
+   in `signoff sim noise --corner tt`; open (see the noise breakdown in the datasheet).
+3. **Ambient servo, dead state: the input bias starved the mirrors.** Symptom: at
+   every ambient level in = 7 mV, d1 = vdd, target node at vdd - 0.07 V. Cause: R_B
+   hung on the gate of the mirror master diode; with in low, R_B took all of the
+   1 uA, every mirror in the block went off, and the servo's target moved to vdd
+   with it. Fix: a separate V_b1 replica diode (Mb1) fed 2 uA by a PMOS mirror;
+   the master diode (Mm) feeds mirrors only. Run: explore/amb1 (.op at 0, 1, 10,
+   20 uA).
+4. **OTA output could not reach the sink gate's idle level.** Symptom: same run,
+   vc never below ~1.15 V. Cause: a 5-transistor OTA's output cannot go below its
+   tail node (input common mode ~1.1-1.5 V minus V_GS), while the degenerated sink
+   idles at ~0.45 V on its gate. Fix: the integrator drives a degenerated V->I
+   (Mvi, Rvi) whose current, less 1 uA (Moff), feeds the 1:12 sink mirror; the V->I
+   gain also stops following the sunk current (F1). Run: explore/amb2.
+5. **Servo too fast: phase margin 14-40 deg.** Symptom: crossover 3.3-6.7 kHz,
+   phase -166 to -172 deg at crossover. Cause: plant gain from sink current to d1 is
+   A R_B ~ 12.6 MOhm; with a 44 uS V->I the integrator must have its unity gain at a
+   few Hz, and a 10 nA tail gave ~30x that. Fix: the error reaches the OTA through a
+   /20 divider (Ra, Rb), tail 0.5 nA, Cs 40 pF: crossover 0.4-1.1 kHz, margin
+   68.7 deg worst (0-10 uA), 78.7 deg at 20 uA. Runs: explore/amb2, then
+   `signoff sim signoff/tia.toml servo --corner tt`.
+6. **Servo, slow poles inside the OTA.** Symptom: loop phase -172 deg at 10 Hz
+   where -90 was expected. Cause: mirrors run at 50 pA (output division by W
+   ratio) put poles at 4-30 Hz (gm/C of a W=1 L=4 diode at 50 pA). Fix: no branch
+   below ~0.25 nA and small devices in the low-current branches: poles above 100
+   kHz; phase at 10 Hz now -86 to -88 deg. Run: explore/amb0.
+7. **Two instances with one name.** Symptom: ngspice "device already exists" on
+   the first whole-receiver run. Cause: RB and Rb in amb_sink (SPICE names are not
+   case-sensitive). Fix: Rbias. Run: `signoff sim signoff/tia.toml ac --corner tt`.
+8. **Leaf netlist without its .subckt line.** Symptom: the netlist's `.subckt`
+   line came out commented. Cause: xschem applies only the last of two `--tcl`
+   options, so `top_is_subckt` was lost. Fix: one `--tcl 'set top_is_subckt 1; set
+   undo_type memory'`; `make netlist` fails if the `.subckt` line is missing.
+9. **R2 noise check read the wrong plot.** Symptom: "indexing a scalar", then
+   "RHS onoise_spectrum invalid" in the noise bench. Cause: a one-point .noise
+   without a summary count makes only the spectrum plot, so `setplot previous`
+   went to the operating point. Fix: no `setplot` after those runs; the ratio is
+   formed from a saved variable. Run: `signoff sim signoff/tia.toml noise --corner tt`.
+10. **Phase margin could pass an unstable loop.** Symptom (found while testing the
+    measurements): with PM = 180 + angle wrapped to (-180, 180], a loop whose phase
+    has run to -232 deg at crossover read 308 deg. Fix: the phase is unwrapped from
+    the frequency of largest |T|; PM = 180 + phase at a falling crossing and
+    180 - phase at a rising one, negative past the limit. Run: tests/test_meas.py
+    (test_pm_past_180_is_negative, test_low_crossing_margin).
+11. **A test loop read zero gain.** Symptom: T = 0 exactly in a test deck. Cause: a
+    subcircuit parameter named `sgn` shadows ngspice's built-in `sgn()`, and the
+    expression `{sgn*gm}` evaluated to 0 without a warning. Fix: renamed `pol`.
+    Run: `ngspice -b tests/cases/loops.cir`.
