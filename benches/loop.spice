@@ -10,11 +10,19 @@ Iph vdd pdj dc {iamb} ac 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* Each ambient level is reached in four steps from the one before, without a
+* reset, so every operating point starts from a solved one (DC continuation).
+set prev = 0
 foreach ia 0 10
-  alterparam iamb = {$ia}e-6
-  alterparam pxv = 1
-  alterparam pxi = 0
-  reset
+  foreach k 1 2 3 4
+    let iv = ($prev + ($ia - $prev) * $k / 4) * 1e-6
+    alter Iph dc = $&iv
+    op
+  end
+  set prev = $ia
+  * voltage-injection run: series probe AC 1 V, shunt probe off
+  alter @v.xdut.vprb_x[acmag] = 1
+  alter @i.xdut.iprb_x[acmag] = 0
   ac dec 20 1 1e9
   let vf_re = real(v(xdut.x))
   let vf_im = imag(v(xdut.x))
@@ -22,14 +30,14 @@ foreach ia 0 10
   let vr_im = imag(v(xdut.xc2))
   let ip_re = real(i(v.xdut.vprb_x))
   let ip_im = imag(i(v.xdut.vprb_x))
-  let vin_re = real(v(in))
-  let vin_im = imag(v(in))
-  let vd1_re = real(v(xdut.d1))
-  let vd1_im = imag(v(xdut.d1))
+    let vin_re = real(v(in))
+    let vin_im = imag(v(in))
+    let vd1_re = real(v(xdut.d1))
+    let vd1_im = imag(v(xdut.d1))
   wrdata loop_{$ia}_v.txt vf_re vf_im vr_re vr_im ip_re ip_im vin_re vin_im vd1_re vd1_im
-  alterparam pxv = 0
-  alterparam pxi = 1
-  reset
+  * current-injection run: shunt probe AC 1 A into the forward node
+  alter @v.xdut.vprb_x[acmag] = 0
+  alter @i.xdut.iprb_x[acmag] = 1
   ac dec 20 1 1e9
   let vf_re = real(v(xdut.x))
   let vf_im = imag(v(xdut.x))
@@ -38,6 +46,7 @@ foreach ia 0 10
   let ip_re = real(i(v.xdut.vprb_x))
   let ip_im = imag(i(v.xdut.vprb_x))
   wrdata loop_{$ia}_i.txt vf_re vf_im vr_re vr_im ip_re ip_im
+  alter @i.xdut.iprb_x[acmag] = 0
 end
 .endc
 .end

@@ -10,11 +10,19 @@ Iph vdd pdj dc {iamb} ac 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* Each ambient level is reached in four steps from the one before, without a
+* reset, so every operating point starts from a solved one (DC continuation).
+set prev = 0
 foreach ia 0 1 10 20
-  alterparam iamb = {$ia}e-6
-  alterparam pdv = 1
-  alterparam pdi = 0
-  reset
+  foreach k 1 2 3 4
+    let iv = ($prev + ($ia - $prev) * $k / 4) * 1e-6
+    alter Iph dc = $&iv
+    op
+  end
+  set prev = $ia
+  * voltage-injection run: series probe AC 1 V, shunt probe off
+  alter @v.xdut.vprb_d[acmag] = 1
+  alter @i.xdut.iprb_d[acmag] = 0
   ac dec 20 1 1e7
   let vf_re = real(v(xdut.d1))
   let vf_im = imag(v(xdut.d1))
@@ -23,9 +31,9 @@ foreach ia 0 1 10 20
   let ip_re = real(i(v.xdut.vprb_d))
   let ip_im = imag(i(v.xdut.vprb_d))
   wrdata servo_{$ia}_v.txt vf_re vf_im vr_re vr_im ip_re ip_im
-  alterparam pdv = 0
-  alterparam pdi = 1
-  reset
+  * current-injection run: shunt probe AC 1 A into the forward node
+  alter @v.xdut.vprb_d[acmag] = 0
+  alter @i.xdut.iprb_d[acmag] = 1
   ac dec 20 1 1e7
   let vf_re = real(v(xdut.d1))
   let vf_im = imag(v(xdut.d1))
@@ -34,6 +42,7 @@ foreach ia 0 1 10 20
   let ip_re = real(i(v.xdut.vprb_d))
   let ip_im = imag(i(v.xdut.vprb_d))
   wrdata servo_{$ia}_i.txt vf_re vf_im vr_re vr_im ip_re ip_im
+  alter @i.xdut.iprb_d[acmag] = 0
 end
 .endc
 .end

@@ -1,8 +1,8 @@
 * supply: vdd ramps 0 -> vdd in 10 us with en following; supply current is
-* the mean over the last 1 ms of a 12 ms run at zero ambient (the ambient
+* the mean over the last 2 ms of a 40 ms run at zero ambient (the ambient
 * servo has settled by then), taken from the transient, and the reference
 * must carry at least 0.5 uA (F8). The servo's state (vc, d1) is printed, and
-* the wake-up time: when d1 last rises through 1.0 V on its way to its point.
+* the wake-up time: when d1 last crosses 50 mV from its final value.
 .include benches/common.inc
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Ven en_s 0 pwl(0 0 10u {vdd})
@@ -11,21 +11,22 @@ Iph vdd pdj dc 0
 * a few % after the en edge while every node has settled
 .options method=gear
 .control
-tran 2u 12m
+tran 5u 40m
 let isup = -i(Vdd)
-meas tran idd avg isup from=11m to=12m
-meas tran iref find i(v.xdut.vm_iref) at=12m
-meas tran vc_end find v(xdut.xamb.vc) at=12m
-meas tran d1_end find v(xdut.d1) at=12m
-meas tran d1_8ms find v(xdut.d1) at=8m
-meas tran twake when v(xdut.d1)=1.0 rise=last
+meas tran idd avg isup from=38m to=40m
+meas tran iref find i(v.xdut.vm_iref) at=40m
+meas tran vc_end find v(xdut.xamb.vc) at=40m
+meas tran d1_end find v(xdut.d1) at=40m
+meas tran d1_20ms find v(xdut.d1) at=20m
+let thr = d1_end + 0.05
+meas tran twake when v(xdut.d1)=$&thr cross=last
 let idd_ua = idd*1e6
 let iref_ua = iref*1e6
 echo "idd_ua = $&idd_ua"
 echo "iref_ua = $&iref_ua"
 echo "vc_end_v = $&vc_end"
 echo "d1_end_v = $&d1_end"
-echo "d1_8ms_v = $&d1_8ms"
+echo "d1_20ms_v = $&d1_20ms"
 let wake_ms = twake*1e3
 echo "wake_ms = $&wake_ms"
 .endc

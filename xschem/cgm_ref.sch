@@ -8,7 +8,7 @@ T {cgm_ref: constant-gm (beta-multiplier) current reference, sources 5 uA into i
 T {Core: M1 (1x) and M2 (8x) in weak inversion with R1 under M2, PMOS mirror M3/M4 (lvt). I*R1 ~ n*Vt*ln8, so gm(M1)*R1 stays put (1.33..1.42 over the five corners) while I moves with R1 and T.} 0 -200 0 0 0.25 0.25 {}
 T {Low-voltage cascodes M2c, M3c, M6, M8 hold the mirror Vds against vdd; biased by replica diodes on resistors (M10 on R2 -> vnc, M12 on R3 -> vpc), so Ib*R tracks I*R1 across corners.} 0 -170 0 0 0.25 0.25 {}
 T {The replicas run at a higher current density than the cascodes they bias, so M2, M3, M5 keep Vds >= 2-3 Vt even at 1 % of the final current (no stable low-current state).} 0 -140 0 0 0.25 0.25 {}
-T {Start-up senses the DC state: flag x is pulled up by M14a-c (gate vnc) and down by M16 (gate nb). Zero state: vnc and nb low, x high, M18 pulls pb down and nb up, M15 pulls vpc down.} 0 -110 0 0 0.25 0.25 {}
+T {Start-up senses the DC state: flag x is pulled up by M14 (gate vnc) and down by M16 (gate nb). Zero state: vnc and nb low, x high, M18 pulls pb down and nb up, M15 pulls vpc down.} 0 -110 0 0 0.25 0.25 {}
 T {Running: vnc = 0.8 V nearly shuts the pull-up (<= 33 nA at ff_hot), M16 holds x < 10 mV, M18 and M15 are off. en low: M13 opens the sense chain, M17 clamps x, M19-M22 park the gates.} 0 -80 0 0 0.25 0.25 {}
 T {tt 1.8 V 27 C: Iout 5.02 uA into ibn, 5.00 uA from ibp, 18.2 uA supply with both outputs; ibn flat 0.2..1.3 V, ibp flat 0.25 V..vdd; +0.4..0.7 % from 1.62 to 1.98 V.} 0 -50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 200 0 0 {name=M1 W=10 L=2 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -116,84 +116,72 @@ C {devices/lab_pin.sym} 920 1240 0 0 {name=l67 lab=enb}
 C {devices/lab_pin.sym} 960 1210 0 0 {name=l68 lab=vdd}
 C {devices/lab_pin.sym} 960 1240 0 0 {name=l69 lab=vdd}
 T {start-up enable: opens the sense chain while en is low} 1010 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 1240 0 0 {name=M14a W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1860 1270 0 0 {name=l70 lab=xs1}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1240 0 0 {name=M14 W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 1270 0 0 {name=l70 lab=x}
 C {devices/lab_pin.sym} 1820 1240 0 0 {name=l71 lab=vnc}
 C {devices/lab_pin.sym} 1860 1210 0 0 {name=l72 lab=xe}
 C {devices/lab_pin.sym} 1860 1240 0 0 {name=l73 lab=vdd}
-T {start-up pull-up, 1 of 3 in series (L = 3 x 20 um, the kit's longest bin is 20 um): with vnc at its zero-state level (~0.5 V) >= 11 nA into x at ss_cold 1.62 V; <= 33 nA at ff_hot once vnc = 0.78 V} 1910 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2740 1240 0 0 {name=M14b W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2760 1270 0 0 {name=l74 lab=xs2}
-C {devices/lab_pin.sym} 2720 1240 0 0 {name=l75 lab=vnc}
-C {devices/lab_pin.sym} 2760 1210 0 0 {name=l76 lab=xs1}
-C {devices/lab_pin.sym} 2760 1240 0 0 {name=l77 lab=vdd}
-T {start-up pull-up, 2 of 3 (see M14a); regular Vt gives 2x the zero-state current of an hvt stack at the same running current} 2810 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 1500 0 0 {name=M14c W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 1530 0 0 {name=l78 lab=x}
-C {devices/lab_pin.sym} 20 1500 0 0 {name=l79 lab=vnc}
-C {devices/lab_pin.sym} 60 1470 0 0 {name=l80 lab=xs2}
-C {devices/lab_pin.sym} 60 1500 0 0 {name=l81 lab=vdd}
-T {start-up pull-up, 3 of 3 (see M14a)} 110 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1500 0 0 {name=M16 W=1 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 1470 0 0 {name=l82 lab=x}
-C {devices/lab_pin.sym} 920 1500 0 0 {name=l83 lab=nb}
-C {devices/lab_pin.sym} 960 1530 0 0 {name=l84 lab=vss}
+T {start-up pull-up: the longest single bin (L = 20 um); with vnc at its zero-state level it pulls x up, once vnc is up it passes tens of nA, well under the 0.25 uA of M16. One device, no floating series nodes: a chain of three left two pA nodes that stalled the operating-point solver of the whole receiver at ss_cold} 1910 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 1240 0 0 {name=M16 W=1 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 1210 0 0 {name=l74 lab=x}
+C {devices/lab_pin.sym} 2720 1240 0 0 {name=l75 lab=nb}
+C {devices/lab_pin.sym} 2760 1270 0 0 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 2760 1240 0 0 {name=l77 lab=vss}
+T {start-up sense: a 1/10 copy of M1 sinks 0.25 uA when running, ~10x the worst pull-up, so x sits at < 10 mV} 2810 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 1500 0 0 {name=M17 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 60 1470 0 0 {name=l78 lab=x}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l79 lab=enb}
+C {devices/lab_pin.sym} 60 1530 0 0 {name=l80 lab=vss}
+C {devices/lab_pin.sym} 60 1500 0 0 {name=l81 lab=vss}
+T {clamps x to vss while en is low: no injection when off} 110 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1500 0 0 {name=M18 W=1 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1470 0 0 {name=l82 lab=pb}
+C {devices/lab_pin.sym} 920 1500 0 0 {name=l83 lab=x}
+C {devices/lab_pin.sym} 960 1530 0 0 {name=l84 lab=nb}
 C {devices/lab_pin.sym} 960 1500 0 0 {name=l85 lab=vss}
-T {start-up sense: a 1/10 copy of M1 sinks 0.25 uA when running, ~10x the worst pull-up, so x sits at < 10 mV} 1010 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 1500 0 0 {name=M17 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1860 1470 0 0 {name=l86 lab=x}
-C {devices/lab_pin.sym} 1820 1500 0 0 {name=l87 lab=enb}
+T {start-up injection pb -> nb while x is high (pulls pb down, nb up); Vgs = -nb once running: no current} 1010 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1500 0 0 {name=M15 W=1 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 1470 0 0 {name=l86 lab=vpc}
+C {devices/lab_pin.sym} 1820 1500 0 0 {name=l87 lab=x}
 C {devices/lab_pin.sym} 1860 1530 0 0 {name=l88 lab=vss}
 C {devices/lab_pin.sym} 1860 1500 0 0 {name=l89 lab=vss}
-T {clamps x to vss while en is low: no injection when off} 1910 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 1500 0 0 {name=M18 W=1 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2760 1470 0 0 {name=l90 lab=pb}
-C {devices/lab_pin.sym} 2720 1500 0 0 {name=l91 lab=x}
-C {devices/lab_pin.sym} 2760 1530 0 0 {name=l92 lab=nb}
-C {devices/lab_pin.sym} 2760 1500 0 0 {name=l93 lab=vss}
-T {start-up injection pb -> nb while x is high (pulls pb down, nb up); Vgs = -nb once running: no current} 2810 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 1760 0 0 {name=M15 W=1 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 1730 0 0 {name=l94 lab=vpc}
-C {devices/lab_pin.sym} 20 1760 0 0 {name=l95 lab=x}
-C {devices/lab_pin.sym} 60 1790 0 0 {name=l96 lab=vss}
-C {devices/lab_pin.sym} 60 1760 0 0 {name=l97 lab=vss}
-T {start-up: pulls vpc down while x is high so the cascodes M3c/M6 conduct at once (vpc carries 0.7 pF of cascode gates)} 110 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 1760 0 0 {name=M19 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 1790 0 0 {name=l98 lab=pb}
-C {devices/lab_pin.sym} 920 1760 0 0 {name=l99 lab=en}
-C {devices/lab_pin.sym} 960 1730 0 0 {name=l100 lab=vdd}
-C {devices/lab_pin.sym} 960 1760 0 0 {name=l101 lab=vdd}
-T {en low: pb to vdd (M3, M4, M5, M9 off); L=0.5 for low leakage when on} 1010 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 1760 0 0 {name=M20 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1860 1790 0 0 {name=l102 lab=vpc}
-C {devices/lab_pin.sym} 1820 1760 0 0 {name=l103 lab=en}
-C {devices/lab_pin.sym} 1860 1730 0 0 {name=l104 lab=vdd}
-C {devices/lab_pin.sym} 1860 1760 0 0 {name=l105 lab=vdd}
-T {en low: vpc to vdd (cascodes M3c, M6 off)} 1910 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 1760 0 0 {name=M21 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2760 1730 0 0 {name=l106 lab=nb}
-C {devices/lab_pin.sym} 2720 1760 0 0 {name=l107 lab=enb}
-C {devices/lab_pin.sym} 2760 1790 0 0 {name=l108 lab=vss}
-C {devices/lab_pin.sym} 2760 1760 0 0 {name=l109 lab=vss}
-T {en low: nb to vss (M1, M2, M7, M11, M16 off)} 2810 1720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 2020 0 0 {name=M22 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 60 1990 0 0 {name=l110 lab=vnc}
-C {devices/lab_pin.sym} 20 2020 0 0 {name=l111 lab=enb}
+T {start-up: pulls vpc down while x is high so the cascodes M3c/M6 conduct at once (vpc carries 0.7 pF of cascode gates)} 1910 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 1500 0 0 {name=M19 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 1530 0 0 {name=l90 lab=pb}
+C {devices/lab_pin.sym} 2720 1500 0 0 {name=l91 lab=en}
+C {devices/lab_pin.sym} 2760 1470 0 0 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 2760 1500 0 0 {name=l93 lab=vdd}
+T {en low: pb to vdd (M3, M4, M5, M9 off); L=0.5 for low leakage when on} 2810 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 1760 0 0 {name=M20 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 60 1790 0 0 {name=l94 lab=vpc}
+C {devices/lab_pin.sym} 20 1760 0 0 {name=l95 lab=en}
+C {devices/lab_pin.sym} 60 1730 0 0 {name=l96 lab=vdd}
+C {devices/lab_pin.sym} 60 1760 0 0 {name=l97 lab=vdd}
+T {en low: vpc to vdd (cascodes M3c, M6 off)} 110 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 940 1760 0 0 {name=M21 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1730 0 0 {name=l98 lab=nb}
+C {devices/lab_pin.sym} 920 1760 0 0 {name=l99 lab=enb}
+C {devices/lab_pin.sym} 960 1790 0 0 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 960 1760 0 0 {name=l101 lab=vss}
+T {en low: nb to vss (M1, M2, M7, M11, M16 off)} 1010 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1760 0 0 {name=M22 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1860 1730 0 0 {name=l102 lab=vnc}
+C {devices/lab_pin.sym} 1820 1760 0 0 {name=l103 lab=enb}
+C {devices/lab_pin.sym} 1860 1790 0 0 {name=l104 lab=vss}
+C {devices/lab_pin.sym} 1860 1760 0 0 {name=l105 lab=vss}
+T {en low: vnc to vss (cascodes M2c, M8 off)} 1910 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2740 1760 0 0 {name=M23 W=0.84 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2760 1790 0 0 {name=l106 lab=enb}
+C {devices/lab_pin.sym} 2720 1760 0 0 {name=l107 lab=en}
+C {devices/lab_pin.sym} 2760 1730 0 0 {name=l108 lab=vdd}
+C {devices/lab_pin.sym} 2760 1760 0 0 {name=l109 lab=vdd}
+T {en inverter, pull-up (2x W of M24 for a centred threshold); no static current at rail inputs} 2810 1720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 2020 0 0 {name=M24 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 60 1990 0 0 {name=l110 lab=enb}
+C {devices/lab_pin.sym} 20 2020 0 0 {name=l111 lab=en}
 C {devices/lab_pin.sym} 60 2050 0 0 {name=l112 lab=vss}
 C {devices/lab_pin.sym} 60 2020 0 0 {name=l113 lab=vss}
-T {en low: vnc to vss (cascodes M2c, M8 off)} 110 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 2020 0 0 {name=M23 W=0.84 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 2050 0 0 {name=l114 lab=enb}
-C {devices/lab_pin.sym} 920 2020 0 0 {name=l115 lab=en}
-C {devices/lab_pin.sym} 960 1990 0 0 {name=l116 lab=vdd}
-C {devices/lab_pin.sym} 960 2020 0 0 {name=l117 lab=vdd}
-T {en inverter, pull-up (2x W of M24 for a centred threshold); no static current at rail inputs} 1010 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 2020 0 0 {name=M24 W=0.42 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1860 1990 0 0 {name=l118 lab=enb}
-C {devices/lab_pin.sym} 1820 2020 0 0 {name=l119 lab=en}
-C {devices/lab_pin.sym} 1860 2050 0 0 {name=l120 lab=vss}
-C {devices/lab_pin.sym} 1860 2020 0 0 {name=l121 lab=vss}
-T {en inverter, pull-down} 1910 1980 0 0 0.2 0.2 {}
+T {en inverter, pull-down} 110 1980 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 2380 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 240 2380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 440 2380 0 0 {name=p3 lab=en}
