@@ -129,18 +129,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=Cs model=cap_mim_m3_1 W=141
 C {devices/lab_pin.sym} 100 970 0 1 {name=l75 lab=vc}
 C {devices/lab_pin.sym} 100 1030 0 1 {name=l76 lab=vrep}
 T {Cs 40 pF integrating capacitor to vrep: uncharged at power-up, so vc starts at vrep, near its zero-ambient point; with ~0.35 nS effective gm the servo crosses near 1 kHz} 160 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=Mrep W=80 L=4 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=Mrep W=160 L=4 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l77 lab=vrep}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l78 lab=vrep}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l80 lab=vdd}
-T {Mrep replica of Mvi at 5x its width and ~5x its idle current (~40 nA): vrep is the vc at which the V->I gives ~5 nA, a sink near its zero-ambient idle; 1/gm ~0.4 MOhm keeps the Cs return stiff (zero above 10 kHz)} 660 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=Mrs W=1 L=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Mrep replica of Mvi at 10x its width and ~12 nA: vrep is the vc at which the V->I gives ~5 nA, a sink near its zero-ambient idle; 1/gm ~0.4 MOhm keeps the Cs return stiff (zero above 10 kHz)} 660 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=Mrs W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 970 0 1 {name=l81 lab=vrep}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=l82 lab=ib_srv}
 C {devices/lab_pin.sym} 1120 1030 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 1120 1000 0 1 {name=l84 lab=vss}
-T {Mrs: ~50 nA from the 1 uA master (W/L / 5) through the replica} 1160 980 0 0 0.2 0.2 {}
+T {Mrs: ~12 nA from the 1 uA master (W/L / 20) through the replica} 1160 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1000 0 0 {name=Mvr W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=l85 lab=vc}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l86 lab=en}
