@@ -9,8 +9,12 @@ Iph vdd pdj dc {iamb} ac 1
 ac dec 20 10 1e8
 meas ac z0 find vdb(out) at=1e6
 set z0val = "$&z0"
-alterparam iamb=10e-6
-reset
+* 10 uA reached in 1 uA steps from the solved zero-ambient point (DC
+* continuation; larger steps stall the solver at ss_cold)
+foreach iv 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6 9e-6 10e-6
+  alter Iph dc = $iv
+  op
+end
 ac dec 20 10 1e8
 meas ac z10 find vdb(out) at=1e6
 meas ac d1i find vdb(xdut.d1) at=120

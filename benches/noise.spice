@@ -17,6 +17,24 @@ Ii 0 ri dc 1u ac 1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* the step counter lives in the const plot, which every later plot can see
+let iv = 0
+noise v(out) Iph dec 20 1e5 1e7 1
+print all > noise_contrib.txt
+setplot previous
+wrdata noise.txt inoise_spectrum
+* 10 uA reached in 0.5 uA steps from the solved zero-ambient point (DC
+* continuation; larger steps stall the solver at ss_cold)
+while iv < 10e-6 - 1e-9
+  let iv = iv + 0.5e-6
+  alter Iph dc = $&iv
+  op
+end
+noise v(out) Iph dec 20 1e5 1e7 1
+print all > noise_amb_contrib.txt
+setplot previous
+wrdata noise_amb.txt inoise_spectrum
+* F10: the lone R2 against an ideal resistor of its measured value
 op
 let r2_ohm = v(rl)/1e-6
 echo "r2_ohm = $&r2_ohm"
@@ -27,15 +45,5 @@ set nlv = "$&nl"
 noise v(ri) Ii lin 1 1e6 1e6
 let r2_noise_ratio = $nlv/onoise_spectrum
 echo "r2_noise_ratio = $&r2_noise_ratio"
-noise v(out) Iph dec 20 1e5 1e7 1
-print all > noise_contrib.txt
-setplot previous
-wrdata noise.txt inoise_spectrum
-alterparam iamb=10e-6
-reset
-noise v(out) Iph dec 20 1e5 1e7 1
-print all > noise_amb_contrib.txt
-setplot previous
-wrdata noise_amb.txt inoise_spectrum
 .endc
 .end

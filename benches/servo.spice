@@ -10,16 +10,18 @@ Iph vdd pdj dc {iamb} ac 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* Each ambient level is reached in four steps from the one before, without a
-* reset, so every operating point starts from a solved one (DC continuation).
-set prev = 0
+* Each ambient level is reached in steps of at most 1 uA from the one before,
+* without a reset, so every operating point starts from a solved one (DC
+* continuation; larger steps stall the solver at ss_cold).
+* the step counter lives in the const plot (current before any analysis),
+* which every later plot can see
+let iv = 0
 foreach ia 0 1 10 20
-  foreach k 1 2 3 4
-    let iv = ($prev + ($ia - $prev) * $k / 4) * 1e-6
+  while iv < $ia * 1e-6 - 1e-9
+    let iv = iv + 1e-6
     alter Iph dc = $&iv
     op
   end
-  set prev = $ia
   * voltage-injection run: series probe AC 1 V, shunt probe off
   alter @v.xdut.vprb_d[acmag] = 1
   alter @i.xdut.iprb_d[acmag] = 0
