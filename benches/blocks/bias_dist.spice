@@ -12,8 +12,7 @@
 *   vn_*_nv        noise density of vbp_gb and vbn_x at 100 kHz and 1 MHz
 *   off_*          en low: line voltages and load currents
 *   t_set_*_us     time after en rises until a line stays within 1 mV of its
-*                  final value (g2: within 2 mV of vg2; currents: within 1 %);
-*                  t_window_us: end of the wake-up window (filters bypassed)
+*                  final value (g2: within 2 mV of vg2; currents: within 1 %)
 .include hdr.spice
 .include bias_dist.spice
 
@@ -161,10 +160,8 @@ print off_i_m3_ua off_i_m4_ua off_i_m5_ua off_i_buf_ua off_i_srv_ua off_idd_ua
 * ---- wake-up: en rises at 2 us
 let half = v(vdd)/2
 set halfv = $&half
-tran 20n 40u
-* settled = within 1 mV (currents: 1 %) of the value at the end of the run; the
-* lines behind the pseudo-resistors then move on by their leakage offset
-* (gb_line_offset_mv, x_line_offset_mv) with the filter time constant (ms)
+tran 20n 100u
+* settled = within 1 mV (currents: 1 %) of the value at the end of the run
 let nend = length(time)-1
 let e_gb = abs(v(vbp_gb) - v(vbp_gb)[nend])
 let e_cas = abs(v(vbn_cas) - v(vbn_cas)[nend])
@@ -182,17 +179,15 @@ meas tran t_buf when e_buf=1m cross=last
 meas tran t_g2 when e_g2=2m cross=last
 meas tran t_im3 when e_im3=0.01 cross=last
 meas tran t_im5 when e_im5=0.01 cross=last
-meas tran t_win when v(x1.byp)=$halfv fall=last
 let t_set_gb_us = (t_gb-2u)*1e6
 let t_set_cas_us = (t_cas-2u)*1e6
 let t_set_x_us = (t_x-2u)*1e6
 let t_set_xc_us = (t_xc-2u)*1e6
 let t_set_buf_us = (t_buf-2u)*1e6
 let t_set_g2_us = (t_g2-2u)*1e6
-let t_window_us = (t_win-2u)*1e6
 let t_set_i_m3_us = (t_im3-2u)*1e6
 let t_set_i_m5_us = (t_im5-2u)*1e6
 let g2_err_end_mv = (v(g2)[nend] - v(vg2)[nend])*1e3
-print t_window_us t_set_gb_us t_set_cas_us t_set_x_us t_set_xc_us t_set_buf_us t_set_g2_us t_set_i_m3_us t_set_i_m5_us g2_err_end_mv
+print t_set_gb_us t_set_cas_us t_set_x_us t_set_xc_us t_set_buf_us t_set_g2_us t_set_i_m3_us t_set_i_m5_us g2_err_end_mv
 .endc
 .end

@@ -62,3 +62,63 @@ of the receiver as committed at that time.
     subcircuit parameter named `sgn` shadows ngspice's built-in `sgn()`, and the
     expression `{sgn*gm}` evaluated to 0 without a warning. Fix: renamed `pol`.
     Run: `ngspice -b tests/cases/loops.cir`.
+12. **Model bin missing at ss.** Symptom: every ss_cold run of the whole
+    receiver failed its operating point ("Fatal: Pclm is not positive"). Cause:
+    pfet_01v8 (and hvt) with W = 0.42 and L = 20 has no valid model at the ss
+    corners. Fix: W = 0.5 for the long devices of the servo's tail chain. Run:
+    first whole `signoff run signoff/tia.toml`.
+13. **Servo stuck at a range limit at high supply.** Symptom: at ff_cold zero
+    ambient, in = 24 mV and d1 = vdd (Zt 76 dBOhm); three of 30 mismatch samples at
+    70-75 dBOhm. Cause: the NMOS V->I needed vc below ~0.85 V for zero sink while
+    the OTA output cannot go below its tail node, which rises with vdd; with
+    mismatch, an OTA offset above the 25 mV that the /20 divider passes locks the
+    servo at full sink. Fix: a PMOS V->I referred to vdd (zero sink with vc near
+    vdd, like the OTA's range), a larger OTA load mirror (offset ~3 mV), Cs
+    returned to a replica of the V->I. Run: `signoff run signoff/tia.toml` (second).
+14. **Supply current read in a dead state.** Symptom: bench supply read 159-186 uA
+    with d1 at vdd at the end of the run. Cause: a slew assist charged Cs fast
+    while the sink mirror's filter capacitor (Cf) was still charging from zero, so
+    the servo overshot into full sink and then recovered at 6 mV/ms. Fix: no slew
+    assist; Cs returns to a replica node so the servo powers up near its
+    zero-ambient point; the bench runs 40 ms. Run: `signoff sim signoff/tia.toml
+    supply --corner tt`.
+15. **Bias lines held at the rail for milliseconds.** Symptom: bench supply read
+    230 uA with vbp_gb at vdd 12 ms after power-up. Cause: the M3 and M5 lines were
+    filtered by GOhm pseudo-resistors, bypassed only during a window that starts
+    on an en edge; a supply ramp with en following it never opened the window.
+    Fix: plain res_high_po RC filters (78 kHz and 20 kHz corners): above the
+    corner their noise falls as 1/f while the input stage turns voltage noise
+    into current as f, so referred to the input each adds ~0.05 pA/rtHz. Run:
+    `signoff sim signoff/tia.toml supply --corner tt`.
+16. **Operating points that the solver could not find at ss_cold.** Symptom: at
+    ss_cold, with 10-20 uA of ambient, ngspice's gmin and source stepping failed and
+    the transient-op fallback left d1 at 15 mV (Zt ~ 10 dBOhm, |T| never 1). Cause,
+    found by swapping blocks for ideal sources: nodes with no DC path but pA
+    leakage, first the middle nodes of the reference's three-device start-up
+    pull-up; with an ideal reference every step converged. Fix: one start-up
+    pull-up device; the benches reach each ambient level in steps of at most
+    1 uA (0.5 uA in noise) from a solved point. Not fixed: the noise bench's 10 uA
+    point at ss_cold still fails (a stretch figure), and the servo run at ss_cold
+    still logs three failed steppings. Run: `signoff sim signoff/tia.toml servo
+    --corner ss_cold` and the decks derived from its run folder.
+17. **A one-device g2 pseudo-resistor did not help the solver.** Tried and
+    reverted: a single-device g2 pseudo-resistor made the ss_cold servo run worse
+    (30 failed steppings instead of 3), so the two-device pseudo-resistor stays.
+    Run: `signoff sim signoff/tia.toml servo --corner ss_cold`.
+18. **Reference, start-up v1 did not start at ss.** Symptom: no start within
+    100 us after an en edge at ss, none on a 1 ms ramp at ss_cold (20 pA). Cause:
+    two hvt thresholds in series at 1.62 V passed only pA. Fix: the pull-up gated
+    by vnc, no diode. Run: block deck benches/blocks/cgm_ref.spice at ss_cold.
+19. **Reference, stuck low-current state.** Symptom: at tt below 1.55 V the
+    reference could sit at 32 nA; on a 1 ms ramp it reached half current only at
+    1.58 V. Cause: the cascode headroom scaled with the current, leaving M3 6 mV
+    of V_DS. Fix: the cascode-bias replicas run at a higher current density than
+    the cascodes. Run: block deck, 1 ms ramp at tt.
+20. **Reference output leaked with en low.** Symptom: 3.5 nA at ff_hot. Cause:
+    lvt output devices. Fix: regular-Vt cascodes. Run: block deck, en low, ff_hot.
+21. **Mirror ratio off by the narrow-width effect.** Symptom: an nfet W=10 nf=1
+    gave 5.7x a W=2 unit instead of 5x in bias_dist. Fix: equal-width unit devices.
+    Run: block deck benches/blocks/bias_dist.spice at tt.
+22. **M3 short of current at ss_cold.** Symptom: 179 uA instead of 200 uA. Cause:
+    the vbp_gb sink ran at V_DS = 0.17 V. Fix: a wide L=4 sink diode and sinks
+    (194 uA now). Run: block deck at ss_cold.

@@ -1,0 +1,96 @@
+# skora-lumen: photodiode receiver for a pulse-oximetry chip (SKY130)
+
+The photodiode receiver of a wrist-worn pulse-oximetry and heart-rate chip, on
+SKY130 transistors: a capacitive-feedback transimpedance amplifier. A cascoded
+common-source input stage holds the photodiode's anode at a virtual ground, the
+signal current flows through C2, and the follower drives C1 so that the current
+into R2 is G = 1 + C1/C2 = 5 times the photocurrent. The gain G adds no noise:
+R2's noise reaches the input divided by G (after "A design methodology for
+programmable-gain low-noise TIA in CMOS", section 2, eq. 1, 2 and 11). Around
+the core sit a constant-gm reference with a start-up that senses the DC state,
+bias distribution with filtered gate lines and a pseudo-resistor, an
+ambient-current servo that sinks up to 20 uA of DC photocurrent at the input, and
+a source-follower buffer into the ADC's 2 pF sampling capacitor. Supply 1.62 to
+1.98 V, 0 to 70 C; `en` is a pin. This is a first cut: every block is a
+schematic (no layout yet, no Verilog-A model yet).
+
+```
+                 vdd
+                  |   photodiode (2 pF; photocurrent flows into in)
+                  |
+  in ---+--[M1 + M4 cascode]-- d1 --||Cc-- g2 --[M2 follower]-- out1 --[out_buf]--> out (ADC 2 pF)
+        |   load R1 (1/5) + M3 (4/5)            |  x                R2 to vdd
+        +-- C2 -- xc2 ==probe== x -- C1 -- vss  +-- M5/M5c sink
+        |
+        +-- amb_sink: R_B from V_b1; servo senses d1 ==probe== d1s, sinks ambient at in;
+            en low clamps in to vss
+
+  cgm_ref --ibn/ibp--> bias_dist --RC-filtered gate lines--> tia_core, out_buf, amb_sink
+  (start-up, en)        vg2 --pseudo-resistor--> g2
+```
+
+## Results
+
+Every locked row of the specification, from the last whole run of
+`signoff run signoff/tia.toml` (schematics of all five blocks with estimated wire
+loads, no layout; five corners: tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ss_hot 1.62 V
+70 C, ff_cold 1.98 V 0 C, ff_hot 1.98 V 70 C; mismatch: 30 fixed seeds at tt).
+Verdict of that run: SIGNOFF OPEN (the model rows are pending: the model is not
+built yet).
+
+| row | limit | tt | worst corner | bench | from |
+|---|---|---|---|---|---|
+| zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.3 | 101.4 (ss_hot) | ac | schematic |
+| zt_mid_mismatch: the same, 30 samples at tt | 94 to 103 dBOhm | 99.8 to 100.6 | 99.8 (sample) | ac | schematic |
+| bw_upper: upper -3 dB corner | >= 10 MHz | 35.3 | 28.0 (ss_cold) | ac | schematic |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.858 | 0.927 (ss_hot) | noise | schematic |
+| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | 0.08 | 0.39 (ff_hot) | ambient | schematic |
+| pm_tia: loop phase margin, every crossing | >= 55 deg | 77.6 | 71.6 (ff_hot) | loop | schematic |
+| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 76.7 | 69.3 (ff_hot) | servo | schematic |
+| startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0 | 0.0 | startup | schematic |
+| startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | schematic |
+| idd: supply current at tt (rated at tt only) | <= 600 uA | 451 | (584 at ff_hot, not a limit) | supply | schematic |
+| pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.4 | 101.4 (ss_hot) | pulse | schematic |
+| train_min: lowest pulse on 10 uA ambient (tt) | >= 94 dBOhm | 100.3 | tt only | train | schematic |
+| train_max: highest pulse on 10 uA ambient (tt) | <= 103 dBOhm | 100.4 | tt only | train | schematic |
+| model_zt, model_agree | 94 to 103 dBOhm; +-1 dB | not built | - | model | pending |
+| f_low (stretch): lower -3 dB corner | <= 5 kHz | 2.8 | 4.5 (ff_hot) | ac | schematic |
+| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 1.79 | 1.96 (ff_hot); ss_cold invalid, see below | noise | schematic |
+
+At ss_cold the noise bench's 10 uA operating point does not converge in ngspice
+(the solver ends on a transient-op state) and the stretch figure printed there
+(~39000 pA/rtHz) is not a measurement; the zero-ambient figure of the same run
+is. The project's own guard rows (design review, `docs/review.md`) are in
+`signoff/tia.toml`; all are met in that run. The datasheet (`docs/datasheet.md`)
+has the curves, the noise breakdown and the figures that are not rows.
+
+## Commands
+
+    make sim     # the whole receiver at typical: pulse and ac, figures printed
+    make test    # what CI runs: deps, netlist, pytest, signoff run on each configuration
+
+`make test` needs xschem, ngspice and `signoff` on the PATH (the machine image
+provides them) and installs the Python packages it uses. `signoff` is the
+project's sign-off tool: it runs the benches at every corner and holds each
+figure to the locked specification. Its last line decides: only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means every failure is on the pending list
+(`signoff/pending`), which CI prints; SIGNOFF FAIL or ERROR fails CI.
+
+Other targets: `make netlist` (xschem leaves to build/netlist/, headless),
+`make plots` (the datasheet curves from the last whole run), `make pytest`.
+
+## Layout of the repository
+
+- `xschem/`: the five leaf blocks as xschem schematics (`tia_core`, `cgm_ref`,
+  `bias_dist`, `amb_sink`, `out_buf`), each with a symbol; every device has the
+  reason for its size beside it.
+- `spice/tia.spice`: the top level, hand-written, with the loop probes.
+- `benches/`: plain ngspice decks, one per bench; `benches/photodiode.spice` is
+  the bench photodiode; `benches/blocks/` holds block decks used while a block
+  is designed (run from a folder holding the corner header from
+  `benches/blocks/header.sh` and the block's netlist).
+- `meas/`: the Python measurements the benches call as `post`; tests in `tests/`.
+- `signoff/`: the configuration, the locked limits (an unchanged copy) and the
+  pending list.
+- `docs/`: datasheet, design-review table, failures met on the way, plots.
+- `tools/plots.py`: makes the datasheet PNGs from a signoff run.
