@@ -32,6 +32,22 @@ def ngspice(deck, where):
     return where
 
 
+def write_contrib(path, f1=1e5, f2=1e7):
+    """An integrated-noise listing as ngspice's `print all` writes it, over f1..f2:
+    a MOS at 0.5 pA/rtHz (its own sub-lines included), a kit resistor whose body and
+    head parts are 0.3 and 0.4 pA/rtHz (0.5 together), and the total."""
+    bw = math.sqrt(f2 - f1)
+    lines = [f"inoise_total = {1.0e-12 * bw:.7e}",
+             f"inoise_total.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8 = {0.5e-12 * bw:.7e}",
+             f"inoise_total.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.id = {0.45e-12 * bw:.7e}",
+             f"inoise_total.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8.1overf = {0.2e-12 * bw:.7e}",
+             f"inoise_total_r.xdut.xcore.xr2.x0.rbody = {0.3e-12 * bw:.7e}",
+             f"inoise_total_r.xdut.xcore.xr2.x0.rbody_thermal = {0.3e-12 * bw:.7e}",
+             f"inoise_total_r.xdut.xcore.xr2.x0.rhead = {0.4e-12 * bw:.7e}",
+             f"onoise_total = {1e-6:.7e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def post(module, sdir, *args):
     """Run `python3 -m meas.<module>` from the project root with SIGNOFF_DIR=sdir."""
     env = dict(os.environ, SIGNOFF_DIR=str(sdir), OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
@@ -211,8 +227,11 @@ def test_noise_cli(tmp_path):
     pink = 2e-12 * np.sqrt(1e6 / f)
     write(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], f, white)
     write(tmp_path / "noise_amb.txt", ["frequency", "inoise_spectrum"], f, pink)
+    write_contrib(tmp_path / "noise_contrib.txt")
     f1, f2 = 1e5, 1e7
     figs = figures(post("noise", tmp_path))
+    assert figs["nc_xcore_xm1_pa"] == pytest.approx(0.5, rel=1e-4)
+    assert figs["nc_xcore_xr2_pa"] == pytest.approx(0.5, rel=1e-4)
     white_rms = 1e-12 * math.sqrt(1 + (f2 ** 3 - f1 ** 3) / 3e12 / (f2 - f1))
     pink_rms = 2e-12 * math.sqrt(1e6 * math.log(f2 / f1) / (f2 - f1))
     assert figs["in_rms_pa"] == pytest.approx(white_rms * 1e12, rel=0.005)
@@ -444,6 +463,7 @@ def good_inputs(module, d, loops):
         f = np.logspace(2, 8, 61)
         for name in ("noise.txt", "noise_amb.txt"):
             write(d / name, ["frequency", "inoise_spectrum"], f, np.full_like(f, 1e-12))
+        write_contrib(d / "noise_contrib.txt")
         return [], "noise_amb.txt", "noise"
     if module == "loop":
         loop_set(loops, d)
@@ -520,3 +540,24 @@ def test_requires_signoff_dir():
     out = subprocess.run([sys.executable, "-m", "meas.ac"], cwd=ROOT, env=env,
                          capture_output=True, text=True, timeout=60)
     assert out.returncode != 0 and out.stdout == "" and "SIGNOFF_DIR" in out.stderr
+
+
+def test_noise_contributions(tmp_path):
+    """Per-device densities from an integrated-noise listing: a MOS by its total line
+    only, a resistor's parts added in power; a listing with no total, a line that is
+    not a number, or no file at all is refused."""
+    path = tmp_path / "c.txt"
+    write_contrib(path)
+    c = lib.noise_contributions(path, 1e5, 1e7)
+    assert c["xdut.xcore.xm1"] == pytest.approx(0.5e-12, rel=1e-4)
+    assert c["xdut.xcore.xr2"] == pytest.approx(0.5e-12, rel=1e-4)
+    assert c["total"] == pytest.approx(1.0e-12, rel=1e-4)
+    assert set(c) == {"xdut.xcore.xm1", "xdut.xcore.xr2", "total"}
+    path.write_text(path.read_text().replace("inoise_total = ", "inoise_sum = "))
+    with pytest.raises(lib.MeasError, match="no inoise_total"):
+        lib.noise_contributions(path, 1e5, 1e7)
+    path.write_text("inoise_total = 1e-9\ninoise_total.m.xdut.xm1.model = abc\n")
+    with pytest.raises(lib.MeasError, match="not a number"):
+        lib.noise_contributions(path, 1e5, 1e7)
+    with pytest.raises(lib.MeasError, match="cannot read"):
+        lib.noise_contributions(tmp_path / "absent.txt", 1e5, 1e7)
