@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 1580 400 0 0 {name=l40 lab=ib_srv}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l42 lab=vss}
 T {Md1: ~25 nA (1 uA x W/L ratio) for the tail chain; W=0.5 (the 0.42 bin fails at ss)} 1660 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=Mpd W=40 L=1 nf=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=Mpd W=70 L=1 nf=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 630 0 1 {name=l43 lab=pd1}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l44 lab=pd1}
 C {devices/lab_pin.sym} 120 570 0 1 {name=l45 lab=vdd}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 620 630 0 1 {name=l47 lab=nd2}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l48 lab=pd1}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 620 600 0 1 {name=l50 lab=vdd}
-T {Mpo: ~0.25 nA (W/L 1/1600 of Mpd) sets the OTA tail; W=0.5 (the 0.42 bin fails at ss)} 660 580 0 0 0.2 0.2 {}
+T {Mpo: ~0.15 nA (W/L 1/2800 of Mpd) sets the OTA tail; W=0.5 (the 0.42 bin fails at ss)} 660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=Mnd W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 570 0 1 {name=l51 lab=nd2}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l52 lab=nd2}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1620 570 0 1 {name=l55 lab=tl}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l56 lab=nd2}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l58 lab=vss}
-T {Mtl OTA tail ~0.3 nA: pair gm ~4 nS; with the /20 divider and Cs the servo crosses near 1 kHz at 10-20 uA, below f_L/2 (F1)} 1660 580 0 0 0.2 0.2 {}
+T {Mtl OTA tail ~0.15 nA: pair gm ~2 nS; with the /20 divider and Cs the servo crosses near 0.7-1.2 kHz at 20 uA, about f_L/3 (F1)} 1660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=Mpa W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 770 0 1 {name=l59 lab=da}
 C {devices/lab_pin.sym} 80 800 0 0 {name=l60 lab=p}
