@@ -97,10 +97,12 @@ of the receiver as committed at that time.
     leakage, first the middle nodes of the reference's three-device start-up
     pull-up; with an ideal reference every step converged. Fix: one start-up
     pull-up device; the benches reach each ambient level in steps of at most
-    1 uA (0.5 uA in noise) from a solved point. Not fixed: the noise bench's 10 uA
-    point at ss_cold still fails (a stretch figure), and the servo run at ss_cold
-    still logs three failed steppings. Run: `signoff sim signoff/tia.toml servo
-    --corner ss_cold` and the decks derived from its run folder.
+    1 uA (0.5 uA in noise) from a solved point. Not fixed at the root: at ss_cold
+    the noise and servo runs still log failed steppings on the way (3 and 6 in
+    the last whole run) before their final points converge; with the servo's
+    tail at 0.5 nA the noise run's 10 uA point did not converge at all and printed
+    39000 pA/rtHz. Run: `signoff sim signoff/tia.toml servo --corner ss_cold` and
+    the decks derived from its run folder.
 17. **A one-device g2 pseudo-resistor did not help the solver.** Tried and
     reverted: a single-device g2 pseudo-resistor made the ss_cold servo run worse
     (30 failed steppings instead of 3), so the two-device pseudo-resistor stays.
