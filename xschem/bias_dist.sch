@@ -353,3 +353,22 @@ C {devices/lab_pin.sym} 7180 1750 0 0 {name=l205 lab=en}
 C {devices/lab_pin.sym} 7220 1720 0 1 {name=l206 lab=vg2}
 C {devices/lab_pin.sym} 7220 1750 0 1 {name=l207 lab=vdd}
 T {MPY W=1 L=0.15: en low: g2 tied to vg2 (vdd while en is low), so it leaves from a defined point} 7310 1740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 100 2400 0 0 {name=Cw_ibn m=1 value=15f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 100 2370 0 1 {name=lw_ibn_p lab=ibn}
+C {devices/lab_pin.sym} 100 2430 0 1 {name=lw_ibn_m lab=vss}
+C {devices/capa.sym} 260 2400 0 0 {name=Cw_ibp m=1 value=20f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 260 2370 0 1 {name=lw_ibp_p lab=ibp}
+C {devices/lab_pin.sym} 260 2430 0 1 {name=lw_ibp_m lab=vss}
+C {devices/capa.sym} 420 2400 0 0 {name=Cw_ngb m=1 value=15f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 420 2370 0 1 {name=lw_ngb_p lab=ngb}
+C {devices/lab_pin.sym} 420 2430 0 1 {name=lw_ngb_m lab=vss}
+C {devices/capa.sym} 580 2400 0 0 {name=Cw_dgb m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 580 2370 0 1 {name=lw_dgb_p lab=dgb}
+C {devices/lab_pin.sym} 580 2430 0 1 {name=lw_dgb_m lab=vss}
+C {devices/capa.sym} 740 2400 0 0 {name=Cw_dx m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 740 2370 0 1 {name=lw_dx_p lab=dx}
+C {devices/lab_pin.sym} 740 2430 0 1 {name=lw_dx_m lab=vss}
+C {devices/capa.sym} 900 2400 0 0 {name=Cw_pg2 m=1 value=5f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 900 2370 0 1 {name=lw_pg2_p lab=pg2}
+C {devices/lab_pin.sym} 900 2430 0 1 {name=lw_pg2_m lab=vss}
+T {estimated wire loads on the long nets (ibn, ibp, ngb, dgb, dx, pg2); they go once the block is drawn} 100 2320 0 0 0.25 0.25 {}

@@ -187,3 +187,19 @@ C {devices/iopin.sym} 240 2380 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 440 2380 0 0 {name=p3 lab=en}
 C {devices/opin.sym} 640 2380 0 0 {name=p4 lab=ibn}
 C {devices/opin.sym} 840 2380 0 0 {name=p5 lab=ibp}
+C {devices/capa.sym} 100 1600 0 0 {name=Cw_nb m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 100 1570 0 1 {name=lw_nb_p lab=nb}
+C {devices/lab_pin.sym} 100 1630 0 1 {name=lw_nb_m lab=vss}
+C {devices/capa.sym} 260 1600 0 0 {name=Cw_pb m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 260 1570 0 1 {name=lw_pb_p lab=pb}
+C {devices/lab_pin.sym} 260 1630 0 1 {name=lw_pb_m lab=vss}
+C {devices/capa.sym} 420 1600 0 0 {name=Cw_vnc m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 420 1570 0 1 {name=lw_vnc_p lab=vnc}
+C {devices/lab_pin.sym} 420 1630 0 1 {name=lw_vnc_m lab=vss}
+C {devices/capa.sym} 580 1600 0 0 {name=Cw_vpc m=1 value=10f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 580 1570 0 1 {name=lw_vpc_p lab=vpc}
+C {devices/lab_pin.sym} 580 1630 0 1 {name=lw_vpc_m lab=vss}
+C {devices/capa.sym} 740 1600 0 0 {name=Cw_x m=1 value=5f footprint=1206 device="estimated wire load"}
+C {devices/lab_pin.sym} 740 1570 0 1 {name=lw_x_p lab=x}
+C {devices/lab_pin.sym} 740 1630 0 1 {name=lw_x_m lab=vss}
+T {estimated wire loads on the long nets (nb, pb, vnc, vpc, x); they go once the block is drawn} 100 1520 0 0 0.25 0.25 {}

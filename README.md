@@ -43,7 +43,7 @@ built yet).
 | zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.3 | 101.4 (ss_hot) | ac | schematic |
 | zt_mid_mismatch: the same, 30 samples at tt | 94 to 103 dBOhm | 99.8 to 100.6 | 99.8 (sample) | ac | schematic |
 | bw_upper: upper -3 dB corner | >= 10 MHz | 35.5 | 28.5 (ss_cold) | ac | schematic |
-| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.857 | 0.927 (ss_hot) | noise | schematic |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.857 | 0.926 (ss_hot) | noise | schematic |
 | zt_ambient: shift with 10 uA ambient | -1 to 1 dB | 0.08 | 0.48 (ff_hot) | ambient | schematic |
 | pm_tia: loop phase margin, every crossing | >= 55 deg | 78.6 | 75.0 (ff_hot) | loop | schematic |
 | pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 79.3 | 72.2 (ff_hot) | servo | schematic |
