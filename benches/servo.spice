@@ -10,7 +10,7 @@ Iph vdd pdj dc {iamb} ac 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* Each ambient level is reached in steps of at most 1 uA from the one before,
+* Each ambient level is reached in steps of 0.5 uA from the one before,
 * without a reset, so every operating point starts from a solved one (DC
 * continuation; larger steps stall the solver at ss_cold).
 * the step counter lives in the const plot (current before any analysis),
@@ -18,7 +18,7 @@ option numdgt=7
 let iv = 0
 foreach ia 0 1 10 20
   while iv < $ia * 1e-6 - 1e-9
-    let iv = iv + 1e-6
+    let iv = iv + 0.5e-6
     alter Iph dc = $&iv
     op
   end

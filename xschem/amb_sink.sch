@@ -52,11 +52,11 @@ C {devices/lab_pin.sym} 1080 200 0 0 {name=l25 lab=ib_srv}
 C {devices/lab_pin.sym} 1120 230 0 1 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 1120 200 0 1 {name=l27 lab=vss}
 T {Mt: 1 uA through Rt sets the d1 target} 1160 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 200 0 0 {name=Rt L=480 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 200 0 0 {name=Rt L=650 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 170 0 1 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1600 230 0 1 {name=l29 lab=vt}
 C {devices/lab_pin.sym} 1580 200 0 0 {name=l30 lab=vss}
-T {Rt: target for d1 = vdd - ~0.5 V, the drop R1 should carry (res_high_po like R1, so it follows R1 over corners)} 1660 180 0 0 0.2 0.2 {}
+T {Rt: target for d1 = vdd - ~0.55 V, the drop R1 should carry: M3 needs its V_DSAT (0.35-0.41 V) plus room (res_high_po like R1, so it follows R1 over corners)} 1660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=Ct model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 370 0 1 {name=l31 lab=vt}
 C {devices/lab_pin.sym} 100 430 0 1 {name=l32 lab=vdd}
@@ -125,10 +125,10 @@ C {devices/lab_pin.sym} 1580 800 0 0 {name=l72 lab=da}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l74 lab=vdd}
 T {Mlb mirror output into vc} 1660 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=Cs model=cap_mim_m3_1 W=141 L=141 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=Cs model=cap_mim_m3_1 W=173 L=173 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 970 0 1 {name=l75 lab=vc}
 C {devices/lab_pin.sym} 100 1030 0 1 {name=l76 lab=vrep}
-T {Cs 40 pF integrating capacitor to vrep: uncharged at power-up, so vc starts at vrep, near its zero-ambient point; with ~0.35 nS effective gm the servo crosses near 1 kHz} 160 980 0 0 0.2 0.2 {}
+T {Cs 60 pF integrating capacitor to vrep: uncharged at power-up, so vc starts at vrep, near its zero-ambient point; with ~0.35 nS effective gm the servo crosses near 1 kHz} 160 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=Mrep W=160 L=4 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l77 lab=vrep}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l78 lab=vrep}
