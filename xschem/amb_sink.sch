@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {amb_sink: input bias R_B from V_b1; ambient-current servo: d1 against a replica target, OTA into Cs (to vdd), PMOS V->I, x16 sink mirror; slew assist; en clamp of in} 0 -260 0 0 0.4 0.4 {}
+T {amb_sink: input bias R_B from V_b1; ambient-current servo: d1 against a replica target, OTA into Cs (returned to a replica of the V->I), PMOS V->I, x16 sink mirror; en clamp of in} 0 -260 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=en}
@@ -94,13 +94,13 @@ C {devices/lab_pin.sym} 1120 570 0 1 {name=l51 lab=nd2}
 C {devices/lab_pin.sym} 1080 600 0 0 {name=l52 lab=nd2}
 C {devices/lab_pin.sym} 1120 630 0 1 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1120 600 0 1 {name=l54 lab=vss}
-T {Mnd NMOS diode at ~0.5 nA} 1160 580 0 0 0.2 0.2 {}
+T {Mnd NMOS diode at ~0.15 nA} 1160 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mtl W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 570 0 1 {name=l55 lab=tl}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l56 lab=nd2}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l58 lab=vss}
-T {Mtl OTA tail ~0.15 nA: pair gm ~2 nS; with the /20 divider and Cs the servo crosses near 0.7-1.2 kHz at 20 uA, about f_L/3 (F1)} 1660 580 0 0 0.2 0.2 {}
+T {Mtl OTA tail ~0.15 nA: pair gm ~2 nS; with the /20 divider and Cs the servo crosses at 0.5-1.0 kHz at 20 uA, at most f_L/3 (F1)} 1660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 800 0 0 {name=Mpa W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 770 0 1 {name=l59 lab=da}
 C {devices/lab_pin.sym} 80 800 0 0 {name=l60 lab=p}
@@ -128,13 +128,13 @@ T {Mlb mirror output into vc} 1660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=Cs model=cap_mim_m3_1 W=173 L=173 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 970 0 1 {name=l75 lab=vc}
 C {devices/lab_pin.sym} 100 1030 0 1 {name=l76 lab=vrep}
-T {Cs 60 pF integrating capacitor to vrep: uncharged at power-up, so vc starts at vrep, near its zero-ambient point; with ~0.35 nS effective gm the servo crosses near 1 kHz} 160 980 0 0 0.2 0.2 {}
+T {Cs 60 pF integrating capacitor to vrep: uncharged at power-up, so vc starts at vrep, near its zero-ambient point; with ~0.1 nS effective gm (pair gm / 20) the servo crosses below f_L/3 at every ambient level} 160 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=Mrep W=160 L=4 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 1030 0 1 {name=l77 lab=vrep}
 C {devices/lab_pin.sym} 580 1000 0 0 {name=l78 lab=vrep}
 C {devices/lab_pin.sym} 620 970 0 1 {name=l79 lab=vdd}
 C {devices/lab_pin.sym} 620 1000 0 1 {name=l80 lab=vdd}
-T {Mrep replica of Mvi at 10x its width and ~12 nA: vrep is the vc at which the V->I gives ~5 nA, a sink near its zero-ambient idle; 1/gm ~0.4 MOhm keeps the Cs return stiff (zero above 10 kHz)} 660 980 0 0 0.2 0.2 {}
+T {Mrep replica of Mvi at 10x its width and ~12 nA: vrep is a vc at which the sink stays near its zero-ambient idle; 1/gm ~0.4 MOhm keeps the Cs return stiff (zero above 10 kHz)} 660 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1000 0 0 {name=Mrs W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 970 0 1 {name=l81 lab=vrep}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=l82 lab=ib_srv}

@@ -40,22 +40,22 @@ built yet).
 
 | row | limit | tt | worst corner | bench | from |
 |---|---|---|---|---|---|
-| zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.3 | 101.4 (ss_hot) | ac | schematic |
-| zt_mid_mismatch: the same, 30 samples at tt | 94 to 103 dBOhm | 99.8 to 100.6 | 99.8 (sample) | ac | schematic |
-| bw_upper: upper -3 dB corner | >= 10 MHz | 35.5 | 28.5 (ss_cold) | ac | schematic |
-| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.857 | 0.926 (ss_hot) | noise | schematic |
-| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | 0.08 | 0.48 (ff_hot) | ambient | schematic |
-| pm_tia: loop phase margin, every crossing | >= 55 deg | 78.6 | 75.0 (ff_hot) | loop | schematic |
-| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 79.3 | 72.2 (ff_hot) | servo | schematic |
+| zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 101.5 (ss_hot) | ac | schematic |
+| zt_mid_mismatch: the same, 30 samples at tt | 94 to 103 dBOhm | 100.3 to 100.6 | 100.3 (a sample) | ac | schematic |
+| bw_upper: upper -3 dB corner | >= 10 MHz | 45.2 | 36.9 (ss_cold) | ac | schematic |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.836 | 0.904 (ss_hot) | noise | schematic |
+| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | 0.02 | 0.11 (ff_hot) | ambient | schematic |
+| pm_tia: loop phase margin, every crossing | >= 55 deg | 75.4 | 73.1 (ss_hot) | loop | schematic |
+| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 83.8 | 79.4 (ff_hot) | servo | schematic |
 | startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0 | 0.0 | startup | schematic |
 | startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | schematic |
-| idd: supply current at tt (rated at tt only) | <= 600 uA | 449 | (579 at ff_hot, not a limit) | supply | schematic |
+| idd: supply current at tt (rated at tt only) | <= 600 uA | 480 | (616 at ff_hot, not a limit) | supply | schematic |
 | pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.4 | 101.4 (ss_hot) | pulse | schematic |
 | train_min: lowest pulse on 10 uA ambient (tt) | >= 94 dBOhm | 100.3 | tt only | train | schematic |
 | train_max: highest pulse on 10 uA ambient (tt) | <= 103 dBOhm | 100.4 | tt only | train | schematic |
 | model_zt, model_agree | 94 to 103 dBOhm; +-1 dB | not built | - | model | pending |
-| f_low (stretch): lower -3 dB corner | <= 5 kHz | 2.8 | 4.8 (ff_hot) | ac | schematic |
-| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 1.79 | 1.96 (ff_hot) | noise | schematic |
+| f_low (stretch): lower -3 dB corner | <= 5 kHz | 2.2 | 3.0 (ff_cold) | ac | schematic |
+| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 1.78 | 1.95 (ff_hot) | noise | schematic |
 
 At ss_cold some of the ambient runs (noise, servo) log failed gmin and source
 stepping on the way to their operating points before they converge (see

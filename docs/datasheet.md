@@ -20,30 +20,30 @@ that signoff run.
 
 | figure | tt | range over the five corners | bench |
 |---|---|---|---|
-| transimpedance at 1 MHz | 100.3 dBOhm | 99.0 (ff_cold) to 101.4 (ss_hot) | ac |
-| transimpedance, 30 mismatch samples at tt | 99.8 to 100.6 dBOhm | - | ac |
-| upper -3 dB corner | 35.5 MHz | 28.5 (ss_cold) to 36.4 | ac |
-| lower -3 dB corner | 2.8 kHz | 2.0 (ss_hot) to 4.8 (ff_hot) | ac |
-| input noise, RMS 100 kHz-10 MHz, no ambient | 0.86 pA/rtHz | 0.83 to 0.93 (ss_hot) | noise |
-| input noise with 10 uA ambient (photocurrent shot noise excluded) | 1.79 pA/rtHz | 1.68 to 1.96 (ff_hot) | noise |
-| Zt shift at 10 uA ambient | +0.08 dB | +0.04 to +0.48 (ff_hot) | ambient |
-| feedback loop: phase margin (worst crossing) | 78.6 deg | 75.0 (ff_hot) to 81.8 | loop |
-| feedback loop: unity crossing f_c | 27.2 MHz | 21.7 (ss_cold) to 27.4 | loop |
-| feedback loop: low crossing f_L | 3.1 kHz | 2.2 (ss_hot) to 5.6 (ff_hot) | loop |
-| d1 pole | 96 MHz | 79 (ss_hot) to 143 | loop |
-| servo phase margin, 0-10 uA | 79.3 deg | 72.2 (ff_hot) to 80.8 | servo |
-| servo phase margin, 20 uA | 76.9 deg | 68.7 (ff_hot) to 78.1 | servo |
-| servo crossover at 0 / 1 / 10 / 20 uA | 15 / 151 / 720 / 942 Hz | 20 uA: 717 to 1421 Hz, 0.21-0.33 of f_L | servo |
-| pulse, 0.5 uA x 1 us | 100.4 dBOhm | 99.1 to 101.4 | pulse |
+| transimpedance at 1 MHz | 100.5 dBOhm | 99.3 (ff_cold) to 101.5 (ss_hot) | ac |
+| transimpedance, 30 mismatch samples at tt | 100.3 to 100.6 dBOhm | - | ac |
+| upper -3 dB corner | 45.2 MHz | 36.9 (ss_cold) to 50.7 | ac |
+| lower -3 dB corner | 2.2 kHz | 1.7 (ss_hot) to 3.0 (ff_cold) | ac |
+| input noise, RMS 100 kHz-10 MHz, no ambient | 0.84 pA/rtHz | 0.81 to 0.90 (ss_hot) | noise |
+| input noise with 10 uA ambient (photocurrent shot noise excluded) | 1.78 pA/rtHz | 1.67 to 1.95 (ff_hot) | noise |
+| Zt shift at 10 uA ambient | +0.02 dB | +0.01 to +0.11 (ff_hot) | ambient |
+| feedback loop: phase margin (worst crossing) | 75.4 deg | 73.1 (ss_hot) to 77.4 | loop |
+| feedback loop: unity crossing f_c | 34.1 MHz | 27.6 (ss_cold) to 38.9 | loop |
+| feedback loop: low crossing f_L | 2.4 kHz | 1.8 (ss_hot) to 3.3 | loop |
+| d1 pole | 88 MHz | 74 (ss_hot) to 107 | loop |
+| servo phase margin, 0-10 uA | 83.8 deg | 79.4 (ff_hot) to 84.9 | servo |
+| servo phase margin, 20 uA | 82.7 deg | 77.4 (ff_hot) to 84.2 | servo |
+| servo crossover at 0 / 1 / 10 / 20 uA | 10 / 111 / 517 / 672 Hz | 20 uA: 494 to 970 Hz, 0.23-0.30 of f_L | servo |
+| pulse, 0.5 uA x 1 us | 100.4 dBOhm | 99.2 to 101.4 | pulse |
 | pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.3 to 100.4 dBOhm | tt only | train |
-| supply current, zero ambient | 449 uA | 359 (ss_cold) to 579 (ff_hot) | supply |
+| supply current, zero ambient | 480 uA | 384 (ss_cold) to 616 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
 | reference settling after a 10 us ramp, a 1 ms ramp, an en edge | 0 % error from 20 us on | all corners | startup |
-| wake-up (d1 within 50 mV of its final value after power-up) | 20.5 ms | 10.0 to 21.1 ms | supply |
+| wake-up (d1 within 50 mV of its final value after power-up) | 34.5 ms | 26 to 37 ms | supply |
 | en low, 10 uA of light: V(in) | 24 mV | 18 to 34 mV | ambient |
 
 The wake-up time is set by the ambient servo: its integrator moves at about
-4 mV/ms (0.15 nA into 40 pF), and its idle crossover is ~15 Hz. It is a
+2.5 mV/ms (0.15 nA into 60 pF), and its idle crossover is ~10 Hz. It is a
 datasheet figure, not a row; the design review's 5 ms target for an ambient step
 (F9) is not met and not yet measured (`make ambient-step` is not built).
 
@@ -58,39 +58,39 @@ From ngspice's integrated-noise listing (`nc_*` figures of the noise bench):
 
 | source | tt | ss_hot |
 |---|---|---|
-| M1, input device (thermal and flicker) | 0.58 | 0.67 |
-| M5, x sink | 0.36 | 0.37 |
-| Ms, ambient sink at idle current | 0.23 | 0.25 |
-| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.21 | 0.18 |
-| R2 (divided by G) | 0.18 | 0.18 |
-| M3, gain-boost source | 0.17 | 0.20 |
+| M1, input device (thermal and flicker) | 0.56 | 0.65 |
+| M5, x sink | 0.35 | 0.36 |
+| Ms, ambient sink at idle current | 0.22 | 0.24 |
+| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.20 | 0.18 |
+| R2 (divided by G) | 0.17 | 0.17 |
+| M3, gain-boost source | 0.15 | 0.18 |
 | R_B, input bias | 0.16 | 0.16 |
-| total | 0.86 | 0.93 |
+| total | 0.84 | 0.90 |
 
 A lone R2 (res_high_po_0p35, L = 24.3 um) makes the same thermal noise as an
 ideal resistor of its measured value in every corner (ratio 1.000, F10).
 
 ## Operating point and room (bench ac, tt)
 
-in 0.63 V, d1 1.40 V (servo target vdd - ~0.4 V), x 0.91 V, out1 1.53 V.
+in 0.63 V, d1 1.23 V (servo target vdd - ~0.55 V), x 0.91 V, out1 1.53 V.
 V_DS - V_DSAT: follower M2 549 mV, buffer 873 mV; out above the buffer sink's two
 V_DSAT by 438 mV (125 mV at ss_hot, the least). Over the pulse train M5 keeps 148
-mV and its cascode 66 mV (F3). Over 30 mismatch samples at tt d1 spreads from
-1.25 to 1.50 V (the servo's OTA offset, multiplied by its /20 error divider) and
-the upper corner from 18.6 to 47 MHz.
+mV and its cascode 60 mV (F3). Over 30 mismatch samples at tt d1 spreads from
+1.07 to 1.35 V (the servo's OTA offset, multiplied by its /20 error divider) and
+the upper corner from 34.6 to 56.7 MHz.
 
 ## Ambient flicker
 
-|V(d1)/I| at 120 Hz with 10 uA ambient is 127.7 dBOhm at tt (125-132 over the
-corners): 1 uA of 120 Hz lamp flicker would move d1 by ~2.4 V, far beyond its
+|V(d1)/I| at 120 Hz with 10 uA ambient is 131.9 dBOhm at tt (129-136 over the
+corners): 1 uA of 120 Hz lamp flicker would move d1 by ~3.9 V, far beyond its
 room. The type-1 servo, kept below f_L/3 for its phase margin (F1), cannot hold
 d1 against flicker; pulses on flicker are not yet simulated (pending `flicker`).
 
 ## Known limits of this cut
 
 - At ss_cold, some operating points on the way to 10-20 uA of ambient fail
-  ngspice's gmin and source stepping (3 such reports in the noise run, 6 in the
-  servo run) before the next step converges. The benches reach every ambient
+  ngspice's gmin and source stepping (22 such reports in the noise run, 12 in
+  the servo run) before the next step converges. The benches reach every ambient
   level in steps of 1 uA or less from a solved point; the figures of those runs
   are in line with the other corners.
 - The model, the drawn core and the planted faults are not built
