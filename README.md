@@ -51,8 +51,8 @@ built yet).
 | startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | schematic |
 | idd: supply current at tt (rated at tt only) | <= 600 uA | 480 | (616 at ff_hot, not a limit) | supply | schematic |
 | pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.4 | 101.4 (ss_hot) | pulse | schematic |
-| train_min: lowest pulse on 10 uA ambient (tt) | >= 94 dBOhm | 100.3 | tt only | train | schematic |
-| train_max: highest pulse on 10 uA ambient (tt) | <= 103 dBOhm | 100.4 | tt only | train | schematic |
+| train_min: lowest pulse on 10 uA ambient (tt) | >= 94 dBOhm | 100.3 | tt only (99.1 at ff_cold, not a limit) | train | schematic |
+| train_max: highest pulse on 10 uA ambient (tt) | <= 103 dBOhm | 100.4 | tt only (101.5 at ss_hot, not a limit) | train | schematic |
 | model_zt, model_agree | 94 to 103 dBOhm; +-1 dB | not built | - | model | pending |
 | f_low (stretch): lower -3 dB corner | <= 5 kHz | 2.2 | 3.0 (ff_cold) | ac | schematic |
 | noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 1.78 | 1.95 (ff_hot) | noise | schematic |
@@ -60,7 +60,10 @@ built yet).
 At ss_cold some of the ambient runs (noise, servo) log failed gmin and source
 stepping on the way to their operating points before they converge (see
 `docs/datasheet.md`, known limits). The project's own guard rows (design review, `docs/review.md`) are in
-`signoff/tia.toml`; all are met in that run. The datasheet (`docs/datasheet.md`)
+`signoff/tia.toml`; all are met in that run but one: at 1.62 V the x sink's
+cascode leaves saturation during the pulse train (`train_room_cascode` at
+ss_cold and ss_hot, listed in `signoff/pending`; the pulses still read
+101.0-101.5 dBOhm there). The datasheet (`docs/datasheet.md`)
 has the curves, the noise breakdown and the figures that are not rows.
 
 ## Commands

@@ -35,7 +35,7 @@ that signoff run.
 | servo phase margin, 20 uA | 82.7 deg | 77.4 (ff_hot) to 84.2 | servo |
 | servo crossover at 0 / 1 / 10 / 20 uA | 10 / 111 / 517 / 672 Hz | 20 uA: 494 to 970 Hz, 0.23-0.30 of f_L | servo |
 | pulse, 0.5 uA x 1 us | 100.4 dBOhm | 99.2 to 101.4 | pulse |
-| pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.3 to 100.4 dBOhm | tt only | train |
+| pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.3 to 100.4 dBOhm | 99.1 to 101.5 (locked rows at tt only) | train |
 | supply current, zero ambient | 480 uA | 384 (ss_cold) to 616 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
 | reference settling after a 10 us ramp, a 1 ms ramp, an en edge | 0 % error from 20 us on | all corners | startup |
@@ -75,7 +75,9 @@ ideal resistor of its measured value in every corner (ratio 1.000, F10).
 in 0.63 V, d1 1.23 V (servo target vdd - ~0.55 V), x 0.91 V, out1 1.53 V.
 V_DS - V_DSAT: follower M2 549 mV, buffer 873 mV; out above the buffer sink's two
 V_DSAT by 438 mV (125 mV at ss_hot, the least). Over the pulse train M5 keeps 148
-mV and its cascode 60 mV (F3). Over 30 mismatch samples at tt d1 spreads from
+mV and its cascode 60 mV (F3); at 1.62 V the cascode runs out of room on the
+1 uA pulse (-7 mV at ss_cold, -137 mV at ss_hot), while the train still reads
+101.0-101.5 dBOhm there. Over 30 mismatch samples at tt d1 spreads from
 1.07 to 1.35 V (the servo's OTA offset, multiplied by its /20 error divider) and
 the upper corner from 34.6 to 56.7 MHz.
 

@@ -10,7 +10,7 @@ every corner of that run unless a corner is named.
 |---|---|---|---|
 | F1 | the servo's phase margin collapses when its plant gain rises with ambient | bench servo at 0, 1, 10, 20 uA: `pm_servo` (locked, 0-10 uA), own rows `pm_servo_20u` (>= 55 deg) and `servo_sign` (phase at 10 Hz, 10 uA, -135 to -45 deg); crossover `fs_*_hz` printed | met: worst 79.4 deg (0-10 uA) and 77.4 deg (20 uA) at ff_hot; phase at 10 Hz -88 to -90 deg; at 20 uA the crossover is 0.23-0.30 of f_L (0.5-1.0 kHz) |
 | F2 | 120 Hz lamp flicker saturates d1 | bench ambient prints `d1_per_i_120_dbohm`; `make flicker` | open: 129-136 dBOhm, i.e. ~3.9 V of d1 per uA of flicker at tt; `make flicker` not built (pending `flicker`) |
-| F3 | the stacked train charge pushes the x sink out of saturation | bench train: own rows `train_room` (M5) and `train_room_cascode` (M5c) >= 20 mV, M1 and M4 printed; `make overload` | met at tt: 148 mV and 60 mV; `make overload` not built (pending `overload`) |
+| F3 | the stacked train charge pushes the x sink out of saturation | bench train (locked rows at tt; the bench runs at every corner for the own rows): own rows `train_room` (M5) and `train_room_cascode` (M5c) >= 20 mV, M1 and M4 printed; `make overload` | met at tt (148 mV and 60 mV), ff_cold and ff_hot; open at 1.62 V: the M5 cascode leaves saturation on the 1 uA pulse (-7 mV at ss_cold, -137 mV at ss_hot; pulse gain still 101.0-101.5 dBOhm), listed as `tia:spec:train_room_cascode`; `make overload` not built (pending `overload`) |
 | F4 | the loop benches need a hand-edited netlist | probes `Vprb_x/Iprb_x` (x-xc2) and `Vprb_d/Iprb_d` (d1-d1s) in `spice/tia.spice`; the benches alter only their AC magnitudes; bench loop prints `t100k_db` and `abeta100k_db` | met on the schematic: T at 100 kHz 1.1-1.2 dB below A*beta in every corner; on the extracted core not yet (the core is not drawn, pending `tia_core-layout`) |
 | F5 | out1 idles too low for the buffer | bench ac: own rows `room_follower`, `room_buffer`, `room_buffer_sink` >= 50 mV | met: least 125 mV (buffer sink, ss_hot) |
 | F6 | loop crossover near the d1 pole | bench loop prints `fc_mhz` and `fd1_mhz` | met: f_c 28-39 MHz, d1 pole 74-107 MHz, ratio >= 2.3 (ss_hot); printed only, no own row yet |
