@@ -2,7 +2,7 @@
 * buffer and ambient-current servo). Run from a folder that holds hdr.spice
 * (benches/blocks/header.sh CORNER) and bias_dist.spice (netlisted from
 * xschem/bias_dist.sch), as
-*   cd RUNDIR && ngspice -b /work/main/benches/blocks/bias_dist.spice
+*   cd RUNDIR && ngspice -b PROJECT/benches/blocks/bias_dist.spice
 * Each line is loaded with copies of its loads; figures print as name = value:
 *   i_*_ua         current in each load (M3, M4, M5, buffer sink, servo diode)
 *   v_s1, v_s5     drains of M1 and M5 (below the cascodes)
