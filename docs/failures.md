@@ -124,3 +124,16 @@ of the receiver as committed at that time.
 22. **M3 short of current at ss_cold.** Symptom: 179 uA instead of 200 uA. Cause:
     the vbp_gb sink ran at V_DS = 0.17 V. Fix: a wide L=4 sink diode and sinks
     (194 uA now). Run: block deck at ss_cold.
+23. **Gain-boost source at the edge of triode at ff_hot.** Symptom: a listing of
+    every device's V_DS - V_DSAT at the operating point (ngspice `show m`) put the
+    core's M3 at -28 mV at ff_hot (V_DSAT 0.41 V, V_SD 0.39 V). Cause: the servo
+    held d1 only ~0.4 V under vdd, less than M3's strong-inversion V_DSAT plus room.
+    Fix: the target resistor Rt 480 -> 650 um, d1 ~0.55 V under vdd; the loop gain
+    rose (upper corner 35 -> 45 MHz at tt) and the servo was slowed to match
+    (Cs 40 -> 60 pF) so its 20 uA crossover stays under f_L/3. Run: the ac bench's
+    run folder at ff_hot with `show m : vds vdsat id`, then `signoff run`.
+24. **x sink cascode out of room at 1.62 V.** Symptom: with the train bench run at
+    every corner, M5's cascode reads -7 mV (ss_cold) and -137 mV (ss_hot) at the
+    1 uA pulse. Cause: at 1.62 V x idles ~0.15 V lower (vg2 follows 7/8 of vdd) and
+    the stacked pulse charge takes x down ~0.35 V. Not fixed: listed
+    (`tia:spec:train_room_cascode`). Run: `signoff run signoff/tia.toml`.
