@@ -6,7 +6,7 @@ S {}
 E {}
 T {bias_dist: gate lines of the receiver core, buffer and servo from the reference currents ibn, ibp; en low: NMOS lines to vss, PMOS lines, vg2 and g2 to vdd} 0 -440 0 0 0.5 0.5 {}
 T {vbp_gb and vbn_x: diode copies of M3 (one finger) and M5, each through a res_high_po RC filter (78 kHz and 20 kHz): above the corner the line noise falls as 1/f; referred to the input each adds ~0.05 pA/rtHz. Lines settle within ~40 us of the reference.} 0 -390 0 0 0.25 0.25 {}
-T {vg2 = vdd * 7/8 from eight equal res_high_po units, less the 0.13 uA replica current through the 131 kOhm divider: a ratio of like resistors, free of the reference current and the resistor corner; 0.23-0.27 V below vdd over 1.62-1.98 V.} 0 -376 0 0 0.25 0.25 {}
+T {vg2 = vdd * ~29/30 from a half-length top unit over fifteen res_high_po units, less the 0.13 uA replica current through the top unit: a ratio of like resistors, free of the reference current and the resistor corner; ~0.06-0.08 V below vdd over 1.62-1.98 V.} 0 -376 0 0 0.25 0.25 {}
 T {The g2 pseudo-resistor pair takes its gate drive from a replica carrying a mirrored current, so its resistance follows a current, not off-current.} 0 -362 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
@@ -238,12 +238,12 @@ C {devices/lab_pin.sym} 5380 -70 0 0 {name=l134 lab=dxc}
 C {devices/lab_pin.sym} 5420 -40 0 1 {name=l135 lab=mxc}
 C {devices/lab_pin.sym} 5420 -70 0 1 {name=l136 lab=vss}
 T {MYT W=2 L=0.5: M5c / 2} 5510 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5400 60 0 0 {name=MYB W=0.55 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 60 0 0 {name=MYB W=0.8 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5420 30 0 1 {name=l137 lab=mxc}
 C {devices/lab_pin.sym} 5380 60 0 0 {name=l138 lab=dxc}
 C {devices/lab_pin.sym} 5420 90 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 5420 60 0 1 {name=l140 lab=vss}
-T {MYB W=0.55 L=4: triode: M5's drain at its VDSAT + 0.12..0.18 V} 5510 50 0 0 0.2 0.2 {}
+T {MYB W=0.8 L=4: triode: M5's drain at its VDSAT + ~0.06-0.12 V, leaving the x cascode room for the train charge at 1.62 V} 5510 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5400 190 0 0 {name=RYS L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 5400 160 0 1 {name=l141 lab=dxc}
 C {devices/lab_pin.sym} 5400 220 0 1 {name=l142 lab=vbn_xc}
@@ -267,92 +267,132 @@ C {devices/lab_pin.sym} 6320 -230 0 1 {name=l152 lab=vdd}
 C {devices/lab_pin.sym} 6320 -200 0 1 {name=l153 lab=vdd}
 T {MSV W=2 L=5.4: 1 uA = ibp / 5; long L keeps the ratio flat over corners} 6410 -210 0 0 0.2 0.2 {}
 T {vg2 and the g2 pseudo-resistor} 7140 -330 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7200 -200 0 0 {name=RV0 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 -200 0 0 {name=RV0 L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 -230 0 1 {name=l154 lab=vdd}
 C {devices/lab_pin.sym} 7200 -170 0 1 {name=l155 lab=vg2}
 C {devices/lab_pin.sym} 7180 -200 0 0 {name=l156 lab=vss}
-T {RV0 0p35 L=195: 1 of 8 equal units (150 kOhm): vdd - vg2 = vdd/8, ratio of like resistors} 7310 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7200 -70 0 0 {name=RV1 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RV0 0p35 L=50: top unit, half length (~50 kOhm) over fifteen ~100 kOhm units: vdd - vg2 ~ vdd/30, ratio of like resistors; x then idles ~0.7 V under vdd, room for the x sink at 1.62 V} 7310 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 -70 0 0 {name=RV1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 -100 0 1 {name=l157 lab=vg2}
 C {devices/lab_pin.sym} 7200 -40 0 1 {name=l158 lab=nd1}
 C {devices/lab_pin.sym} 7180 -70 0 0 {name=l159 lab=vss}
-T {RV1 0p35 L=195: unit 2 of 8: 1.5 uA total} 7310 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7200 60 0 0 {name=RV2 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RV1 0p35 L=100: lower unit 1 of 15: ~1.2 uA total} 7310 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 60 0 0 {name=RV2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 30 0 1 {name=l160 lab=nd1}
 C {devices/lab_pin.sym} 7200 90 0 1 {name=l161 lab=nd2}
 C {devices/lab_pin.sym} 7180 60 0 0 {name=l162 lab=vss}
-T {RV2 0p35 L=195: unit 3 of 8: 1.5 uA total} 7310 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7200 190 0 0 {name=RV3 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RV2 0p35 L=100: lower unit 2 of 15: ~1.2 uA total} 7310 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 190 0 0 {name=RV3 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 160 0 1 {name=l163 lab=nd2}
 C {devices/lab_pin.sym} 7200 220 0 1 {name=l164 lab=nd3}
 C {devices/lab_pin.sym} 7180 190 0 0 {name=l165 lab=vss}
-T {RV3 0p35 L=195: unit 4 of 8: 1.5 uA total} 7310 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7200 320 0 0 {name=RV4 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RV3 0p35 L=100: lower unit 3 of 15: ~1.2 uA total} 7310 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 320 0 0 {name=RV4 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 290 0 1 {name=l166 lab=nd3}
 C {devices/lab_pin.sym} 7200 350 0 1 {name=l167 lab=nd4}
 C {devices/lab_pin.sym} 7180 320 0 0 {name=l168 lab=vss}
-T {RV4 0p35 L=195: unit 5 of 8: 1.5 uA total} 7310 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7200 450 0 0 {name=RV5 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RV4 0p35 L=100: lower unit 4 of 15: ~1.2 uA total} 7310 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 450 0 0 {name=RV5 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 420 0 1 {name=l169 lab=nd4}
 C {devices/lab_pin.sym} 7200 480 0 1 {name=l170 lab=nd5}
 C {devices/lab_pin.sym} 7180 450 0 0 {name=l171 lab=vss}
-T {RV5 0p35 L=195: unit 6 of 8: 1.5 uA total} 7310 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7200 580 0 0 {name=RV6 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RV5 0p35 L=100: lower unit 5 of 15: ~1.2 uA total} 7310 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 580 0 0 {name=RV6 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 550 0 1 {name=l172 lab=nd5}
 C {devices/lab_pin.sym} 7200 610 0 1 {name=l173 lab=nd6}
 C {devices/lab_pin.sym} 7180 580 0 0 {name=l174 lab=vss}
-T {RV6 0p35 L=195: unit 7 of 8: 1.5 uA total} 7310 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7200 710 0 0 {name=RV7 L=195 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {RV6 0p35 L=100: lower unit 6 of 15: ~1.2 uA total} 7310 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 710 0 0 {name=RV7 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 680 0 1 {name=l175 lab=nd6}
-C {devices/lab_pin.sym} 7200 740 0 1 {name=l176 lab=nbot}
+C {devices/lab_pin.sym} 7200 740 0 1 {name=l176 lab=nd7}
 C {devices/lab_pin.sym} 7180 710 0 0 {name=l177 lab=vss}
-T {RV7 0p35 L=195: unit 8 of 8: 1.5 uA total} 7310 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 840 0 0 {name=SVD W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7220 810 0 1 {name=l178 lab=nbot}
-C {devices/lab_pin.sym} 7180 840 0 0 {name=l179 lab=en}
-C {devices/lab_pin.sym} 7220 870 0 1 {name=l180 lab=vss}
-C {devices/lab_pin.sym} 7220 840 0 1 {name=l181 lab=vss}
-T {SVD W=0.84 L=0.15: en low: divider off, vg2 = vdd} 7310 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 970 0 0 {name=CVG W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 7200 940 0 1 {name=l182 lab=vdd}
-C {devices/lab_pin.sym} 7200 1000 0 1 {name=l183 lab=vg2}
-T {CVG 20x20: 0.8 pF: vg2 follows vdd at high frequency} 7310 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 1100 0 0 {name=MPA W=1 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7220 1130 0 1 {name=l184 lab=vg2}
-C {devices/lab_pin.sym} 7180 1100 0 0 {name=l185 lab=pg2}
-C {devices/lab_pin.sym} 7220 1070 0 1 {name=l186 lab=mg2}
-C {devices/lab_pin.sym} 7220 1100 0 1 {name=l187 lab=vdd}
-T {MPA W=1 L=20: pseudo-resistor half, subthreshold} 7310 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 1230 0 0 {name=MPB W=1 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7220 1260 0 1 {name=l188 lab=mg2}
-C {devices/lab_pin.sym} 7180 1230 0 0 {name=l189 lab=pg2}
-C {devices/lab_pin.sym} 7220 1200 0 1 {name=l190 lab=g2}
-C {devices/lab_pin.sym} 7220 1230 0 1 {name=l191 lab=vdd}
-T {MPB W=1 L=20: pseudo-resistor half: ~0.6 GOhm pair, 54 Hz with Cc} 7310 1220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 1360 0 0 {name=MPR W=60 L=0.5 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7220 1390 0 1 {name=l192 lab=pg2}
-C {devices/lab_pin.sym} 7180 1360 0 0 {name=l193 lab=pg2}
-C {devices/lab_pin.sym} 7220 1330 0 1 {name=l194 lab=vg2}
-C {devices/lab_pin.sym} 7220 1360 0 1 {name=l195 lab=vdd}
-T {MPR W=60 L=0.5 nf=4: replica: gate drive of the pair from 0.13 uA} 7310 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 1490 0 0 {name=MPS W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7220 1460 0 1 {name=l196 lab=pg2}
-C {devices/lab_pin.sym} 7180 1490 0 0 {name=l197 lab=ibn}
-C {devices/lab_pin.sym} 7220 1520 0 1 {name=l198 lab=vss}
-C {devices/lab_pin.sym} 7220 1490 0 1 {name=l199 lab=vss}
-T {MPS W=0.5 L=20: 0.13 uA from ibn: R tracks a current, not off-current} 7310 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 1620 0 0 {name=SPG W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7220 1650 0 1 {name=l200 lab=pg2}
-C {devices/lab_pin.sym} 7180 1620 0 0 {name=l201 lab=en}
-C {devices/lab_pin.sym} 7220 1590 0 1 {name=l202 lab=vdd}
-C {devices/lab_pin.sym} 7220 1620 0 1 {name=l203 lab=vdd}
-T {SPG W=0.84 L=0.15: en low: pair gate to vdd} 7310 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 7200 1750 0 0 {name=MPY W=1 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 7220 1780 0 1 {name=l204 lab=g2}
-C {devices/lab_pin.sym} 7180 1750 0 0 {name=l205 lab=en}
-C {devices/lab_pin.sym} 7220 1720 0 1 {name=l206 lab=vg2}
-C {devices/lab_pin.sym} 7220 1750 0 1 {name=l207 lab=vdd}
-T {MPY W=1 L=0.15: en low: g2 tied to vg2 (vdd while en is low), so it leaves from a defined point} 7310 1740 0 0 0.2 0.2 {}
+T {RV7 0p35 L=100: lower unit 7 of 15: ~1.2 uA total} 7310 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 840 0 0 {name=RV8 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 810 0 1 {name=l178 lab=nd7}
+C {devices/lab_pin.sym} 7200 870 0 1 {name=l179 lab=nd8}
+C {devices/lab_pin.sym} 7180 840 0 0 {name=l180 lab=vss}
+T {RV8 0p35 L=100: lower unit 8 of 15: ~1.2 uA total} 7310 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 970 0 0 {name=RV9 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 940 0 1 {name=l181 lab=nd8}
+C {devices/lab_pin.sym} 7200 1000 0 1 {name=l182 lab=nd9}
+C {devices/lab_pin.sym} 7180 970 0 0 {name=l183 lab=vss}
+T {RV9 0p35 L=100: lower unit 9 of 15: ~1.2 uA total} 7310 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1100 0 0 {name=RV10 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 1070 0 1 {name=l184 lab=nd9}
+C {devices/lab_pin.sym} 7200 1130 0 1 {name=l185 lab=nd10}
+C {devices/lab_pin.sym} 7180 1100 0 0 {name=l186 lab=vss}
+T {RV10 0p35 L=100: lower unit 10 of 15: ~1.2 uA total} 7310 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1230 0 0 {name=RV11 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 1200 0 1 {name=l187 lab=nd10}
+C {devices/lab_pin.sym} 7200 1260 0 1 {name=l188 lab=nd11}
+C {devices/lab_pin.sym} 7180 1230 0 0 {name=l189 lab=vss}
+T {RV11 0p35 L=100: lower unit 11 of 15: ~1.2 uA total} 7310 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1360 0 0 {name=RV12 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 1330 0 1 {name=l190 lab=nd11}
+C {devices/lab_pin.sym} 7200 1390 0 1 {name=l191 lab=nd12}
+C {devices/lab_pin.sym} 7180 1360 0 0 {name=l192 lab=vss}
+T {RV12 0p35 L=100: lower unit 12 of 15: ~1.2 uA total} 7310 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1490 0 0 {name=RV13 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 1460 0 1 {name=l193 lab=nd12}
+C {devices/lab_pin.sym} 7200 1520 0 1 {name=l194 lab=nd13}
+C {devices/lab_pin.sym} 7180 1490 0 0 {name=l195 lab=vss}
+T {RV13 0p35 L=100: lower unit 13 of 15: ~1.2 uA total} 7310 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1620 0 0 {name=RV14 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 1590 0 1 {name=l196 lab=nd13}
+C {devices/lab_pin.sym} 7200 1650 0 1 {name=l197 lab=nd14}
+C {devices/lab_pin.sym} 7180 1620 0 0 {name=l198 lab=vss}
+T {RV14 0p35 L=100: lower unit 14 of 15: ~1.2 uA total} 7310 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1750 0 0 {name=RV15 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 7200 1720 0 1 {name=l199 lab=nd14}
+C {devices/lab_pin.sym} 7200 1780 0 1 {name=l200 lab=nbot}
+C {devices/lab_pin.sym} 7180 1750 0 0 {name=l201 lab=vss}
+T {RV15 0p35 L=100: lower unit 15 of 15: ~1.2 uA total} 7310 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 1880 0 0 {name=SVD W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 1850 0 1 {name=l202 lab=nbot}
+C {devices/lab_pin.sym} 7180 1880 0 0 {name=l203 lab=en}
+C {devices/lab_pin.sym} 7220 1910 0 1 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 7220 1880 0 1 {name=l205 lab=vss}
+T {SVD W=0.84 L=0.15: en low: divider off, vg2 = vdd} 7310 1870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 7200 2010 0 0 {name=CVG W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 7200 1980 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} 7200 2040 0 1 {name=l207 lab=vg2}
+T {CVG 20x20: 0.8 pF: vg2 follows vdd at high frequency} 7310 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 2140 0 0 {name=MPA W=1 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 2170 0 1 {name=l208 lab=vg2}
+C {devices/lab_pin.sym} 7180 2140 0 0 {name=l209 lab=pg2}
+C {devices/lab_pin.sym} 7220 2110 0 1 {name=l210 lab=mg2}
+C {devices/lab_pin.sym} 7220 2140 0 1 {name=l211 lab=vdd}
+T {MPA W=1 L=20: pseudo-resistor half, subthreshold} 7310 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 2270 0 0 {name=MPB W=1 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 2300 0 1 {name=l212 lab=mg2}
+C {devices/lab_pin.sym} 7180 2270 0 0 {name=l213 lab=pg2}
+C {devices/lab_pin.sym} 7220 2240 0 1 {name=l214 lab=g2}
+C {devices/lab_pin.sym} 7220 2270 0 1 {name=l215 lab=vdd}
+T {MPB W=1 L=20: pseudo-resistor half: ~0.6 GOhm pair, 54 Hz with Cc} 7310 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 2400 0 0 {name=MPR W=60 L=0.5 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 2430 0 1 {name=l216 lab=pg2}
+C {devices/lab_pin.sym} 7180 2400 0 0 {name=l217 lab=pg2}
+C {devices/lab_pin.sym} 7220 2370 0 1 {name=l218 lab=vg2}
+C {devices/lab_pin.sym} 7220 2400 0 1 {name=l219 lab=vdd}
+T {MPR W=60 L=0.5 nf=4: replica: gate drive of the pair from 0.13 uA} 7310 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 2530 0 0 {name=MPS W=0.5 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 2500 0 1 {name=l220 lab=pg2}
+C {devices/lab_pin.sym} 7180 2530 0 0 {name=l221 lab=ibn}
+C {devices/lab_pin.sym} 7220 2560 0 1 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 7220 2530 0 1 {name=l223 lab=vss}
+T {MPS W=0.5 L=20: 0.13 uA from ibn: R tracks a current, not off-current} 7310 2520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 2660 0 0 {name=SPG W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 2690 0 1 {name=l224 lab=pg2}
+C {devices/lab_pin.sym} 7180 2660 0 0 {name=l225 lab=en}
+C {devices/lab_pin.sym} 7220 2630 0 1 {name=l226 lab=vdd}
+C {devices/lab_pin.sym} 7220 2660 0 1 {name=l227 lab=vdd}
+T {SPG W=0.84 L=0.15: en low: pair gate to vdd} 7310 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7200 2790 0 0 {name=MPY W=1 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 2820 0 1 {name=l228 lab=g2}
+C {devices/lab_pin.sym} 7180 2790 0 0 {name=l229 lab=en}
+C {devices/lab_pin.sym} 7220 2760 0 1 {name=l230 lab=vg2}
+C {devices/lab_pin.sym} 7220 2790 0 1 {name=l231 lab=vdd}
+T {MPY W=1 L=0.15: en low: g2 tied to vg2 (vdd while en is low), so it leaves from a defined point} 7310 2780 0 0 0.2 0.2 {}
 C {devices/capa.sym} 100 2400 0 0 {name=Cw_ibn m=1 value=15f footprint=1206 device="estimated wire load"}
 C {devices/lab_pin.sym} 100 2370 0 1 {name=lw_ibn_p lab=ibn}
 C {devices/lab_pin.sym} 100 2430 0 1 {name=lw_ibn_m lab=vss}

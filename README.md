@@ -42,17 +42,17 @@ built yet).
 |---|---|---|---|---|---|
 | zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 101.5 (ss_hot) | ac | schematic |
 | zt_mid_mismatch: the same, 30 samples at tt | 94 to 103 dBOhm | 100.3 to 100.6 | 100.3 (a sample) | ac | schematic |
-| bw_upper: upper -3 dB corner | >= 10 MHz | 45.2 | 36.9 (ss_cold) | ac | schematic |
-| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.836 | 0.904 (ss_hot) | noise | schematic |
+| bw_upper: upper -3 dB corner | >= 10 MHz | 44.5 | 36.4 (ss_cold) | ac | schematic |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.838 | 0.905 (ss_hot) | noise | schematic |
 | zt_ambient: shift with 10 uA ambient | -1 to 1 dB | 0.02 | 0.11 (ff_hot) | ambient | schematic |
-| pm_tia: loop phase margin, every crossing | >= 55 deg | 75.4 | 73.1 (ss_hot) | loop | schematic |
-| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 83.8 | 79.4 (ff_hot) | servo | schematic |
+| pm_tia: loop phase margin, every crossing | >= 55 deg | 75.7 | 73.5 (ss_hot) | loop | schematic |
+| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 83.7 | 79.2 (ff_hot) | servo | schematic |
 | startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0 | 0.0 | startup | schematic |
 | startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | schematic |
 | idd: supply current at tt (rated at tt only) | <= 600 uA | 480 | (616 at ff_hot, not a limit) | supply | schematic |
 | pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.4 | 101.4 (ss_hot) | pulse | schematic |
 | train_min: lowest pulse on 10 uA ambient (tt) | >= 94 dBOhm | 100.3 | tt only (99.1 at ff_cold, not a limit) | train | schematic |
-| train_max: highest pulse on 10 uA ambient (tt) | <= 103 dBOhm | 100.4 | tt only (101.5 at ss_hot, not a limit) | train | schematic |
+| train_max: highest pulse on 10 uA ambient (tt) | <= 103 dBOhm | 100.4 | tt only (101.4 at ss_hot, not a limit) | train | schematic |
 | model_zt, model_agree | 94 to 103 dBOhm; +-1 dB | not built | - | model | pending |
 | f_low (stretch): lower -3 dB corner | <= 5 kHz | 2.2 | 3.0 (ff_cold) | ac | schematic |
 | noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 1.78 | 1.95 (ff_hot) | noise | schematic |
@@ -60,10 +60,7 @@ built yet).
 At ss_cold some of the ambient runs (noise, servo) log failed gmin and source
 stepping on the way to their operating points before they converge (see
 `docs/datasheet.md`, known limits). The project's own guard rows (design review, `docs/review.md`) are in
-`signoff/tia.toml`; all are met in that run but one: at 1.62 V the x sink's
-cascode leaves saturation during the pulse train (`train_room_cascode` at
-ss_cold and ss_hot, listed in `signoff/pending`; the pulses still read
-101.0-101.5 dBOhm there). The datasheet (`docs/datasheet.md`)
+`signoff/tia.toml`; all are met in that run. The datasheet (`docs/datasheet.md`)
 has the curves, the noise breakdown and the figures that are not rows.
 
 ## Commands

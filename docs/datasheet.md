@@ -22,20 +22,20 @@ that signoff run.
 |---|---|---|---|
 | transimpedance at 1 MHz | 100.5 dBOhm | 99.3 (ff_cold) to 101.5 (ss_hot) | ac |
 | transimpedance, 30 mismatch samples at tt | 100.3 to 100.6 dBOhm | - | ac |
-| upper -3 dB corner | 45.2 MHz | 36.9 (ss_cold) to 50.7 | ac |
+| upper -3 dB corner | 44.5 MHz | 36.4 (ss_cold) to 49.7 | ac |
 | lower -3 dB corner | 2.2 kHz | 1.7 (ss_hot) to 3.0 (ff_cold) | ac |
-| input noise, RMS 100 kHz-10 MHz, no ambient | 0.84 pA/rtHz | 0.81 to 0.90 (ss_hot) | noise |
+| input noise, RMS 100 kHz-10 MHz, no ambient | 0.84 pA/rtHz | 0.82 to 0.90 (ss_hot) | noise |
 | input noise with 10 uA ambient (photocurrent shot noise excluded) | 1.78 pA/rtHz | 1.67 to 1.95 (ff_hot) | noise |
 | Zt shift at 10 uA ambient | +0.02 dB | +0.01 to +0.11 (ff_hot) | ambient |
-| feedback loop: phase margin (worst crossing) | 75.4 deg | 73.1 (ss_hot) to 77.4 | loop |
-| feedback loop: unity crossing f_c | 34.1 MHz | 27.6 (ss_cold) to 38.9 | loop |
+| feedback loop: phase margin (worst crossing) | 75.7 deg | 73.5 (ss_hot) to 77.6 | loop |
+| feedback loop: unity crossing f_c | 33.7 MHz | 27.2 (ss_cold) to 38.3 | loop |
 | feedback loop: low crossing f_L | 2.4 kHz | 1.8 (ss_hot) to 3.3 | loop |
 | d1 pole | 88 MHz | 74 (ss_hot) to 107 | loop |
-| servo phase margin, 0-10 uA | 83.8 deg | 79.4 (ff_hot) to 84.9 | servo |
-| servo phase margin, 20 uA | 82.7 deg | 77.4 (ff_hot) to 84.2 | servo |
-| servo crossover at 0 / 1 / 10 / 20 uA | 10 / 111 / 517 / 672 Hz | 20 uA: 494 to 970 Hz, 0.23-0.30 of f_L | servo |
+| servo phase margin, 0-10 uA | 83.7 deg | 79.2 (ff_hot) to 84.9 | servo |
+| servo phase margin, 20 uA | 82.6 deg | 77.1 (ff_hot) to 84.1 | servo |
+| servo crossover at 0 / 1 / 10 / 20 uA | 10 / 111 / 517 / 672 Hz | 20 uA: 494 to 981 Hz, 0.23-0.30 of f_L | servo |
 | pulse, 0.5 uA x 1 us | 100.4 dBOhm | 99.2 to 101.4 | pulse |
-| pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.3 to 100.4 dBOhm | 99.1 to 101.5 (locked rows at tt only) | train |
+| pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.3 to 100.4 dBOhm | 99.1 to 101.4 (locked rows at tt only) | train |
 | supply current, zero ambient | 480 uA | 384 (ss_cold) to 616 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
 | reference settling after a 10 us ramp, a 1 ms ramp, an en edge | 0 % error from 20 us on | all corners | startup |
@@ -59,9 +59,9 @@ From ngspice's integrated-noise listing (`nc_*` figures of the noise bench):
 | source | tt | ss_hot |
 |---|---|---|
 | M1, input device (thermal and flicker) | 0.56 | 0.65 |
-| M5, x sink | 0.35 | 0.36 |
+| M5, x sink | 0.34 | 0.35 |
 | Ms, ambient sink at idle current | 0.22 | 0.24 |
-| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.20 | 0.18 |
+| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.22 | 0.19 |
 | R2 (divided by G) | 0.17 | 0.17 |
 | M3, gain-boost source | 0.15 | 0.18 |
 | R_B, input bias | 0.16 | 0.16 |
@@ -72,14 +72,12 @@ ideal resistor of its measured value in every corner (ratio 1.000, F10).
 
 ## Operating point and room (bench ac, tt)
 
-in 0.63 V, d1 1.23 V (servo target vdd - ~0.55 V), x 0.91 V, out1 1.53 V.
-V_DS - V_DSAT: follower M2 549 mV, buffer 873 mV; out above the buffer sink's two
-V_DSAT by 438 mV (125 mV at ss_hot, the least). Over the pulse train M5 keeps 148
-mV and its cascode 60 mV (F3); at 1.62 V the cascode runs out of room on the
-1 uA pulse (-7 mV at ss_cold, -137 mV at ss_hot), while the train still reads
-101.0-101.5 dBOhm there. Over 30 mismatch samples at tt d1 spreads from
-1.07 to 1.35 V (the servo's OTA offset, multiplied by its /20 error divider) and
-the upper corner from 34.6 to 56.7 MHz.
+in 0.63 V, d1 1.23 V (servo target vdd - ~0.55 V), x 1.07 V, out1 1.53 V.
+V_DS - V_DSAT: follower M2 390 mV, buffer 869 mV; out above the buffer sink's two
+V_DSAT by 441 mV (129 mV at ss_hot, the least). Over the pulse train M5 keeps at
+least 51 mV (ff_cold) and its cascode 118 mV (ss_hot) (F3). Over 30 mismatch samples at tt d1 spreads from
+1.10 to 1.39 V (the servo's OTA offset, multiplied by its /20 error divider) and
+the upper corner from 34.3 to 56.8 MHz.
 
 ## Ambient flicker
 
@@ -91,8 +89,8 @@ d1 against flicker; pulses on flicker are not yet simulated (pending `flicker`).
 ## Known limits of this cut
 
 - At ss_cold, some operating points on the way to 10-20 uA of ambient fail
-  ngspice's gmin and source stepping (22 such reports in the noise run, 12 in
-  the servo run) before the next step converges. The benches reach every ambient
+  ngspice's gmin and source stepping (9 to 30 such reports in the noise,
+  ambient, loop and servo runs) before the next step converges. The benches reach every ambient
   level in steps of 1 uA or less from a solved point; the figures of those runs
   are in line with the other corners.
 - The model, the drawn core and the planted faults are not built

@@ -135,5 +135,8 @@ of the receiver as committed at that time.
 24. **x sink cascode out of room at 1.62 V.** Symptom: with the train bench run at
     every corner, M5's cascode reads -7 mV (ss_cold) and -137 mV (ss_hot) at the
     1 uA pulse. Cause: at 1.62 V x idles ~0.15 V lower (vg2 follows 7/8 of vdd) and
-    the stacked pulse charge takes x down ~0.35 V. Not fixed: listed
-    (`tia:spec:train_room_cascode`). Run: `signoff run signoff/tia.toml`.
+    the stacked pulse charge takes x down ~0.35 V. Fix: vg2 from a divider at
+    ~vdd/30 instead of vdd/8 (x idles ~0.15 V higher; the follower keeps 312 mV or
+    more) and M5's drain held ~0.06 V lower (a wider triode device in the vbn_xc
+    self-cascode): least room now 51 mV (M5) and 118 mV (cascode). Run:
+    `signoff sim signoff/tia.toml train` at each corner, then `signoff run`.
