@@ -57,10 +57,11 @@ built yet).
 | f_low (stretch): lower -3 dB corner | <= 5 kHz | 2.2 | 3.0 (ff_cold) | ac | schematic |
 | noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 1.78 | 1.95 (ff_hot) | noise | schematic |
 
-At ss_cold some of the ambient runs (noise, servo) log failed gmin and source
-stepping on the way to their operating points before they converge (see
-`docs/datasheet.md`, known limits). The project's own guard rows (design review, `docs/review.md`) are in
-`signoff/tia.toml`; all are met in that run. The datasheet (`docs/datasheet.md`)
+At ss_cold the runs with ambient light (noise, ambient, loop, servo) log failed
+gmin and source stepping on the way to some operating points before the next
+step converges (see `docs/datasheet.md`, known limits). The project's own guard
+rows (design review, `docs/review.md`) are in `signoff/tia.toml`; all are met in
+that run. The datasheet (`docs/datasheet.md`)
 has the curves, the noise breakdown and the figures that are not rows.
 
 ## Commands
