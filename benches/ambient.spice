@@ -4,7 +4,7 @@
 .include benches/common.inc
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
-Iph vdd pdj dc {iamb} ac 1
+Iph vdd pdj dc 0 ac 1
 .control
 ac dec 20 10 1e8
 meas ac z0 find vdb(out) at=1e6

@@ -5,7 +5,7 @@
 .include benches/common.inc
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
-Iph vdd pdj dc {iamb} ac 0
+Iph vdd pdj dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
@@ -32,10 +32,10 @@ foreach ia 0 10
   let vr_im = imag(v(xdut.xc2))
   let ip_re = real(i(v.xdut.vprb_x))
   let ip_im = imag(i(v.xdut.vprb_x))
-    let vin_re = real(v(in))
-    let vin_im = imag(v(in))
-    let vd1_re = real(v(xdut.d1))
-    let vd1_im = imag(v(xdut.d1))
+  let vin_re = real(v(in))
+  let vin_im = imag(v(in))
+  let vd1_re = real(v(xdut.d1))
+  let vd1_im = imag(v(xdut.d1))
   wrdata loop_{$ia}_v.txt vf_re vf_im vr_re vr_im ip_re ip_im vin_re vin_im vd1_re vd1_im
   * current-injection run: shunt probe AC 1 A into the forward node
   alter @v.xdut.vprb_x[acmag] = 0

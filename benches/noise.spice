@@ -7,7 +7,7 @@
 .include benches/common.inc
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
-Iph vdd pdj dc {iamb} ac 1
+Iph vdd pdj dc 0 ac 1
 * F10: lone R2 and its ideal twin, each fed by a 1 uA source
 XRlone rl 0 0 sky130_fd_pr__res_high_po_0p35 L=24.3
 Il 0 rl dc 1u ac 1

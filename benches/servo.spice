@@ -5,7 +5,7 @@
 .include benches/common.inc
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
-Iph vdd pdj dc {iamb} ac 0
+Iph vdd pdj dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
