@@ -93,5 +93,6 @@ d1 against flicker; pulses on flicker are not yet simulated (pending `flicker`).
   ambient, loop and servo runs) before the next step converges. The benches reach every ambient
   level in steps of 1 uA or less from a solved point; the figures of those runs
   are in line with the other corners.
-- The model, the drawn core and the planted faults are not built
+- The model, the drawn core, the planted faults and the comparison of the
+  closed-form gain and bandwidth with these figures are not built
   (`signoff/pending`).
