@@ -1,6 +1,9 @@
 * ac: mid-band transimpedance at 1 MHz and both -3 dB corners, zero ambient;
 * operating-point room (V_DS - V_DSAT) of the follower, buffer and its sink (F5).
+* The follower's room is taken from net voltages and a bench replica's V_DSAT
+* (benches/core_replicas.inc), so it holds on the extracted core too.
 .include benches/common.inc
+.include benches/core_replicas.inc
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
 Iph vdd pdj dc 0 ac 1
@@ -9,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
-let room_m2  = @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let room_m2  = v(xdut.out1) - v(xdut.x) - @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let room_buf = @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let room_snk = v(out) - @m.xdut.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat] - @m.xdut.xbuf.xmb.msky130_fd_pr__nfet_01v8[vdsat]
 let room_m2_mv = 1000*room_m2

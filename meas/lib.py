@@ -300,6 +300,152 @@ def zt_dbohm(step, amp):
     return 20 * math.log10(abs(step) / amp)
 
 
+def interp_at(t, y, tq):
+    """y linearly interpolated at the times tq, which must lie inside the data."""
+    t, y = waveform(t, y)
+    tq = np.asarray(tq, float)
+    if np.any(tq < t[0]) or np.any(tq > t[-1]):
+        raise MeasError(f"time {tq.min():g} to {tq.max():g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
+    return np.interp(tq, t, y)
+
+
+def window(t, y, t1, t2):
+    """The linearly interpolated waveform on [t1, t2]: its samples inside and both ends."""
+    t, y = waveform(t, y)
+    if not t2 > t1:
+        raise MeasError(f"empty window {t1:g} to {t2:g} s")
+    if t1 < t[0] or t2 > t[-1]:
+        raise MeasError(f"window {t1:g} to {t2:g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
+    inside = (t > t1) & (t < t2)
+    te = np.concatenate(([t1], t[inside], [t2]))
+    return te, np.interp(te, t, y)
+
+
+def least(t, y, t1, t2):
+    """Least value of y over [t1, t2] (the extremes of a linear interpolant are samples)."""
+    return float(window(t, y, t1, t2)[1].min())
+
+
+def peak_to_peak(t, y, t1, t2):
+    """max - min of y over [t1, t2]."""
+    _, ye = window(t, y, t1, t2)
+    return float(ye.max() - ye.min())
+
+
+def trend(t, y, t1, t2, points=401):
+    """Least-squares line through the linearly interpolated waveform over [t1, t2]
+    (sampled on an even grid, so uneven time steps do not weigh); returns a function
+    of time."""
+    window(t, y, t1, t2)  # checks the window
+    tg = np.linspace(t1, t2, points)
+    slope, icept = np.polyfit(tg - t1, interp_at(t, y, tg), 1)
+    return lambda tq: icept + slope * (np.asarray(tq, float) - t1)
+
+
+def pulse_step_sloped(t, y, t0, width):
+    """Step of a pulse starting at t0 lasting width, on a baseline that moves: the
+    baseline is the line fitted over [t0 - 2 width, t0) and carried on under the pulse;
+    the step is the mean of y over [t0 + 0.7 width, t0 + width) less that line there.
+    A baseline that is flat gives pulse_step()'s answer."""
+    base = trend(t, y, t0 - 2 * width, t0)
+    top = mean_over(t, y, t0 + 0.7 * width, t0 + width)
+    return top - float(base(t0 + 0.85 * width))
+
+
+def zt_signed_dbohm(step, amp, sign):
+    """Transimpedance of a pulse of height amp > 0 whose output should move in the
+    direction sign (+1 or -1): 20 log10(sign * step / amp). A step of less than
+    amp x 1 Ohm in that direction (none, or the wrong way) reads 0 dBOhm, so that it
+    fails a lower limit and is never mistaken for a good pulse."""
+    if sign not in (1, -1):
+        raise MeasError(f"sign must be +1 or -1, not {sign}")
+    if not amp > 0:
+        raise MeasError(f"pulse amplitude {amp:g} is not positive")
+    return 20 * math.log10(max(sign * step / amp, 1.0))
+
+
+def pulse_times(first, period, count):
+    """A pattern of pulses [(amplitude, start)] repeated count times, period apart,
+    in order of time."""
+    if not count >= 1:
+        raise MeasError(f"count {count} is not positive")
+    if not period > 0:
+        raise MeasError(f"period {period:g} is not positive")
+    return sorted(((a, t0 + k * period) for k in range(count) for a, t0 in first),
+                  key=lambda p: p[1])
+
+
+def parse_pulses(text):
+    """Parse A1@T1,A2@T2,... into [(amplitude, start)]."""
+    out = []
+    for item in text.split(","):
+        amp, sep, t0 = item.partition("@")
+        try:
+            if not sep:
+                raise ValueError
+            out.append((float(amp), float(t0)))
+        except ValueError:
+            raise MeasError(f"--pulses '{text}' is not A1@T1,A2@T2,...") from None
+    return out
+
+
+def periodic_error(t, y, tref, yref, t_template, period, t1, t2):
+    """Distance of y over [t1, t2] from a periodic reference: the reference's waveform
+    over one period [t_template, t_template + period), repeated with that phase.
+    Returns (te, |y - reference|) at the samples of y in the window and at its ends."""
+    tref, yref = waveform(tref, yref)
+    if t_template < tref[0] or t_template + period > tref[-1]:
+        raise MeasError(f"reference period {t_template:g} to {t_template + period:g} s is outside "
+                        f"the reference data ({tref[0]:g} to {tref[-1]:g} s)")
+    te, ye = window(t, y, t1, t2)
+    phase = np.mod(te - t_template, period)
+    return te, np.abs(ye - np.interp(t_template + phase, tref, yref))
+
+
+def stays_within(te, err, tol):
+    """The time after which err stays at or below tol: te[0] if it always does, te[-1]
+    if it is above tol at the end, else the last crossing down through tol
+    (interpolated between samples)."""
+    out = np.nonzero(err > tol)[0]
+    if len(out) == 0:
+        return float(te[0])
+    j = out[-1]
+    if j == len(te) - 1:
+        return float(te[-1])
+    x = (err[j] - tol) / (err[j] - err[j + 1])
+    return float(te[j] + x * (te[j + 1] - te[j]))
+
+
+def read_figures(path, names):
+    """Read `name = number` lines (as a deck's echo writes them); return {name: value}
+    for the names asked for, each present once and finite."""
+    try:
+        with open(path) as fh:
+            lines = [ln.strip() for ln in fh if ln.strip()]
+    except OSError as err:
+        raise MeasError(f"{path}: cannot read ({err.strerror})") from None
+    if not lines:
+        raise MeasError(f"{path}: empty file")
+    found = {}
+    for line in lines:
+        name, sep, value = (x.strip() for x in line.partition("="))
+        try:
+            if not sep or not name:
+                raise ValueError
+            v = float(value)
+        except ValueError:
+            raise MeasError(f"{path}: not `name = number`: {line!r}") from None
+        if not math.isfinite(v):
+            raise MeasError(f"{path}: {name} is not finite")
+        if name in found:
+            raise MeasError(f"{path}: {name} repeated")
+        found[name] = v
+    for name in names:
+        if name not in found:
+            raise MeasError(f"{path}: no {name}")
+    return {name: found[name] for name in names}
+
+
 def settling(t, y, tjudge):
     """Settling error: the final value is the last sample; returns (final,
     max |y - final| / |final| * 100 over t >= tjudge), y taken at tjudge by interpolation."""

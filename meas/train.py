@@ -5,19 +5,7 @@ Each pulse as in meas.pulse, its baseline just before its own start. Prints
 zt_min_dbohm, zt_max_dbohm and zt_pN_dbohm for pulse N = 1, 2, ..."""
 import os
 
-from meas.lib import Args, MeasError, about, pulse_step, read, run, run_dir, zt_dbohm
-
-
-def pulses(text):
-    """Parse A1@T1,A2@T2,... into [(amplitude, start)]."""
-    out = []
-    for item in text.split(","):
-        amp, _, t0 = item.partition("@")
-        try:
-            out.append((float(amp), float(t0)))
-        except ValueError:
-            raise MeasError(f"--pulses '{text}' is not A1@T1,A2@T2,...") from None
-    return out
+from meas.lib import Args, about, parse_pulses, pulse_step, read, run, run_dir, zt_dbohm
 
 
 def compute(argv):
@@ -26,7 +14,7 @@ def compute(argv):
     args.add_argument("--width", type=float, required=True)
     args.add_argument("--pulses", required=True)
     a = args.parse_args(argv)
-    train = pulses(a.pulses)
+    train = parse_pulses(a.pulses)
     path = os.path.join(run_dir(), a.file)
     cols = read(path, ["time", "vout"])
     with about(path):

@@ -44,8 +44,14 @@ that signoff run.
 
 The wake-up time is set by the ambient servo: its integrator moves at about
 2.5 mV/ms (0.15 nA into 60 pF), and its idle crossover is ~10 Hz. It is a
-datasheet figure, not a row; the design review's 5 ms target for an ambient step
-(F9) is not met and not yet measured (`make ambient-step` is not built).
+datasheet figure, not a row. Bench `step` (own rows, every corner) holds the
+receiver to recovering within 1 ms after a 0 -> 20 -> 0 uA ambient step with
+100 us edges and after an `en` edge in 20 uA of light; this cut does not: on the
+schematic (`signoff sim signoff/tia.toml step`, every corner) d1 sits at ~14 mV
+and every pulse reads nothing for the whole 20 uA plateau and after the en
+edge, and after the step down d1 is still 150-260 mV away from its settled state at
+the end of the 2.9 ms plateau, so all three figures read their plateau's length
+(2.9, 2.9 and 3.0 ms). The sink stays at 0.1-0.2 uA in these runs.
 
 ![transimpedance](zt.png)
 ![input noise](noise.png)
@@ -75,7 +81,11 @@ ideal resistor of its measured value in every corner (ratio 1.000, F10).
 in 0.63 V, d1 1.23 V (servo target vdd - ~0.55 V), x 1.07 V, out1 1.53 V.
 V_DS - V_DSAT: follower M2 390 mV, buffer 869 mV; out above the buffer sink's two
 V_DSAT by 441 mV (129 mV at ss_hot, the least). Over the pulse train M5 keeps at
-least 51 mV (ff_cold) and its cascode 118 mV (ss_hot) (F3). Over 30 mismatch samples at tt d1 spreads from
+least 51 mV (ff_cold) and its cascode 118 mV (ss_hot) (F3). The core's rooms are
+taken from net voltages and the V_DSAT of bench replicas (same model, W, L, nf,
+terminals copied by VCVS; `benches/core_replicas.inc`), so that they still read
+on the extracted core; at tt they agree with the devices' own probes within
+1 mV (the replicas see terminal voltages, the probes the intrinsic ones). Over 30 mismatch samples at tt d1 spreads from
 1.10 to 1.39 V (the servo's OTA offset, multiplied by its /20 error divider) and
 the upper corner from 34.3 to 56.8 MHz.
 
@@ -84,7 +94,18 @@ the upper corner from 34.3 to 56.8 MHz.
 |V(d1)/I| at 120 Hz with 10 uA ambient is 131.9 dBOhm at tt (129-136 over the
 corners): 1 uA of 120 Hz lamp flicker would move d1 by ~3.9 V, far beyond its
 room. The type-1 servo, kept below f_L/3 for its phase margin (F1), cannot hold
-d1 against flicker; pulses on flicker are not yet simulated (pending `flicker`).
+d1 against flicker. Bench `flicker` (own rows, every corner: 136 pulses, the
+0.5 uA pulse and the train at 34 flicker phases over two periods) shows it on
+the schematic (`signoff sim signoff/tia.toml flicker`):
+
+| figure | tt | ss_cold |
+|---|---|---|
+| least / greatest pulse Zt (dBOhm) | 0 / 99.9 | 0 / 101.0 |
+| least room at d1 (M1, M4, M3), mV | -338 | -319 |
+| least room at x (M5, M5c, M2), mV | -330 | -283 |
+| d1 / x peak-to-peak, mV | 1782 / 1387 | 1605 / 1205 |
+
+A pulse that moves out the wrong way or not at all reads 0 dBOhm.
 
 ## Known limits of this cut
 

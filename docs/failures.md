@@ -140,3 +140,29 @@ of the receiver as committed at that time.
     more) and M5's drain held ~0.06 V lower (a wider triode device in the vbn_xc
     self-cascode): least room now 51 mV (M5) and 118 mV (cascode). Run:
     `signoff sim signoff/tia.toml train` at each corner, then `signoff run`.
+25. **Pulses misread on a coarse transient.** Symptom: in the flicker bench with the
+    flicker set to zero, a 0.1 uA pulse 20 us after a 0.5 uA one read 100.85-101.16
+    dBOhm where a 0.2 us step gave 100.32. Cause: with trapezoidal steps of 2 us
+    the output rang point to point by ~0.5 mV, and the sloped baseline carried the
+    error under the pulse. Fix: gear integration at 2 us (within 0.01 dB of
+    trapezoidal at 0.2 us, a seventh of the points); the step bench likewise.
+    Run: the flicker run folder at tt with `tran 0.2u`, `tran 2u` and gear.
+26. **A dead plateau looked settled.** Symptom: on the step bench's first cut d1 sat
+    at 14 mV for the whole 20 uA plateau and every pulse read 0 dBOhm alike, so
+    "d1 within 50 mV of its final level and pulses within 1 dB of the last five"
+    held from the start: 0 ms recovery. Cause: the plateau was its own reference.
+    Fix: the final state is the settled state at that ambient, from runs that start
+    at their own operating point (the step run's first 0.5 ms at zero, a 20 uA run),
+    each checked against d1's DC level solved by continuation; the settled pulse Zt
+    must agree with that state's within 1 dB. Run: `signoff sim signoff/tia.toml
+    step --corner tt`.
+27. **d1 swings more with each pulse than the recovery band.** Symptom: the same
+    bench's pre-edge part (settled, zero ambient) put d1 160 mV lower at the end of
+    each 0.5 uA pulse, back with ~50 us, and its mean over a pulse period 110 mV
+    under the DC level. Cause: the pulse charge moves g2 and d1 with x. Fix: d1 is
+    compared with the settled state at the same phase of the pulse period, not with
+    a level. Run: as 26.
+28. **Figures of an op lost in the next plot.** Symptom: "&d1dc0: no such variable"
+    in the step bench. Cause: a vector made with `let` after `op` lives in that op's
+    plot; the next `op` makes a new one. Fix: shell variables (`set`) for figures,
+    the step counter in the const plot. Run: `signoff sim signoff/tia.toml step`.
