@@ -272,14 +272,7 @@ def waveform(t, y):
 def mean_over(t, y, t1, t2):
     """Time average of y over [t1, t2): integral of the linearly interpolated waveform
     over (t2 - t1), so uneven time steps weigh by their length."""
-    t, y = waveform(t, y)
-    if not t2 > t1:
-        raise MeasError(f"empty window {t1:g} to {t2:g} s")
-    if t1 < t[0] or t2 > t[-1]:
-        raise MeasError(f"window {t1:g} to {t2:g} s is outside the data ({t[0]:g} to {t[-1]:g} s)")
-    inside = (t > t1) & (t < t2)
-    te = np.concatenate(([t1], t[inside], [t2]))
-    ye = np.interp(te, t, y)
+    te, ye = window(t, y, t1, t2)
     return float(np.sum((ye[1:] + ye[:-1]) / 2 * np.diff(te)) / (t2 - t1))
 
 
