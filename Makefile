@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps netlist sim test pytest signoff clean plots
+.PHONY: deps netlist sim test pytest signoff clean plots layout layout-png
 deps:
 	@for t in xschem ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	$(PYTHON) -m pip install -q numpy scipy pytest
@@ -29,10 +29,10 @@ sim: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
 
-test: deps netlist pytest signoff
+test: deps netlist layout pytest signoff
 
 clean:
 	rm -rf build
@@ -41,3 +41,18 @@ clean:
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/plots.py
+
+# drawn core: Magic (sky130A) builds build/layout/tia_core.gds from layout/tia_core.tcl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/tia_core.gds
+
+build/layout/tia_core.gds: layout/tia_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia_core.tcl < /dev/null > build/layout/tia_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/tia_core.log)" >&2; exit 1; }
+	@grep 'bbox' build/layout/tia_core.log
+
+# doc/layout.png from the built GDS (KLayout's Python module)
+layout-png: build/layout/tia_core.gds
+	$${PYTHON_EXE:-$(PYTHON)} tools/layout_png.py $< doc/layout.png

@@ -70,164 +70,107 @@ T {M5 x sink: 11 uA at low gm/ID (~6, gm5 ~60 uS): its current noise reaches the
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=C1_0 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 370 0 1 {name=l33 lab=x}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l34 lab=vss}
-T {C1 unit 1 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 660 380 0 0 0.2 0.2 {}
+T {C1: 28 units of 0.5 pF, C1 = 14 pF = (G-1) C2 for G = 5; separate instances for the common-centroid array and mismatch} 660 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=C1_1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 370 0 1 {name=l35 lab=x}
 C {devices/lab_pin.sym} 1100 430 0 1 {name=l36 lab=vss}
-T {C1 unit 2 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1160 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=C1_2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 370 0 1 {name=l37 lab=x}
 C {devices/lab_pin.sym} 1600 430 0 1 {name=l38 lab=vss}
-T {C1 unit 3 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1660 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C1_3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 570 0 1 {name=l39 lab=x}
 C {devices/lab_pin.sym} 100 630 0 1 {name=l40 lab=vss}
-T {C1 unit 4 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 160 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C1_4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l41 lab=x}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l42 lab=vss}
-T {C1 unit 5 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C1_5 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 570 0 1 {name=l43 lab=x}
 C {devices/lab_pin.sym} 1100 630 0 1 {name=l44 lab=vss}
-T {C1 unit 6 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1160 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C1_6 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 570 0 1 {name=l45 lab=x}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=l46 lab=vss}
-T {C1 unit 7 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1660 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 800 0 0 {name=C1_7 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 770 0 1 {name=l47 lab=x}
 C {devices/lab_pin.sym} 100 830 0 1 {name=l48 lab=vss}
-T {C1 unit 8 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 160 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=C1_8 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 770 0 1 {name=l49 lab=x}
 C {devices/lab_pin.sym} 600 830 0 1 {name=l50 lab=vss}
-T {C1 unit 9 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 800 0 0 {name=C1_9 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 770 0 1 {name=l51 lab=x}
 C {devices/lab_pin.sym} 1100 830 0 1 {name=l52 lab=vss}
-T {C1 unit 10 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1160 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 800 0 0 {name=C1_10 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 770 0 1 {name=l53 lab=x}
 C {devices/lab_pin.sym} 1600 830 0 1 {name=l54 lab=vss}
-T {C1 unit 11 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1660 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=C1_11 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 970 0 1 {name=l55 lab=x}
 C {devices/lab_pin.sym} 100 1030 0 1 {name=l56 lab=vss}
-T {C1 unit 12 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 160 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=C1_12 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 970 0 1 {name=l57 lab=x}
 C {devices/lab_pin.sym} 600 1030 0 1 {name=l58 lab=vss}
-T {C1 unit 13 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 660 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1000 0 0 {name=C1_13 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 970 0 1 {name=l59 lab=x}
 C {devices/lab_pin.sym} 1100 1030 0 1 {name=l60 lab=vss}
-T {C1 unit 14 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1160 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=C1_14 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 970 0 1 {name=l61 lab=x}
 C {devices/lab_pin.sym} 1600 1030 0 1 {name=l62 lab=vss}
-T {C1 unit 15 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1660 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1200 0 0 {name=C1_15 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1170 0 1 {name=l63 lab=x}
 C {devices/lab_pin.sym} 100 1230 0 1 {name=l64 lab=vss}
-T {C1 unit 16 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 160 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C1_16 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1170 0 1 {name=l65 lab=x}
 C {devices/lab_pin.sym} 600 1230 0 1 {name=l66 lab=vss}
-T {C1 unit 17 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 660 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1200 0 0 {name=C1_17 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1170 0 1 {name=l67 lab=x}
 C {devices/lab_pin.sym} 1100 1230 0 1 {name=l68 lab=vss}
-T {C1 unit 18 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1160 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=C1_18 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1170 0 1 {name=l69 lab=x}
 C {devices/lab_pin.sym} 1600 1230 0 1 {name=l70 lab=vss}
-T {C1 unit 19 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1660 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1400 0 0 {name=C1_19 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1370 0 1 {name=l71 lab=x}
 C {devices/lab_pin.sym} 100 1430 0 1 {name=l72 lab=vss}
-T {C1 unit 20 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 160 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=C1_20 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1370 0 1 {name=l73 lab=x}
 C {devices/lab_pin.sym} 600 1430 0 1 {name=l74 lab=vss}
-T {C1 unit 21 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 660 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1400 0 0 {name=C1_21 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1370 0 1 {name=l75 lab=x}
 C {devices/lab_pin.sym} 1100 1430 0 1 {name=l76 lab=vss}
-T {C1 unit 22 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1160 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1400 0 0 {name=C1_22 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1370 0 1 {name=l77 lab=x}
 C {devices/lab_pin.sym} 1600 1430 0 1 {name=l78 lab=vss}
-T {C1 unit 23 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1660 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1600 0 0 {name=C1_23 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1570 0 1 {name=l79 lab=x}
 C {devices/lab_pin.sym} 100 1630 0 1 {name=l80 lab=vss}
-T {C1 unit 24 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 160 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=C1_24 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1570 0 1 {name=l81 lab=x}
 C {devices/lab_pin.sym} 600 1630 0 1 {name=l82 lab=vss}
-T {C1 unit 25 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 660 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1600 0 0 {name=C1_25 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1570 0 1 {name=l83 lab=x}
 C {devices/lab_pin.sym} 1100 1630 0 1 {name=l84 lab=vss}
-T {C1 unit 26 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1160 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=C1_26 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1570 0 1 {name=l85 lab=x}
 C {devices/lab_pin.sym} 1600 1630 0 1 {name=l86 lab=vss}
-T {C1 unit 27 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 1660 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1800 0 0 {name=C1_27 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1770 0 1 {name=l87 lab=x}
 C {devices/lab_pin.sym} 100 1830 0 1 {name=l88 lab=vss}
-T {C1 unit 28 of 28: 0.5 pF each, C1 = 14 pF = (G-1) C2 for G = 5; units as separate instances for common-centroid layout and mismatch} 160 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1800 0 0 {name=C2_0 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1770 0 1 {name=l89 lab=in}
 C {devices/lab_pin.sym} 600 1830 0 1 {name=l90 lab=xc2}
-T {C2 unit 1 of 7: C2 = 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); top plate on in, bottom plate on the low-impedance x side} 660 1780 0 0 0.2 0.2 {}
+T {C2: 7 units, 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); top plate on in, bottom plate on the low-impedance x side} 660 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1800 0 0 {name=C2_1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1770 0 1 {name=l91 lab=in}
 C {devices/lab_pin.sym} 1100 1830 0 1 {name=l92 lab=xc2}
-T {C2 unit 2 of 7: C2 = 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); top plate on in, bottom plate on the low-impedance x side} 1160 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1800 0 0 {name=C2_2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1770 0 1 {name=l93 lab=in}
 C {devices/lab_pin.sym} 1600 1830 0 1 {name=l94 lab=xc2}
-T {C2 unit 3 of 7: C2 = 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); top plate on in, bottom plate on the low-impedance x side} 1660 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 2000 0 0 {name=C2_3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 1970 0 1 {name=l95 lab=in}
 C {devices/lab_pin.sym} 100 2030 0 1 {name=l96 lab=xc2}
-T {C2 unit 4 of 7: C2 = 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); top plate on in, bottom plate on the low-impedance x side} 160 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 2000 0 0 {name=C2_4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1970 0 1 {name=l97 lab=in}
 C {devices/lab_pin.sym} 600 2030 0 1 {name=l98 lab=xc2}
-T {C2 unit 5 of 7: C2 = 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); top plate on in, bottom plate on the low-impedance x side} 660 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 2000 0 0 {name=C2_5 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1970 0 1 {name=l99 lab=in}
 C {devices/lab_pin.sym} 1100 2030 0 1 {name=l100 lab=xc2}
-T {C2 unit 6 of 7: C2 = 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); top plate on in, bottom plate on the low-impedance x side} 1160 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2000 0 0 {name=C2_6 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1970 0 1 {name=l101 lab=in}
 C {devices/lab_pin.sym} 1600 2030 0 1 {name=l102 lab=xc2}
-T {C2 unit 7 of 7: C2 = 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); top plate on in, bottom plate on the low-impedance x side} 1660 1980 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 2200 0 0 {name=Cw_in m=1 value=30f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 100 2170 0 1 {name=l103 lab=in}
-C {devices/lab_pin.sym} 100 2230 0 1 {name=l104 lab=vss}
-T {estimated wire load on in (30f); goes once the block is drawn} 160 2180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 2200 0 0 {name=Cw_d1 m=1 value=15f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 600 2170 0 1 {name=l105 lab=d1}
-C {devices/lab_pin.sym} 600 2230 0 1 {name=l106 lab=vss}
-T {estimated wire load on d1 (15f); goes once the block is drawn} 660 2180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 2200 0 0 {name=Cw_g2 m=1 value=5f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1100 2170 0 1 {name=l107 lab=g2}
-C {devices/lab_pin.sym} 1100 2230 0 1 {name=l108 lab=vss}
-T {estimated wire load on g2 (5f); goes once the block is drawn} 1160 2180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 2200 0 0 {name=Cw_x m=1 value=30f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1600 2170 0 1 {name=l109 lab=x}
-C {devices/lab_pin.sym} 1600 2230 0 1 {name=l110 lab=vss}
-T {estimated wire load on x (30f); goes once the block is drawn} 1660 2180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 100 2400 0 0 {name=Cw_out1 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 100 2370 0 1 {name=l111 lab=out1}
-C {devices/lab_pin.sym} 100 2430 0 1 {name=l112 lab=vss}
-T {estimated wire load on out1 (10f); goes once the block is drawn} 160 2380 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 2400 0 0 {name=Cw_s1 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 600 2370 0 1 {name=l113 lab=s1}
-C {devices/lab_pin.sym} 600 2430 0 1 {name=l114 lab=vss}
-T {estimated wire load on s1 (10f); goes once the block is drawn} 660 2380 0 0 0.2 0.2 {}
