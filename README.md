@@ -11,8 +11,9 @@ the core sit a constant-gm reference with a start-up that senses the DC state,
 bias distribution with filtered gate lines and a pseudo-resistor, an
 ambient-current servo that sinks up to 20 uA of DC photocurrent at the input, and
 a source-follower buffer into the ADC's 2 pF sampling capacitor. Supply 1.62 to
-1.98 V, 0 to 70 C; `en` is a pin. This is a first cut: every block is a
-schematic (no layout yet, no Verilog-A model yet).
+1.98 V, 0 to 70 C; `en` is a pin. This is a first cut: the core `tia_core` is
+drawn in Magic (`layout/tia_core.tcl`, `doc/layout.png`), the other blocks are
+schematics, and there is no Verilog-A model yet.
 
 ```
                  vdd
@@ -77,6 +78,8 @@ signed off; SIGNOFF OPEN means every failure is on the pending list
 (`signoff/pending`), which CI prints; SIGNOFF FAIL or ERROR fails CI.
 
 Other targets: `make netlist` (xschem leaves to build/netlist/, headless),
+`make layout` (the core's GDS to build/layout/, Magic), `make layout-png`
+(`doc/layout.png` from it, KLayout's Python module),
 `make plots` (the datasheet curves from the last whole run), `make pytest`.
 
 ## Layout of the repository
@@ -84,6 +87,10 @@ Other targets: `make netlist` (xschem leaves to build/netlist/, headless),
 - `xschem/`: the five leaf blocks as xschem schematics (`tia_core`, `cgm_ref`,
   `bias_dist`, `amb_sink`, `out_buf`), each with a symbol; every device has the
   reason for its size beside it.
+- `layout/tia_core.tcl`: the core in Magic: the kit's device generators,
+  wiring painted; C1/C2 as one common-centroid array of 35 MIM units with a
+  dummy ring, Cc beside it. `signoff/tia_core.toml` holds its DRC, LVS and
+  the zt_core row.
 - `spice/tia.spice`: the top level, hand-written, with the loop probes.
 - `benches/`: plain ngspice decks, one per bench; `benches/photodiode.spice` is
   the bench photodiode; `benches/blocks/` holds block decks used while a block
