@@ -135,6 +135,17 @@ def at(f, h, f0):
     return 10 ** (db / 20) * np.exp(1j * ph)
 
 
+def phase_from_start(f, h, f0):
+    """Phase of h at f0 in degrees, unwrapped upward from the lowest frequency, whose phase
+    is taken in (-180, 180]."""
+    f, h = spectrum(f, h)
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasError(f"{f0:g} Hz is outside the data ({f[0]:g} to {f[-1]:g} Hz)")
+    ph = np.degrees(np.unwrap(np.angle(h)))
+    ph += wrap_deg(ph[0]) - ph[0]
+    return float(np.interp(math.log10(f0), np.log10(f), ph))
+
+
 def db_at(f, h, f0):
     """20 log10 |h| at f0, interpolated in log f."""
     return 20 * math.log10(abs(at(f, h, f0)))

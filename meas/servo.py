@@ -3,12 +3,11 @@ closed, at 0, 1, 10 and 20 uA ambient (files servo_N_v.txt, servo_N_i.txt).
 
 Prints pm_deg (worst phase margin over every unity crossing at 0, 1 and 10 uA),
 pm_20u_deg, and for each point fs_Nu_hz (highest crossing) and ph10_Nu_deg (angle of T
-at 10 Hz, wrapped to (-180, 180]). A point whose |T| never reaches 1 is an error."""
+at 10 Hz, unwrapped from the lowest frequency, 1 Hz). A point whose |T| never reaches 1 is an error."""
 import os
 
-import numpy as np
 
-from meas.lib import about, at, need_crossings, read_loop, run, run_dir, wrap_deg
+from meas.lib import about, need_crossings, phase_from_start, read_loop, run, run_dir
 
 POINTS = (0, 1, 10, 20)
 
@@ -22,7 +21,7 @@ def compute(argv):
             cross = need_crossings(f, t)
             worst[n] = min(pm for _, pm in cross)
             figs += [(f"fs_{n}u_hz", cross[-1][0]),
-                     (f"ph10_{n}u_deg", wrap_deg(np.degrees(np.angle(at(f, t, 10.0)))))]
+                     (f"ph10_{n}u_deg", phase_from_start(f, t, 10.0))]
     return [("pm_deg", min(worst[n] for n in (0, 1, 10))), ("pm_20u_deg", worst[20])] + figs
 
 

@@ -561,3 +561,17 @@ def test_noise_contributions(tmp_path):
         lib.noise_contributions(path, 1e5, 1e7)
     with pytest.raises(lib.MeasError, match="cannot read"):
         lib.noise_contributions(tmp_path / "absent.txt", 1e5, 1e7)
+
+
+def test_phase_from_start_type2():
+    """A type-2 loop passes -180 deg between 1 and 10 Hz: unwrapped it reads below -180,
+    where a wrapped angle would read near +170; a swapped one reads near 0."""
+    f = np.logspace(0, 3, 61)
+    t = 1e6 / ((1 + 1j * f / 0.5) * (1 + 1j * f / 0.8)) * (1 + 1j * f / 300)
+    expect = -np.degrees(np.arctan(10 / 0.5) + np.arctan(10 / 0.8)) + np.degrees(np.arctan(10 / 300))
+    assert lib.phase_from_start(f, t, 10.0) == pytest.approx(expect, abs=0.5)
+    assert lib.phase_from_start(f, -t, 10.0) == pytest.approx(expect + 180, abs=0.5)
+    t3 = t / (1 + 1j * f / 2)
+    assert lib.phase_from_start(f, t3, 10.0) < -180
+    with pytest.raises(lib.MeasError):
+        lib.phase_from_start(f, t, 2e3)
