@@ -276,77 +276,63 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 7200 -70 0 0 {name=RV1 L=100 model=res_hig
 C {devices/lab_pin.sym} 7200 -100 0 1 {name=l157 lab=vg2}
 C {devices/lab_pin.sym} 7200 -40 0 1 {name=l158 lab=nd1}
 C {devices/lab_pin.sym} 7180 -70 0 0 {name=l159 lab=vss}
-T {RV1 0p35 L=100: lower unit 1 of 15: ~1.2 uA total} 7310 -80 0 0 0.2 0.2 {}
+T {RV1-RV15 0p35 L=100: lower units, fifteen in series: ~1.2 uA total} 7310 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 60 0 0 {name=RV2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 30 0 1 {name=l160 lab=nd1}
 C {devices/lab_pin.sym} 7200 90 0 1 {name=l161 lab=nd2}
 C {devices/lab_pin.sym} 7180 60 0 0 {name=l162 lab=vss}
-T {RV2 0p35 L=100: lower unit 2 of 15: ~1.2 uA total} 7310 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 190 0 0 {name=RV3 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 160 0 1 {name=l163 lab=nd2}
 C {devices/lab_pin.sym} 7200 220 0 1 {name=l164 lab=nd3}
 C {devices/lab_pin.sym} 7180 190 0 0 {name=l165 lab=vss}
-T {RV3 0p35 L=100: lower unit 3 of 15: ~1.2 uA total} 7310 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 320 0 0 {name=RV4 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 290 0 1 {name=l166 lab=nd3}
 C {devices/lab_pin.sym} 7200 350 0 1 {name=l167 lab=nd4}
 C {devices/lab_pin.sym} 7180 320 0 0 {name=l168 lab=vss}
-T {RV4 0p35 L=100: lower unit 4 of 15: ~1.2 uA total} 7310 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 450 0 0 {name=RV5 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 420 0 1 {name=l169 lab=nd4}
 C {devices/lab_pin.sym} 7200 480 0 1 {name=l170 lab=nd5}
 C {devices/lab_pin.sym} 7180 450 0 0 {name=l171 lab=vss}
-T {RV5 0p35 L=100: lower unit 5 of 15: ~1.2 uA total} 7310 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 580 0 0 {name=RV6 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 550 0 1 {name=l172 lab=nd5}
 C {devices/lab_pin.sym} 7200 610 0 1 {name=l173 lab=nd6}
 C {devices/lab_pin.sym} 7180 580 0 0 {name=l174 lab=vss}
-T {RV6 0p35 L=100: lower unit 6 of 15: ~1.2 uA total} 7310 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 710 0 0 {name=RV7 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 680 0 1 {name=l175 lab=nd6}
 C {devices/lab_pin.sym} 7200 740 0 1 {name=l176 lab=nd7}
 C {devices/lab_pin.sym} 7180 710 0 0 {name=l177 lab=vss}
-T {RV7 0p35 L=100: lower unit 7 of 15: ~1.2 uA total} 7310 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 840 0 0 {name=RV8 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 810 0 1 {name=l178 lab=nd7}
 C {devices/lab_pin.sym} 7200 870 0 1 {name=l179 lab=nd8}
 C {devices/lab_pin.sym} 7180 840 0 0 {name=l180 lab=vss}
-T {RV8 0p35 L=100: lower unit 8 of 15: ~1.2 uA total} 7310 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 970 0 0 {name=RV9 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 940 0 1 {name=l181 lab=nd8}
 C {devices/lab_pin.sym} 7200 1000 0 1 {name=l182 lab=nd9}
 C {devices/lab_pin.sym} 7180 970 0 0 {name=l183 lab=vss}
-T {RV9 0p35 L=100: lower unit 9 of 15: ~1.2 uA total} 7310 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1100 0 0 {name=RV10 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 1070 0 1 {name=l184 lab=nd9}
 C {devices/lab_pin.sym} 7200 1130 0 1 {name=l185 lab=nd10}
 C {devices/lab_pin.sym} 7180 1100 0 0 {name=l186 lab=vss}
-T {RV10 0p35 L=100: lower unit 10 of 15: ~1.2 uA total} 7310 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1230 0 0 {name=RV11 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 1200 0 1 {name=l187 lab=nd10}
 C {devices/lab_pin.sym} 7200 1260 0 1 {name=l188 lab=nd11}
 C {devices/lab_pin.sym} 7180 1230 0 0 {name=l189 lab=vss}
-T {RV11 0p35 L=100: lower unit 11 of 15: ~1.2 uA total} 7310 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1360 0 0 {name=RV12 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 1330 0 1 {name=l190 lab=nd11}
 C {devices/lab_pin.sym} 7200 1390 0 1 {name=l191 lab=nd12}
 C {devices/lab_pin.sym} 7180 1360 0 0 {name=l192 lab=vss}
-T {RV12 0p35 L=100: lower unit 12 of 15: ~1.2 uA total} 7310 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1490 0 0 {name=RV13 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 1460 0 1 {name=l193 lab=nd12}
 C {devices/lab_pin.sym} 7200 1520 0 1 {name=l194 lab=nd13}
 C {devices/lab_pin.sym} 7180 1490 0 0 {name=l195 lab=vss}
-T {RV13 0p35 L=100: lower unit 13 of 15: ~1.2 uA total} 7310 1480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1620 0 0 {name=RV14 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 1590 0 1 {name=l196 lab=nd13}
 C {devices/lab_pin.sym} 7200 1650 0 1 {name=l197 lab=nd14}
 C {devices/lab_pin.sym} 7180 1620 0 0 {name=l198 lab=vss}
-T {RV14 0p35 L=100: lower unit 14 of 15: ~1.2 uA total} 7310 1610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 7200 1750 0 0 {name=RV15 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 7200 1720 0 1 {name=l199 lab=nd14}
 C {devices/lab_pin.sym} 7200 1780 0 1 {name=l200 lab=nbot}
 C {devices/lab_pin.sym} 7180 1750 0 0 {name=l201 lab=vss}
-T {RV15 0p35 L=100: lower unit 15 of 15: ~1.2 uA total} 7310 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 7200 1880 0 0 {name=SVD W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 7220 1850 0 1 {name=l202 lab=nbot}
 C {devices/lab_pin.sym} 7180 1880 0 0 {name=l203 lab=en}
