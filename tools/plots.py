@@ -1,7 +1,7 @@
 """Datasheet curves from the typical-corner runs of the last `signoff run`.
 
 Reads the bench outputs in build/signoff/tia/spec/<bench>/tt/ (written by ngspice
-wrdata) and writes small PNGs into docs/: transimpedance vs frequency, input noise
+wrdata) and writes small PNGs into doc/: transimpedance vs frequency, input noise
 density, the pulse and the pulse train. Usage: python3 tools/plots.py [RUNROOT]."""
 import os
 import sys
@@ -15,7 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas import lib  # noqa: E402
 
 ROOT = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tia/spec"
-OUT = "docs"
+OUT = "doc"
 
 
 def run(bench):

@@ -59,9 +59,9 @@ built yet).
 
 At ss_cold the runs with ambient light (noise, ambient, loop, servo) log failed
 gmin and source stepping on the way to some operating points before the next
-step converges (see `docs/datasheet.md`, known limits). The project's own guard
-rows (design review, `docs/review.md`) are in `signoff/tia.toml`; all are met in
-that run. The datasheet (`docs/datasheet.md`)
+step converges (see `doc/datasheet.md`, known limits). The project's own guard
+rows (design review, `doc/design_review.rst`) are in `signoff/tia.toml`; all are met in
+that run. The datasheet (`doc/datasheet.md`)
 has the curves, the noise breakdown and the figures that are not rows.
 
 ## Commands
@@ -70,7 +70,8 @@ has the curves, the noise breakdown and the figures that are not rows.
     make test    # what CI runs: deps, netlist, pytest, signoff run on each configuration
 
 `make test` needs xschem, ngspice and `signoff` on the PATH (the machine image
-provides them) and installs the Python packages it uses. `signoff` is the
+provides them) and installs the Python packages it uses. CI (`.ci/run`) installs
+the Debian packages of any tool that is missing and stops if `signoff` is. `signoff` is the
 project's sign-off tool: it runs the benches at every corner and holds each
 figure to the locked specification. Its last line decides: only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means every failure is on the pending list
@@ -78,6 +79,12 @@ signed off; SIGNOFF OPEN means every failure is on the pending list
 
 Other targets: `make netlist` (xschem leaves to build/netlist/, headless),
 `make plots` (the datasheet curves from the last whole run), `make pytest`.
+Runs too long for CI are recorded in `doc/outside_ci.md`: `make overload`
+(recovery after 2x and 5x the train's charge and a 5 uA pulse), `make crossings`
+(each block's shortest bench at the corner crossings) and `make mc` (mismatch:
+200 samples of `ac`, 30 of `servo`). They use `recorded/tia_outside.toml`, which
+adds corners, a bench and a sampled row to `signoff/tia.toml` and lies outside
+`signoff/`, so CI never runs it.
 
 ## Layout of the repository
 
@@ -92,5 +99,7 @@ Other targets: `make netlist` (xschem leaves to build/netlist/, headless),
 - `meas/`: the Python measurements the benches call as `post`; tests in `tests/`.
 - `signoff/`: the configuration, the locked limits (an unchanged copy) and the
   pending list.
-- `docs/`: datasheet, design-review table, failures met on the way, plots.
+- `recorded/`: the configuration of the runs outside CI.
+- `doc/`: datasheet, design-review table (`design_review.rst`), failures met on
+  the way, the runs outside CI, plots.
 - `tools/plots.py`: makes the datasheet PNGs from a signoff run.

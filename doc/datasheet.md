@@ -86,6 +86,51 @@ corners): 1 uA of 120 Hz lamp flicker would move d1 by ~3.9 V, far beyond its
 room. The type-1 servo, kept below f_L/3 for its phase margin (F1), cannot hold
 d1 against flicker; pulses on flicker are not yet simulated (pending `flicker`).
 
+## Supply rejection
+
+Bench psrr, zero ambient, an AC source on vdd and two receivers: one with the
+photodiode's cathode on vdd as in use, one with it on a quiet source at the same
+DC level. PSRR here is 20 log10 |v(vdd)/v(out)|, so 0 dB means `out` follows the
+supply one to one and a negative figure means it moves more than the supply.
+Figures from `signoff sim signoff/tia.toml psrr` at the five corners
+(2026-12-21, schematic), tt with the range over the corners:
+
+| frequency | cathode on vdd | cathode on a quiet node |
+|---|---|---|
+| 1 kHz | 0.56 dB (0.36 to 0.82) | 0.56 dB (0.36 to 0.81) |
+| 100 kHz | 0.49 dB (0.33 to 0.68) | 0.53 dB (0.35 to 0.75) |
+| 1 MHz | -3.75 dB (-4.34 to -3.12) | 0.59 dB (0.41 to 0.78) |
+| 10 MHz | -21.7 dB (-22.7 to -20.6) | -2.57 dB (-3.33 to -2.03) |
+
+R2 hangs from vdd and vg2 follows it, so `out` follows the supply below 1 MHz
+whatever the photodiode does. At tt, 1 mV of supply ripple below 100 kHz reads as
+about 9 nA of photocurrent. With the cathode on vdd, the photodiode's 2 pF turns
+the ripple into input current that rises with frequency (12.6 uA/V at 1 MHz),
+which the receiver amplifies like a signal. A pseudo-differential output is the
+planned remedy.
+
+## Linear input range
+
+Bench linearity, zero ambient: one 1 us pulse a run, 0.1 to 6 uA. The
+transimpedance of each pulse is taken as in the pulse bench, and the 1 dB point
+is where it has fallen 1 dB below that of the 0.1 uA pulse (interpolated
+linearly in amplitude). From `signoff sim signoff/tia.toml linearity` at the
+five corners (2026-12-21, schematic), in dBOhm:
+
+| corner | 0.1 uA | 2 uA | 3 uA | 5 uA | 1 dB point |
+|---|---|---|---|---|---|
+| tt | 100.40 | 100.50 | 98.12 | 93.68 | 2.60 uA |
+| ss_cold | 101.06 | 100.59 | 97.07 | 92.63 | 2.14 uA |
+| ss_hot | 101.40 | 101.47 | 99.40 | 94.96 | 2.68 uA |
+| ff_cold | 99.19 | 99.32 | 97.24 | 92.81 | 2.70 uA |
+| ff_hot | 99.47 | 99.60 | 99.52 | 95.09 | 3.42 uA |
+
+Up to 2 uA the pulse reads within 0.15 dB of its small-signal value (0.5 dB
+at ss_cold). The follower M2 carries G times the pulse out of R2, so the range
+ends near I2/G, where M2 runs out of current (at tt with a 4 uA pulse, M2's
+10.6 uA falls to zero and out1 reaches vdd). Recovery from larger pulses is in
+`doc/outside_ci.md`.
+
 ## Known limits of this cut
 
 - At ss_cold, some operating points on the way to 10-20 uA of ambient fail
@@ -93,6 +138,6 @@ d1 against flicker; pulses on flicker are not yet simulated (pending `flicker`).
   ambient, loop and servo runs) before the next step converges. The benches reach every ambient
   level in steps of 1 uA or less from a solved point; the figures of those runs
   are in line with the other corners.
-- The model, the drawn core, the planted faults and the comparison of the
-  closed-form gain and bandwidth with these figures are not built
-  (`signoff/pending`).
+- The model, the drawn core, the model's circuit fault, the layout fault and
+  the comparison of the closed-form gain and bandwidth with these figures are
+  not built (`signoff/pending`).

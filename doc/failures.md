@@ -140,3 +140,8 @@ of the receiver as committed at that time.
     more) and M5's drain held ~0.06 V lower (a wider triode device in the vbn_xc
     self-cascode): least room now 51 mV (M5) and 118 mV (cascode). Run:
     `signoff sim signoff/tia.toml train` at each corner, then `signoff run`.
+25. **Buffer sink short of room at a corner crossing.** Symptom: the own row
+    `room_buffer_sink` read 39.0 mV (at least 50 mV) at ss, 1.62 V, 70 C with
+    res and cap low, where out1 idles at 1.30 V. The sink is still saturated,
+    and every locked row holds there. Cause: not traced yet. Fix: none yet; the
+    case is listed in `signoff/pending`. Run: `make crossings` (doc/outside_ci.md).
