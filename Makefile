@@ -3,6 +3,7 @@
 #   make netlist  the five xschem leaves to build/netlist/ (headless)
 #   make sim      the whole receiver at typical: pulse and ac, figures printed
 #   make test     what CI runs: deps, netlist, pytest, signoff run on each configuration
+#   make overload, make crossings, make mc   runs outside CI, recorded in doc/outside_ci.md
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := tia_core cgm_ref bias_dist amb_sink out_buf
@@ -30,7 +31,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit $$?; done
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $(SIGNOFF_ARGS) $$c || exit $$?; done
 
 test: deps netlist pytest signoff
 
@@ -41,3 +42,37 @@ clean:
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/plots.py
+
+# ---- runs outside CI, recorded in doc/outside_ci.md ------------------------
+# recorded/tia_outside.toml adds the crossing corners, the overload bench and a
+# sampled servo row to signoff/tia.toml; it is outside signoff/, so `make test`
+# never runs it. Each run logs to build/outside/NAME.log and fails on a run that
+# could not run or on a missed row (make -k runs the rest).
+OUTSIDE := recorded/tia_outside.toml
+OVERLOAD_CORNERS := tt,ss_cold,ss_cold_rclow
+CROSSINGS := ss_cold,ff_hot_1v62,ss_hot_1v98,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh
+
+define outside
+	@mkdir -p build/outside
+	set -o pipefail; signoff sim -j 2 --out build/outside/$(1) $(OUTSIDE) $(2) 2>&1 | tee build/outside/$(1).log
+	@! grep -q '^row .*, \(missed\|not measured\)' build/outside/$(1).log || { echo "$(1): a row missed or not measured (build/outside/$(1).log)" >&2; exit 1; }
+endef
+
+.PHONY: overload crossings mc mc-ac mc-servo mc-flicker
+overload: netlist
+	$(call outside,overload,overload --corner $(OVERLOAD_CORNERS))
+
+# reference: startup; bias and core: ac; servo: servo; buffer: ac and pulse
+crossings: netlist
+	$(call outside,crossings,startup ac servo pulse --corner $(CROSSINGS) --samples 0)
+
+mc: mc-ac mc-servo mc-flicker
+mc-ac: netlist
+	$(call outside,mc_ac,ac --corner tt --samples 200)
+mc-servo: netlist
+	$(call outside,mc_servo,servo --corner tt --samples 30)
+# FLICKER MISMATCH NOT BUILT: 30 samples on the flicker bench need
+# benches/flicker.spice and a sampled flicker row in recorded/tia_outside.toml;
+# then the recipe is $(call outside,mc_flicker,flicker --corner tt --samples 30)
+mc-flicker:
+	@echo "mc-flicker: not run: the flicker bench and its sampled row are not built yet" >&2; exit 1
