@@ -166,3 +166,8 @@ of the receiver as committed at that time.
     in the step bench. Cause: a vector made with `let` after `op` lives in that op's
     plot; the next `op` makes a new one. Fix: shell variables (`set`) for figures,
     the step counter in the const plot. Run: `signoff sim signoff/tia.toml step`.
+29. **Buffer sink short of room at a corner crossing.** Symptom: the own row
+    `room_buffer_sink` read 39.0 mV (at least 50 mV) at ss, 1.62 V, 70 C with
+    res and cap low, where out1 idles at 1.30 V. The sink is still saturated,
+    and every locked row holds there. Cause: not traced yet. Fix: none yet; the
+    case is listed in `signoff/pending`. Run: `make crossings` (doc/outside_ci.md).
