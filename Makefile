@@ -85,8 +85,5 @@ mc-ac: netlist
 	$(call outside,mc_ac,ac --corner tt --samples 200)
 mc-servo: netlist
 	$(call outside,mc_servo,servo --corner tt --samples 30)
-# FLICKER MISMATCH NOT BUILT: 30 samples on the flicker bench need
-# benches/flicker.spice and a sampled flicker row in recorded/tia_outside.toml;
-# then the recipe is $(call outside,mc_flicker,flicker --corner tt --samples 30)
-mc-flicker:
-	@echo "mc-flicker: not run: the flicker bench and its sampled row are not built yet" >&2; exit 1
+mc-flicker: netlist
+	$(call outside,mc_flicker,flicker --corner tt --samples 30)

@@ -16,6 +16,10 @@ option numdgt=7
 * the step counter lives in the const plot (current before any analysis),
 * which every later plot can see
 let iv = 0
+* servo offset referred to d1: d1 minus its target at zero ambient (S3)
+op
+let d1off = 1000*(v(xdut.d1) - v(xdut.xamb.vt))
+echo "d1_offset_mv = $&d1off"
 foreach ia 0 1 10 20
   while iv < $ia * 1e-6 - 1e-9
     let iv = iv + 0.5e-6
