@@ -1,7 +1,7 @@
 * supply: vdd ramps 0 -> vdd in 10 us with en following; supply current is
-* the mean over the last 2 ms of a 60 ms run at zero ambient (the ambient
+* the mean over the last 2 ms of a 10 ms run at zero ambient (the ambient
 * servo has settled by then), taken from the transient, and the reference
-* must carry at least 0.5 uA (F8). The servo's state (vc, d1) is printed, and
+* must carry at least 0.5 uA (F8). The servo's state (c2, d1) is printed, and
 * the wake-up time: when d1 last crosses 50 mV from its final value.
 .include benches/common.inc
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -11,22 +11,22 @@ Iph vdd pdj dc 0
 * a few % after the en edge while every node has settled
 .options method=gear
 .control
-tran 5u 60m
+tran 5u 10m
 let isup = -i(Vdd)
-meas tran idd avg isup from=58m to=60m
-meas tran iref find i(v.xdut.vm_iref) at=60m
-meas tran vc_end find v(xdut.xamb.vc) at=60m
-meas tran d1_end find v(xdut.d1) at=60m
-meas tran d1_30ms find v(xdut.d1) at=30m
+meas tran idd avg isup from=8m to=10m
+meas tran iref find i(v.xdut.vm_iref) at=10m
+meas tran c2_end find v(xdut.xamb.c2) at=10m
+meas tran d1_end find v(xdut.d1) at=10m
+meas tran d1_5ms find v(xdut.d1) at=5m
 let thr = d1_end + 0.05
 meas tran twake when v(xdut.d1)=$&thr cross=last
 let idd_ua = idd*1e6
 let iref_ua = iref*1e6
 echo "idd_ua = $&idd_ua"
 echo "iref_ua = $&iref_ua"
-echo "vc_end_v = $&vc_end"
+echo "c2_end_v = $&c2_end"
 echo "d1_end_v = $&d1_end"
-echo "d1_30ms_v = $&d1_30ms"
+echo "d1_5ms_v = $&d1_5ms"
 let wake_ms = twake*1e3
 echo "wake_ms = $&wake_ms"
 .endc
