@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 2020 590 0 1 {name=l39 lab=vt2}
 C {devices/lab_pin.sym} 1980 620 0 0 {name=l40 lab=ib_srv}
 C {devices/lab_pin.sym} 2020 650 0 1 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 2020 620 0 1 {name=l42 lab=vss}
-T {Mt2 with Rt4, Rt5: a second copy of vt that ends the error divider, so the divider's pick-up of d1 stays off vt and vth} 2060 600 0 0 0.2 0.2 {}
+T {Mt2 with Rt4, Rt5: a quiet copy of vth (vt2h) for OTA2's reference; the error divider puts ~17 % of d1 on vt and vth, which OTA2 must not see. Its mismatch only moves v1} 2060 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3000 450 0 0 {name=Rt4 L=464 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3000 420 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 3000 480 0 1 {name=l44 lab=vt2h}
@@ -150,9 +150,9 @@ C {devices/lab_pin.sym} -20 1250 0 0 {name=l85 lab=vss}
 T {Ra1:Rb1 = 3:1: OTA1 sees the error /4, which keeps C_z1 at 60 pF; its offset reaches d1 x4 (input pair 160 um2 for that)} 60 1230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1420 0 0 {name=Rb1 L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1390 0 1 {name=l86 lab=p}
-C {devices/lab_pin.sym} 0 1450 0 1 {name=l87 lab=vt2}
+C {devices/lab_pin.sym} 0 1450 0 1 {name=l87 lab=vt}
 C {devices/lab_pin.sym} -20 1420 0 0 {name=l88 lab=vss}
-T {Rb1: lower leg of the error divider} 60 1400 0 0 0.2 0.2 {}
+T {Rb1: lower leg of the error divider, on vt itself so that string mismatch does not reach d1 (no current at balance)} 60 1400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1250 0 0 {name=Mi1a W=8 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 1220 0 1 {name=l89 lab=da1}
 C {devices/lab_pin.sym} 980 1250 0 0 {name=l90 lab=p}
@@ -207,16 +207,16 @@ C {devices/lab_pin.sym} 20 1650 0 1 {name=l121 lab=vss}
 T {Mf1 follower: keeps the divider off v1, which would make integrator 1 leak} 60 1630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1820 0 0 {name=Mf2 W=2 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l122 lab=vdd}
-C {devices/lab_pin.sym} -20 1820 0 0 {name=l123 lab=vth}
+C {devices/lab_pin.sym} -20 1820 0 0 {name=l123 lab=vt2h}
 C {devices/lab_pin.sym} 20 1850 0 1 {name=l124 lab=r2}
 C {devices/lab_pin.sym} 20 1820 0 1 {name=l125 lab=vss}
-T {Mf2 replica follower from vth: centres v1's range, which moves ~0.3 V over 0-20 uA through OTA2's finite gain} 60 1800 0 0 0.2 0.2 {}
+T {Mf2 replica follower from vt2h (vth's level): centres v1's range, which moves ~0.3 V over 0-20 uA through OTA2's finite gain} 60 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1650 0 0 {name=Rd1 L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 1620 0 1 {name=l126 lab=f1}
 C {devices/lab_pin.sym} 1000 1680 0 1 {name=l127 lab=t2}
 C {devices/lab_pin.sym} 980 1650 0 0 {name=l128 lab=vss}
-T {Rd1:Rd2 = 20:1: OTA2 sees (v1 - vth)/20, the gain that places the crossing; OTA2's offset only moves v1} 1060 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1820 0 0 {name=Rd2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {Rd1:Rd2 = 9:1: OTA2 sees (v1 - vth)/10, the gain that places the crossing; OTA2's offset only moves v1} 1060 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1000 1820 0 0 {name=Rd2 L=220 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 1790 0 1 {name=l129 lab=t2}
 C {devices/lab_pin.sym} 1000 1850 0 1 {name=l130 lab=r2}
 C {devices/lab_pin.sym} 980 1820 0 0 {name=l131 lab=vss}
