@@ -219,8 +219,10 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     step bench:
     a. Window pairs of 0.2 uA into C_z2, no hold of integrator 1 (kept): the
        sink follows at ~0.7 V/ms on C_z2 (~28 uA/ms), then integrator 1, wound to
-       its clamp, unwinds through d1: recovery 1.98 ms up, not within 2.9 ms
-       down, wake 2.87 ms; sink peak 20.5 uA.
+       its clamp, unwinds at ~0.4 V/ms while d1 sits ~0.2 V off: recovery 1.98 ms
+       up, not within 2.9 ms down, wake 2.87 ms at tt; sink peak 20.5 uA. With
+       the later changes (38, 39) the last whole run gives 1.1-2.9 ms up,
+       1.5-2.9 ms down and 1.0-3.0 ms at wake over the five corners.
     b. Windows of 0.6 uA, and a hold of integrator 1 (the active window's
        current fed into OTA1's tail): d1 in a rail-to-rail limit cycle. Cause: the
        window path integrates straight into C_z2 with no zero, and above f_L the
@@ -244,6 +246,22 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     The recovery needs a large-signal path with its own zero (or a soft,
     current-limited gain well under the linear path's at the window edge) and a
     hold that pulses cannot trip; listed in signoff/pending.
+
+38. **Servo offset over 30 samples past 50 mV.** Symptom: own row
+    servo_offset -47.8 to +53.4 mV over 30 samples (`signoff sim ... servo
+    --samples 30`). Cause: the error divider ended on a second target string;
+    at balance d1 = vt + 3 (vt - vt2), so the two strings' mismatch reached d1
+    three times over. Fix: the divider ends on vt itself (no current at balance)
+    and the second string only sets OTA2's reference, whose offset moves v1:
+    -14.6 to +11.7 mV. OTA2 then sees (v1 - vth)/10 to make up the gain that
+    vt's pick-up of d1 (~23 %) costs.
+39. **Window path dead at ss after the divider moved to vt.** Symptom: step bench
+    at ss_cold and ss_hot: the sink stops at 11.6-12 uA on the 20 uA plateau and
+    stays at zero after the en edge. Cause: with d1 at 0 V the divider draws
+    ~0.4 uA from the target string, vt sags 0.25 V, and the lower window's
+    threshold and its pair's tail node with it. Fix: the window thresholds, the
+    clamp of c1 and OTA2's reference come from the second, unloaded string
+    (vth, vtq, vtl). Run: step at the five corners, explore/stp at ss_cold.
 
 ## Drawn core
 
