@@ -8,12 +8,13 @@ into R2 is G = 1 + C1/C2 = 5 times the photocurrent. The gain G adds no noise:
 R2's noise reaches the input divided by G (after "A design methodology for
 programmable-gain low-noise TIA in CMOS", section 2, eq. 1, 2 and 11). Around
 the core sit a constant-gm reference with a start-up that senses the DC state,
-bias distribution with filtered gate lines and a pseudo-resistor, an
-ambient-current servo that sinks up to 20 uA of DC photocurrent at the input, and
-a source-follower buffer into the ADC's 2 pF sampling capacitor. Supply 1.62 to
-1.98 V, 0 to 70 C; `en` is a pin. This is a first cut: the core `tia_core` is
-drawn in Magic (`layout/tia_core.tcl`, `doc/layout.png`), the other blocks are
-schematics, and there is no Verilog-A model yet.
+bias distribution with filtered gate lines and a pseudo-resistor, a type-2
+ambient-current servo that sinks up to 20 uA of DC photocurrent at the input and
+holds the receiver through 120 Hz lamp flicker, and a source-follower buffer into
+the ADC's 2 pF sampling capacitor. Supply 1.62 to 1.98 V, 0 to 70 C; `en` is a
+pin. The core `tia_core` is drawn in Magic (`layout/tia_core.tcl`,
+`doc/layout.png`) and every row is judged with it extracted; the other four
+blocks are schematics, and there is no Verilog-A model yet.
 
 ```
                  vdd
@@ -23,8 +24,9 @@ schematics, and there is no Verilog-A model yet.
         |   load R1 (1/5) + M3 (4/5)            |  x                R2 to vdd
         +-- C2 -- xc2 ==probe== x -- C1 -- vss  +-- M5/M5c sink
         |
-        +-- amb_sink: R_B from V_b1; servo senses d1 ==probe== d1s, sinks ambient at in;
-            en low clamps in to vss
+        +-- amb_sink: R_B from V_b1; type-2 servo senses d1 ==probe== d1s
+            (OTA1 -> R_z1 C_z1 -> OTA2 -> R_z2 C_z2 -> V->I -> 1:1 sink at in),
+            window path for large steps; en low clamps in to vss
 
   cgm_ref --ibn/ibp--> bias_dist --RC-filtered gate lines--> tia_core, out_buf, amb_sink
   (start-up, en)        vg2 --pseudo-resistor--> g2
@@ -32,46 +34,53 @@ schematics, and there is no Verilog-A model yet.
 
 ## Results
 
-Every locked row of the specification, from the last whole run of
-`signoff run signoff/tia.toml` (schematics of all five blocks with estimated wire
-loads, no layout; five corners: tt 1.8 V 27 C, ss_cold 1.62 V 0 C, ss_hot 1.62 V
-70 C, ff_cold 1.98 V 0 C, ff_hot 1.98 V 70 C; mismatch: 30 fixed seeds at tt).
-Verdict of that run: SIGNOFF OPEN (the model rows are pending: the model is not
-built yet).
+From the last whole runs of `signoff run signoff/tia.toml` and
+`signoff run signoff/tia_core.toml` (2026-12-21): the core extracted from its
+layout (capacitance only), the other four blocks as schematics with junction
+areas and estimated wire loads; five corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C,
+ss_hot 1.62 V 70 C, ff_cold 1.98 V 0 C, ff_hot 1.98 V 70 C); mismatch 30 fixed
+seeds at tt. Verdicts: `tia` SIGNOFF OPEN (every failure is on
+`signoff/pending`: the model rows and the three step-recovery rows),
+`tia_core` SIGNOFF PASS.
 
-| row | limit | tt | worst corner | bench | from |
+| row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
-| zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 101.5 (ss_hot) | ac | schematic |
-| zt_mid_mismatch: the same, 30 samples at tt | 94 to 103 dBOhm | 100.3 to 100.6 | 100.3 (a sample) | ac | schematic |
-| bw_upper: upper -3 dB corner | >= 10 MHz | 44.5 | 36.4 (ss_cold) | ac | schematic |
-| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.838 | 0.905 (ss_hot) | noise | schematic |
-| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | 0.02 | 0.11 (ff_hot) | ambient | schematic |
-| pm_tia: loop phase margin, every crossing | >= 55 deg | 75.7 | 73.5 (ss_hot) | loop | schematic |
-| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 83.7 | 79.2 (ff_hot) | servo | schematic |
-| startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0 | 0.0 | startup | schematic |
-| startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | schematic |
-| idd: supply current at tt (rated at tt only) | <= 600 uA | 480 | (616 at ff_hot, not a limit) | supply | schematic |
-| pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.4 | 101.4 (ss_hot) | pulse | schematic |
-| train_min: lowest pulse on 10 uA ambient (tt) | >= 94 dBOhm | 100.3 | tt only (99.1 at ff_cold, not a limit) | train | schematic |
-| train_max: highest pulse on 10 uA ambient (tt) | <= 103 dBOhm | 100.4 | tt only (101.4 at ss_hot, not a limit) | train | schematic |
+| zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
+| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.4 to 100.6 | - | ac | extracted core |
+| zt_core: the same, tia_core configuration | 94 to 103 dBOhm | 100.5 | 101.5 (ss_hot) | ac | extracted core |
+| bw_upper: upper -3 dB corner | >= 10 MHz | 45.6 | 37.1 (ss_cold) | ac | extracted core |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.867 | 0.945 (ff_hot) | noise | extracted core |
+| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | -0.01 | -0.02 (ff_cold) | ambient | extracted core |
+| pm_tia: loop phase margin, every crossing | >= 55 deg | 63.8 | 62.6 (ff_cold) | loop | extracted core |
+| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 66.6 | 63.6 (ff_hot) | servo | extracted core |
+| startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0 | 0.0 | startup | extracted core |
+| startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | extracted core |
+| idd: supply current (rated at tt only) | <= 600 uA | 493 | (658 at ff_hot, not a limit) | supply | extracted core |
+| pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.5 | 99.3 (ff_cold), 101.5 (ss_hot) | pulse | extracted core |
+| train_min: lowest pulse on 10 uA (tt) | >= 94 dBOhm | 100.4 | tt only | train | extracted core |
+| train_max: highest pulse on 10 uA (tt) | <= 103 dBOhm | 100.5 | tt only | train | extracted core |
 | model_zt, model_agree | 94 to 103 dBOhm; +-1 dB | not built | - | model | pending |
-| f_low (stretch): lower -3 dB corner | <= 5 kHz | 2.2 | 3.0 (ff_cold) | ac | schematic |
-| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 1.78 | 1.95 (ff_hot) | noise | schematic |
+| f_low (stretch): lower -3 dB corner | <= 5 kHz | 4.6 | 7.5 (ff_hot), missed | ac | extracted core |
+| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 2.27 | 2.67 (ff_hot) | noise | extracted core |
 
-At ss_cold the runs with ambient light (noise, ambient, loop, servo) log failed
-gmin and source stepping on the way to some operating points before the next
-step converges (see `doc/datasheet.md`, known limits). The project's own guard
-rows (design review, `doc/design_review.rst`) are in `signoff/tia.toml`; all are met in
-that run. The datasheet (`doc/datasheet.md`)
-has the curves, the noise breakdown and the figures that are not rows.
+The project's own rows (design review, `doc/design_review.rst`) are in
+`signoff/tia.toml`. From the same run: pulses on 1 uA of 120 Hz flicker read
+99.2 to 101.5 dBOhm at every corner (`flicker`), the servo's offset referred to
+d1 is -14.6 to +11.7 mV over 30 samples (`servo`), and the sink peaks at 20.8 uA
+in a 0 -> 20 -> 0 uA step. Missed and listed: recovery within 1 ms after that
+step and after an `en` edge in 20 uA (`step`: 1.1 to 2.9 ms and more over the
+corners; see `doc/failures.md`, 37). The drawn core is 192.7 um x 175.5 um
+(33,816 um2) with 1459 fF of extracted wiring capacitance. The datasheet
+(`doc/datasheet.md`) has the curves, the noise breakdown and the figures that are
+not rows.
 
 ## Commands
 
     make sim     # the whole receiver at typical: pulse and ac, figures printed
     make test    # what CI runs: deps, netlist, pytest, signoff run on each configuration
 
-`make test` needs xschem, ngspice and `signoff` on the PATH (the machine image
-provides them) and installs the Python packages it uses. CI (`.ci/run`) installs
+`make test` needs xschem, ngspice, Magic, netgen, KLayout and `signoff` on the
+PATH (the machine image provides them) and installs the Python packages it uses. CI (`.ci/run`) installs
 the Debian packages of any tool that is missing and stops if `signoff` is. `signoff` is the
 project's sign-off tool: it runs the benches at every corner and holds each
 figure to the locked specification. Its last line decides: only SIGNOFF PASS is
@@ -85,7 +94,7 @@ Other targets: `make netlist` (xschem leaves to build/netlist/, headless),
 Runs too long for CI are recorded in `doc/outside_ci.md`: `make overload`
 (recovery after 2x and 5x the train's charge and a 5 uA pulse), `make crossings`
 (each block's shortest bench at the corner crossings) and `make mc` (mismatch:
-200 samples of `ac`, 30 of `servo`). They use `recorded/tia_outside.toml`, which
+200 samples of `ac`, 30 of `servo` and of `flicker`). They use `recorded/tia_outside.toml`, which
 adds corners, a bench and a sampled row to `signoff/tia.toml` and lies outside
 `signoff/`, so CI never runs it.
 

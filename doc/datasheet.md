@@ -1,111 +1,145 @@
-# Datasheet: tia, photodiode receiver (first cut, schematic)
+# Datasheet: tia, photodiode receiver (SKY130)
 
-Every figure here comes from one whole run of `signoff run signoff/tia.toml`
-(2026-12-21) on the schematics of the five blocks with estimated wire loads; no
-layout is drawn and no model is built yet. Corners: tt 1.8 V 27 C; ss_cold
-1.62 V 0 C and ss_hot 1.62 V 70 C (res, cap high); ff_cold 1.98 V 0 C and ff_hot
-1.98 V 70 C (res, cap low). The plots are made by `make plots` from the tt runs of
-that signoff run.
+Unless a section names another run, every figure here comes from the last whole
+run of `signoff run signoff/tia.toml` (2026-12-21). In that run the core
+`tia_core` is extracted from its layout (Magic, capacitance only) and the other
+four blocks are schematics with junction areas and estimated wire loads; no
+model is built yet. Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C and ss_hot
+1.62 V 70 C (res, cap high); ff_cold 1.98 V 0 C and ff_hot 1.98 V 70 C (res,
+cap low). The plots are made by `make plots` from the tt runs of that run.
 
 ## Pins
 
 | pin | function |
 |---|---|
 | vdd, vss | 1.62-1.98 V supply |
-| en | high = on; low stops the reference, pulls every gate line off and clamps `in` to vss |
+| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss |
 | in | photodiode anode (cathode at vdd); photocurrent flows into `in` |
 | out | to the ADC's 2 pF sampling capacitor |
 
-## Main figures
+## Main figures (extracted core)
 
 | figure | tt | range over the five corners | bench |
 |---|---|---|---|
-| transimpedance at 1 MHz | 100.5 dBOhm | 99.3 (ff_cold) to 101.5 (ss_hot) | ac |
-| transimpedance, 30 mismatch samples at tt | 100.3 to 100.6 dBOhm | - | ac |
-| upper -3 dB corner | 44.5 MHz | 36.4 (ss_cold) to 49.7 | ac |
-| lower -3 dB corner | 2.2 kHz | 1.7 (ss_hot) to 3.0 (ff_cold) | ac |
-| input noise, RMS 100 kHz-10 MHz, no ambient | 0.84 pA/rtHz | 0.82 to 0.90 (ss_hot) | noise |
-| input noise with 10 uA ambient (photocurrent shot noise excluded) | 1.78 pA/rtHz | 1.67 to 1.95 (ff_hot) | noise |
-| Zt shift at 10 uA ambient | +0.02 dB | +0.01 to +0.11 (ff_hot) | ambient |
-| feedback loop: phase margin (worst crossing) | 75.7 deg | 73.5 (ss_hot) to 77.6 | loop |
-| feedback loop: unity crossing f_c | 33.7 MHz | 27.2 (ss_cold) to 38.3 | loop |
-| feedback loop: low crossing f_L | 2.4 kHz | 1.8 (ss_hot) to 3.3 | loop |
-| d1 pole | 88 MHz | 74 (ss_hot) to 107 | loop |
-| servo phase margin, 0-10 uA | 83.7 deg | 79.2 (ff_hot) to 84.9 | servo |
-| servo phase margin, 20 uA | 82.6 deg | 77.1 (ff_hot) to 84.1 | servo |
-| servo crossover at 0 / 1 / 10 / 20 uA | 10 / 111 / 517 / 672 Hz | 20 uA: 494 to 981 Hz, 0.23-0.30 of f_L | servo |
-| pulse, 0.5 uA x 1 us | 100.4 dBOhm | 99.2 to 101.4 | pulse |
-| pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.3 to 100.4 dBOhm | 99.1 to 101.4 (locked rows at tt only) | train |
-| supply current, zero ambient | 480 uA | 384 (ss_cold) to 616 (ff_hot) | supply |
+| transimpedance at 1 MHz | 100.5 dBOhm | 99.4 (ff_cold) to 101.5 (ss_hot) | ac |
+| transimpedance, 30 mismatch samples at tt | 100.4 to 100.6 dBOhm | - | ac |
+| upper -3 dB corner | 45.6 MHz | 37.1 (ss_cold) to 56.3 | ac |
+| lower -3 dB corner | 4.6 kHz | 2.9 (ss_cold) to 7.5 (ff_hot) | ac |
+| input noise, RMS 100 kHz-10 MHz, no ambient | 0.867 pA/rtHz | 0.846 to 0.945 (ff_hot) | noise |
+| input noise with 10 uA ambient (photocurrent shot noise excluded) | 2.27 pA/rtHz | 2.03 to 2.67 (ff_hot) | noise |
+| Zt shift at 10 uA ambient | -0.006 dB | -0.016 to -0.001 | ambient |
+| feedback loop: phase margin (worst crossing) | 63.8 deg | 62.6 (ff_cold) to 72.2 | loop |
+| feedback loop: unity crossing f_c | 32.1 MHz | 26.1 (ss_cold) to 39.9 | loop |
+| feedback loop: low crossing f_L | 8.0 kHz | 5.2 (ss_cold) to 12.9 | loop |
+| d1 pole | 73 MHz | 63 (ss_hot) to 87 | loop |
+| servo phase margin, 0-10 uA | 66.6 deg | 63.6 (ff_hot) to 67.3 | servo |
+| servo phase margin, 20 uA | 71.7 deg | 65.6 (ff_hot) to 76.7 | servo |
+| servo crossover at 0 / 20 uA | 5.9 / 13.6 kHz | 3.4 (ss_cold) to 23.2 kHz (ff_hot, 20 uA) | servo |
+| servo offset, d1 minus its target, 30 samples at tt | -14.6 to +11.7 mV | - | servo |
+| \|V(d1)/I\| at 120 Hz, 10 uA | 87.5 dBOhm | 80.2 (ff_hot) to 94.8 (ss_cold) | ambient |
+| pulse, 0.5 uA x 1 us | 100.5 dBOhm | 99.3 to 101.5 | pulse |
+| pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.4 to 100.5 dBOhm | 99.2 to 101.5 (locked rows at tt only) | train |
+| pulses on 10 uA with 1 uA of 120 Hz flicker | 100.4 to 100.5 dBOhm | 99.2 to 101.5 | flicker |
+| supply current, zero ambient | 493 uA | 393 (ss_cold) to 658 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
 | reference settling after a 10 us ramp, a 1 ms ramp, an en edge | 0 % error from 20 us on | all corners | startup |
-| wake-up (d1 within 50 mV of its final value after power-up) | 34.5 ms | 26 to 37 ms | supply |
+| wake-up after power-up, zero ambient (d1 within 50 mV of its final value) | 3.2 ms | 2.1 to 6.0 ms (ss_hot) | supply |
 | en low, 10 uA of light: V(in) | 24 mV | 18 to 34 mV | ambient |
 
-The wake-up time is set by the ambient servo: its integrator moves at about
-2.5 mV/ms (0.15 nA into 60 pF), and its idle crossover is ~10 Hz. It is a
-datasheet figure, not a row. Bench `step` (own rows, every corner) holds the
-receiver to recovering within 1 ms after a 0 -> 20 -> 0 uA ambient step with
-100 us edges and after an `en` edge in 20 uA of light; this cut does not: on the
-schematic (`signoff sim signoff/tia.toml step`, every corner) d1 sits at ~14 mV
-and every pulse reads nothing for the whole 20 uA plateau and after the en
-edge, and after the step down d1 is still 150-260 mV away from its settled state at
-the end of the 2.9 ms plateau, so all three figures read their plateau's length
-(2.9, 2.9 and 3.0 ms). The sink stays at 0.1-0.2 uA in these runs.
+The low crossing f_L of the feedback loop reads 5-13 kHz here because the
+servo's own crossing (3-23 kHz) now lies above R_B's corner: below it the servo
+is the loop. The lower -3 dB corner is a stretch row (at most 5 kHz); it is
+missed at ff_cold and ff_hot, where the servo's loop gain is 14 dB above that at
+ss_cold (`doc/failures.md`, 35).
 
 ![transimpedance](zt.png)
 ![input noise](noise.png)
 ![pulse](pulse.png)
 ![pulse train](train.png)
 
+## Ambient servo
+
+The servo holds d1 at its target vt = vdd - 0.6 V by sinking the ambient
+photocurrent at `in`. Below the feedback loop's low crossing it is the
+receiver's only feedback, so it is a type-2 loop: the error (d1 - vt)/4 drives
+OTA1 into R_z1 and C_z1 (60 pF), whose zero sits on f_L and follows it over the
+resistor and capacitor corners because R_z1 and R_B are both res_high_po and
+C_z1 and C2 both MIM. A follower and a 9:1 divider pass (v1 - vth)/10 to OTA2,
+which drives R_z2 and C_z2 (100 pF, zero near 0.9 kHz). A PMOS V->I, degenerated
+and biased with an offset current so that its gain holds from zero to 20 uA,
+drives the sink through a 1:1 mirror. Both OTAs run at 27-64 nA tails (no servo
+branch under 10 nA). For large steps, two window pairs that are dead inside
+d1's room (+0.13 V, -0.18 V) drive C_z2 directly, and c1 is clamped about
++-0.5 V around a copy of the target.
+
+| figure | tt | worst corner |
+|---|---|---|
+| \|G_s(120 Hz)\| at 10 uA (from \|V(d1)/I\|) | 42 uS | 18 uS (ss_cold) |
+| d1 swing for 1 uA of 120 Hz flicker | 24 mV | 55 mV (ss_cold) |
+| phase at 10 Hz, 10 uA, unwrapped from 1 Hz | -111 deg | -92 (ff_cold) to -126 deg (ss_cold) |
+| sink peak in a 0 -> 20 -> 0 uA step | 20.5 uA | 20.8 uA (ff_hot) |
+| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 2.5 ms | 1.1 (ff_hot) to over 2.9 ms (ss) |
+| recovery after 20 -> 0 uA | over 2.9 ms | 2.7 ms (ff_cold) at best |
+| wake-up after an en edge in 20 uA | over 3 ms | 1.0 ms (ff_hot) at best |
+
+The phase at 10 Hz is not -180 deg because both integrators leak below about
+20 Hz (each OTA's DC gain is ~45 dB). The step rows (1 ms) are missed and
+listed: the window path moves the sink at ~28 uA/ms, but the first integrator,
+wound to its clamp during the step, then unwinds at ~0.4 V/ms while d1 sits
+~0.2 V off its target. The attempts are in `doc/failures.md`, 37.
+
+### Room at d1 (worst corner)
+
+d1 idles at vt; M3 leaves saturation above it and M4/M1 below. The budget at the
+corner with the least room under flicker, from the flicker bench (ff_cold) and
+the offset run (tt, 30 samples):
+
+| item | mV |
+|---|---|
+| flicker, 1 uA peak at 120 Hz (1 uA / \|G_s\|) | 10 (ff_cold), 55 at ss_cold |
+| servo offset, worst of 30 samples | 15 |
+| ramp tracking error (a type-2 loop follows a ramp with no steady error) | 0 |
+| least room left under flicker and pulses (flicker_room_d1) | 55 (ff_cold), 108 (ss_cold) |
+
+A 0.5 uA pulse moves d1 by ~160 mV for ~50 us; the room above counts it. The
+0.25 uA/ms ramp of the design review was not simulated.
+
 ## Noise breakdown (bench noise, RMS density over 100 kHz-10 MHz, zero ambient)
 
-From ngspice's integrated-noise listing (`nc_*` figures of the noise bench):
+From ngspice's integrated-noise listing (`nc_*` figures) of
+`signoff sim signoff/tia.toml noise --corner tt,ss_hot --schematic`: the core as
+its schematic, because extraction renumbers the core's devices (M1's fingers
+appear one by one). Totals there are 0.852 (tt) and 0.912 (ss_hot) against
+0.867 and 0.930 with the extracted core.
 
 | source | tt | ss_hot |
 |---|---|---|
 | M1, input device (thermal and flicker) | 0.56 | 0.65 |
 | M5, x sink | 0.34 | 0.35 |
+| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.23 | 0.20 |
 | Ms, ambient sink at idle current | 0.22 | 0.24 |
-| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.22 | 0.19 |
 | R2 (divided by G) | 0.17 | 0.17 |
-| M3, gain-boost source | 0.15 | 0.18 |
 | R_B, input bias | 0.16 | 0.16 |
-| total | 0.84 | 0.90 |
+| M3, gain-boost source | 0.15 | 0.18 |
+| servo loop (OTA2 pair, R_z2, bias mirrors), root sum of squares | 0.16 | 0.14 |
+| total | 0.85 | 0.91 |
 
-A lone R2 (res_high_po_0p35, L = 24.3 um) makes the same thermal noise as an
-ideal resistor of its measured value in every corner (ratio 1.000, F10).
+The servo's own share is above the plan's 0.1 pA/rtHz target: OTA2's noise
+current flows in R_z2, and the pole at v2 (~60 kHz) is as low as the fast
+corners' phase margin allows. A lone R2 (res_high_po_0p35, L = 24.3 um) makes
+the same thermal noise as an ideal resistor of its measured value in every
+corner (ratio 1.000, F10).
 
 ## Operating point and room (bench ac, tt)
 
-in 0.63 V, d1 1.23 V (servo target vdd - ~0.55 V), x 1.07 V, out1 1.53 V.
-V_DS - V_DSAT: follower M2 390 mV, buffer 869 mV; out above the buffer sink's two
-V_DSAT by 441 mV (129 mV at ss_hot, the least). Over the pulse train M5 keeps at
-least 51 mV (ff_cold) and its cascode 118 mV (ss_hot) (F3). The core's rooms are
-taken from net voltages and the V_DSAT of bench replicas (same model, W, L, nf,
-terminals copied by VCVS; `benches/core_replicas.inc`), so that they still read
-on the extracted core; at tt they agree with the devices' own probes within
-1 mV (the replicas see terminal voltages, the probes the intrinsic ones). Over 30 mismatch samples at tt d1 spreads from
-1.10 to 1.39 V (the servo's OTA offset, multiplied by its /20 error divider) and
-the upper corner from 34.3 to 56.8 MHz.
-
-## Ambient flicker
-
-|V(d1)/I| at 120 Hz with 10 uA ambient is 131.9 dBOhm at tt (129-136 over the
-corners): 1 uA of 120 Hz lamp flicker would move d1 by ~3.9 V, far beyond its
-room. The type-1 servo, kept below f_L/3 for its phase margin (F1), cannot hold
-d1 against flicker. Bench `flicker` (own rows, every corner: 136 pulses, the
-0.5 uA pulse and the train at 34 flicker phases over two periods) shows it on
-the schematic (`signoff sim signoff/tia.toml flicker`):
-
-| figure | tt | ss_cold |
-|---|---|---|
-| least / greatest pulse Zt (dBOhm) | 0 / 99.9 | 0 / 101.0 |
-| least room at d1 (M1, M4, M3), mV | -338 | -319 |
-| least room at x (M5, M5c, M2), mV | -330 | -283 |
-| d1 / x peak-to-peak, mV | 1782 / 1387 | 1605 / 1205 |
-
-A pulse that moves out the wrong way or not at all reads 0 dBOhm.
+in 0.64 V, d1 1.19 V, x 1.07 V, out1 1.53 V. V_DS - V_DSAT: follower M2 390 mV,
+buffer 870 mV; out above the buffer sink's two V_DSAT by 441 mV (129 mV at
+ss_hot, the least). Over the pulse train M5 keeps at least 52 mV (ff_cold) and
+its cascode 186 mV (ss_hot) (F3); under flicker with the train, the least room
+at x is 52 mV (ss_cold). The core's rooms are taken from net voltages and the
+V_DSAT of bench replicas (same model, W, L, nf, terminals copied by VCVS;
+`benches/core_replicas.inc`), so that they read on the extracted core; on the
+schematic at tt they agree with the devices' own probes within 1 mV.
 
 ## Supply rejection
 
@@ -113,15 +147,15 @@ Bench psrr, zero ambient, an AC source on vdd and two receivers: one with the
 photodiode's cathode on vdd as in use, one with it on a quiet source at the same
 DC level. PSRR here is 20 log10 |v(vdd)/v(out)|, so 0 dB means `out` follows the
 supply one to one and a negative figure means it moves more than the supply.
-Figures from `signoff sim signoff/tia.toml psrr` at the five corners
-(2026-12-21, schematic), tt with the range over the corners:
+From `signoff sim signoff/tia.toml psrr` at the five corners (2026-12-21,
+extracted core), tt with the range over the corners:
 
 | frequency | cathode on vdd | cathode on a quiet node |
 |---|---|---|
-| 1 kHz | 0.56 dB (0.36 to 0.82) | 0.56 dB (0.36 to 0.81) |
-| 100 kHz | 0.49 dB (0.33 to 0.68) | 0.53 dB (0.35 to 0.75) |
-| 1 MHz | -3.75 dB (-4.34 to -3.12) | 0.59 dB (0.41 to 0.78) |
-| 10 MHz | -21.7 dB (-22.7 to -20.6) | -2.57 dB (-3.33 to -2.03) |
+| 1 kHz | 0.47 dB (0.31 to 0.66) | 0.47 dB (0.31 to 0.66) |
+| 100 kHz | 0.53 dB (0.35 to 0.76) | 0.70 dB (0.53 to 0.95) |
+| 1 MHz | -3.81 dB (-4.38 to -3.19) | 0.58 dB (0.40 to 0.78) |
+| 10 MHz | -21.8 dB (-22.7 to -20.7) | -2.71 dB (-3.51 to -1.97) |
 
 R2 hangs from vdd and vg2 follows it, so `out` follows the supply below 1 MHz
 whatever the photodiode does. At tt, 1 mV of supply ripple below 100 kHz reads as
@@ -136,29 +170,46 @@ Bench linearity, zero ambient: one 1 us pulse a run, 0.1 to 6 uA. The
 transimpedance of each pulse is taken as in the pulse bench, and the 1 dB point
 is where it has fallen 1 dB below that of the 0.1 uA pulse (interpolated
 linearly in amplitude). From `signoff sim signoff/tia.toml linearity` at the
-five corners (2026-12-21, schematic), in dBOhm:
+five corners (2026-12-21, extracted core), in dBOhm:
 
 | corner | 0.1 uA | 2 uA | 3 uA | 5 uA | 1 dB point |
 |---|---|---|---|---|---|
-| tt | 100.40 | 100.50 | 98.12 | 93.68 | 2.60 uA |
-| ss_cold | 101.06 | 100.59 | 97.07 | 92.63 | 2.14 uA |
-| ss_hot | 101.40 | 101.47 | 99.40 | 94.96 | 2.68 uA |
-| ff_cold | 99.19 | 99.32 | 97.24 | 92.81 | 2.70 uA |
-| ff_hot | 99.47 | 99.60 | 99.52 | 95.09 | 3.42 uA |
+| tt | 100.46 | 100.55 | 98.13 | 93.69 | 2.58 uA |
+| ss_cold | 101.11 | 100.60 | 97.08 | 92.65 | 2.13 uA |
+| ss_hot | 101.44 | 101.51 | 99.41 | 94.97 | 2.67 uA |
+| ff_cold | 99.28 | 99.38 | 97.26 | 92.82 | 2.68 uA |
+| ff_hot | 99.60 | 99.67 | 99.49 | 95.11 | 3.36 uA |
 
-Up to 2 uA the pulse reads within 0.15 dB of its small-signal value (0.5 dB
-at ss_cold). The follower M2 carries G times the pulse out of R2, so the range
-ends near I2/G, where M2 runs out of current (at tt with a 4 uA pulse, M2's
-10.6 uA falls to zero and out1 reaches vdd). Recovery from larger pulses is in
+Up to 2 uA the pulse reads within 0.1 dB of its small-signal value (0.5 dB at
+ss_cold). The follower M2 carries G times the pulse out of R2, so the range ends
+near I2/G, where M2 runs out of current. Recovery from larger pulses is in
 `doc/outside_ci.md`.
 
-## Known limits of this cut
+## Drawn core
 
+From `signoff run signoff/tia_core.toml` (2026-12-21): DRC clean in KLayout's
+deck and in Magic's full rules, LVS matched, and zt_core met on the extracted
+core at the five corners (99.4 to 101.5 dBOhm).
+
+| figure | value |
+|---|---|
+| area | 192.7 um x 175.5 um (33,816 um2) |
+| extracted wiring capacitance (all nets) | 1459 fF |
+| capacitor array | 35 MIM units of 15.65 um (C2: 7, C1: 28) with a ring of 28 dummies |
+
+About 1.1 pF of the wiring capacitance is Magic's metal4-over-metal3 overlap
+counted under every MIM plate (~20 fF a unit, 218 fF under Cc); C1 and C2 grow
+alike, so their ratio and the gain hold (+0.05 dB against the schematic).
+
+![layout](layout.png)
+
+## Known limits
+
+- The recovery after an ambient step or an en edge in 20 uA takes 1.1 to over
+  3 ms against the 1 ms of the own rows (listed in `signoff/pending`).
 - At ss_cold, some operating points on the way to 10-20 uA of ambient fail
-  ngspice's gmin and source stepping (9 to 30 such reports in the noise,
-  ambient, loop and servo runs) before the next step converges. The benches reach every ambient
-  level in steps of 1 uA or less from a solved point; the figures of those runs
-  are in line with the other corners.
-- The model, the drawn core, the model's circuit fault, the layout fault and
-  the comparison of the closed-form gain and bandwidth with these figures are
-  not built (`signoff/pending`).
+  ngspice's gmin and source stepping before the next step converges. The
+  benches reach every ambient level in steps of 1 uA or less from a solved
+  point; the figures of those runs are in line with the other corners.
+- The model, the model's circuit fault and the comparison of the closed-form
+  gain and bandwidth with these figures are not built (`signoff/pending`).
