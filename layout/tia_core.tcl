@@ -48,6 +48,17 @@ proc gen {dev args} {
 }
 # S/D contact strip x of finger edge k of a device centred at cx
 proc sx {cx nf p k} { expr {$cx + ($k - $nf/2.0)*$p} }
+# even S/D strips down to the source rail, odd ones up by a long via1
+proc strap_fingers {cx nf p cy} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [sx $cx $nf $p $k]
+        if {$k % 2 == 0} {
+            rect m1 [expr {$x-0.115}] [expr {$cy-5.59}] [expr {$x+0.115}] [expr {$cy-5}]
+        } else {
+            via 1 $x [expr {$cy+2.5}] 4.2
+        }
+    }
+}
 
 # ---- capacitor array: 5 x 7 units, C2 in the centre column, dummy ring ----
 set unit [gen cap_mim_m3_1 w 15.65 l 15.65]
@@ -105,14 +116,7 @@ rect m3 190.5 87.8 191.5 114.5                       ;# vdd
 set cx 163.0 ; set cy 110.0 ; set p 2.29 ; set nf 8
 # without bottom gate contacts the generator centres the ring, not the device
 place [gen pfet_01v8 w 10 l 2 nf 8 guard 1 viagb 100 botc 0] $cx [expr {$cy+0.18}]
-for {set k 0} {$k <= $nf} {incr k} {
-    set x [sx $cx $nf $p $k]
-    if {$k % 2 == 0} {
-        rect m1 [expr {$x-0.115}] [expr {$cy-5.59}] [expr {$x+0.115}] [expr {$cy-5}]
-    } else {
-        via 1 $x [expr {$cy+2.5}] 4.2
-    }
-}
+strap_fingers $cx $nf $p $cy
 rect m2 [expr {[sx $cx $nf $p 1]-0.2}] [expr {$cy+0.3}] 185.5 [expr {$cy+4.7}]   ;# d1
 stack 185.0 112.5 2 3
 rect m1 [expr {[sx $cx $nf $p 0]+0.165}] [expr {$cy+5.205}] [expr {[sx $cx $nf $p $nf]-0.165}] [expr {$cy+5.605}]
@@ -135,14 +139,7 @@ set c1 160.0 ; set p1 0.79 ; set n1 40
 set c4 180.5 ; set p4 0.48 ; set n4 10
 place [gen nfet_01v8 w 10 l 0.5 nf 40 guard 1 viagb 100 botc 0] $c1 [expr {$cy+0.155}]
 place [gen nfet_01v8 w 10 l 0.15 nf 10 guard 1 viagb 100] $c4 $cy
-for {set k 0} {$k <= $n1} {incr k} {
-    set x [sx $c1 $n1 $p1 $k]
-    if {$k % 2 == 0} {
-        rect m1 [expr {$x-0.115}] [expr {$cy-5.59}] [expr {$x+0.115}] [expr {$cy-5}]
-    } else {
-        via 1 $x [expr {$cy+2.5}] 4.2
-    }
-}
+strap_fingers $c1 $n1 $p1 $cy
 for {set k 0} {$k <= $n4} {incr k} {
     set x [sx $c4 $n4 $p4 $k]
     if {$k % 2 == 0} {
