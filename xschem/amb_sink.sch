@@ -54,11 +54,11 @@ C {devices/lab_pin.sym} -20 450 0 0 {name=l25 lab=ib_srv}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l27 lab=vss}
 T {Mt: ~1 uA through Rt} 60 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 620 0 0 {name=Rt L=691 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 620 0 0 {name=Rt L=593 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 590 0 1 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 0 650 0 1 {name=l29 lab=vt}
 C {devices/lab_pin.sym} -20 620 0 0 {name=l30 lab=vss}
-T {Rt: d1 target vt = vdd - 0.7 V, the drop R1 should carry: M3 keeps its V_DSAT plus ~0.2 V, which covers flicker and the target's own spread (~40 mV sigma, it follows the bias current); res_high_po like R1. The error divider ends here} 60 600 0 0 0.2 0.2 {}
+T {Rt: d1 target vt = vdd - 0.6 V, the drop R1 should carry (M3 keeps its V_DSAT plus room); res_high_po like R1. The error divider ends here} 60 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=Ct model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 420 0 1 {name=l31 lab=vt}
 C {devices/lab_pin.sym} 1000 480 0 1 {name=l32 lab=vdd}
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 980 620 0 0 {name=l34 lab=ib_srv}
 C {devices/lab_pin.sym} 1020 650 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1020 620 0 1 {name=l36 lab=vss}
 T {Mt2 with Rt1-Rt3: a second string for the window thresholds, the clamp and OTA2's reference; the error divider pulls vt down when d1 is far off, and these must not move with it} 1060 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 450 0 0 {name=Rt1 L=563 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 450 0 0 {name=Rt1 L=464 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 420 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 2000 480 0 1 {name=l38 lab=vth}
 C {devices/lab_pin.sym} 1980 450 0 0 {name=l39 lab=vss}

@@ -263,38 +263,49 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     clamp of c1 and OTA2's reference come from the second, unloaded string
     (vth, vtq, vtl). Run: step at the five corners, explore/stp at ss_cold.
 
-## Drawn core
-
-38. **via4 on the MIM top plate.** Symptom: 38 Magic DRC errors in the first
+40. **M3 out of room under flicker in 5 of 30 mismatch samples (still
+    missed).** Symptom: `make mc`, flicker over 30 samples at tt:
+    flicker_room_d1 -6 to 197 mV (at least 20), though the servo's own offset
+    stays within 15 mV and every pulse still reads 100.2-100.5 dBOhm. Cause: the
+    target vt = vdd - I R follows the bias current's mismatch (d1 sigma 38 mV
+    over 200 samples of `ac`). Tried: a larger Mt (W = 8, L = 16): worse (sigma
+    48 mV), since the error is in the current that reaches amb_sink; a target of
+    vdd - 0.7 V and of vdd - 0.65 V: the mismatch room holds (70 and 29 mV at
+    the worst sample), but after power-up at ff_hot and ss_hot d1 then stays in
+    a +-0.5 V limit cycle across both windows for the whole 10 ms supply run.
+    Kept: vdd - 0.6 V; listed in signoff/pending. A target that follows M3's
+    own saturation edge (a replica of M3) would remove the bias current from it.
+    Run: `make mc` (mc_flicker), supply at the five corners.
+41. **via4 on the MIM top plate.** Symptom: 38 Magic DRC errors in the first
    build, nearly all "Can't overlap those layers" and "This layer can't abut or
    partially overlap between subcells" at every active unit. Cause: via4 was
    painted in the top cell over the unit cell's top-plate contact (mimcc),
    and Magic can't stack via4 on it. Fix: an m4 tab from each top plate into
    the gap below the unit, via4 there. Run: Magic DRC inside the build script.
-39. **M4 gate strap too close to a source via.** Symptom: met1.2 (m1 spacing
+42. **M4 gate strap too close to a source via.** Symptom: met1.2 (m1 spacing
    0.12 < 0.14 um) at M4's right side. Cause: the m1 strap joining M4's top and
    bottom gate contacts sat 0.3 um from the last source strip, whose via1
    widens its m1 to 0.36 um. Fix: strap moved 0.05 um out. Same run.
-40. **Ring strap a sliver short.** Symptom: met1.1 (m1 width) at the corner of
+43. **Ring strap a sliver short.** Symptom: met1.1 (m1 width) at the corner of
    M3's n-tap ring. Cause: the strap from the ring to vdd was 0.2 um high,
    the ring's m1 0.23 um, leaving a 0.03 um notch. Fix: straps drawn to the
    rings' exact m1 height. Same run.
-41. **Devices without bottom gate contacts shift.** Symptom: found while
+44. **Devices without bottom gate contacts shift.** Symptom: found while
    fixing 3: with `botc 0` the kit's generator centres the guard ring, not the
    device, so the fingers sit 0.155 um (nfet) or 0.18 um (pfet) below the cell
    origin and the ring's m1 moves up. Fix: M1, M3 and M5 placed that much
    higher; their straps follow the moved rings. Run: the generated cells
    read back as .mag.
-42. **R1 and R2 extracted as res_generic_po.** Symptom: LVS "res_generic_po:
+45. **R1 and R2 extracted as res_generic_po.** Symptom: LVS "res_generic_po:
    2 in the layout, 0 in the schematic; res_high_po: 0 in the layout, 2 in the
    schematic". Cause: the GDS had no RPM layer (86/20): the script ran
    `drc style drc(full)` before `gds write`, and that style loads its own CIF
    output style, which writes no RPM. Fix: GDS written first (the script now
    runs no DRC; signoff does). Run: `signoff extract signoff/tia_core.toml tia_core`.
-43. **Port labels on vias.** Symptom: Magic moved the labels vbn_cas, vbn_x
+46. **Port labels on vias.** Symptom: Magic moved the labels vbn_cas, vbn_x
    and vbn_xc from metal2 onto via1. Cause: the label points sat on the gate
    vias. Fix: labels moved beside the vias. Run: the build log.
-44. **The ac bench on the extracted core.** Symptom: `signoff sim
+47. **The ac bench on the extracted core.** Symptom: `signoff sim
    signoff/tia_core.toml ac` with a deck that includes benches/ac.spice:
    "no such device or model name m.xdut.xcore.xm2...". Cause: the ac bench's
    room figures read device probes inside the core, which extraction

@@ -2,12 +2,12 @@
 
 These runs take too long for CI or use corners that the locked configuration
 does not define. They run from `recorded/tia_outside.toml`, which includes
-`signoff/tia.toml` and adds the crossing corners, the `overload` bench and one
-sampled servo row. It lies outside `signoff/`, so `make test` never runs it.
-Every figure below is from the schematics of the five blocks with estimated wire
-loads (no layout, no model), run on 2026-12-21 with `signoff sim -j 2`. The
-ambient servo is being redesigned, so these are figures of the present type-1
-servo and will be run again once the new servo lands.
+`signoff/tia.toml` and adds the crossing corners, the `overload` bench and
+sampled rows for the servo and the flicker bench. It lies outside `signoff/`, so
+`make test` never runs it. Every figure below is from the receiver with the
+core extracted from its layout and the other four blocks as schematics with
+estimated wire loads (no model), run on 2026-12-21 with `signoff sim -j 2`
+after the type-2 servo landed.
 
 ## Overload (`make overload`)
 
@@ -22,26 +22,22 @@ after the overload, less its level before the baseline probe.
 
 | run | figure | tt | ss_cold | ss_cold_rclow |
 |---|---|---|---|---|
-| single 5 uA | recovery to 1 % | 1719 us | not within 3959 us (1.09 % at the end) | 2279 us |
-| | first probe (19 us after) | +66.7 % | +60.3 % | +160.4 % |
-| | shift at 3-6 us | +126.7 mV | +174.6 mV | +182.1 mV |
-| train x2 | recovery to 1 % | 59 us | 99 us | 79 us |
-| | first probe | +1.3 % | +3.9 % | +14.1 % |
-| | shift at 3-6 us | -3.5 mV | -0.6 mV | +23.3 mV |
-| train x5 | recovery to 1 % | 79 us | 119 us | 79 us |
-| | first probe | +39.3 % | +58.1 % | +96.6 % |
-| | shift at 3-6 us | +92.8 mV | +142.6 mV | +150.6 mV |
+| single 5 uA | recovery to 1 % | 199 us | 99 us | 99 us |
+| | first probe (19 us after) | -1.5 % | +7.5 % | +1.8 % |
+| | shift at 3-6 us | +84.8 mV | +154.1 mV | +161.0 mV |
+| train x2 | recovery to 1 % | 19 us | 59 us | 39 us |
+| | first probe | -0.4 % | +1.4 % | -6.5 % |
+| | shift at 3-6 us | -20.1 mV | -11.9 mV | -17.2 mV |
+| train x5 | recovery to 1 % | 79 us | 79 us | 99 us |
+| | first probe | -31.4 % | +2.5 % | -29.2 % |
+| | shift at 3-6 us | -26.9 mV | +19.6 mV | +62.7 mV |
 
 ss_cold_rclow is the cap-low crossing (ss, 1.62 V, 0 C, res and cap low), where
-the stacked charge moves x furthest. The trains recover within 60-120 us. The
-single 5 uA pulse is ten times the largest pulse of the specification's train and
-twice the linear range (datasheet, linear input range). Its probes come back to
-within ~2 % in 200-300 us, but the last percent drags on for milliseconds with
-`out` ~2 mV under its idle level. Near 1 % the error falls by only ~0.01 % per
-probe, so that recovery time moves by a few hundred microseconds with the time
-step (1719 us here with steps of at most 50 ns, ~1.9 ms at 100 ns). The slow
-tail is not traced to a node yet. The servo, with its ~10 Hz crossover at zero
-ambient, is the slowest loop there and the first suspect.
+the stacked charge moves x furthest. Every run is back within 1 % in 200 us or
+less. With the type-1 servo of the first cut the single 5 uA pulse took 1.7 ms
+at tt and had not recovered within 4 ms at ss_cold: its ~10 Hz crossover at zero
+ambient left `out` ~2 mV low for milliseconds. The type-2 servo crosses at
+3-10 kHz at zero ambient and takes that residue out within a few probes.
 
 ## Corner crossings (`make crossings`)
 
@@ -60,44 +56,55 @@ the core by `ac`, the servo by `servo`, and the buffer by `ac` (its room) and
 | ff_cold_rchigh | ff | 1.98 V | 0 C | high |
 | ff_hot_rchigh | ff | 1.98 V | 70 C | high |
 
-| corner | iref | Zt 1 MHz | upper corner | f_low | buffer sink room | servo PM 0-10 / 20 uA | pulse |
-|---|---|---|---|---|---|---|---|
-| ss_cold | 4.07 uA | 101.12 dBOhm | 36.4 MHz | 1.89 kHz | 301 mV | 84.9 / 84.1 deg | 101.10 dBOhm |
-| ff_hot_1v62 | 6.61 uA | 99.44 | 46.7 | 2.99 | 194 | 80.9 / 79.0 | 99.41 |
-| ss_hot_1v98 | 5.13 uA | 101.60 | 44.1 | 1.59 | 461 | 83.3 / 82.5 | 101.57 |
-| ss_cold_rclow | 5.61 uA | 98.53 | 51.3 | 3.31 | 230 | 85.4 / 84.3 | 98.46 |
-| ss_hot_rclow | 7.02 uA | 98.86 | 58.0 | 2.91 | **39.0** | 85.2 / 84.1 | 98.79 |
-| ff_cold_rchigh | 3.87 uA | 101.89 | 34.5 | 1.68 | 783 | 82.8 / 81.8 | 101.87 |
-| ff_hot_rchigh | 4.86 uA | 102.06 | 29.7 | 1.94 | 619 | 75.4 / 73.7 | 102.11 |
+| corner | iref | Zt 1 MHz | upper corner | f_low | buffer sink room | servo PM 0-10 / 20 uA | servo offset | pulse |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 4.07 uA | 101.17 dBOhm | 37.0 MHz | 2.89 kHz | 301 mV | 67.3 / 76.7 deg | +3.2 mV | 101.15 dBOhm |
+| ff_hot_1v62 | 6.61 uA | 99.57 | 52.7 | 6.80 | 194 | 65.0 / 68.0 | -6.8 | 99.50 |
+| ss_hot_1v98 | 5.13 uA | 101.64 | 44.5 | 3.69 | 461 | 66.4 / 72.4 | -3.0 | 101.61 |
+| ss_cold_rclow | 5.61 uA | 98.59 | 52.4 | 4.89 | 230 | 67.4 / 75.4 | +3.4 | 98.53 |
+| ss_hot_rclow | 7.02 uA | 98.91 | 58.7 | 5.52 | **39** | 66.7 / 73.1 | -2.6 | 98.85 |
+| ff_cold_rchigh | 3.87 uA | 101.94 | 36.0 | 4.13 | 783 | 65.7 / 69.0 | -1.0 | 101.92 |
+| ff_hot_rchigh | 4.86 uA | 102.26 | 40.5 | 4.64 | 618 | 63.8 / 66.7 | -7.4 | 102.24 |
 
 The reference settles to 0 % error from 20 us on in all three start-up runs at
-every crossing. Every locked row run here is met. One own row is missed: the
-buffer sink's room (`room_buffer_sink`, at least 50 mV) is 39.0 mV at
-ss_hot_rclow, where out1 idles at 1.30 V. It is listed in `signoff/pending` and
-in the failure notes. The follower keeps at least 280 mV (ff_hot_1v62). The
-servo's phase at 10 Hz and zero ambient reads -68 to -72 deg at ff_hot_rchigh and
-ff_hot_1v62 (-88 to -90 deg elsewhere); its sign row, taken at 10 uA, is met.
+every crossing. Every locked row run here is met, and the servo's sign row
+reads -95 to -126 deg. Two rows are missed. The buffer sink's room
+(`room_buffer_sink`, at least 50 mV) is 39 mV at ss_hot_rclow, where out1 idles
+at 1.30 V; it is listed in `signoff/pending` and in the failure notes. The
+stretch row f_low (at most 5 kHz) reads 5.5 and 6.8 kHz at ss_hot_rclow and
+ff_hot_1v62, where the servo's loop gain is highest. The follower keeps at
+least 279 mV (ff_hot_1v62).
 
 ## Mismatch (`make mc`)
 
-200 samples of `ac` and 30 of `servo` at tt, seeds 1 to 200 and 1 to 30. The
-30 samples of the `flicker` bench are not run: the bench is not built yet, and
-`make mc` says so and fails at that step.
+200 samples of `ac` and 30 of `servo` and `flicker` at tt, seeds 1 to 200 and
+1 to 30.
 
 | figure | nominal | mean | sigma | least | greatest | samples |
 |---|---|---|---|---|---|---|
-| Zt at 1 MHz | 100.47 dBOhm | 100.47 | 0.074 | 100.20 | 100.65 | 200 |
-| upper corner | 44.5 MHz | 43.9 | 4.6 | 28.9 | 56.8 | 200 |
-| lower corner | 2.20 kHz | 2.22 | 0.17 | 1.87 | 3.00 | 200 |
-| d1 (servo offset) | 1.229 V | 1.232 | 0.069 | 1.056 | 1.422 | 200 |
-| d1, seeds 1-30 | 1.229 V | 1.231 | 0.070 | 1.096 | 1.388 | 30 |
-| servo PM, 0-10 uA | 83.7 deg | 83.7 | 1.8 | 79.9 | 86.8 | 30 |
-| servo PM, 20 uA | 82.6 deg | 82.7 | 2.0 | 78.0 | 86.2 | 30 |
-| servo crossover, 20 uA | 672 Hz | 712 | 263 | 309 | 1303 | 30 |
+| Zt at 1 MHz | 100.53 dBOhm | 100.53 | 0.071 | 100.31 | 100.78 | 200 |
+| upper corner | 45.6 MHz | 45.2 | 4.1 | 35.0 | 56.6 | 200 |
+| lower corner | 4.62 kHz | 4.57 | 0.83 | 2.74 | 7.38 | 200 |
+| d1 | 1.192 V | 1.196 | 0.038 | 1.093 | 1.279 | 200 |
+| servo offset, d1 minus its target | -1.1 mV | -3.0 | 6.6 | -14.6 | +11.7 | 30 |
+| servo PM, 0-10 uA | 66.6 deg | 66.5 | 1.1 | 63.8 | 68.6 | 30 |
+| servo PM, 20 uA | 71.7 deg | 72.1 | 2.9 | 66.9 | 77.0 | 30 |
+| servo crossover, 0 / 20 uA | 5.9 / 13.6 kHz | 5.8 / 13.3 | 1.4 / 3.0 | 3.9 / 8.8 | 8.5 / 19.1 | 30 |
 
-The transimpedance row holds over all 200 samples. d1 spreads -173 to +193 mV
-about its nominal level, far beyond the 50 mV offset that the revised servo must
-meet. The upper corner falls as d1 rises (correlation -0.77 over the 200
-samples), most likely because a higher d1 leaves M3 less room and the input
-stage less gain. At 20 uA the servo's crossover spreads over a factor of four;
-its highest, 1.3 kHz, is 0.54 of the nominal f_L (2.4 kHz at tt).
+Flicker over 30 samples (the `flicker` bench, rows `flicker_zt_min_mc` and
+`flicker_room_d1_mc` of `recorded/tia_outside.toml`):
+
+| figure | nominal | mean | sigma | least | greatest | samples |
+|---|---|---|---|---|---|---|
+| least pulse Zt under flicker | 100.40 dBOhm | 100.4 | 0.064 | 100.21 | 100.50 | 30 |
+| greatest pulse Zt under flicker | 100.50 dBOhm | 100.5 | 0.059 | 100.3 | 100.6 | 30 |
+| least room at d1 (M1, M4, M3) | 100.1 mV | 92.6 | 57.6 | **-6.0** | 197.0 | 30 |
+| least room at x (M5, M5c, M2) | 56.3 mV | 56.1 | 7.5 | 43.7 | 72.3 | 30 |
+
+The transimpedance row holds over all 200 samples, and every pulse on flicker
+reads within 0.3 dB of nominal in all 30. The servo's offset referred to d1
+stays within 15 mV (own row `servo_offset`, in CI), but d1 itself spreads
+wider (sigma 38 mV), because its target vt = vdd - I R follows the mismatch of
+the bias current that reaches the servo. In 5 of the 30 flicker samples M3
+leaves saturation at the flicker's peaks (least room -6 mV against 20 mV). This
+is listed in `signoff/pending`; the attempts are in doc/failures.md, 40.
