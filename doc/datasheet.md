@@ -98,10 +98,14 @@ the offset run (tt, 30 samples):
 |---|---|
 | flicker, 1 uA peak at 120 Hz (1 uA / \|G_s\|) | 10 (ff_cold), 55 at ss_cold |
 | servo offset, worst of 30 samples | 15 |
+| spread of the target itself over mismatch (it follows the bias current), sigma | 38 |
 | ramp tracking error (a type-2 loop follows a ramp with no steady error) | 0 |
 | least room left under flicker and pulses (flicker_room_d1) | 55 (ff_cold), 108 (ss_cold) |
 
 A 0.5 uA pulse moves d1 by ~160 mV for ~50 us; the room above counts it. The
+target's own spread is not covered: over 30 mismatch samples of the flicker
+bench at tt, M3 leaves saturation at the flicker's peaks in 5 (least room -6 mV,
+`doc/outside_ci.md`), though every pulse still reads 100.2-100.5 dBOhm. The
 0.25 uA/ms ramp of the design review was not simulated.
 
 ## Noise breakdown (bench noise, RMS density over 100 kHz-10 MHz, zero ambient)
@@ -211,5 +215,9 @@ alike, so their ratio and the gain hold (+0.05 dB against the schematic).
   ngspice's gmin and source stepping before the next step converges. The
   benches reach every ambient level in steps of 1 uA or less from a solved
   point; the figures of those runs are in line with the other corners.
+- Over mismatch the d1 target spreads with the bias current (sigma 38 mV), and
+  M3 can leave saturation at flicker peaks (5 of 30 samples at tt).
+- The buffer sink keeps 39 mV of room at the crossing ss, 1.62 V, 70 C, res and
+  cap low, under its own row's 50 mV.
 - The model, the model's circuit fault and the comparison of the closed-form
   gain and bandwidth with these figures are not built (`signoff/pending`).
