@@ -3,7 +3,6 @@ parts of meas/lib.py they use), on synthetic records with known answers: pulses 
 sloped and sinusoidal baselines, recoveries at known times, worst values placed first
 and last, and refusal of missing, empty, garbled and incomplete files."""
 import math
-import shutil
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas import lib  # noqa: E402
-from test_meas import CASES, figures, post, write  # noqa: E402
+from test_meas import figures, post, spoil, write  # noqa: E402
 
 W, TAU = 1e-6, 50e-9  # pulse width, edge time constant of the synthetic output
 
@@ -388,10 +387,7 @@ def test_refuses_bad_file(tmp_path, module, fault):
     for target, case in targets:
         keep = (tmp_path / target).read_bytes()
         path = tmp_path / target
-        if fault == "missing":
-            path.unlink()
-        else:
-            shutil.copy(CASES / ("empty.txt" if fault == "empty" else f"{fault}_{case}.txt"), path)
+        spoil(path, fault, case)
         out = post(module, tmp_path, *args)
         assert out.returncode != 0, (target, fault)
         assert out.stdout == ""

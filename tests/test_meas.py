@@ -55,6 +55,14 @@ def post(module, sdir, *args):
                           env=env, capture_output=True, text=True, timeout=120)
 
 
+def spoil(path, fault, case):
+    """Remove an input file or replace it with a bad case of its format."""
+    if fault == "missing":
+        path.unlink()
+    else:
+        shutil.copy(CASES / ("empty.txt" if fault == "empty" else f"{fault}_{case}.txt"), path)
+
+
 def figures(out):
     """Parse a successful post run: every stdout line must be `name = number`."""
     assert out.returncode == 0, out.stderr
@@ -492,11 +500,7 @@ MODULES = ["ac", "noise", "loop", "servo", "startup", "pulse", "train"]
 def test_refuses_bad_file(loops, tmp_path, module, fault):
     args, target, fmt = good_inputs(module, tmp_path, loops)
     assert post(module, tmp_path, *args).returncode == 0  # the set is good before spoiling
-    path = tmp_path / target
-    if fault == "missing":
-        path.unlink()
-    else:
-        shutil.copy(CASES / ("empty.txt" if fault == "empty" else f"{fault}_{fmt}.txt"), path)
+    spoil(tmp_path / target, fault, fmt)
     out = post(module, tmp_path, *args)
     assert out.returncode != 0
     assert out.stdout == ""
