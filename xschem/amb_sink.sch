@@ -187,12 +187,12 @@ C {devices/lab_pin.sym} 3980 1250 0 0 {name=l108 lab=c1}
 C {devices/lab_pin.sym} 4020 1280 0 1 {name=l109 lab=vtq}
 C {devices/lab_pin.sym} 4020 1250 0 1 {name=l110 lab=vss}
 T {Mk1, Mk2 clamp c1 to vtq +-~0.5 V, so a long overload stores a bounded error} 4060 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 1420 0 0 {name=Mk2 W=0.5 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1420 0 0 {name=Mk2 W=0.5 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 1390 0 1 {name=l111 lab=vtq}
 C {devices/lab_pin.sym} 3980 1420 0 0 {name=l112 lab=vtq}
 C {devices/lab_pin.sym} 4020 1450 0 1 {name=l113 lab=c1}
 C {devices/lab_pin.sym} 4020 1420 0 1 {name=l114 lab=vss}
-T {Mk2: lower clamp} 4060 1400 0 0 0.2 0.2 {}
+T {Mk2: lower clamp; regular Vt, so that c1 rests near its working level while en is low} 4060 1400 0 0 0.2 0.2 {}
 T {follower and divider into OTA2} -300 1540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1650 0 0 {name=Mf1 W=2 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1620 0 1 {name=l115 lab=vdd}
@@ -291,147 +291,171 @@ C {devices/lab_pin.sym} 1980 2450 0 0 {name=l173 lab=pm}
 C {devices/lab_pin.sym} 2020 2480 0 1 {name=l174 lab=nwa}
 C {devices/lab_pin.sym} 2020 2450 0 1 {name=l175 lab=vdd}
 T {Mwhb bleed ~60 nA: the dead zone (about 30 mV past vth)} 2060 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2620 0 0 {name=Mwhm W=2 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2620 0 0 {name=Mwhm W=3.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2590 0 1 {name=l176 lab=vdd}
 C {devices/lab_pin.sym} 1980 2620 0 0 {name=l177 lab=nwa}
 C {devices/lab_pin.sym} 2020 2650 0 1 {name=l178 lab=c2}
 C {devices/lab_pin.sym} 2020 2620 0 1 {name=l179 lab=vdd}
-T {Mwhm: pushes c2 up at ~1.4 V/ms (sink falls ~50 uA/ms)} 2060 2600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2450 0 0 {name=Mwlt W=1 L=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 2420 0 1 {name=l180 lab=twl}
-C {devices/lab_pin.sym} 2980 2450 0 0 {name=l181 lab=ib_srv}
-C {devices/lab_pin.sym} 3020 2480 0 1 {name=l182 lab=vss}
-C {devices/lab_pin.sym} 3020 2450 0 1 {name=l183 lab=vss}
-T {Mwlt window tail ~0.2 uA} 3060 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2620 0 0 {name=Mwl1 W=1 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Mwhm: pushes c2 up (sink falls at ~100 uA/ms)} 2060 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2450 0 0 {name=Mwhp W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2420 0 1 {name=l180 lab=vdd}
+C {devices/lab_pin.sym} 2980 2450 0 0 {name=l181 lab=nwa}
+C {devices/lab_pin.sym} 3020 2480 0 1 {name=l182 lab=v2}
+C {devices/lab_pin.sym} 3020 2450 0 1 {name=l183 lab=vdd}
+T {Mwhp: a tenth of it into v2, through R_z2: the window path gets the servo's zero, without which it rings against the plant's integrator} 3060 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2620 0 0 {name=Mhh W=0.5 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2590 0 1 {name=l184 lab=vdd}
-C {devices/lab_pin.sym} 2980 2620 0 0 {name=l185 lab=d1s}
-C {devices/lab_pin.sym} 3020 2650 0 1 {name=l186 lab=twl}
-C {devices/lab_pin.sym} 3020 2620 0 1 {name=l187 lab=vss}
-T {Mwl1, Mwl2: d1 below vtl steers the tail into Mwld} 3060 2600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4000 2450 0 0 {name=Mwl2 W=1 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 2420 0 1 {name=l188 lab=nwb}
-C {devices/lab_pin.sym} 3980 2450 0 0 {name=l189 lab=vtl}
-C {devices/lab_pin.sym} 4020 2480 0 1 {name=l190 lab=twl}
+C {devices/lab_pin.sym} 2980 2620 0 0 {name=l185 lab=nwa}
+C {devices/lab_pin.sym} 3020 2650 0 1 {name=l186 lab=tl1}
+C {devices/lab_pin.sym} 3020 2620 0 1 {name=l187 lab=vdd}
+T {Mhh: feeds OTA1's tail while the window is open, so integrator 1 holds and stores no error} 3060 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 2450 0 0 {name=Mwlt W=1 L=10 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4020 2420 0 1 {name=l188 lab=twl}
+C {devices/lab_pin.sym} 3980 2450 0 0 {name=l189 lab=ib_srv}
+C {devices/lab_pin.sym} 4020 2480 0 1 {name=l190 lab=vss}
 C {devices/lab_pin.sym} 4020 2450 0 1 {name=l191 lab=vss}
-T {Mwl2 reference side} 4060 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4000 2620 0 0 {name=Mwld W=2 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {Mwlt window tail ~0.2 uA} 4060 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 2620 0 0 {name=Mwl1 W=1 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 2590 0 1 {name=l192 lab=vdd}
-C {devices/lab_pin.sym} 3980 2620 0 0 {name=l193 lab=nwb}
-C {devices/lab_pin.sym} 4020 2650 0 1 {name=l194 lab=nwb}
-C {devices/lab_pin.sym} 4020 2620 0 1 {name=l195 lab=vdd}
-T {Mwld diode past the bleed} 4060 2600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 2450 0 0 {name=Mwlb W=0.5 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5020 2420 0 1 {name=l196 lab=vdd}
-C {devices/lab_pin.sym} 4980 2450 0 0 {name=l197 lab=pm}
-C {devices/lab_pin.sym} 5020 2480 0 1 {name=l198 lab=nwb}
-C {devices/lab_pin.sym} 5020 2450 0 1 {name=l199 lab=vdd}
-T {Mwlb bleed ~60 nA} 5060 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5000 2620 0 0 {name=Mwlm W=2 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3980 2620 0 0 {name=l193 lab=d1s}
+C {devices/lab_pin.sym} 4020 2650 0 1 {name=l194 lab=twl}
+C {devices/lab_pin.sym} 4020 2620 0 1 {name=l195 lab=vss}
+T {Mwl1, Mwl2: d1 below vtl steers the tail into Mwld} 4060 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5000 2450 0 0 {name=Mwl2 W=1 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5020 2420 0 1 {name=l196 lab=nwb}
+C {devices/lab_pin.sym} 4980 2450 0 0 {name=l197 lab=vtl}
+C {devices/lab_pin.sym} 5020 2480 0 1 {name=l198 lab=twl}
+C {devices/lab_pin.sym} 5020 2450 0 1 {name=l199 lab=vss}
+T {Mwl2 reference side} 5060 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 2620 0 0 {name=Mwld W=2 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5020 2590 0 1 {name=l200 lab=vdd}
 C {devices/lab_pin.sym} 4980 2620 0 0 {name=l201 lab=nwb}
-C {devices/lab_pin.sym} 5020 2650 0 1 {name=l202 lab=nwc}
+C {devices/lab_pin.sym} 5020 2650 0 1 {name=l202 lab=nwb}
 C {devices/lab_pin.sym} 5020 2620 0 1 {name=l203 lab=vdd}
-T {Mwlm, Mwln, Mwlo: turn the current round to pull c2 down} 5060 2600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 2450 0 0 {name=Mwln W=1 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6020 2420 0 1 {name=l204 lab=nwc}
-C {devices/lab_pin.sym} 5980 2450 0 0 {name=l205 lab=nwc}
-C {devices/lab_pin.sym} 6020 2480 0 1 {name=l206 lab=vss}
-C {devices/lab_pin.sym} 6020 2450 0 1 {name=l207 lab=vss}
-T {Mwln diode} 6060 2430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 2620 0 0 {name=Mwlo W=1 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6020 2590 0 1 {name=l208 lab=c2}
-C {devices/lab_pin.sym} 5980 2620 0 0 {name=l209 lab=nwc}
-C {devices/lab_pin.sym} 6020 2650 0 1 {name=l210 lab=vss}
-C {devices/lab_pin.sym} 6020 2620 0 1 {name=l211 lab=vss}
-T {Mwlo: pulls c2 down (sink rises)} 6060 2600 0 0 0.2 0.2 {}
+T {Mwld diode past the bleed} 5060 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 2450 0 0 {name=Mwlb W=0.5 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 2420 0 1 {name=l204 lab=vdd}
+C {devices/lab_pin.sym} 5980 2450 0 0 {name=l205 lab=pm}
+C {devices/lab_pin.sym} 6020 2480 0 1 {name=l206 lab=nwb}
+C {devices/lab_pin.sym} 6020 2450 0 1 {name=l207 lab=vdd}
+T {Mwlb bleed ~60 nA} 6060 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6000 2620 0 0 {name=Mwlm W=2 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 2590 0 1 {name=l208 lab=vdd}
+C {devices/lab_pin.sym} 5980 2620 0 0 {name=l209 lab=nwb}
+C {devices/lab_pin.sym} 6020 2650 0 1 {name=l210 lab=nwc}
+C {devices/lab_pin.sym} 6020 2620 0 1 {name=l211 lab=vdd}
+T {Mwlm, Mwln, Mwlo: turn the current round to pull c2 down} 6060 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 2450 0 0 {name=Mwln W=1 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7020 2420 0 1 {name=l212 lab=nwc}
+C {devices/lab_pin.sym} 6980 2450 0 0 {name=l213 lab=nwc}
+C {devices/lab_pin.sym} 7020 2480 0 1 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 7020 2450 0 1 {name=l215 lab=vss}
+T {Mwln diode} 7060 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7000 2620 0 0 {name=Mwlo W=3.6 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7020 2590 0 1 {name=l216 lab=c2}
+C {devices/lab_pin.sym} 6980 2620 0 0 {name=l217 lab=nwc}
+C {devices/lab_pin.sym} 7020 2650 0 1 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 7020 2620 0 1 {name=l219 lab=vss}
+T {Mwlo: pulls c2 down (sink rises)} 7060 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 2450 0 0 {name=Mwlp W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 2420 0 1 {name=l220 lab=v2}
+C {devices/lab_pin.sym} 7980 2450 0 0 {name=l221 lab=nwc}
+C {devices/lab_pin.sym} 8020 2480 0 1 {name=l222 lab=vss}
+C {devices/lab_pin.sym} 8020 2450 0 1 {name=l223 lab=vss}
+T {Mwlp: a tenth into v2, as Mwhp} 8060 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8000 2620 0 0 {name=Mhl W=0.5 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 2590 0 1 {name=l224 lab=vdd}
+C {devices/lab_pin.sym} 7980 2620 0 0 {name=l225 lab=nwb}
+C {devices/lab_pin.sym} 8020 2650 0 1 {name=l226 lab=tl1}
+C {devices/lab_pin.sym} 8020 2620 0 1 {name=l227 lab=vdd}
+T {Mhl: holds integrator 1, as Mhh} 8060 2600 0 0 0.2 0.2 {}
 T {V->I and sink} -300 2740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 2850 0 0 {name=Rvi L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 2820 0 1 {name=l212 lab=vdd}
-C {devices/lab_pin.sym} 0 2880 0 1 {name=l213 lab=svi}
-C {devices/lab_pin.sym} -20 2850 0 0 {name=l214 lab=vss}
+C {devices/lab_pin.sym} 0 2820 0 1 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 0 2880 0 1 {name=l229 lab=svi}
+C {devices/lab_pin.sym} -20 2850 0 0 {name=l230 lab=vss}
 T {Rvi ~21 kOhm: degenerates Mvi so the servo gain does not follow the sunk current} 60 2830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3020 0 0 {name=Mvi W=64 L=1 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 2990 0 1 {name=l215 lab=svi}
-C {devices/lab_pin.sym} -20 3020 0 0 {name=l216 lab=v2}
-C {devices/lab_pin.sym} 20 3050 0 1 {name=l217 lab=q1}
-C {devices/lab_pin.sym} 20 3020 0 1 {name=l218 lab=svi}
+C {devices/lab_pin.sym} 20 2990 0 1 {name=l231 lab=svi}
+C {devices/lab_pin.sym} -20 3020 0 0 {name=l232 lab=v2}
+C {devices/lab_pin.sym} 20 3050 0 1 {name=l233 lab=q1}
+C {devices/lab_pin.sym} 20 3020 0 1 {name=l234 lab=svi}
 T {Mvi: own well (no body effect), wide, so 20 uA plus I_off fits above OTA2's floor at ss_cold, 1.62 V} 60 3000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 2850 0 0 {name=Rgo L=1000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 2820 0 1 {name=l219 lab=ib_srv}
-C {devices/lab_pin.sym} 1000 2880 0 1 {name=l220 lab=goff}
-C {devices/lab_pin.sym} 980 2850 0 0 {name=l221 lab=vss}
+C {devices/lab_pin.sym} 1000 2820 0 1 {name=l235 lab=ib_srv}
+C {devices/lab_pin.sym} 1000 2880 0 1 {name=l236 lab=goff}
+C {devices/lab_pin.sym} 980 2850 0 0 {name=l237 lab=vss}
 T {Rgo, Cgo: filter the bias line of Moff} 1060 2830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 3020 0 0 {name=Cgo model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 2990 0 1 {name=l222 lab=goff}
-C {devices/lab_pin.sym} 1000 3050 0 1 {name=l223 lab=vss}
+C {devices/lab_pin.sym} 1000 2990 0 1 {name=l238 lab=goff}
+C {devices/lab_pin.sym} 1000 3050 0 1 {name=l239 lab=vss}
 T {Cgo 1.8 pF} 1060 3000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 2850 0 0 {name=Moff W=8 L=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 2820 0 1 {name=l224 lab=q1}
-C {devices/lab_pin.sym} 1980 2850 0 0 {name=l225 lab=goff}
-C {devices/lab_pin.sym} 2020 2880 0 1 {name=l226 lab=soff}
-C {devices/lab_pin.sym} 2020 2850 0 1 {name=l227 lab=vss}
+C {devices/lab_pin.sym} 2020 2820 0 1 {name=l240 lab=q1}
+C {devices/lab_pin.sym} 1980 2850 0 0 {name=l241 lab=goff}
+C {devices/lab_pin.sym} 2020 2880 0 1 {name=l242 lab=soff}
+C {devices/lab_pin.sym} 2020 2850 0 1 {name=l243 lab=vss}
 T {Moff offset current ~1.5 uA: keeps Mvi biased at zero ambient, so the gain holds there} 2060 2830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 3020 0 0 {name=Roff L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 2990 0 1 {name=l228 lab=vss}
-C {devices/lab_pin.sym} 2000 3050 0 1 {name=l229 lab=soff}
-C {devices/lab_pin.sym} 1980 3020 0 0 {name=l230 lab=vss}
+C {devices/lab_pin.sym} 2000 2990 0 1 {name=l244 lab=vss}
+C {devices/lab_pin.sym} 2000 3050 0 1 {name=l245 lab=soff}
+C {devices/lab_pin.sym} 1980 3020 0 0 {name=l246 lab=vss}
 T {Roff: degenerates Moff, which lowers its noise into q1} 2060 3000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2850 0 0 {name=Mqn W=16 L=1 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3020 2820 0 1 {name=l231 lab=q1}
-C {devices/lab_pin.sym} 2980 2850 0 0 {name=l232 lab=q1}
-C {devices/lab_pin.sym} 3020 2880 0 1 {name=l233 lab=sq}
-C {devices/lab_pin.sym} 3020 2850 0 1 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 3020 2820 0 1 {name=l247 lab=q1}
+C {devices/lab_pin.sym} 2980 2850 0 0 {name=l248 lab=q1}
+C {devices/lab_pin.sym} 3020 2880 0 1 {name=l249 lab=sq}
+C {devices/lab_pin.sym} 3020 2850 0 1 {name=l250 lab=vss}
 T {Mqn sink mirror diode, 1:1 with Ms: the V->I noise is not multiplied} 3060 2830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3000 3020 0 0 {name=Rqn L=5.3 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 3000 2990 0 1 {name=l235 lab=vss}
-C {devices/lab_pin.sym} 3000 3050 0 1 {name=l236 lab=sq}
-C {devices/lab_pin.sym} 2980 3020 0 0 {name=l237 lab=vss}
+C {devices/lab_pin.sym} 3000 2990 0 1 {name=l251 lab=vss}
+C {devices/lab_pin.sym} 3000 3050 0 1 {name=l252 lab=sq}
+C {devices/lab_pin.sym} 2980 3020 0 0 {name=l253 lab=vss}
 T {Rqn = Rs} 3060 3000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 2850 0 0 {name=Cq model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4000 2820 0 1 {name=l238 lab=q1}
-C {devices/lab_pin.sym} 4000 2880 0 1 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 4000 2820 0 1 {name=l254 lab=q1}
+C {devices/lab_pin.sym} 4000 2880 0 1 {name=l255 lab=vss}
 T {Cq 5 pF: with Mqn at the idle current a pole near 70 kHz filters the sink at zero ambient} 4060 2830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 3020 0 0 {name=Ms W=16 L=1 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4020 2990 0 1 {name=l240 lab=in}
-C {devices/lab_pin.sym} 3980 3020 0 0 {name=l241 lab=q1}
-C {devices/lab_pin.sym} 4020 3050 0 1 {name=l242 lab=ss}
-C {devices/lab_pin.sym} 4020 3020 0 1 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 4020 2990 0 1 {name=l256 lab=in}
+C {devices/lab_pin.sym} 3980 3020 0 0 {name=l257 lab=q1}
+C {devices/lab_pin.sym} 4020 3050 0 1 {name=l258 lab=ss}
+C {devices/lab_pin.sym} 4020 3020 0 1 {name=l259 lab=vss}
 T {Ms ambient sink at in: up to 20 uA, degenerated by Rs (room at in caps Rs near 6 kOhm)} 4060 3000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 5000 2850 0 0 {name=Rs L=5.3 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5000 2820 0 1 {name=l244 lab=vss}
-C {devices/lab_pin.sym} 5000 2880 0 1 {name=l245 lab=ss}
-C {devices/lab_pin.sym} 4980 2850 0 0 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 5000 2820 0 1 {name=l260 lab=vss}
+C {devices/lab_pin.sym} 5000 2880 0 1 {name=l261 lab=ss}
+C {devices/lab_pin.sym} 4980 2850 0 0 {name=l262 lab=vss}
 T {Rs: sink degeneration; its noise sets the noise with ambient} 5060 2830 0 0 0.2 0.2 {}
 T {en clamp} -300 3140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 3250 0 0 {name=Mip W=1 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3220 0 1 {name=l247 lab=vdd}
-C {devices/lab_pin.sym} -20 3250 0 0 {name=l248 lab=en}
-C {devices/lab_pin.sym} 20 3280 0 1 {name=l249 lab=enb}
-C {devices/lab_pin.sym} 20 3250 0 1 {name=l250 lab=vdd}
+C {devices/lab_pin.sym} 20 3220 0 1 {name=l263 lab=vdd}
+C {devices/lab_pin.sym} -20 3250 0 0 {name=l264 lab=en}
+C {devices/lab_pin.sym} 20 3280 0 1 {name=l265 lab=enb}
+C {devices/lab_pin.sym} 20 3250 0 1 {name=l266 lab=vdd}
 T {Mip, Min inverter: en_b for the input clamp} 60 3230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 3420 0 0 {name=Min W=0.5 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3390 0 1 {name=l251 lab=enb}
-C {devices/lab_pin.sym} -20 3420 0 0 {name=l252 lab=en}
-C {devices/lab_pin.sym} 20 3450 0 1 {name=l253 lab=vss}
-C {devices/lab_pin.sym} 20 3420 0 1 {name=l254 lab=vss}
+C {devices/lab_pin.sym} 20 3390 0 1 {name=l267 lab=enb}
+C {devices/lab_pin.sym} -20 3420 0 0 {name=l268 lab=en}
+C {devices/lab_pin.sym} 20 3450 0 1 {name=l269 lab=vss}
+C {devices/lab_pin.sym} 20 3420 0 1 {name=l270 lab=vss}
 T {Min inverter pull-down} 60 3400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 3250 0 0 {name=Mcl W=1 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 3220 0 1 {name=l255 lab=in}
-C {devices/lab_pin.sym} 980 3250 0 0 {name=l256 lab=enb}
-C {devices/lab_pin.sym} 1020 3280 0 1 {name=l257 lab=vss}
-C {devices/lab_pin.sym} 1020 3250 0 1 {name=l258 lab=vss}
+C {devices/lab_pin.sym} 1020 3220 0 1 {name=l271 lab=in}
+C {devices/lab_pin.sym} 980 3250 0 0 {name=l272 lab=enb}
+C {devices/lab_pin.sym} 1020 3280 0 1 {name=l273 lab=vss}
+C {devices/lab_pin.sym} 1020 3250 0 1 {name=l274 lab=vss}
 T {Mcl holds in at vss while en is low, so light cannot lift M1's gate above the supply} 1060 3230 0 0 0.2 0.2 {}
 T {estimated wire loads; they go once the block is drawn} -300 3540 0 0 0.3 0.3 {}
 C {devices/capa.sym} 0 3650 0 0 {name=Cw_in m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 0 3620 0 1 {name=l259 lab=in}
-C {devices/lab_pin.sym} 0 3680 0 1 {name=l260 lab=vss}
+C {devices/lab_pin.sym} 0 3620 0 1 {name=l275 lab=in}
+C {devices/lab_pin.sym} 0 3680 0 1 {name=l276 lab=vss}
 C {devices/capa.sym} 500 3650 0 0 {name=Cw_d1s m=1 value=20f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 500 3620 0 1 {name=l261 lab=d1s}
-C {devices/lab_pin.sym} 500 3680 0 1 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 500 3620 0 1 {name=l277 lab=d1s}
+C {devices/lab_pin.sym} 500 3680 0 1 {name=l278 lab=vss}
 C {devices/capa.sym} 1000 3650 0 0 {name=Cw_v1 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1000 3620 0 1 {name=l263 lab=v1}
-C {devices/lab_pin.sym} 1000 3680 0 1 {name=l264 lab=vss}
+C {devices/lab_pin.sym} 1000 3620 0 1 {name=l279 lab=v1}
+C {devices/lab_pin.sym} 1000 3680 0 1 {name=l280 lab=vss}
 C {devices/capa.sym} 1500 3650 0 0 {name=Cw_v2 m=1 value=10f footprint=1206 device="estimated wire load"}
-C {devices/lab_pin.sym} 1500 3620 0 1 {name=l265 lab=v2}
-C {devices/lab_pin.sym} 1500 3680 0 1 {name=l266 lab=vss}
+C {devices/lab_pin.sym} 1500 3620 0 1 {name=l281 lab=v2}
+C {devices/lab_pin.sym} 1500 3680 0 1 {name=l282 lab=vss}
