@@ -215,14 +215,14 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     flicker swing. Fix: target vdd - 0.6 V (Rt1, Rt4 464 um): 42 mV. Run: flicker
     at ff_cold.
 37. **Step recovery over 1 ms (rows step_recovery_up, step_recovery_down,
-    step_wake; still missed).** Attempts, each at tt on `explore/stp` and the
+    step_wake; the last two still missed).** Attempts, each at tt on `explore/stp` and the
     step bench:
-    a. Window pairs of 0.2 uA into C_z2, no hold of integrator 1 (kept): the
+    a. Window pairs of 0.2 uA into C_z2, no hold of integrator 1: the
        sink follows at ~0.7 V/ms on C_z2 (~28 uA/ms), then integrator 1, wound to
        its clamp, unwinds at ~0.4 V/ms while d1 sits ~0.2 V off: recovery 1.98 ms
        up, not within 2.9 ms down, wake 2.87 ms at tt; sink peak 20.5 uA. With
-       the later changes (38, 39) the last whole run gives 1.1-2.9 ms up,
-       1.5-2.9 ms down and 1.0-3.0 ms at wake over the five corners.
+       the later changes (38, 39) a whole run gave 1.1-2.9 ms up, 2.7-2.9 ms
+       down and 1.0-3.0 ms at wake over the five corners.
     b. Windows of 0.6 uA, and a hold of integrator 1 (the active window's
        current fed into OTA1's tail): d1 in a rail-to-rail limit cycle. Cause: the
        window path integrates straight into C_z2 with no zero, and above f_L the
@@ -243,9 +243,21 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
        (pulses no longer trip it): recovery 1.67 ms up and 2.61 ms at wake, but
        after 20 -> 0 uA a 9 kHz oscillation grows at zero ambient, where c2 sits
        at the V->I's zero-sink corner and each half-cycle trips a window.
-    The recovery needs a large-signal path with its own zero (or a soft,
-    current-limited gain well under the linear path's at the window edge) and a
-    hold that pulses cannot trip; listed in signoff/pending.
+    h. (kept) As (a), with a tenth of each window's current into v2 (through
+       R_z2, so the window path gets the servo's zero) and the hold of
+       integrator 1, and a regular-Vt lower clamp: recovery 0.15-0.72 ms up
+       (met at every corner), 0.33-0.87 ms down (met but at ss_cold, 1.66 ms),
+       wake 0.45 ms at ff_cold but 1.2-1.5 ms at tt, ss_cold, ff_hot and over
+       3 ms at ss_hot. The wake starts from whatever c1 holds while en is low
+       (no bias then): at ss_hot 1.34 V against a working level of 1.02 V, and
+       the linear loop takes the rest out slowly.
+    i. A third OTA that pulls c1 to vtq while a window is open (its tail from
+       the window currents): up and down recovery slower, wake at ss_hot still
+       over 3 ms.
+    j. A pull-down on c1 while en is low, against a wider lower clamp, so that
+       c1 rests a diode drop under vdd: wake 1.8-2.9 ms, and the ss corners
+       stop on "timestep too small".
+    Recovery down at ss_cold and the wake are listed in signoff/pending.
 
 38. **Servo offset over 30 samples past 50 mV.** Symptom: own row
     servo_offset -47.8 to +53.4 mV over 30 samples (`signoff sim ... servo
