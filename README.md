@@ -40,13 +40,13 @@ layout (capacitance only), the other four blocks as schematics with junction
 areas and estimated wire loads; five corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C,
 ss_hot 1.62 V 70 C, ff_cold 1.98 V 0 C, ff_hot 1.98 V 70 C); mismatch 30 fixed
 seeds at tt. Verdicts: `tia` SIGNOFF OPEN (every failure is on
-`signoff/pending`: the model rows and the three step-recovery rows),
-`tia_core` SIGNOFF PASS.
+`signoff/pending`: the model rows and two step-recovery rows), `tia_core`
+SIGNOFF PASS.
 
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
 | zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
-| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.4 to 100.6 | - | ac | extracted core |
+| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.38 to 100.63 | - | ac | extracted core |
 | zt_core: the same, tia_core configuration | 94 to 103 dBOhm | 100.5 | 101.5 (ss_hot) | ac | extracted core |
 | bw_upper: upper -3 dB corner | >= 10 MHz | 45.6 | 37.1 (ss_cold) | ac | extracted core |
 | noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.867 | 0.945 (ff_hot) | noise | extracted core |
@@ -66,10 +66,12 @@ seeds at tt. Verdicts: `tia` SIGNOFF OPEN (every failure is on
 The project's own rows (design review, `doc/design_review.rst`) are in
 `signoff/tia.toml`. From the same run: pulses on 1 uA of 120 Hz flicker read
 99.2 to 101.5 dBOhm at every corner (`flicker`), the servo's offset referred to
-d1 is -14.6 to +11.7 mV over 30 samples (`servo`), and the sink peaks at 20.8 uA
-in a 0 -> 20 -> 0 uA step. Missed and listed: recovery within 1 ms after that
-step and after an `en` edge in 20 uA (`step`: 1.1 to 2.9 ms and more over the
-corners; see `doc/failures.md`, 37). The drawn core is 192.7 um x 175.5 um
+d1 is -15.0 to +10.6 mV over 30 samples (`servo`), and after a 0 -> 20 uA step
+with a 100 us edge the receiver reads pulses within 1 dB again in 0.15 to
+0.72 ms (`step`; the sink peaks at 21.1 uA). Missed and listed: the recovery
+after 20 -> 0 uA at ss_cold (1.66 ms; 0.33 to 0.87 ms elsewhere) and the wake
+after an `en` edge in 20 uA (0.45 ms at ff_cold, 1.2 ms to over 3 ms elsewhere;
+see `doc/failures.md`, 37). The drawn core is 192.7 um x 175.5 um
 (33,816 um2) with 1459 fF of extracted wiring capacitance. The datasheet
 (`doc/datasheet.md`) has the curves, the noise breakdown and the figures that are
 not rows.

@@ -35,7 +35,7 @@ cap low). The plots are made by `make plots` from the tt runs of that run.
 | servo phase margin, 0-10 uA | 66.6 deg | 63.6 (ff_hot) to 67.3 | servo |
 | servo phase margin, 20 uA | 71.7 deg | 65.6 (ff_hot) to 76.7 | servo |
 | servo crossover at 0 / 20 uA | 5.9 / 13.6 kHz | 3.4 (ss_cold) to 23.2 kHz (ff_hot, 20 uA) | servo |
-| servo offset, d1 minus its target, 30 samples at tt | -14.6 to +11.7 mV | - | servo |
+| servo offset, d1 minus its target, 30 samples at tt | -15.0 to +10.6 mV | - | servo |
 | \|V(d1)/I\| at 120 Hz, 10 uA | 87.5 dBOhm | 80.2 (ff_hot) to 94.8 (ss_cold) | ambient |
 | pulse, 0.5 uA x 1 us | 100.5 dBOhm | 99.3 to 101.5 | pulse |
 | pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.4 to 100.5 dBOhm | 99.2 to 101.5 (locked rows at tt only) | train |
@@ -43,7 +43,7 @@ cap low). The plots are made by `make plots` from the tt runs of that run.
 | supply current, zero ambient | 493 uA | 393 (ss_cold) to 658 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
 | reference settling after a 10 us ramp, a 1 ms ramp, an en edge | 0 % error from 20 us on | all corners | startup |
-| wake-up after power-up, zero ambient (d1 within 50 mV of its final value) | 3.2 ms | 2.1 to 6.0 ms (ss_hot) | supply |
+| wake-up after power-up, zero ambient (d1 within 50 mV of its final value) | 4.0 ms | 2.6 to 5.0 ms (ss_cold) | supply |
 | en low, 10 uA of light: V(in) | 24 mV | 18 to 34 mV | ambient |
 
 The low crossing f_L of the feedback loop reads 5-13 kHz here because the
@@ -69,24 +69,26 @@ which drives R_z2 and C_z2 (100 pF, zero near 0.9 kHz). A PMOS V->I, degenerated
 and biased with an offset current so that its gain holds from zero to 20 uA,
 drives the sink through a 1:1 mirror. Both OTAs run at 27-64 nA tails (no servo
 branch under 10 nA). For large steps, two window pairs that are dead inside
-d1's room (+0.13 V, -0.18 V) drive C_z2 directly, and c1 is clamped about
-+-0.5 V around a copy of the target.
+d1's room (+0.13 V, -0.18 V) drive C_z2, with a tenth of their current into v2
+so that this path shares the servo's zero, and hold the first integrator while
+they are open; c1 is also clamped about a copy of the target.
 
 | figure | tt | worst corner |
 |---|---|---|
 | \|G_s(120 Hz)\| at 10 uA (from \|V(d1)/I\|) | 42 uS | 18 uS (ss_cold) |
 | d1 swing for 1 uA of 120 Hz flicker | 24 mV | 55 mV (ss_cold) |
 | phase at 10 Hz, 10 uA, unwrapped from 1 Hz | -111 deg | -92 (ff_cold) to -126 deg (ss_cold) |
-| sink peak in a 0 -> 20 -> 0 uA step | 20.5 uA | 20.8 uA (ff_hot) |
-| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 2.5 ms | 1.1 (ff_hot) to over 2.9 ms (ss) |
-| recovery after 20 -> 0 uA | over 2.9 ms | 2.7 ms (ff_cold) at best |
-| wake-up after an en edge in 20 uA | over 3 ms | 1.0 ms (ff_hot) at best |
+| sink peak in a 0 -> 20 -> 0 uA step | 20.8 uA | 21.1 uA (ff_hot) |
+| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 0.42 ms | 0.15 (ff_hot) to 0.72 ms (ss_hot) |
+| recovery after 20 -> 0 uA | 0.68 ms | 0.33 (ff_hot) to 1.66 ms (ss_cold) |
+| wake-up after an en edge in 20 uA | 1.22 ms | 0.45 (ff_cold) to over 3 ms (ss_hot) |
 
 The phase at 10 Hz is not -180 deg because both integrators leak below about
-20 Hz (each OTA's DC gain is ~45 dB). The step rows (1 ms) are missed and
-listed: the window path moves the sink at ~28 uA/ms, but the first integrator,
-wound to its clamp during the step, then unwinds at ~0.4 V/ms while d1 sits
-~0.2 V off its target. The attempts are in `doc/failures.md`, 37.
+20 Hz (each OTA's DC gain is ~45 dB). Two step rows (1 ms) are missed and
+listed: the recovery after 20 -> 0 uA at ss_cold, and the wake after an `en`
+edge in 20 uA at four corners, which starts from whatever level c1 drifted to
+while the servo was unbiased (at ss_hot 0.3 V above its working level). The
+attempts are in `doc/failures.md`, 37.
 
 ### Room at d1 (worst corner)
 
@@ -100,12 +102,13 @@ the offset run (tt, 30 samples):
 | servo offset, worst of 30 samples | 15 |
 | spread of the target itself over mismatch (it follows the bias current), sigma | 38 |
 | ramp tracking error (a type-2 loop follows a ramp with no steady error) | 0 |
-| least room left under flicker and pulses (flicker_room_d1) | 55 (ff_cold), 108 (ss_cold) |
+| least room left under flicker and pulses (flicker_room_d1) | 37 (ff_cold), 60 (ss_cold) |
 
 A 0.5 uA pulse moves d1 by ~160 mV for ~50 us; the room above counts it. The
 target's own spread is not covered: over 30 mismatch samples of the flicker
-bench at tt, M3 leaves saturation at the flicker's peaks in 5 (least room -6 mV,
-`doc/outside_ci.md`), though every pulse still reads 100.2-100.5 dBOhm. The
+bench at tt, M3 comes within 20 mV of the edge of saturation at the flicker's
+peaks in one (least room 5 mV, `doc/outside_ci.md`), and every pulse still
+reads 100.2-100.5 dBOhm. The
 0.25 uA/ms ramp of the design review was not simulated.
 
 ## Noise breakdown (bench noise, RMS density over 100 kHz-10 MHz, zero ambient)
@@ -209,14 +212,15 @@ alike, so their ratio and the gain hold (+0.05 dB against the schematic).
 
 ## Known limits
 
-- The recovery after an ambient step or an en edge in 20 uA takes 1.1 to over
-  3 ms against the 1 ms of the own rows (listed in `signoff/pending`).
+- The recovery after 20 -> 0 uA at ss_cold (1.66 ms) and the wake after an en
+  edge in 20 uA (1.2 ms to over 3 ms but at ff_cold) miss the own rows' 1 ms
+  (listed in `signoff/pending`).
 - At ss_cold, some operating points on the way to 10-20 uA of ambient fail
   ngspice's gmin and source stepping before the next step converges. The
   benches reach every ambient level in steps of 1 uA or less from a solved
   point; the figures of those runs are in line with the other corners.
 - Over mismatch the d1 target spreads with the bias current (sigma 38 mV), and
-  M3 can leave saturation at flicker peaks (5 of 30 samples at tt).
+  M3's room at flicker peaks falls to 5 mV in one of 30 samples at tt.
 - The buffer sink keeps 39 mV of room at the crossing ss, 1.62 V, 70 C, res and
   cap low, under its own row's 50 mV.
 - The model, the model's circuit fault and the comparison of the closed-form
