@@ -37,7 +37,7 @@ def main():
     fig, ax = plt.subplots(figsize=(5, 3))
     ax.semilogx(c["frequency"], 20 * np.log10(zt))
     ax.set(xlabel="frequency (Hz)", ylabel="|Zt| (dBOhm)", ylim=(60, 110),
-           title="Zt, tt, schematic (bench ac)")
+           title="Zt, tt, extracted core (bench ac)")
     ax.grid(True, which="both", alpha=0.3)
     save(fig, "zt.png")
 
@@ -46,7 +46,7 @@ def main():
         n = lib.read(os.path.join(run("noise"), file), ["frequency", "inoise_spectrum"])
         ax.loglog(n["frequency"], n["inoise_spectrum"] * 1e12, label=label)
     ax.set(xlabel="frequency (Hz)", ylabel="input noise (pA/rtHz)",
-           title="input noise, tt, schematic (bench noise)")
+           title="input noise, tt, extracted core (bench noise)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend()
     save(fig, "noise.png")
@@ -56,7 +56,7 @@ def main():
         w = lib.read(os.path.join(run(bench), file), ["time", "vout"])
         fig, ax = plt.subplots(figsize=(5, 3))
         ax.plot(w["time"] * 1e6, w["vout"])
-        ax.set(xlabel="time (us)", ylabel="out (V)", title=f"{title}, tt, schematic ({bench})")
+        ax.set(xlabel="time (us)", ylabel="out (V)", title=f"{title}, tt, extracted core ({bench})")
         ax.grid(True, alpha=0.3)
         save(fig, f"{bench}.png")
 

@@ -50,7 +50,9 @@ The low crossing f_L of the feedback loop reads 5-13 kHz here because the
 servo's own crossing (3-23 kHz) now lies above R_B's corner: below it the servo
 is the loop. The lower -3 dB corner is a stretch row (at most 5 kHz); it is
 missed at ff_cold and ff_hot, where the servo's loop gain is 14 dB above that at
-ss_cold (`doc/failures.md`, 35).
+ss_cold (`doc/failures.md`, 35). Where the servo hands over to the feedback loop
+the response peaks by 1.5 dB at tt (1.0 to 2.2 dB over the corners, at
+16-28 kHz), from the 62-72 deg margin of that low crossing.
 
 ![transimpedance](zt.png)
 ![input noise](noise.png)
