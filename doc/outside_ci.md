@@ -7,7 +7,8 @@ sampled rows for the servo and the flicker bench. It lies outside `signoff/`, so
 `make test` never runs it. Every figure below is from the receiver with the
 core extracted from its layout and the other four blocks as schematics with
 estimated wire loads (no model), run on 2026-12-21 with `signoff sim -j 2`
-after the type-2 servo landed.
+on the type-2 servo as committed (window path into v2 and C_z2, hold of the
+first integrator).
 
 ## Overload (`make overload`)
 
@@ -22,22 +23,25 @@ after the overload, less its level before the baseline probe.
 
 | run | figure | tt | ss_cold | ss_cold_rclow |
 |---|---|---|---|---|
-| single 5 uA | recovery to 1 % | 199 us | 99 us | 99 us |
-| | first probe (19 us after) | -1.5 % | +7.5 % | +1.8 % |
-| | shift at 3-6 us | +84.8 mV | +154.1 mV | +161.0 mV |
-| train x2 | recovery to 1 % | 19 us | 59 us | 39 us |
-| | first probe | -0.4 % | +1.4 % | -6.5 % |
-| | shift at 3-6 us | -20.1 mV | -11.9 mV | -17.2 mV |
-| train x5 | recovery to 1 % | 79 us | 79 us | 99 us |
-| | first probe | -31.4 % | +2.5 % | -29.2 % |
-| | shift at 3-6 us | -26.9 mV | +19.6 mV | +62.7 mV |
+| single 5 uA | recovery to 1 % | 119 us | 179 us | 139 us |
+| | first probe (19 us after) | -0.4 % | -0.1 % | -29.9 % |
+| | shift at 3-6 us | -115.0 mV | +22.8 mV | -76.7 mV |
+| train x2 | recovery to 1 % | 99 us | 99 us | 79 us |
+| | first probe | -18.5 % | -1.1 % | -33.3 % |
+| | shift at 3-6 us | +15.7 mV | -41.8 mV | +6.3 mV |
+| train x5 | recovery to 1 % | 139 us | 179 us | 139 us |
+| | first probe | -6.3 % | -8.7 % | +46.6 % |
+| | shift at 3-6 us | +8.3 mV | -85.8 mV | -7.3 mV |
 
 ss_cold_rclow is the cap-low crossing (ss, 1.62 V, 0 C, res and cap low), where
-the stacked charge moves x furthest. Every run is back within 1 % in 200 us or
-less. With the type-1 servo of the first cut the single 5 uA pulse took 1.7 ms
-at tt and had not recovered within 4 ms at ss_cold: its ~10 Hz crossover at zero
-ambient left `out` ~2 mV low for milliseconds. The type-2 servo crosses at
-3-10 kHz at zero ambient and takes that residue out within a few probes.
+the stacked charge moves x furthest. Every run is back within 1 % in 180 us or
+less. A 5 uA pulse moves d1 far enough to open the servo's lower window for a
+moment, which is why the first probes after it read up to 30 % off at the
+cap-low crossing. With the type-1 servo of the first cut the single 5 uA pulse
+took 1.7 ms at tt and had not recovered within 4 ms at ss_cold: its ~10 Hz
+crossover at zero ambient left `out` ~2 mV low for milliseconds. The type-2
+servo crosses at 3-10 kHz at zero ambient and takes that residue out within a
+few probes.
 
 ## Corner crossings (`make crossings`)
 
@@ -59,7 +63,7 @@ the core by `ac`, the servo by `servo`, and the buffer by `ac` (its room) and
 | corner | iref | Zt 1 MHz | upper corner | f_low | buffer sink room | servo PM 0-10 / 20 uA | servo offset | pulse |
 |---|---|---|---|---|---|---|---|---|
 | ss_cold | 4.07 uA | 101.17 dBOhm | 37.0 MHz | 2.89 kHz | 301 mV | 67.3 / 76.7 deg | +3.2 mV | 101.15 dBOhm |
-| ff_hot_1v62 | 6.61 uA | 99.57 | 52.7 | 6.80 | 194 | 65.0 / 68.0 | -6.8 | 99.50 |
+| ff_hot_1v62 | 6.61 uA | 99.57 | 52.7 | 6.80 | 194 | 65.0 / 67.9 | -6.7 | 99.50 |
 | ss_hot_1v98 | 5.13 uA | 101.64 | 44.5 | 3.69 | 461 | 66.4 / 72.4 | -3.0 | 101.61 |
 | ss_cold_rclow | 5.61 uA | 98.59 | 52.4 | 4.89 | 230 | 67.4 / 75.4 | +3.4 | 98.53 |
 | ss_hot_rclow | 7.02 uA | 98.91 | 58.7 | 5.52 | **39** | 66.7 / 73.1 | -2.6 | 98.85 |
@@ -83,28 +87,29 @@ least 279 mV (ff_hot_1v62).
 | figure | nominal | mean | sigma | least | greatest | samples |
 |---|---|---|---|---|---|---|
 | Zt at 1 MHz | 100.53 dBOhm | 100.53 | 0.071 | 100.31 | 100.78 | 200 |
-| upper corner | 45.6 MHz | 45.2 | 4.1 | 35.0 | 56.6 | 200 |
-| lower corner | 4.62 kHz | 4.57 | 0.83 | 2.74 | 7.38 | 200 |
-| d1 | 1.192 V | 1.196 | 0.038 | 1.093 | 1.279 | 200 |
-| servo offset, d1 minus its target | -1.1 mV | -3.0 | 6.6 | -14.6 | +11.7 | 30 |
-| servo PM, 0-10 uA | 66.6 deg | 66.5 | 1.1 | 63.8 | 68.6 | 30 |
-| servo PM, 20 uA | 71.7 deg | 72.1 | 2.9 | 66.9 | 77.0 | 30 |
-| servo crossover, 0 / 20 uA | 5.9 / 13.6 kHz | 5.8 / 13.3 | 1.4 / 3.0 | 3.9 / 8.8 | 8.5 / 19.1 | 30 |
+| upper corner | 45.6 MHz | 45.2 | 4.1 | 35.1 | 56.6 | 200 |
+| lower corner | 4.62 kHz | 4.57 | 0.82 | 2.82 | 7.36 | 200 |
+| d1 | 1.192 V | 1.196 | 0.038 | 1.093 | 1.280 | 200 |
+| servo offset, d1 minus its target | -1.1 mV | -3.1 | 6.5 | -15.0 | +10.6 | 30 |
+| servo PM, 0-10 uA | 66.6 deg | 66.5 | 1.0 | 64.2 | 68.9 | 30 |
+| servo PM, 20 uA | 71.7 deg | 72.0 | 2.9 | 66.2 | 76.8 | 30 |
+| servo crossover, 0 / 20 uA | 5.9 / 13.6 kHz | 5.9 / 13.3 | 1.3 / 3.0 | 3.9 / 8.9 | 8.7 / 19.7 | 30 |
 
 Flicker over 30 samples (the `flicker` bench, rows `flicker_zt_min_mc` and
 `flicker_room_d1_mc` of `recorded/tia_outside.toml`):
 
 | figure | nominal | mean | sigma | least | greatest | samples |
 |---|---|---|---|---|---|---|
-| least pulse Zt under flicker | 100.40 dBOhm | 100.4 | 0.064 | 100.21 | 100.50 | 30 |
-| greatest pulse Zt under flicker | 100.50 dBOhm | 100.5 | 0.059 | 100.3 | 100.6 | 30 |
-| least room at d1 (M1, M4, M3) | 100.1 mV | 92.6 | 57.6 | **-6.0** | 197.0 | 30 |
-| least room at x (M5, M5c, M2) | 56.3 mV | 56.1 | 7.5 | 43.7 | 72.3 | 30 |
+| least pulse Zt under flicker | 100.40 dBOhm | 100.4 | 0.064 | 100.2 | 100.5 | 30 |
+| greatest pulse Zt under flicker | 100.50 dBOhm | 100.5 | 0.060 | 100.4 | 100.6 | 30 |
+| least room at d1 (M1, M4, M3) | 83.2 mV | 79.9 | 38.0 | **5.3** | 175.7 | 30 |
+| least room at x (M5, M5c, M2) | 56.3 mV | 56.2 | 7.5 | 44.0 | 72.2 | 30 |
 
 The transimpedance row holds over all 200 samples, and every pulse on flicker
 reads within 0.3 dB of nominal in all 30. The servo's offset referred to d1
 stays within 15 mV (own row `servo_offset`, in CI), but d1 itself spreads
 wider (sigma 38 mV), because its target vt = vdd - I R follows the mismatch of
-the bias current that reaches the servo. In 5 of the 30 flicker samples M3
-leaves saturation at the flicker's peaks (least room -6 mV against 20 mV). This
-is listed in `signoff/pending`; the attempts are in doc/failures.md, 40.
+the bias current that reaches the servo. In one of the 30 flicker samples M3
+comes within 5 mV of the edge of saturation at the flicker's peaks (the row
+asks for 20 mV). This is listed in `signoff/pending`; the attempts are in
+doc/failures.md, 40.
