@@ -169,8 +169,11 @@ of the receiver as committed at that time.
 29. **Buffer sink short of room at a corner crossing.** Symptom: the own row
     `room_buffer_sink` read 39.0 mV (at least 50 mV) at ss, 1.62 V, 70 C with
     res and cap low, where out1 idles at 1.30 V. The sink is still saturated,
-    and every locked row holds there. Cause: not traced yet. Fix: none yet; the
-    case is listed in `signoff/pending`. Run: `make crossings` (doc/outside_ci.md).
+    and every locked row holds there. Cause: at that crossing the reference
+    runs 40 % above tt, so the buffer carries more current: the follower's V_GS
+    and the sink's two V_DSAT all grow. Fix: follower W = 40 and the sink's top
+    device W = 64 (twice each): 101 mV there, 129 -> 184 mV at ss_hot. Run:
+    `signoff sim recorded/tia_outside.toml ac --corner ss_hot_rclow`.
 
 ## Type-2 ambient servo
 
