@@ -260,6 +260,14 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     j. A pull-down on c1 while en is low, against a wider lower clamp, so that
        c1 rests a diode drop under vdd: wake 1.8-2.9 ms, and the ss corners
        stop on "timestep too small".
+    k. Traced at ss_hot (explore/stpw): the wake is not only the servo's. While
+       en is low, d1 and g2 both sit at vdd, so Cc holds none of its working
+       charge (g2 - d1 ~0.4 V). At the en edge d1 falls to 0 with the light on
+       and g2 follows it through Cc; afterwards g2 can only come back through
+       the pseudo-resistor, which at ss_hot leaves x at 0.35 V (0.91 V in
+       operation) 3 ms after the edge, M5 in triode and the pulses reading
+       105 dBOhm. A wake within 1 ms needs the core's bias to precharge Cc or
+       clamp g2 to vg2 for large errors, not a faster servo.
     Recovery down at ss_cold and the wake are listed in signoff/pending.
 
 38. **Servo offset over 30 samples past 50 mV.** Symptom: own row
