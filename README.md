@@ -48,14 +48,14 @@ SIGNOFF PASS.
 | zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
 | zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.38 to 100.63 | - | ac | extracted core |
 | zt_core: the same, tia_core configuration | 94 to 103 dBOhm | 100.5 | 101.5 (ss_hot) | ac | extracted core |
-| bw_upper: upper -3 dB corner | >= 10 MHz | 45.6 | 37.1 (ss_cold) | ac | extracted core |
-| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.867 | 0.945 (ff_hot) | noise | extracted core |
+| bw_upper: upper -3 dB corner | >= 10 MHz | 45.3 | 36.9 (ss_cold) | ac | extracted core |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.860 | 0.934 (ff_hot) | noise | extracted core |
 | zt_ambient: shift with 10 uA ambient | -1 to 1 dB | -0.01 | -0.02 (ff_cold) | ambient | extracted core |
 | pm_tia: loop phase margin, every crossing | >= 55 deg | 63.8 | 62.6 (ff_cold) | loop | extracted core |
 | pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 66.6 | 63.6 (ff_hot) | servo | extracted core |
 | startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0 | 0.0 | startup | extracted core |
 | startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | extracted core |
-| idd: supply current (rated at tt only) | <= 600 uA | 493 | (658 at ff_hot, not a limit) | supply | extracted core |
+| idd: supply current (rated at tt only) | <= 600 uA | 502 | (668 at ff_hot, not a limit) | supply | extracted core |
 | pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.5 | 99.3 (ff_cold), 101.5 (ss_hot) | pulse | extracted core |
 | train_min: lowest pulse on 10 uA (tt) | >= 94 dBOhm | 100.4 | tt only | train | extracted core |
 | train_max: highest pulse on 10 uA (tt) | <= 103 dBOhm | 100.5 | tt only | train | extracted core |
@@ -68,7 +68,7 @@ The project's own rows (design review, `doc/design_review.rst`) are in
 99.2 to 101.5 dBOhm at every corner (`flicker`), the servo's offset referred to
 d1 is -15.0 to +10.6 mV over 30 samples (`servo`), and after a 0 -> 20 uA step
 with a 100 us edge the receiver reads pulses within 1 dB again in 0.15 to
-0.72 ms (`step`; the sink peaks at 21.1 uA). Missed and listed: the recovery
+0.72 ms (`step`; the sink peaks at 21.2 uA). Missed and listed: the recovery
 after 20 -> 0 uA at ss_cold (1.66 ms; 0.33 to 0.87 ms elsewhere) and the wake
 after an `en` edge in 20 uA (0.45 ms at ff_cold, 1.2 ms to over 3 ms elsewhere;
 see `doc/failures.md`, 37). The drawn core is 192.7 um x 175.5 um

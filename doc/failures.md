@@ -266,8 +266,11 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
        and g2 follows it through Cc; afterwards g2 can only come back through
        the pseudo-resistor, which at ss_hot leaves x at 0.35 V (0.91 V in
        operation) 3 ms after the edge, M5 in triode and the pulses reading
-       105 dBOhm. A wake within 1 ms needs the core's bias to precharge Cc or
-       clamp g2 to vg2 for large errors, not a faster servo.
+       105 dBOhm. A PMOS switch from vg2 to g2, closed while the lower window
+       is open, did not help (wake at ss_hot still over 3 ms, and ff_hot lost
+       its step recovery): it sets Cc's charge while d1 is still at 0 V. A wake
+       within 1 ms needs the core's bias to hold Cc's working charge through en
+       low, not a faster servo.
     Recovery down at ss_cold and the wake are listed in signoff/pending.
 
 38. **Servo offset over 30 samples past 50 mV.** Symptom: own row
