@@ -23,12 +23,12 @@ cap low). The plots are made by `make plots` from the tt runs of that run.
 |---|---|---|---|
 | transimpedance at 1 MHz | 100.5 dBOhm | 99.4 (ff_cold) to 101.5 (ss_hot) | ac |
 | transimpedance, 30 mismatch samples at tt | 100.4 to 100.6 dBOhm | - | ac |
-| upper -3 dB corner | 45.6 MHz | 37.1 (ss_cold) to 56.3 | ac |
+| upper -3 dB corner | 45.3 MHz | 36.9 (ss_cold) to 55.8 | ac |
 | lower -3 dB corner | 4.6 kHz | 2.9 (ss_cold) to 7.5 (ff_hot) | ac |
-| input noise, RMS 100 kHz-10 MHz, no ambient | 0.867 pA/rtHz | 0.846 to 0.945 (ff_hot) | noise |
+| input noise, RMS 100 kHz-10 MHz, no ambient | 0.860 pA/rtHz | 0.841 to 0.934 (ff_hot) | noise |
 | input noise with 10 uA ambient (photocurrent shot noise excluded) | 2.27 pA/rtHz | 2.03 to 2.67 (ff_hot) | noise |
 | Zt shift at 10 uA ambient | -0.006 dB | -0.016 to -0.001 | ambient |
-| feedback loop: phase margin (worst crossing) | 63.8 deg | 62.6 (ff_cold) to 72.2 | loop |
+| feedback loop: phase margin (worst crossing) | 63.8 deg | 62.6 (ff_cold) to 72.6 | loop |
 | feedback loop: unity crossing f_c | 32.1 MHz | 26.1 (ss_cold) to 39.9 | loop |
 | feedback loop: low crossing f_L | 8.0 kHz | 5.2 (ss_cold) to 12.9 | loop |
 | d1 pole | 73 MHz | 63 (ss_hot) to 87 | loop |
@@ -40,7 +40,7 @@ cap low). The plots are made by `make plots` from the tt runs of that run.
 | pulse, 0.5 uA x 1 us | 100.5 dBOhm | 99.3 to 101.5 | pulse |
 | pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.4 to 100.5 dBOhm | 99.2 to 101.5 (locked rows at tt only) | train |
 | pulses on 10 uA with 1 uA of 120 Hz flicker | 100.4 to 100.5 dBOhm | 99.2 to 101.5 | flicker |
-| supply current, zero ambient | 493 uA | 393 (ss_cold) to 658 (ff_hot) | supply |
+| supply current, zero ambient | 502 uA | 401 (ss_cold) to 668 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
 | reference settling after a 10 us ramp, a 1 ms ramp, an en edge | 0 % error from 20 us on | all corners | startup |
 | wake-up after power-up, zero ambient (d1 within 50 mV of its final value) | 4.0 ms | 2.6 to 5.0 ms (ss_cold) | supply |
@@ -81,8 +81,8 @@ they are open; c1 is also clamped about a copy of the target.
 | d1 swing for 1 uA of 120 Hz flicker | 24 mV | 55 mV (ss_cold) |
 | phase at 10 Hz, 10 uA, unwrapped from 1 Hz | -111 deg | -92 (ff_cold) to -126 deg (ss_cold) |
 | sink peak in a 0 -> 20 -> 0 uA step | 20.8 uA | 21.1 uA (ff_hot) |
-| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 0.42 ms | 0.15 (ff_hot) to 0.72 ms (ss_hot) |
-| recovery after 20 -> 0 uA | 0.68 ms | 0.33 (ff_hot) to 1.66 ms (ss_cold) |
+| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 0.40 ms | 0.15 (ff_hot) to 0.72 ms (ss_hot) |
+| recovery after 20 -> 0 uA | 0.69 ms | 0.33 (ff_hot) to 1.66 ms (ss_cold) |
 | wake-up after an en edge in 20 uA | 1.22 ms | 0.45 (ff_cold) to over 3 ms (ss_hot) |
 
 The phase at 10 Hz is not -180 deg because both integrators leak below about
@@ -118,20 +118,20 @@ reads 100.2-100.5 dBOhm. The
 From ngspice's integrated-noise listing (`nc_*` figures) of
 `signoff sim signoff/tia.toml noise --corner tt,ss_hot --schematic`: the core as
 its schematic, because extraction renumbers the core's devices (M1's fingers
-appear one by one). Totals there are 0.852 (tt) and 0.912 (ss_hot) against
-0.867 and 0.930 with the extracted core.
+appear one by one). Totals there are 0.845 (tt) and 0.907 (ss_hot) against
+0.860 and 0.924 with the extracted core.
 
 | source | tt | ss_hot |
 |---|---|---|
 | M1, input device (thermal and flicker) | 0.56 | 0.65 |
 | M5, x sink | 0.34 | 0.35 |
-| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.23 | 0.20 |
+| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.22 | 0.19 |
 | Ms, ambient sink at idle current | 0.22 | 0.24 |
 | R2 (divided by G) | 0.17 | 0.17 |
 | R_B, input bias | 0.16 | 0.16 |
 | M3, gain-boost source | 0.15 | 0.18 |
 | servo loop (OTA2 pair, R_z2, bias mirrors), root sum of squares | 0.16 | 0.14 |
-| total | 0.85 | 0.91 |
+| total | 0.84 | 0.91 |
 
 The servo's own share is above the plan's 0.1 pA/rtHz target: OTA2's noise
 current flows in R_z2, and the pole at v2 (~60 kHz) is as low as the fast
@@ -142,7 +142,7 @@ corner (ratio 1.000, F10).
 ## Operating point and room (bench ac, tt)
 
 in 0.64 V, d1 1.19 V, x 1.07 V, out1 1.53 V. V_DS - V_DSAT: follower M2 390 mV,
-buffer 870 mV; out above the buffer sink's two V_DSAT by 441 mV (129 mV at
+buffer 854 mV; out above the buffer sink's two V_DSAT by 489 mV (184 mV at
 ss_hot, the least). Over the pulse train M5 keeps at least 52 mV (ff_cold) and
 its cascode 186 mV (ss_hot) (F3); under flicker with the train, the least room
 at x is 52 mV (ss_cold). The core's rooms are taken from net voltages and the
@@ -161,10 +161,10 @@ extracted core), tt with the range over the corners:
 
 | frequency | cathode on vdd | cathode on a quiet node |
 |---|---|---|
-| 1 kHz | 0.47 dB (0.31 to 0.66) | 0.47 dB (0.31 to 0.66) |
-| 100 kHz | 0.53 dB (0.35 to 0.76) | 0.70 dB (0.53 to 0.95) |
-| 1 MHz | -3.81 dB (-4.38 to -3.19) | 0.58 dB (0.40 to 0.78) |
-| 10 MHz | -21.8 dB (-22.7 to -20.7) | -2.71 dB (-3.51 to -1.97) |
+| 1 kHz | 0.45 dB (0.30 to 0.64) | 0.45 dB (0.30 to 0.64) |
+| 100 kHz | 0.52 dB (0.34 to 0.74) | 0.69 dB (0.52 to 0.94) |
+| 1 MHz | -3.82 dB (-4.39 to -3.21) | 0.57 dB (0.39 to 0.76) |
+| 10 MHz | -21.8 dB (-22.7 to -20.7) | -2.66 dB (-3.47 to -1.93) |
 
 R2 hangs from vdd and vg2 follows it, so `out` follows the supply below 1 MHz
 whatever the photodiode does. At tt, 1 mV of supply ripple below 100 kHz reads as
@@ -183,13 +183,13 @@ five corners (2026-12-21, extracted core), in dBOhm:
 
 | corner | 0.1 uA | 2 uA | 3 uA | 5 uA | 1 dB point |
 |---|---|---|---|---|---|
-| tt | 100.46 | 100.55 | 98.13 | 93.69 | 2.58 uA |
-| ss_cold | 101.11 | 100.60 | 97.08 | 92.65 | 2.13 uA |
-| ss_hot | 101.44 | 101.51 | 99.41 | 94.97 | 2.67 uA |
-| ff_cold | 99.28 | 99.38 | 97.26 | 92.82 | 2.68 uA |
-| ff_hot | 99.60 | 99.67 | 99.49 | 95.11 | 3.36 uA |
+| tt | 100.46 | 100.53 | 98.13 | 93.70 | 2.58 uA |
+| ss_cold | 101.12 | 100.61 | 97.09 | 92.65 | 2.13 uA |
+| ss_hot | 101.45 | 101.51 | 99.41 | 94.98 | 2.67 uA |
+| ff_cold | 99.28 | 99.33 | 97.26 | 92.83 | 2.68 uA |
+| ff_hot | 99.61 | 99.48 | 99.32 | 95.12 | 3.31 uA |
 
-Up to 2 uA the pulse reads within 0.1 dB of its small-signal value (0.5 dB at
+Up to 2 uA the pulse reads within 0.15 dB of its small-signal value (0.5 dB at
 ss_cold). The follower M2 carries G times the pulse out of R2, so the range ends
 near I2/G, where M2 runs out of current. Recovery from larger pulses is in
 `doc/outside_ci.md`.
