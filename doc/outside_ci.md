@@ -28,10 +28,10 @@ after the overload, less its level before the baseline probe.
 | | shift at 3-6 us | -115.0 mV | +22.8 mV | -76.7 mV |
 | train x2 | recovery to 1 % | 99 us | 99 us | 79 us |
 | | first probe | -18.5 % | -1.1 % | -33.3 % |
-| | shift at 3-6 us | +15.7 mV | -41.8 mV | +6.3 mV |
+| | shift at 3-6 us | +15.7 mV | -41.9 mV | +6.3 mV |
 | train x5 | recovery to 1 % | 139 us | 179 us | 139 us |
 | | first probe | -6.3 % | -8.7 % | +46.6 % |
-| | shift at 3-6 us | +8.3 mV | -85.8 mV | -7.3 mV |
+| | shift at 3-6 us | +8.4 mV | -85.9 mV | -7.2 mV |
 
 ss_cold_rclow is the cap-low crossing (ss, 1.62 V, 0 C, res and cap low), where
 the stacked charge moves x furthest. Every run is back within 1 % in 180 us or
@@ -62,33 +62,35 @@ the core by `ac`, the servo by `servo`, and the buffer by `ac` (its room) and
 
 | corner | iref | Zt 1 MHz | upper corner | f_low | buffer sink room | servo PM 0-10 / 20 uA | servo offset | pulse |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 4.07 uA | 101.17 dBOhm | 37.0 MHz | 2.89 kHz | 301 mV | 67.3 / 76.7 deg | +3.2 mV | 101.15 dBOhm |
-| ff_hot_1v62 | 6.61 uA | 99.57 | 52.7 | 6.80 | 194 | 65.0 / 67.9 | -6.7 | 99.50 |
-| ss_hot_1v98 | 5.13 uA | 101.64 | 44.5 | 3.69 | 461 | 66.4 / 72.4 | -3.0 | 101.61 |
-| ss_cold_rclow | 5.61 uA | 98.59 | 52.4 | 4.89 | 230 | 67.4 / 75.4 | +3.4 | 98.53 |
-| ss_hot_rclow | 7.02 uA | 98.91 | 58.7 | 5.52 | **39** | 66.7 / 73.1 | -2.6 | 98.85 |
-| ff_cold_rchigh | 3.87 uA | 101.94 | 36.0 | 4.13 | 783 | 65.7 / 69.0 | -1.0 | 101.92 |
-| ff_hot_rchigh | 4.86 uA | 102.26 | 40.5 | 4.64 | 618 | 63.8 / 66.7 | -7.4 | 102.24 |
+| ss_cold | 4.07 uA | 101.17 dBOhm | 36.9 MHz | 2.88 kHz | 344 mV | 67.3 / 76.7 deg | +3.2 mV | 101.15 dBOhm |
+| ff_hot_1v62 | 6.61 uA | 99.57 | 52.3 | 6.80 | 252 | 65.0 / 67.9 | -6.7 | 99.51 |
+| ss_hot_1v98 | 5.13 uA | 101.64 | 44.2 | 3.69 | 517 | 66.4 / 72.4 | -3.0 | 101.61 |
+| ss_cold_rclow | 5.61 uA | 98.59 | 52.2 | 4.88 | 278 | 67.4 / 75.4 | +3.4 | 98.54 |
+| ss_hot_rclow | 7.02 uA | 98.92 | 58.3 | 5.52 | 101 | 66.7 / 73.1 | -2.6 | 98.86 |
+| ff_cold_rchigh | 3.87 uA | 101.94 | 35.9 | 4.12 | 823 | 65.7 / 69.0 | -1.0 | 101.93 |
+| ff_hot_rchigh | 4.86 uA | 102.27 | 40.2 | 4.64 | 670 | 63.8 / 66.7 | -7.4 | 102.25 |
 
 The reference settles to 0 % error from 20 us on in all three start-up runs at
 every crossing. Every locked row run here is met, and the servo's sign row
-reads -95 to -126 deg. Two rows are missed. The buffer sink's room
-(`room_buffer_sink`, at least 50 mV) is 39 mV at ss_hot_rclow, where out1 idles
-at 1.30 V; it is listed in `signoff/pending` and in the failure notes. The
-stretch row f_low (at most 5 kHz) reads 5.5 and 6.8 kHz at ss_hot_rclow and
-ff_hot_1v62, where the servo's loop gain is highest. The follower keeps at
+reads -95 to -126 deg. The buffer sink's room (`room_buffer_sink`, at least
+50 mV) was 39 mV at ss_hot_rclow before the follower and the sink's top device
+were widened, and is 101 mV now (doc/failures.md). The stretch row f_low (at
+most 5 kHz) reads 5.5 and 6.8 kHz at ss_hot_rclow and ff_hot_1v62, where the
+servo's loop gain is highest. The follower keeps at
 least 279 mV (ff_hot_1v62).
 
 ## Mismatch (`make mc`)
 
 200 samples of `ac` and 30 of `servo` and `flicker` at tt, seeds 1 to 200 and
-1 to 30.
+1 to 30. The servo and flicker samples ran just before the output buffer was
+widened (doc/failures.md); the buffer is outside both loops, and at the five
+corners that change moved the flicker bench's pulse readings by under 0.02 dB.
 
 | figure | nominal | mean | sigma | least | greatest | samples |
 |---|---|---|---|---|---|---|
 | Zt at 1 MHz | 100.53 dBOhm | 100.53 | 0.071 | 100.31 | 100.78 | 200 |
-| upper corner | 45.6 MHz | 45.2 | 4.1 | 35.1 | 56.6 | 200 |
-| lower corner | 4.62 kHz | 4.57 | 0.82 | 2.82 | 7.36 | 200 |
+| upper corner | 45.3 MHz | 45.0 | 4.0 | 35.2 | 56.0 | 200 |
+| lower corner | 4.61 kHz | 4.57 | 0.82 | 2.82 | 7.35 | 200 |
 | d1 | 1.192 V | 1.196 | 0.038 | 1.093 | 1.280 | 200 |
 | servo offset, d1 minus its target | -1.1 mV | -3.1 | 6.5 | -15.0 | +10.6 | 30 |
 | servo PM, 0-10 uA | 66.6 deg | 66.5 | 1.0 | 64.2 | 68.9 | 30 |
