@@ -57,9 +57,10 @@ build/layout/tia_core.gds: layout/tia_core.tcl
 # doc/layout.png from the built GDS (KLayout's Python module)
 layout-png: build/layout/tia_core.gds
 	$${PYTHON_EXE:-$(PYTHON)} tools/layout_png.py $< doc/layout.png
+
 # ---- runs outside CI, recorded in doc/outside_ci.md ------------------------
-# recorded/tia_outside.toml adds the crossing corners, the overload bench and a
-# sampled servo row to signoff/tia.toml; it is outside signoff/, so `make test`
+# recorded/tia_outside.toml adds the crossing corners, the overload bench and
+# sampled servo and flicker rows to signoff/tia.toml; it is outside signoff/, so `make test`
 # never runs it. Each run logs to build/outside/NAME.log and fails on a run that
 # could not run or on a missed row (make -k runs the rest).
 OUTSIDE := recorded/tia_outside.toml

@@ -6,7 +6,6 @@ pm_20u_deg, and for each point fs_Nu_hz (highest crossing) and ph10_Nu_deg (angl
 at 10 Hz, unwrapped from the lowest frequency, 1 Hz). A point whose |T| never reaches 1 is an error."""
 import os
 
-
 from meas.lib import about, need_crossings, phase_from_start, read_loop, run, run_dir
 
 POINTS = (0, 1, 10, 20)

@@ -335,5 +335,7 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
    signoff/tia_core.toml ac` with a deck that includes benches/ac.spice:
    "no such device or model name m.xdut.xcore.xm2...". Cause: the ac bench's
    room figures read device probes inside the core, which extraction
-   renames. Fix: benches/core_ac.spice runs the ac sweep alone on the common
-   set-up.
+   renames. Fix: first a copy of the ac sweep alone in benches/core_ac.spice;
+   once benches/ac.spice read its rooms from net voltages and bench replicas,
+   benches/core_ac.spice became the four other leaves plus benches/ac.spice.
+   Run: `signoff run signoff/tia_core.toml`.
