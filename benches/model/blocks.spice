@@ -1,0 +1,102 @@
+* model bench, part 2: the blocks one at a time, each port held by a source
+* at the whole receiver's operating point (@OPS@: the .param lines that
+* model/extract.py writes from part 1). One port of a copy at a time carries
+* an AC volt; the currents into the held ports and the voltages of the free
+* nets give the model's small-signal parameters (operating-point gm, R and C;
+* the servo's stages). Filled in and run by model/extract.py from the
+* project's root (@HEADER@, @NETLIST@, @DIR@ as in rx.spice).
+.include @HEADER@
+.include @NETLIST@
+.include @OPS@
+
+* ---- tia_core: five copies; copy e_P drives port P (x and xc2 joined) ----
+.subckt core_held vdd gb cas vx vxc e_in=0 e_d1=0 e_g2=0 e_x=0 e_o1=0
+Vin  in  0 dc {op_in}   ac {e_in}
+Vd1  d1  0 dc {op_d1}   ac {e_d1}
+Vg2  g2  0 dc {op_g2}   ac {e_g2}
+Vx   x   0 dc {op_x}    ac {e_x}
+Vo1  o1  0 dc {op_out1} ac {e_o1}
+Xc vdd 0 in d1 g2 x x o1 gb cas vx vxc tia_core
+.ends core_held
+Vdd vdd 0 {vdd}
+Vgb gb 0 {op_gb}
+Vcas cas 0 {op_cas}
+Vvx vx 0 {op_vx}
+Vvxc vxc 0 {op_vxc}
+Xk_in vdd gb cas vx vxc core_held e_in=1
+Xk_d1 vdd gb cas vx vxc core_held e_d1=1
+Xk_g2 vdd gb cas vx vxc core_held e_g2=1
+Xk_x  vdd gb cas vx vxc core_held e_x=1
+Xk_o1 vdd gb cas vx vxc core_held e_o1=1
+
+* ---- out_buf: input driven, the ADC's 2 pF on out ----
+Vbi bi 0 dc {op_out1} ac 1
+Vvbuf vbuf 0 {op_vbuf}
+Xb vdd 0 bi bo vbuf out_buf
+Cb bo 0 2p
+
+* ---- bias_dist: g2 driven (the pseudo-resistor), inputs held ----
+Ven en 0 {op_en}
+Vibn ibn 0 {op_ibn}
+Vibp ibp 0 {op_ibp}
+Vbg2 bg2 0 dc {op_g2} ac 1
+Xd vdd 0 en ibn ibp dgb dcas dvx dvxc dbuf dsrv dvg2 bg2 bias_dist
+
+* ---- amb_sink: copy a (d1s driven: the servo), copy b (in driven: R_B)
+Vsrv srv 0 {op_srv}
+Vain ain 0 dc {op_in}
+Vad1 ad1 0 dc {op_d1} ac 1
+Xa vdd 0 en ain ad1 srv amb_sink
+Vbin bin 0 dc {op_in} ac 1
+Vbd1 bd1 0 dc {op_d1}
+Xbb vdd 0 en bin bd1 srv amb_sink
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+op
+* servo stage levels and operating-point gm of the OTA pairs
+let sv_vt = v(xa.vt)
+let sv_vth = v(xa.vth)
+let sv_vtl = v(xa.vtl)
+let sv_vtq = v(xa.vtq)
+let sv_c1 = v(xa.c1)
+let sv_v1 = v(xa.v1)
+let sv_v2 = v(xa.v2)
+let sv_is = -i(vain)
+let sv_gm1 = @m.xa.xmi1b.msky130_fd_pr__nfet_01v8[gm]
+let sv_id1 = @m.xa.xmi1b.msky130_fd_pr__nfet_01v8[id]
+let sv_gm2 = @m.xa.xmi2b.msky130_fd_pr__nfet_01v8_lvt[gm]
+let sv_id2 = @m.xa.xmi2b.msky130_fd_pr__nfet_01v8_lvt[id]
+let sv_vthk1 = @m.xa.xmk1.msky130_fd_pr__nfet_01v8_lvt[vth]
+let sv_vthk2 = @m.xa.xmk2.msky130_fd_pr__nfet_01v8[vth]
+print sv_vt sv_vth sv_vtl sv_vtq sv_c1 sv_v1 sv_v2 sv_is sv_gm1 sv_id1 sv_gm2 sv_id2 sv_vthk1 sv_vthk2 > @DIR@/blocks_op.txt
+ac dec 10 0.01 1e9
+* tia_core: currents into each held port (minus the source's branch current)
+let y_d1_in  = -i(v.xk_in.vd1)
+let y_in_in  = -i(v.xk_in.vin)
+let y_d1_d1  = -i(v.xk_d1.vd1)
+let y_d1_g2  = -i(v.xk_g2.vd1)
+let y_g2_g2  = -i(v.xk_g2.vg2)
+let y_o1_g2  = -i(v.xk_g2.vo1)
+let y_in_x   = -i(v.xk_x.vin)
+let y_x_x    = -i(v.xk_x.vx)
+let y_o1_x   = -i(v.xk_x.vo1)
+let y_o1_o1  = -i(v.xk_o1.vo1)
+let y_x_o1   = -i(v.xk_o1.vx)
+wrdata @DIR@/core_y.txt y_d1_in y_in_in y_d1_d1 y_d1_g2 y_g2_g2 y_o1_g2 y_in_x y_x_x y_o1_x y_o1_o1 y_x_o1
+* out_buf, bias_dist
+let h_buf = v(bo)
+let y_buf = -i(vbi)
+let y_ps = -i(vbg2)
+wrdata @DIR@/buf_bias.txt h_buf y_buf y_ps
+* amb_sink: stage voltages per volt at d1s, sink current, input admittance
+let h_p = v(xa.p)
+let h_v1 = v(xa.v1)
+let h_t2 = v(xa.t2) - v(xa.r2)
+let h_v2 = v(xa.v2)
+let g_s = -i(vain)
+let y_b = -i(vbin)
+wrdata @DIR@/amb_ac.txt h_p h_v1 h_t2 h_v2 g_s y_b
+.endc
+.end

@@ -1,0 +1,480 @@
+"""The `model` bench: parameters of model/tia.va from block simulations at one
+corner, the model against the transistors, and the closed-form figures.
+
+Runs as a signoff command bench (`python3 -m model.extract`, from the
+project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
+SIGNOFF_VDD set). Four ngspice runs:
+
+1. benches/model/rx.spice: the whole receiver (transistors): operating point,
+   soft limits, Zt from 1 kHz to 1 GHz.
+2. benches/model/blocks.spice: each block alone, its ports held at that
+   operating point; admittances and stage gains give the parameters;
+   benches/model/window.spice: the servo's large-signal path (DC sweep and
+   steps of d1 on amb_sink alone).
+3. benches/model/model.spice: model/tia.va (compiled by OpenVAF into the run
+   folder) with those parameters, the same photodiode and load: Zt.
+
+Prints zt_1meg_dbohm (the model at 1 MHz) and zt_err_db (model minus
+transistors), the transistors' own figures (tr_zt_1meg_dbohm, tr_bw_mhz), the
+closed-form ones (cf_*: eq. 1 and 2 of "A design methodology for
+programmable-gain low-noise TIA in CMOS" with the loop's poles, from the same
+operating-point gm, R and C) and the parameters (p_*). Any failed simulation,
+missing file or figure is an error: nothing is printed and the exit is non-zero.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from meas.lib import MeasError, about, corner, db_at, read, read_complex
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+F_LO, F_MID = 10e3, 1e6        # conductances at F_LO, capacitances at F_MID
+F_PS = 1.0                     # the pseudo-resistor's conductance (g2 high-pass ~50 Hz)
+F_A_MAX = 1e9                  # an OTA pole that the servo's band does not see
+C_PD, C_ADC = 2e-12, 2e-12     # the bench photodiode and the ADC's sampling capacitor
+TWO_PI = 2 * math.pi
+
+
+# ---- running ngspice --------------------------------------------------------
+
+def fill(template, values):
+    """The text of a deck template with each @NAME@ replaced; every token must be known."""
+    with open(os.path.join(ROOT, template)) as fh:
+        text = fh.read()
+    for name, value in values.items():
+        text = text.replace(f"@{name}@", value)
+    left = re.findall(r"@[A-Z]+@", text)
+    if left:
+        raise MeasError(f"{template}: unknown token(s) {' '.join(sorted(set(left)))}")
+    return text
+
+
+def ngspice(run_dir, name, text):
+    """Write run_dir/name.spice, run ngspice in batch from the project's root.
+
+    A non-zero exit, or an error line in the log, is a MeasError naming the log."""
+    deck = os.path.join(run_dir, f"{name}.spice")
+    log = os.path.join(run_dir, f"{name}.log")
+    with open(deck, "w") as fh:
+        fh.write(text)
+    with open(log, "w") as fh:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=ROOT, stdout=fh,
+                            stderr=subprocess.STDOUT).returncode
+    with open(log) as fh:
+        bad = [ln.strip() for ln in fh if re.match(r"\s*(error|fatal)", ln, re.I)
+               or "simulation(s) aborted" in ln or "cannot open" in ln.lower()]
+    if rc != 0 or bad:
+        raise MeasError(f"{log}: ngspice failed (exit {rc}){': ' + bad[0] if bad else ''}")
+
+
+def read_prints(path, names):
+    """{name: float} from ngspice `print` lines `name = value`; every name must appear once."""
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as err:
+        raise MeasError(f"{path}: cannot read ({err.strerror})") from None
+    out = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise MeasError(f"{path}: {name} found {len(found)} times")
+        try:
+            out[name] = float(found[0])
+        except ValueError:
+            raise MeasError(f"{path}: {name} = {found[0]} is not a number") from None
+        if not math.isfinite(out[name]):
+            raise MeasError(f"{path}: {name} is not finite")
+    return out
+
+
+# ---- small-signal reading ------------------------------------------------------
+
+def read_ac(path, names):
+    """(frequency, [complex arrays]) from an ngspice `wrdata` of complex vectors.
+
+    wrdata writes a complex vector as two columns under the same name (real,
+    imaginary); each name must appear so exactly once, every row be complete and
+    finite, and the frequencies rise."""
+    try:
+        with open(path) as fh:
+            rows = [ln.split() for ln in fh if ln.strip()]
+    except OSError as err:
+        raise MeasError(f"{path}: cannot read ({err.strerror})") from None
+    if len(rows) < 3 or rows[0][0] != "frequency":
+        raise MeasError(f"{path}: no frequency column or fewer than two rows")
+    head = rows[0]
+    if any(len(r) != len(head) for r in rows[1:]):
+        raise MeasError(f"{path}: rows do not match the header")
+    try:
+        data = np.array([[float(c) for c in r] for r in rows[1:]])
+    except ValueError:
+        raise MeasError(f"{path}: a non-numeric cell") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasError(f"{path}: a NaN or infinite value")
+    f = data[:, 0]
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasError(f"{path}: frequencies do not rise from above zero")
+    out = []
+    for name in names:
+        cols = [k for k, h in enumerate(head) if h == name]
+        if len(cols) != 2 or cols[1] != cols[0] + 1:
+            raise MeasError(f"{path}: {name} is not one complex column pair")
+        out.append(data[:, cols[0]] + 1j * data[:, cols[1]])
+    return f, out
+
+
+def sample(f, h, f0):
+    """Complex h at f0, interpolated in log f on real and imaginary parts."""
+    f = np.asarray(f, float)
+    if not f[0] <= f0 <= f[-1]:
+        raise MeasError(f"{f0:g} Hz is outside the data ({f[0]:g} to {f[-1]:g} Hz)")
+    lf = np.log(f)
+    return complex(np.interp(math.log(f0), lf, h.real), np.interp(math.log(f0), lf, h.imag))
+
+
+def conductance(f, y, f0=F_LO):
+    """Real part of an admittance at f0 (S)."""
+    return sample(f, y, f0).real
+
+
+def capacitance(f, y, f0=F_MID):
+    """Imaginary part of an admittance over omega at f0 (F)."""
+    return sample(f, y, f0).imag / (TWO_PI * f0)
+
+
+def positive(params, names):
+    """Every named parameter must be positive: a sign slip in a block reads here."""
+    for name in names:
+        if not params[name] > 0:
+            raise MeasError(f"parameter {name} = {params[name]:.4g} is not positive")
+
+
+def stage_fit(f, h, g_in, guess):
+    """Fit h(f) = g_in / (1 + s / w_a) * Z(f), Z = 1 / (g_o + s C_n + 1 / (R_z + 1 / (s C_z))).
+
+    A transconductance g_in, rolling off at its mirror's pole f_a, into an
+    integrating node: output conductance g_o, node capacitance C_n, series R_z C_z
+    (the zero). Least squares on the log of the complex ratio over the sweep;
+    returns (g_o, C_n, R_z, C_z, f_a) and the worst misfit in dB. A pole that the
+    data does not need runs off to high frequency: it is held at F_A_MAX."""
+    s = 1j * TWO_PI * np.asarray(f, float)
+
+    def model(p):
+        g_o, c_n, r_z, c_z, f_a = np.exp(p)
+        return g_in / (1 + s / (TWO_PI * f_a)) / (g_o + s * c_n + 1 / (r_z + 1 / (s * c_z)))
+
+    def resid(p):
+        d = np.log(model(p) / h)
+        return np.concatenate([d.real, d.imag])
+
+    fit = least_squares(resid, np.log(guess), method="lm", xtol=1e-12, ftol=1e-12)
+    p = np.exp(fit.x)
+    err_db = float(np.max(np.abs(20 * np.log10(np.abs(model(fit.x) / h)))))
+    return tuple(p[:4]) + (min(p[4], F_A_MAX),), err_db
+
+
+# ---- parameters -------------------------------------------------------------------
+
+def core_params(run_dir, ops):
+    f, ys = read_ac(os.path.join(run_dir, "core_y.txt"),
+                         ["y_d1_in", "y_in_in", "y_d1_d1", "y_d1_g2", "y_g2_g2",
+                          "y_o1_g2", "y_in_x", "y_x_x", "y_o1_x", "y_o1_o1", "y_x_o1"])
+    (d1_in, in_in, d1_d1, d1_g2, g2_g2, o1_g2, in_x, x_x, o1_x, o1_o1, x_o1) = ys
+    p = {}
+    p["c2f"] = -capacitance(f, in_x)                  # in <-> x coupling: C2
+    p["cc"] = -capacitance(f, d1_g2)                  # d1 <-> g2 coupling: Cc
+    p["gm1"] = conductance(f, d1_in)                  # in drives d1 down
+    p["c_in"] = capacitance(f, in_in) - p["c2f"]      # C_gs1 and wiring
+    p["g_d1"] = conductance(f, d1_d1)                 # R1 || M3 || cascode
+    p["c_d1"] = capacitance(f, d1_d1) - p["cc"]       # own capacitance at d1
+    p["c_g2"] = capacitance(f, g2_g2) - p["cc"]
+    p["gm2"] = conductance(f, o1_g2)                  # follower: gate to drain current
+    p["gms2"] = -conductance(f, o1_x)                 # source side (gm + gmb + gds)
+    p["g_x"] = conductance(f, x_x) - p["gms2"]        # M5's cascoded output
+    p["c1f"] = capacitance(f, x_x) - p["c2f"]         # C1 and x's own capacitance
+    p["gds2"] = -conductance(f, x_o1)                 # out1 drives M2's drain into x
+    p["g_r2"] = conductance(f, o1_o1) - p["gds2"]     # R2 alone
+    p["c_o1"] = capacitance(f, o1_o1)
+    positive(p, ["c2f", "cc", "gm1", "c_in", "g_d1", "c_d1", "gm2", "gms2", "c1f", "g_r2",
+                 "c_o1", "gds2"])
+    if p["g_x"] < 0:
+        raise MeasError(f"x's own conductance {p['g_x']:.4g} S is negative")
+    p["i20"] = (ops["vdd"] - ops["op_out1"]) * p["g_r2"]
+    return p
+
+
+def buf_bias_params(run_dir, p):
+    f, (h_buf, y_buf, y_ps) = read_ac(os.path.join(run_dir, "buf_bias.txt"),
+                                      ["h_buf", "y_buf", "y_ps"])
+    p["a_buf"] = abs(sample(f, h_buf, F_LO))
+    p["f_buf"] = corner(f, h_buf, F_LO, "high")
+    p["c_o1"] += capacitance(f, y_buf)                # the buffer's input, its band limit too
+    p["g_ps"] = conductance(f, y_ps, F_PS)
+    p["c_g2"] += capacitance(f, y_ps)
+    positive(p, ["a_buf", "f_buf", "g_ps"])
+
+
+def servo_params(run_dir, ops, svo, p):
+    f, (h_p, h_v1, h_t2, h_v2, g_s, y_b) = read_ac(
+        os.path.join(run_dir, "amb_ac.txt"), ["h_p", "h_v1", "h_t2", "h_v2", "g_s", "y_b"])
+    keep = f <= 1e5                                   # the servo's band; above it wiring
+    p["g_b"] = conductance(f, y_b)                    # R_B and the sink's output
+    p["c_in"] += capacitance(f, y_b)
+    # OTA1: p - vt = (d1s - vt) * Rb1 / (Ra1 + Rb1), read as v(p) per volt at d1s
+    # (vt is quiet), times the pair's operating-point gm; its tail is twice a side
+    p["ga"] = svo["sv_gm1"] * abs(sample(f, h_p, 10.0))
+    p["it1"] = 2 * svo["sv_id1"]
+    (p["go1"], p["c_v1"], p["r_z1"], p["c_z1"], p["fa1"]), p["fit1_db"] = stage_fit(
+        f[keep], h_v1[keep], p["ga"], (1e-11, 1e-13, 1e6, 50e-12, 1e6))
+    h2 = h_v2[keep] / h_v1[keep]
+    # OTA2: a tenth of v1 through the follower and divider, times the pair's gm
+    p["gb"] = svo["sv_gm2"] * abs(sample(f, h_t2 / h_v1, 10.0))
+    p["it2"] = 2 * svo["sv_id2"]
+    (p["go2"], p["c_p"], p["r_z2"], p["c_z2"], p["fa2"]), p["fit2_db"] = stage_fit(
+        f[keep], h2, p["gb"], (1e-11, 1e-12, 2e6, 100e-12, 1e6))
+    h3 = -g_s / h_v2                                  # v2 up: less sink
+    p["g_vi"] = sample(f, h3, 10.0).real
+    # the V->I's pole (C_q on the mirror's gate), from its phase at F_LO
+    lag_deg = -math.degrees(np.angle(sample(f, h3, F_LO)))
+    if not 0.5 < lag_deg < 60:
+        raise MeasError(f"the V->I's phase at {F_LO:g} Hz is {-lag_deg:.3g} deg: no single pole")
+    p["f_vi"] = F_LO / math.tan(math.radians(lag_deg))
+    p["is0"] = svo["sv_is"]
+    positive(p, ["ga", "it1", "gb", "it2", "g_vi", "g_b"])
+    # windows: each diode's current against d1 (DC sweep), fitted by the model's shape
+    wdc = read(os.path.join(run_dir, "amb_win_dc.txt"), ["v-sweep", "iwh", "iwl"])
+    for side, sign, col, guess in (("h", 1, "iwh", svo["sv_vth"] - svo["sv_vt"]),
+                                   ("l", -1, "iwl", svo["sv_vtl"] - svo["sv_vt"])):
+        (p[f"u_{side}"], p[f"u_w{side}"], p[f"b_w{side}"]), p[f"fitw{side}"] = window_fit(
+            sign * wdc["v-sweep"], np.abs(wdc[col]), sign * guess)
+        p[f"u_{side}"] *= sign
+    p["v_k"] = clamp_room(svo)
+    # the window's drive: the sink's ramp once d1 is 0.25 V out, over C_z2 + C_p
+    w = read(os.path.join(run_dir, "amb_win.txt"), ["time", "is_w", "v2_w"])
+    t, i_s = w["time"], w["is_w"]
+    ramp_dn = slope(t, i_s, 60e-6, 200e-6)            # d1 low: more sink
+    ramp_up = slope(t, i_s, 540e-6, 600e-6)           # d1 high: less sink
+    left = float(np.interp(600e-6, t, i_s)) / float(np.interp(520e-6, t, i_s))
+    if not 0.1 < left < 1:
+        raise MeasError(f"amb_win.txt: the sink did not ramp down over 540-600 us "
+                        f"(i_s(600 us) / i_s(520 us) = {left:.3g})")
+    # the V->I's square law: sink against v2 over the ramp (20 us: the level held)
+    sel = (t >= 60e-6) & (t <= 520e-6)
+    dv = np.interp(20e-6, t, w["v2_w"]) - w["v2_w"][sel]
+    di = i_s[sel] - np.interp(20e-6, t, i_s) - p["g_vi"] * dv
+    p["k_vi"] = max(float(np.sum(di * dv ** 2) / np.sum(dv ** 4)), 0.0)
+    # the windows' drive: the ramp over C_z2 + C_p, at the V->I's mean conductance
+    g_mean = p["g_vi"] + p["k_vi"] * float(np.max(dv))
+    p["i_win"] = 0.5 * (abs(ramp_dn) + abs(ramp_up)) * (p["c_z2"] + p["c_p"]) / g_mean
+    # each window's lag (its mirrors run on nA), from the sink's first response
+    p["tau_wl"] = lag(t, i_s, 21e-6)
+    p["tau_wh"] = lag(t, i_s, 521e-6)
+    p["ramp_dn_ua_ms"] = ramp_dn * 1e3
+    p["ramp_up_ua_ms"] = ramp_up * 1e3
+    positive(p, ["i_win", "u_h", "u_wh", "u_wl", "v_k", "tau_wl", "tau_wh"])
+    if not p["u_l"] < 0:
+        raise MeasError(f"the lower window threshold {p['u_l']:.3g} V is not below the target")
+
+
+def clamp_room(svo):
+    """c1's room, volts: the diodes Mk1 (c1 up, to vtq + V_th,k1) and Mk2 (c1
+    down, to vtq - V_th,k2) clamp it about vtq; the model clamps both ways at the
+    nearer of the two."""
+    up = svo["sv_vtq"] + svo["sv_vthk1"] - svo["sv_c1"]
+    down = svo["sv_c1"] - (svo["sv_vtq"] - svo["sv_vthk2"])
+    return min(up, down)
+
+
+def window_share(u, u_t, w, b):
+    """A window's output, 0 to 1, against how far d1 is out (u, volts, positive
+    outwards): its pair's share of the tail past the threshold u_t on the scale w,
+    less the bleed b, rising from zero with zero slope (model/tia.va, dead())."""
+    z = 1 / (1 + np.exp(-(u - u_t) / w)) - b
+    return np.where(z > 0, z * z / (np.abs(z) + 0.02), 0.0) * (1.02 - b) / (1 - b) ** 2
+
+
+def window_fit(u, i, u_guess):
+    """Fit window_share to a window diode's current i(u), both taken relative to
+    their values at the sweep's far end; returns (u_t, w, b) and the worst misfit."""
+    far = np.argmax(u)
+    if not (np.all(np.diff(u) > 0) or np.all(np.diff(u) < 0)):
+        raise MeasError("window sweep: d1 does not move one way")
+    if not i[far] > 0:
+        raise MeasError("window sweep: no current at its far end")
+    share = i / i[far]
+
+    def resid(p):
+        ws = window_share(u, p[0], abs(p[1]), min(abs(p[2]), 0.9))
+        return ws / max(ws[far], 1e-12) - share
+
+    fit = least_squares(resid, [u_guess, 0.04, 0.3])
+    u_t, w, b = fit.x[0], abs(fit.x[1]), min(abs(fit.x[2]), 0.9)
+    return (u_t, w, b), float(np.max(np.abs(resid(fit.x))))
+
+
+def lag(t, y, t_step, span=10e-6):
+    """Time constant of a window's first response: the time from the step at
+    t_step until y has made half its move over the next `span`, over ln 2."""
+    y0, y1 = np.interp(t_step, t, y), np.interp(t_step + span, t, y)
+    sel = (t >= t_step) & (t <= t_step + span)
+    moved = np.abs(y[sel] - y0) >= 0.5 * abs(y1 - y0)
+    if abs(y1 - y0) == 0 or not moved.any():
+        raise MeasError(f"no response within {span:g} s of the step at {t_step:g} s")
+    return float(t[sel][np.argmax(moved)] - t_step) / math.log(2)
+
+
+def slope(t, y, t1, t2):
+    sel = (t >= t1) & (t <= t2)
+    if np.count_nonzero(sel) < 3:
+        raise MeasError(f"fewer than 3 points in {t1:g}-{t2:g} s")
+    return float(np.polyfit(t[sel], y[sel], 1)[0])
+
+
+# ---- closed form -----------------------------------------------------------------
+
+def closed_form(p, f):
+    """Zt(f) from the operating-point gm, R and C alone (no simulation of the loop).
+
+    Eq. 1 and 2 of "A design methodology for programmable-gain low-noise TIA in
+    CMOS" (section 2): G = 1 + C1/C2, Zt = G * R2, times the loop's share
+    eta = T / (1 + T), the out1 pole (R2, C_o1; M2's drain is degenerated by x
+    and left out) and the buffer's gain and pole.
+    T(s) = A(s) * k_cc * F(s) * beta: the amplifier A = gm1 / (g_d1 + s C_d1),
+    Cc's coupling k_cc, the follower F = gm2 / (gms2 + g_x + s C_xe) into
+    C_xe = C1 + C2 (1 - beta), and the capacitive feedback beta = C2 / (C2 + C_in,
+    the photodiode's 2 pF included). The bias high-passes and the servo lie far
+    below 1 MHz and are left out."""
+    s = 1j * TWO_PI * np.asarray(f, float)
+    g = 1 + p["c1f"] / p["c2f"]
+    beta = p["c2f"] / (p["c2f"] + p["c_in"] + C_PD)
+    k_cc = p["cc"] / (p["cc"] + p["c_g2"])
+    amp = p["gm1"] / (p["g_d1"] + s * (p["c_d1"] + k_cc * p["c_g2"]))
+    fol = p["gm2"] / (p["gms2"] + p["g_x"] + s * (p["c1f"] + p["c2f"] * (1 - beta)))
+    t = amp * k_cc * fol * beta
+    out1 = 1 / (p["g_r2"] + s * p["c_o1"])
+    buf = p["a_buf"] / (1 + s / (TWO_PI * p["f_buf"]))
+    return g * t / (1 + t) * out1 * buf, g, t
+
+
+# ---- the bench ---------------------------------------------------------------------
+
+OPS = ["op_in", "op_d1", "op_g2", "op_x", "op_out1", "op_out", "op_gb", "op_cas", "op_vx",
+       "op_vxc", "op_vbuf", "op_srv", "op_vg2", "op_ibn", "op_ibp", "op_en",
+       "lim_d1_lo", "lim_d1_hi", "lim_x_lo"]
+SERVO = ["sv_vt", "sv_vth", "sv_vtl", "sv_vtq", "sv_c1", "sv_v1", "sv_v2", "sv_is", "sv_gm1",
+         "sv_id1", "sv_gm2", "sv_id2", "sv_vthk1", "sv_vthk2"]
+# the module's parameters, in model/tia.va's order
+MODEL = ["in0", "d10", "x0", "out10", "out0", "i20", "is0", "gm1", "g_d1", "c_d1", "c_in",
+         "c2f", "c1f", "cc", "c_g2", "g_ps", "gm2", "gms2", "gds2", "g_x", "g_r2", "c_o1", "a_buf",
+         "f_buf", "g_b", "d1_lo", "d1_hi", "x_lo", "ga", "it1", "fa1", "go1", "c_v1", "r_z1",
+         "c_z1", "v_k", "gb", "it2", "fa2", "go2", "r_z2", "c_z2", "c_p", "g_vi", "k_vi", "f_vi", "u_h", "u_l",
+         "u_wh", "u_wl", "b_wh", "b_wl", "i_win", "tau_wh", "tau_wl"]
+
+
+def environment():
+    env = {}
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        if not os.environ.get(key):
+            raise MeasError(f"{key} is not set")
+        env[key] = os.environ[key]
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(env[key]):
+            raise MeasError(f"{key}={env[key]}: no such file")
+    return env
+
+
+def model_card(p):
+    """The .model line of tia_rx with every parameter of MODEL."""
+    lines = [".model rx tia_rx"] + [f"+ {k}={p[k]:.9g}" for k in MODEL]
+    return "\n".join(lines) + "\n"
+
+
+def parameters(run_dir, ops, svo):
+    p = core_params(run_dir, ops)
+    buf_bias_params(run_dir, p)
+    servo_params(run_dir, ops, svo, p)
+    p.update(in0=ops["op_in"], d10=ops["op_d1"], x0=ops["op_x"], out10=ops["op_out1"],
+             out0=ops["op_out"], d1_lo=ops["lim_d1_lo"], d1_hi=ops["lim_d1_hi"],
+             x_lo=ops["lim_x_lo"])
+    if not p["d1_lo"] < p["d10"] < p["d1_hi"]:
+        raise MeasError(f"d1 {p['d10']:.3f} V is outside its room "
+                        f"{p['d1_lo']:.3f}-{p['d1_hi']:.3f} V at the operating point")
+    return p
+
+
+def bench():
+    env = environment()
+    run_dir = env["SIGNOFF_DIR"]
+    tokens = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
+              "DIR": run_dir}
+    ngspice(run_dir, "rx", fill("benches/model/rx.spice", tokens))
+    ops = read_prints(os.path.join(run_dir, "rx_op.txt"), OPS)
+    ops["vdd"] = float(env["SIGNOFF_VDD"])
+    ops_inc = os.path.join(run_dir, "ops.inc")
+    with open(ops_inc, "w") as fh:
+        fh.write("* operating point of the whole receiver (rx.spice), for blocks.spice\n")
+        fh.writelines(f".param {k}={v:.9g}\n" for k, v in ops.items() if k.startswith("op_"))
+    for deck in ("blocks", "window"):
+        ngspice(run_dir, deck, fill(f"benches/model/{deck}.spice", dict(tokens, OPS=ops_inc)))
+    svo = read_prints(os.path.join(run_dir, "blocks_op.txt"), SERVO)
+    p = parameters(run_dir, ops, svo)
+
+    osdi = os.path.join(run_dir, "tia.osdi")
+    va = subprocess.run(["openvaf", os.path.join(ROOT, "model", "tia.va"), "-o", osdi],
+                        capture_output=True, text=True)
+    if va.returncode != 0 or not os.path.isfile(osdi):
+        raise MeasError(f"openvaf failed (exit {va.returncode}): {va.stderr.strip()[-300:]}")
+    card = os.path.join(run_dir, "model_params.inc")
+    with open(card, "w") as fh:
+        fh.write("* tia_rx parameters from the block simulations of this corner\n")
+        fh.write(f".param in0={p['in0']:.9g}\n")
+        fh.write(model_card(p))
+    ngspice(run_dir, "model", fill("benches/model/model.spice",
+                                   dict(tokens, PARAMS=card, OSDI=osdi)))
+
+    out = []
+    path_tr = os.path.join(run_dir, "rx_ac.txt")
+    path_m = os.path.join(run_dir, "model_ac.txt")
+    f_tr, (zt_tr,) = read_complex(path_tr, "frequency", ["zt"])
+    f_m, (zt_m,) = read_complex(path_m, "frequency", ["zt"])
+    with about(path_tr):
+        tr_zt, tr_bw = db_at(f_tr, zt_tr, 1e6), corner(f_tr, zt_tr, 1e6, "high")
+    with about(path_m):
+        m_zt, m_bw = db_at(f_m, zt_m, 1e6), corner(f_m, zt_m, 1e6, "high")
+    zt_cf, g, t = closed_form(p, f_tr)
+    with about("closed form"):
+        cf_zt, cf_bw = db_at(f_tr, zt_cf, 1e6), corner(f_tr, zt_cf, 1e6, "high")
+    out += [("zt_1meg_dbohm", m_zt), ("zt_err_db", m_zt - tr_zt),
+            ("bw_mhz", m_bw / 1e6), ("bw_err_pct", 100 * (m_bw / tr_bw - 1)),
+            ("tr_zt_1meg_dbohm", tr_zt), ("tr_bw_mhz", tr_bw / 1e6),
+            ("cf_zt_1meg_dbohm", cf_zt), ("cf_zt_err_db", cf_zt - tr_zt),
+            ("cf_bw_mhz", cf_bw / 1e6), ("cf_bw_err_pct", 100 * (cf_bw / tr_bw - 1)),
+            ("cf_gain", g), ("cf_t0_1meg", abs(sample(f_tr, t, 1e6)))]
+    out += [(f"p_{k}", p[k]) for k in MODEL if k in p]
+    out += [("fit_servo1_db", p["fit1_db"]), ("fit_servo2_db", p["fit2_db"]),
+            ("fit_window_hi", p["fitwh"]), ("fit_window_lo", p["fitwl"]),
+            ("win_ramp_dn_ua_ms", p["ramp_dn_ua_ms"]), ("win_ramp_up_ua_ms", p["ramp_up_ua_ms"])]
+    return out
+
+
+def main():
+    try:
+        figures = bench()
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasError(f"figure {name} is not finite ({value})")
+    except MeasError as err:
+        sys.exit(f"model.extract: error: {err}")
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
+
+
+if __name__ == "__main__":
+    main()
