@@ -1,10 +1,17 @@
-"""Datasheet curves from the typical-corner runs of the last `signoff run`.
+"""Datasheet curves from the typical-corner runs of a signoff run.
 
-Reads the bench outputs in build/signoff/tia/spec/<bench>/tt/ (written by ngspice
-wrdata) and writes small PNGs into doc/: transimpedance vs frequency, input noise
-density, the pulse and the pulse train. Usage: python3 tools/plots.py [RUNROOT]."""
+Reads the bench outputs in RUNROOT/<bench>/tt/ (written by ngspice wrdata) and
+writes small PNGs into doc/: transimpedance vs frequency, input noise density,
+the pulse, the pulse train and the pulses under 120 Hz flicker.
+Usage: python3 tools/plots.py [RUNROOT [FIGURE ...]].
+
+RUNROOT is the spec folder of a run (build/signoff/tia/spec after `signoff run`,
+the default) or the folder above it (build/signoff/tia, or the --out folder of
+`signoff sim`). FIGURE names the plots to make (zt, noise, pulse, train,
+flicker); all of them by default. A missing run folder or file is an error."""
 import os
 import sys
+import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -13,26 +20,49 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas import lib  # noqa: E402
+from meas.flicker import span  # noqa: E402
 
-ROOT = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tia/spec"
+CONFIG = "signoff/tia.toml"
 OUT = "doc"
 
 
-def run(bench):
-    path = os.path.join(ROOT, bench, "tt")
+def spec_root(path, benches):
+    """The folder holding <bench>/tt: PATH itself, or PATH/spec as a run leaves it."""
+    here = [b for b in benches if os.path.isdir(os.path.join(path, b))]
+    below = [b for b in benches if os.path.isdir(os.path.join(path, "spec", b))]
+    if here and below:
+        sys.exit(f"plots: both {path} and {path}/spec hold bench folders: name one of them")
+    root = os.path.join(path, "spec") if below else path
+    print(f"plots: runs from {root}")
+    return root
+
+
+def run(root, bench):
+    path = os.path.join(root, bench, "tt")
     if not os.path.isdir(path):
-        sys.exit(f"plots: no run folder {path}: run `signoff run signoff/tia.toml` first")
+        sys.exit(f"plots: no run folder {path}: run `signoff run {CONFIG}` first")
     return path
+
+
+def post_option(bench, option):
+    """The value of OPTION in the bench's post command, so the plot keeps to its timing."""
+    with open(CONFIG, "rb") as fh:
+        posts = {b["name"]: b.get("post", "") for b in tomllib.load(fh)["bench"]}
+    words = posts.get(bench, "").split()
+    if option not in words[:-1]:
+        sys.exit(f"plots: {CONFIG}: bench {bench} has no post option {option}")
+    return words[words.index(option) + 1]
 
 
 def save(fig, name):
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, name), dpi=80)
     plt.close(fig)
+    print(f"plots: wrote {OUT}/{name}")
 
 
-def main():
-    c = lib.read(os.path.join(run("ac"), "ac.txt"), ["frequency", "zt_re", "zt_im"])
+def plot_zt(root):
+    c = lib.read(os.path.join(run(root, "ac"), "ac.txt"), ["frequency", "zt_re", "zt_im"])
     zt = np.abs(c["zt_re"] + 1j * c["zt_im"])
     fig, ax = plt.subplots(figsize=(5, 3))
     ax.semilogx(c["frequency"], 20 * np.log10(zt))
@@ -41,9 +71,11 @@ def main():
     ax.grid(True, which="both", alpha=0.3)
     save(fig, "zt.png")
 
+
+def plot_noise(root):
     fig, ax = plt.subplots(figsize=(5, 3))
     for file, label in (("noise.txt", "0 uA"), ("noise_amb.txt", "10 uA ambient")):
-        n = lib.read(os.path.join(run("noise"), file), ["frequency", "inoise_spectrum"])
+        n = lib.read(os.path.join(run(root, "noise"), file), ["frequency", "inoise_spectrum"])
         ax.loglog(n["frequency"], n["inoise_spectrum"] * 1e12, label=label)
     ax.set(xlabel="frequency (Hz)", ylabel="input noise (pA/rtHz)",
            title="input noise, tt, extracted core (bench noise)")
@@ -51,15 +83,56 @@ def main():
     ax.legend()
     save(fig, "noise.png")
 
-    for bench, file, title in (("pulse", "pulse.txt", "0.5 uA pulse"),
-                               ("train", "train.txt", "train on 10 uA")):
-        w = lib.read(os.path.join(run(bench), file), ["time", "vout"])
-        fig, ax = plt.subplots(figsize=(5, 3))
-        ax.plot(w["time"] * 1e6, w["vout"])
-        ax.set(xlabel="time (us)", ylabel="out (V)", title=f"{title}, tt, extracted core ({bench})")
+
+def plot_out(root, bench, title):
+    w = lib.read(os.path.join(run(root, bench), f"{bench}.txt"), ["time", "vout"])
+    fig, ax = plt.subplots(figsize=(5, 3))
+    ax.plot(w["time"] * 1e6, w["vout"])
+    ax.set(xlabel="time (us)", ylabel="out (V)", title=f"{title}, tt, extracted core ({bench})")
+    ax.grid(True, alpha=0.3)
+    save(fig, f"{bench}.png")
+
+
+def plot_flicker(root):
+    # the bench does not write the photocurrent; d1 shows what the servo holds
+    w = lib.read(os.path.join(run(root, "flicker"), "flicker.txt"), ["time", "vout", "d1"])
+    t1, t2 = span(post_option("flicker", "--window"))
+    inside = (w["time"] >= t1) & (w["time"] <= t2)
+    if np.count_nonzero(inside) < 2:
+        sys.exit(f"plots: flicker.txt has no points in the window {t1:g} to {t2:g} s")
+    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4))
+    top.plot(w["time"][inside] * 1e3, w["vout"][inside], lw=0.6)
+    top.set(ylabel="out (V)",
+            title="pulses on 10 uA, 1 uA of 120 Hz flicker,\ntt, extracted core (flicker)")
+    bottom.plot(w["time"][inside] * 1e3, w["d1"][inside], lw=0.6, color="C1")
+    bottom.set(xlabel="time (ms)", ylabel="d1 (V)")
+    for ax in (top, bottom):
         ax.grid(True, alpha=0.3)
-        save(fig, f"{bench}.png")
+    save(fig, "flicker.png")
+
+
+FIGURES = {
+    "zt": (plot_zt, "ac"),
+    "noise": (plot_noise, "noise"),
+    "pulse": (lambda root: plot_out(root, "pulse", "0.5 uA pulse"), "pulse"),
+    "train": (lambda root: plot_out(root, "train", "train on 10 uA"), "train"),
+    "flicker": (plot_flicker, "flicker"),
+}
+
+
+def main(argv):
+    path = argv[0] if argv else "build/signoff/tia/spec"
+    names = argv[1:] or list(FIGURES)
+    unknown = [n for n in names if n not in FIGURES]
+    if unknown:
+        sys.exit(f"plots: unknown figure {', '.join(unknown)} (one of {', '.join(FIGURES)})")
+    root = spec_root(path, [FIGURES[n][1] for n in names])
+    try:
+        for name in names:
+            FIGURES[name][0](root)
+    except lib.MeasError as err:
+        sys.exit(f"plots: {err}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])
