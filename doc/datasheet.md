@@ -59,6 +59,36 @@ the response peaks by 1.5 dB at tt (1.0 to 2.2 dB over the corners, at
 ![pulse](pulse.png)
 ![pulse train](train.png)
 
+## What changed from the 1 GHz optical-reflectometry design, and why
+
+The core is the capacitive-feedback TIA of "A design methodology for
+programmable-gain low-noise TIA in CMOS", which sizes it for an optical
+time-domain reflectometer on the paper's 180 nm CMOS process at 1.8 V. The
+topology carries over (section 2): the cascoded common-source stage with 80 % of
+its current in the gain-boost source M3, the follower, the C1/C2 divider, R2 at
+the follower's drain and the PMOS pseudo-resistor at the follower's gate. What
+the wrist changes is the signal. We receive 1 us LED pulses of 0.1 to 1 uA from a
+photodiode of about 2 pF, under up to 20 uA of ambient light with 120 Hz lamp
+flicker, from a battery at 1.62 to 1.98 V. The paper's figures are from its own
+schematic simulation. Ours are from the whole run named at the top (extracted
+core), with the bench in brackets, unless the row names another source.
+
+| item | paper (section) | this design | why |
+|---|---|---|---|
+| band | upper corner about 1.0 GHz (section 3, table 2, and section 4), lower cut-off 100 kHz (section 2) | 45.3 MHz at tt, 36.9 to 55.8 MHz over the corners, and a lower corner of 4.6 kHz, 2.9 to 7.5 kHz (ac) | A 1 us pulse needs a settled top, which 10 MHz gives, and noise is counted over 100 kHz to 10 MHz. The lower corner sits far under the pulse, because a first-order corner at 5 kHz already droops a 1 us top by about 3 % |
+| photodiode | C_T of 0.7 pF as designed, and 391 MHz estimated at 2 pF (section 3, table 3) | 2 pF bench model with 10 ns edges, cathode on vdd, and 0.860 pA/rtHz at tt (noise) against the paper's below 1.8 (section 3) | A wrist sensor needs a large-area diode. By eq. 11 the amplifier's voltage noise reaches the input through C_T + C2, so M1 is large and is still the largest share (0.56 of 0.84 pA/rtHz in the noise breakdown below, schematic core) |
+| gain | 10 kOhm base (83/80 dBOhm in table 4), switched to 25-500 kOhm by C1 and R_bias,1 (sections 2 and 3, table 1) | 100.5 dBOhm at 1 MHz, 99.4 to 101.5 (ac), fixed, with G = 1 + C1/C2 = 5 from 28 and 7 MIM units | A low LED current saves the battery, and at 100 dBOhm a 0.5 uA pulse still reaches the ADC as 50 mV. The switched sections are not built |
+| input bias | R_bias,1 a 16 kOhm resistor at 10 kOhm gain, transistors at the higher gains (sections 2 and 3, table 1) | R_B, a res_high_po of about 0.6 MOhm from V_b1 (amb_sink schematic), with 0.16 pA/rtHz of the noise (noise breakdown, schematic core) and the loop's low crossing f_L at 8.0 kHz (loop) | R_B's noise enters the input undivided, and 16 kOhm alone would make 1.0 pA/rtHz, the whole budget. The large R_B also puts the low corner in the kHz range |
+| ambient | dark current only, taken by a transistor pair at M1's gate after earlier designs (section 2) | type-2 servo sinking up to 20 uA, Zt shift of -0.006 dB at 10 uA (ambient), and pulses on 1 uA of 120 Hz flicker at 100.4-100.5 dBOhm at tt, 99.2-101.5 over the corners (flicker) | Through R_B, 20 uA would need 12 V. Ambient is 40 times the 0.5 uA pulse and moves at 120 Hz, so the sink must follow it (\|G_s(120 Hz)\| is 42 uS at tt and 18 uS at ss_cold, ambient) |
+| current | 11.7 mA, 21 mW from 1.8 V (abstract, sections 3 and 4) | 502 uA at tt and 1.8 V, 401 to 668 uA over the corners (supply) | The receiver runs from a battery (at most 600 uA at tt), and a band of tens of MHz needs far less current than 1 GHz. The headroom is budgeted at 1.62 V, the low end of the supply |
+| output | a buffer with 1/gm = 50 Ohm for 50 Ohm loads (section 2) | source follower with a cascoded sink into the ADC's 2 pF, with 854 mV of V_DS - V_DSAT and 489 mV of sink room at tt, 184 mV at ss_hot (ac), and a pole at out1 on its way (below) | The ADC is on chip, so there is no line to match, only 2 pF to charge |
+
+A band-limiting pole at out1 is being added, so that the upper corner sits near
+15 MHz rather than at 37 to 56 MHz. The ADC then samples less noise from above
+the band that the pulses need, while the slow corner is meant to stay above the
+10 MHz row. out1 lies outside the feedback loop, so the pole should leave the
+loop's phase margin nearly alone. No figure in this datasheet includes it yet.
+
 ## Ambient servo
 
 The servo holds d1 at its target vt = vdd - 0.6 V by sinking the ambient
