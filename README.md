@@ -120,4 +120,6 @@ adds corners, a bench and a sampled row to `signoff/tia.toml` and lies outside
 - `recorded/`: the configuration of the runs outside CI.
 - `doc/`: datasheet, design-review table (`design_review.rst`), failures met on
   the way, the runs outside CI, plots.
-- `tools/plots.py`: makes the datasheet PNGs from a signoff run.
+- `tools/plots.py`: makes the datasheet PNGs from a signoff run; given a
+  `signoff sim` folder and figure names (`python3 tools/plots.py build/sim_flicker
+  flicker`) it makes only those, and stops on a missing folder or file.

@@ -6,7 +6,8 @@ run of `signoff run signoff/tia.toml` (2026-12-21). In that run the core
 four blocks are schematics with junction areas and estimated wire loads; no
 model is built yet. Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C and ss_hot
 1.62 V 70 C (res, cap high); ff_cold 1.98 V 0 C and ff_hot 1.98 V 70 C (res,
-cap low). The plots are made by `make plots` from the tt runs of that run.
+cap low). The plots are made by `make plots` from the tt runs of that run,
+except the flicker record, whose run is named where it appears.
 
 ## Pins
 
@@ -142,6 +143,18 @@ bench at tt, M3 comes within 20 mV of the edge of saturation at the flicker's
 peaks in one (least room 5 mV, `doc/outside_ci.md`), and every pulse still
 reads 100.2-100.5 dBOhm. The
 0.25 uA/ms ramp of the design review was not simulated.
+
+The record of the flicker bench at tt is plotted below over its window (2 to
+18.7 ms, 34 groups of the 0.5 uA pulse and the train), with `out` above and d1
+below. It comes from `signoff sim signoff/tia.toml flicker --corner tt`
+(2026-12-22, extracted core, the other blocks as schematics), not from the
+whole run, and its pulses read 100.40 to 100.51 dBOhm as in that run. `out`
+keeps its level between the groups while the flicker runs. d1 carries what the
+servo leaves of the flicker, under the swing of the pulses themselves (512 mV
+peak to peak over the window, pulses included), and M3 keeps at least 83 mV of
+room.
+
+![pulses under flicker](flicker.png)
 
 ## Noise breakdown (bench noise, RMS density over 100 kHz-10 MHz, zero ambient)
 
