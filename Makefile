@@ -4,6 +4,8 @@
 #   make sim      the whole receiver at typical: pulse and ac, figures printed
 #   make test     what CI runs: deps, netlist, pytest, signoff run on each configuration
 #   make overload, make crossings, make mc   runs outside CI, recorded in doc/outside_ci.md
+#   make records  the Verilog-A model's long records beside the transistors' flicker
+#                 and linearity benches at tt (outside CI), recorded in doc/records.md
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := tia_core cgm_ref bias_dist amb_sink out_buf
@@ -73,13 +75,18 @@ define outside
 	@! grep -q '^row .*, \(missed\|not measured\)' build/outside/$(1).log || { echo "$(1): a row missed or not measured (build/outside/$(1).log)" >&2; exit 1; }
 endef
 
-.PHONY: overload crossings mc mc-ac mc-servo mc-flicker
+.PHONY: overload crossings mc mc-ac mc-servo mc-flicker records
 overload: netlist
 	$(call outside,overload,overload --corner $(OVERLOAD_CORNERS))
 
 # reference: startup; bias and core: ac; servo: servo; buffer: ac and pulse
 crossings: netlist
 	$(call outside,crossings,startup ac servo pulse --corner $(CROSSINGS) --samples 0)
+
+# the model's records (model/records.py) and the transistors' cases they are
+# compared with, at tt
+records: netlist layout
+	$(call outside,records,records flicker linearity --corner tt --samples 0)
 
 mc: mc-ac mc-servo mc-flicker
 mc-ac: netlist

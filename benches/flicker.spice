@@ -11,15 +11,9 @@
 * Timing here and in the post's arguments (signoff/tia.toml) go together.
 .include benches/common.inc
 .include benches/core_replicas.inc
-.param fl=1u
+.include benches/flicker_stimulus.inc
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
-Iph vdd pdj dc 10u sin(10u {fl} 120 0 0 0)
-* pulse group: 0.5 uA, then the train
-Ip05 vdd pdj pulse(0 0.5u 2.05m 10n 10n 0.99u 500u)
-Ip01 vdd pdj pulse(0 0.1u 2.07m 10n 10n 0.99u 500u)
-Ip03 vdd pdj pulse(0 0.3u 2.09m 10n 10n 0.99u 500u)
-Ip10 vdd pdj pulse(0 1u 2.11m 10n 10n 0.99u 500u)
 .save v(out) v(vdd) v(xdut.d1) v(xdut.x) v(xdut.out1) v(xdut.xcore.s1) v(xdut.xcore.s5)
 .save @m.xr1.msky130_fd_pr__nfet_01v8[vdsat] @m.xr4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xr3.msky130_fd_pr__pfet_01v8[vdsat] @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]

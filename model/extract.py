@@ -409,8 +409,10 @@ def parameters(run_dir, ops, svo):
     return p
 
 
-def bench():
-    env = environment()
+def build_model(env):
+    """Block simulations at the corner of env, the parameters, the compiled model.
+
+    Returns (parameters, tokens for the deck templates with PARAMS and OSDI)."""
     run_dir = env["SIGNOFF_DIR"]
     tokens = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
               "DIR": run_dir}
@@ -436,8 +438,14 @@ def bench():
         fh.write("* tia_rx parameters from the block simulations of this corner\n")
         fh.write(f".param in0={p['in0']:.9g}\n")
         fh.write(model_card(p))
-    ngspice(run_dir, "model", fill("benches/model/model.spice",
-                                   dict(tokens, PARAMS=card, OSDI=osdi)))
+    return p, dict(tokens, PARAMS=card, OSDI=osdi)
+
+
+def bench():
+    env = environment()
+    run_dir = env["SIGNOFF_DIR"]
+    p, tokens = build_model(env)
+    ngspice(run_dir, "model", fill("benches/model/model.spice", tokens))
 
     out = []
     path_tr = os.path.join(run_dir, "rx_ac.txt")
@@ -464,17 +472,19 @@ def bench():
     return out
 
 
-def main():
+def main(compute, prog):
+    """Print the figures of compute() as `name = value`; on any error print
+    nothing, say why on stderr and exit non-zero."""
     try:
-        figures = bench()
+        figures = compute()
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasError(f"figure {name} is not finite ({value})")
     except MeasError as err:
-        sys.exit(f"model.extract: error: {err}")
+        sys.exit(f"{prog}: error: {err}")
     for name, value in figures:
         print(f"{name} = {value:.7g}")
 
 
 if __name__ == "__main__":
-    main()
+    main(bench, "model.extract")
