@@ -352,15 +352,25 @@ def closed_form(p, f):
     the photodiode's 2 pF included). The bias high-passes and the servo lie far
     below 1 MHz and are left out."""
     s = 1j * TWO_PI * np.asarray(f, float)
-    g = 1 + p["c1f"] / p["c2f"]
+    q = loop_poles(p)
+    t = q["t0"] / ((1 + s / (TWO_PI * q["f_d1"])) * (1 + s / (TWO_PI * q["f_x"])))
+    out1 = 1 / (p["g_r2"] * (1 + s / (TWO_PI * q["f_o1"])))
+    buf = p["a_buf"] / (1 + s / (TWO_PI * p["f_buf"]))
+    return q["g"] * t / (1 + t) * out1 * buf, q["g"], t
+
+
+def loop_poles(p):
+    """The closed form's terms: G (eq. 1), the feedback beta, Cc's coupling k_cc,
+    the loop gain T0 above the bias high-passes, the amplifier's pole at d1, the
+    follower's into x and the out1 pole (Hz)."""
     beta = p["c2f"] / (p["c2f"] + p["c_in"] + C_PD)
     k_cc = p["cc"] / (p["cc"] + p["c_g2"])
-    amp = p["gm1"] / (p["g_d1"] + s * (p["c_d1"] + k_cc * p["c_g2"]))
-    fol = p["gm2"] / (p["gms2"] + p["g_x"] + s * (p["c1f"] + p["c2f"] * (1 - beta)))
-    t = amp * k_cc * fol * beta
-    out1 = 1 / (p["g_r2"] + s * p["c_o1"])
-    buf = p["a_buf"] / (1 + s / (TWO_PI * p["f_buf"]))
-    return g * t / (1 + t) * out1 * buf, g, t
+    g_fol = p["gms2"] + p["g_x"]
+    return {"g": 1 + p["c1f"] / p["c2f"], "beta": beta, "k_cc": k_cc,
+            "t0": p["gm1"] / p["g_d1"] * k_cc * p["gm2"] / g_fol * beta,
+            "f_d1": p["g_d1"] / (TWO_PI * (p["c_d1"] + k_cc * p["c_g2"])),
+            "f_x": g_fol / (TWO_PI * (p["c1f"] + p["c2f"] * (1 - beta))),
+            "f_o1": p["g_r2"] / (TWO_PI * p["c_o1"])}
 
 
 # ---- the bench ---------------------------------------------------------------------
@@ -464,7 +474,11 @@ def bench():
             ("tr_zt_1meg_dbohm", tr_zt), ("tr_bw_mhz", tr_bw / 1e6),
             ("cf_zt_1meg_dbohm", cf_zt), ("cf_zt_err_db", cf_zt - tr_zt),
             ("cf_bw_mhz", cf_bw / 1e6), ("cf_bw_err_pct", 100 * (cf_bw / tr_bw - 1)),
-            ("cf_gain", g), ("cf_t0_1meg", abs(sample(f_tr, t, 1e6)))]
+            ("cf_gain", g), ("cf_t1meg", abs(sample(f_tr, t, 1e6)))]
+    q = loop_poles(p)
+    out += [("cf_t0", q["t0"]), ("cf_beta", q["beta"]), ("cf_f_d1_mhz", q["f_d1"] / 1e6),
+            ("cf_f_x_mhz", q["f_x"] / 1e6), ("cf_f_o1_mhz", q["f_o1"] / 1e6),
+            ("cf_f_buf_mhz", p["f_buf"] / 1e6)]
     out += [(f"p_{k}", p[k]) for k in MODEL if k in p]
     out += [("fit_servo1_db", p["fit1_db"]), ("fit_servo2_db", p["fit2_db"]),
             ("fit_window_hi", p["fitwh"]), ("fit_window_lo", p["fitwl"]),
