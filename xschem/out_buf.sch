@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {out_buf: NMOS source follower with self-cascode sink, drives the ADC 2 pF sampling capacitor} 0 -260 0 0 0.4 0.4 {}
+T {out_buf: band-limiting capacitor on out1, NMOS source follower with self-cascode sink, drives the ADC 2 pF sampling capacitor} 0 -260 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -300 -180 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 -160 0 0 {name=p3 lab=inp}
@@ -32,3 +32,7 @@ C {devices/capa.sym} 1600 0 0 0 {name=Cw_out m=1 value=20f footprint=1206 device
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l13 lab=out}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l14 lab=vss}
 T {estimated wire load on out (20f); goes once the block is drawn} 1660 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=Cb model=cap_mim_m3_1 W=12.8 L=12.8 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -30 0 1 {name=l15 lab=inp}
+C {devices/lab_pin.sym} 2100 30 0 1 {name=l16 lab=vss}
+T {Cb 340 fF band limit, outside the loop: with R2 (25 kOhm at tt) and the ~55 fF already on out1 it sets a 16 MHz pole, three times below the 47 MHz that the loop and this follower give, so the upper corner is 15 MHz at tt and 12.5 MHz at ss with res and cap high (R2 Cb up 24-28 %). Bottom plate on vss} 2160 -20 0 0 0.2 0.2 {}
