@@ -78,7 +78,7 @@ def figures(out):
 def write(path, names, *cols):
     """Write a file the way ngspice wrdata does (names line, then rows)."""
     with open(path, "w") as fh:
-        fh.write(" " + "".join(f"{n:<15}" for n in names) + "\n")
+        fh.write(" " + "".join(f"{n:<14} " for n in names) + "\n")
         for row in zip(*cols):
             fh.write(" " + "".join(f"{x: .7e} " for x in row) + "\n")
 
@@ -229,15 +229,52 @@ def test_rms_density_is_an_integral():
         lib.rms_density(f, d, 1e2, 1e7)
 
 
+# ---- whole-band output noise -------------------------------------------------------------
+
+WB1, WB2, FP, D0, ZT_WB = 1e3, 1e9, 15e6, 100e-9, 1e5
+
+
+def one_pole(f):
+    """Output density D0 / sqrt(1 + (f/FP)^2) and the input density at a flat Zt of ZT_WB."""
+    out = D0 / np.sqrt(1 + (f / FP) ** 2)
+    return out, out / ZT_WB
+
+
+def one_pole_rms():
+    return D0 * math.sqrt(FP * (math.atan(WB2 / FP) - math.atan(WB1 / FP)))
+
+
+def write_wb(path, f):
+    write(path, ["frequency", "onoise_spectrum", "inoise_spectrum"], f, *one_pole(f))
+
+
+def test_total_rms():
+    """20 points a decade, as the bench sweeps: a flat 100 nV/rtHz over 1 kHz-1 GHz is
+    3.162 mV, a one-pole roll-off at 15 MHz 0.483 mV, each within 0.5 %; a spectrum that
+    stops short of the band is refused."""
+    from meas.noise import total_rms
+    f = np.logspace(3, 9, 121)
+    assert total_rms(f, np.full_like(f, D0), WB1, WB2) == \
+        pytest.approx(D0 * math.sqrt(WB2 - WB1), rel=1e-9)
+    assert total_rms(f, one_pole(f)[0], WB1, WB2) == pytest.approx(one_pole_rms(), rel=0.005)
+    assert total_rms(f[::-1], one_pole(f[::-1])[0], WB1, WB2) == \
+        pytest.approx(one_pole_rms(), rel=0.005)
+    with pytest.raises(lib.MeasError, match="do not cover"):
+        total_rms(f[f <= 1e7], one_pole(f[f <= 1e7])[0], WB1, WB2)
+
+
 def test_noise_cli(tmp_path):
     f = np.logspace(8, 2, 301)  # descending on purpose
     white = 1e-12 * np.sqrt(1 + (f / 1e6) ** 2)
     pink = 2e-12 * np.sqrt(1e6 / f)
     write(tmp_path / "noise.txt", ["frequency", "inoise_spectrum"], f, white)
     write(tmp_path / "noise_amb.txt", ["frequency", "inoise_spectrum"], f, pink)
+    write_wb(tmp_path / "noise_wb.txt", np.logspace(9, 3, 121))
     write_contrib(tmp_path / "noise_contrib.txt")
     f1, f2 = 1e5, 1e7
     figs = figures(post("noise", tmp_path))
+    assert figs["vout_rms_wb_mv"] == pytest.approx(one_pole_rms() * 1e3, rel=0.005)
+    assert figs["in_rms_wb_na"] == pytest.approx(one_pole_rms() / ZT_WB * 1e9, rel=0.005)
     assert figs["nc_xcore_xm1_pa"] == pytest.approx(0.5, rel=1e-4)
     assert figs["nc_xcore_xr2_pa"] == pytest.approx(0.5, rel=1e-4)
     white_rms = 1e-12 * math.sqrt(1 + (f2 ** 3 - f1 ** 3) / 3e12 / (f2 - f1))
@@ -471,6 +508,7 @@ def good_inputs(module, d, loops):
         f = np.logspace(2, 8, 61)
         for name in ("noise.txt", "noise_amb.txt"):
             write(d / name, ["frequency", "inoise_spectrum"], f, np.full_like(f, 1e-12))
+        write_wb(d / "noise_wb.txt", np.logspace(3, 9, 61))
         write_contrib(d / "noise_contrib.txt")
         return [], "noise_amb.txt", "noise"
     if module == "loop":
@@ -508,6 +546,15 @@ def test_refuses_bad_file(loops, tmp_path, module, fault):
     expect = {"missing": "No such file", "empty": "empty file", "garbled": "non-numeric cell",
               "nocol": "missing"}[fault]
     assert expect in out.stderr
+
+
+@pytest.mark.parametrize("fault", ["missing", "empty", "garbled", "nocol"])
+def test_noise_refuses_bad_wb_file(loops, tmp_path, fault):
+    good_inputs("noise", tmp_path, loops)
+    spoil(tmp_path / "noise_wb.txt", fault, "noise_wb")
+    out = post("noise", tmp_path)
+    assert out.returncode != 0 and out.stdout == ""
+    assert "noise_wb.txt" in out.stderr and len(out.stderr.strip().splitlines()) == 1, out.stderr
 
 
 @pytest.mark.parametrize("case, expect", [("ragged_ac.txt", "has 2 cells, header has 3"),
