@@ -38,10 +38,12 @@ test: deps netlist layout pytest signoff
 clean:
 	rm -rf build
 
-# datasheet curves from the last whole signoff run (tt corner)
+# datasheet curves from the tt runs of a signoff run (the last whole one unless
+# PLOTS_FROM names the spec folder of another)
+PLOTS_FROM ?= build/signoff/tia/spec
 plots:
 	$(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py $(PLOTS_FROM)
 
 # drawn core: Magic (sky130A) builds build/layout/tia_core.gds from layout/tia_core.tcl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -2,7 +2,7 @@
 
 Reads the bench outputs in build/signoff/tia/spec/<bench>/tt/ (written by ngspice
 wrdata) and writes small PNGs into doc/: transimpedance vs frequency, input noise
-density, the pulse and the pulse train. Usage: python3 tools/plots.py [RUNROOT]."""
+density, the noise at out over the whole band, the pulse and the pulse train. Usage: python3 tools/plots.py [RUNROOT]."""
 import os
 import sys
 
@@ -50,6 +50,17 @@ def main():
     ax.grid(True, which="both", alpha=0.3)
     ax.legend()
     save(fig, "noise.png")
+
+    n = lib.read(os.path.join(run("noise"), "noise_wb.txt"), ["frequency", "onoise_spectrum"])
+    f, d = lib.spectrum(n["frequency"], n["onoise_spectrum"])
+    power = np.concatenate(([0], np.cumsum((d[1:] ** 2 + d[:-1] ** 2) / 2 * np.diff(f))))
+    fig, ax = plt.subplots(figsize=(5, 3))
+    ax.loglog(f, d * 1e9, label="density (nV/rtHz)")
+    ax.loglog(f, np.sqrt(power) * 1e6, label="RMS from 1 kHz (uV)")
+    ax.set(xlabel="frequency (Hz)", title="noise at out, tt, extracted core (bench noise)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+    save(fig, "noise_out.png")
 
     for bench, file, title in (("pulse", "pulse.txt", "0.5 uA pulse"),
                                ("train", "train.txt", "train on 10 uA")):
