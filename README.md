@@ -48,7 +48,7 @@ SIGNOFF PASS.
 | zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
 | zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.38 to 100.63 | - | ac | extracted core |
 | zt_core: the same, tia_core configuration | 94 to 103 dBOhm | 100.5 | 101.5 (ss_hot) | ac | extracted core |
-| bw_upper: upper -3 dB corner | >= 10 MHz | 45.3 | 36.9 (ss_cold) | ac | extracted core |
+| bw_upper: upper -3 dB corner (with Cb, see below) | >= 10 MHz | 15.3 | 12.5 (ss_hot) | ac | extracted core |
 | noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.860 | 0.934 (ff_hot) | noise | extracted core |
 | zt_ambient: shift with 10 uA ambient | -1 to 1 dB | -0.01 | -0.02 (ff_cold) | ambient | extracted core |
 | pm_tia: loop phase margin, every crossing | >= 55 deg | 63.8 | 62.6 (ff_cold) | loop | extracted core |
@@ -76,6 +76,13 @@ see `doc/failures.md`, 37). The drawn core is 192.7 um x 175.5 um
 (`doc/datasheet.md`) has the curves, the noise breakdown and the figures that are
 not rows.
 
+The bw_upper row is from `signoff sim signoff/tia.toml ac` at the five corners
+(2026-12-22), after a 340 fF MIM (Cb) on out1 in `out_buf` put a 16 MHz pole
+outside the loop. Without Cb the corner was 45.3 MHz at tt and 36.9 MHz at
+ss_cold. Cb also brings the noise at `out` over 1 kHz-1 GHz, which one ADC sample
+sees, from 2.76 to 1.02 mV rms at tt. The own row noise_out_wb holds it to at
+most 1.5 mV (datasheet, "Output band and whole-band noise").
+
 ## Commands
 
     make sim     # the whole receiver at typical: pulse and ac, figures printed
@@ -92,7 +99,8 @@ signed off; SIGNOFF OPEN means every failure is on the pending list
 Other targets: `make netlist` (xschem leaves to build/netlist/, headless),
 `make layout` (the core's GDS to build/layout/, Magic), `make layout-png`
 (`doc/layout.png` from it, KLayout's Python module),
-`make plots` (the datasheet curves from the last whole run), `make pytest`.
+`make plots` (the datasheet curves from the tt runs of the last whole run, or
+of the spec folder that PLOTS_FROM names), `make pytest`.
 Runs too long for CI are recorded in `doc/outside_ci.md`: `make overload`
 (recovery after 2x and 5x the train's charge and a 5 uA pulse), `make crossings`
 (each block's shortest bench at the corner crossings) and `make mc` (mismatch:

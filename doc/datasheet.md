@@ -6,7 +6,14 @@ run of `signoff run signoff/tia.toml` (2026-12-21). In that run the core
 four blocks are schematics with junction areas and estimated wire loads; no
 model is built yet. Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C and ss_hot
 1.62 V 70 C (res, cap high); ff_cold 1.98 V 0 C and ff_hot 1.98 V 70 C (res,
-cap low). The plots are made by `make plots` from the tt runs of that run.
+cap low). The band-limiting capacitor Cb in `out_buf` came after that run. The
+figures marked "with Cb" and the sections that say so are from `signoff sim
+signoff/tia.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` runs of the
+benches ac, noise, loop, pulse, flicker and psrr with Cb in place (2026-12-22),
+with the same views.
+The plots are made by `make plots PLOTS_FROM=build/sim_plots/spec` from
+`signoff sim signoff/tia.toml ac noise pulse train --corner tt --out build/sim_plots`
+(2026-12-22, extracted core, other blocks schematic).
 
 ## Pins
 
@@ -23,15 +30,16 @@ cap low). The plots are made by `make plots` from the tt runs of that run.
 |---|---|---|---|
 | transimpedance at 1 MHz | 100.5 dBOhm | 99.4 (ff_cold) to 101.5 (ss_hot) | ac |
 | transimpedance, 30 mismatch samples at tt | 100.4 to 100.6 dBOhm | - | ac |
-| upper -3 dB corner | 45.3 MHz | 36.9 (ss_cold) to 55.8 | ac |
+| upper -3 dB corner (with Cb) | 15.3 MHz | 12.5 (ss_hot) to 19.2 | ac |
 | lower -3 dB corner | 4.6 kHz | 2.9 (ss_cold) to 7.5 (ff_hot) | ac |
-| input noise, RMS 100 kHz-10 MHz, no ambient | 0.860 pA/rtHz | 0.841 to 0.934 (ff_hot) | noise |
-| input noise with 10 uA ambient (photocurrent shot noise excluded) | 2.27 pA/rtHz | 2.03 to 2.67 (ff_hot) | noise |
+| input noise, RMS 100 kHz-10 MHz, no ambient (with Cb) | 0.858 pA/rtHz | 0.839 to 0.932 (ff_hot) | noise |
+| input noise with 10 uA ambient, photocurrent shot noise excluded (with Cb) | 2.27 pA/rtHz | 2.02 to 2.66 (ff_hot) | noise |
+| noise at out, RMS 1 kHz-1 GHz, no ambient (with Cb) | 1.02 mV | 0.88 to 1.22 (ff_hot) | noise |
 | Zt shift at 10 uA ambient | -0.006 dB | -0.016 to -0.001 | ambient |
-| feedback loop: phase margin (worst crossing) | 63.8 deg | 62.6 (ff_cold) to 72.6 | loop |
-| feedback loop: unity crossing f_c | 32.1 MHz | 26.1 (ss_cold) to 39.9 | loop |
+| feedback loop: phase margin, worst crossing (with Cb) | 63.8 deg | 62.6 (ff_cold) to 74.1 | loop |
+| feedback loop: unity crossing f_c (with Cb) | 34.0 MHz | 27.5 (ss_cold) to 42.5 | loop |
 | feedback loop: low crossing f_L | 8.0 kHz | 5.2 (ss_cold) to 12.9 | loop |
-| d1 pole | 73 MHz | 63 (ss_hot) to 87 | loop |
+| d1 pole (with Cb) | 81 MHz | 69 (ss_hot) to 95 | loop |
 | servo phase margin, 0-10 uA | 66.6 deg | 63.6 (ff_hot) to 67.3 | servo |
 | servo phase margin, 20 uA | 71.7 deg | 65.6 (ff_hot) to 76.7 | servo |
 | servo crossover at 0 / 20 uA | 5.9 / 13.6 kHz | 3.4 (ss_cold) to 23.2 kHz (ff_hot, 20 uA) | servo |
@@ -56,8 +64,70 @@ the response peaks by 1.5 dB at tt (1.0 to 2.2 dB over the corners, at
 
 ![transimpedance](zt.png)
 ![input noise](noise.png)
+![noise at out](noise_out.png)
 ![pulse](pulse.png)
 ![pulse train](train.png)
+
+## Output band and whole-band noise
+
+The feedback loop and the buffer alone give the receiver a 36-56 MHz upper
+corner, four times what it needs, and one ADC sample sees all of that band. The
+input-referred noise rises with frequency above 1 MHz (the amplifier's voltage
+noise across the input capacitance), so most of the noise at `out` lies above
+10 MHz. At tt without the band limit, `out` carried 2.76 mV rms over 1 kHz-1 GHz,
+of which 0.37 mV lay below 10 MHz, 2.46 mV between 10 and 100 MHz and 1.19 mV
+above.
+
+We therefore put one pole outside the loop, at out1. Cb is a cap_mim_m3_1 of
+12.8 um x 12.8 um (340 fF at tt) in `out_buf`, from its input inp (out1) to vss.
+R2 (25.1 kOhm at tt) and Cb with the ~55 fF already on out1 set a pole at 16 MHz,
+three times below the 47 MHz that the loop and the buffer give, and the upper
+corner falls to 15.3 MHz. At ss, R2 and the MIM are both at their high corner
+(R2 Cb up 24-28 %) and the loop is slower, so the corner is least there
+(12.5 MHz). Over 30 mismatch samples at tt it reads 14.7 to 15.9 MHz, and the
+mid-band transimpedance 100.36 to 100.62 dBOhm.
+
+Cb lies outside the loop and far above its low crossing, so the worst loop
+margin, which is at the low crossing, reads as before (63.8 deg at tt and
+62.6 deg at ff_cold, with and without Cb). Cb also holds out1 still above its
+pole, so M2's gate-drain capacitance no longer carries out1's swing back to g2.
+The loop's upper crossing moves from 32.1 to 34.0 MHz at tt and its margin from
+73.4 to 74.9 deg.
+
+| corner | bw_upper (MHz) | zt_mid (dBOhm) | noise_in (pA/rtHz) | pm_tia (deg) | pulse (dBOhm) | noise at out, 1 kHz-1 GHz (mV rms) | the same at the input (nA rms) |
+|---|---|---|---|---|---|---|---|
+| tt | 15.3 | 100.51 | 0.858 | 63.8 | 100.49 | 1.02 | 9.6 |
+| ss_cold | 12.5 | 101.14 | 0.839 | 65.9 | 101.15 | 0.88 | 7.7 |
+| ss_hot | 12.5 | 101.47 | 0.923 | 64.3 | 101.48 | 1.08 | 9.1 |
+| ff_cold | 19.2 | 99.36 | 0.845 | 62.6 | 99.32 | 1.00 | 10.8 |
+| ff_hot | 19.1 | 99.68 | 0.932 | 74.1 | 99.64 | 1.22 | 12.7 |
+| tt without Cb | 45.3 | 100.53 | 0.860 | 63.8 | 100.49 | 2.76 | 26.0 |
+
+All figures are from the extracted core with the other blocks as schematics:
+bw_upper and zt_mid from `signoff sim signoff/tia.toml ac --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` (and `--corner tt --samples 30`
+for the mismatch), noise_in and the whole-band noise from `signoff sim
+signoff/tia.toml noise` at the same corners, pm_tia and pulse from `signoff sim
+signoff/tia.toml pulse loop` at the same corners. The row without Cb is from the
+ac, noise, loop and pulse benches at tt with Cb taken out of `out_buf`. The
+input-referred figure is the noise at `out` divided by the mid-band
+transimpedance, |Zt(1 MHz)| of the same noise run.
+
+With Cb, the noise at `out` at tt is 0.35 mV below 10 MHz, 0.93 mV between 10
+and 100 MHz and 0.24 mV above. The 10-100 MHz part still leads because one pole
+turns the input noise that rises with frequency into a flat density at `out`
+(about 125 nV/rtHz from 16 MHz to the loop's corner near 47 MHz), which only the
+loop's own roll-off ends (`noise_out.png`). The own row noise_out_wb holds the
+whole-band noise at `out` to at most 1.5 mV at every corner. We set that limit
+from this design as its worst corner (1.22 mV, ff_hot) plus 23 %. The receiver
+without Cb (2.76 mV) fails it.
+
+The single-sample SNR of a 0.5 uA x 1 us pulse at tt is the pulse's output step
+over the whole-band noise at `out`. The step is 52.9 mV (bench pulse, tt, the
+mean over 0.7-1 us of the pulse less the mean over the microsecond before it).
+The noise is 1.02 mV rms (bench noise, tt), so the SNR is 52, or 34.3 dB.
+Without Cb it was 19, or 25.7 dB. ngspice devices are silent in transient, so
+the pulse run carries no noise and the SNR is formed from .noise.
 
 ## Ambient servo
 
@@ -104,7 +174,7 @@ the offset run (tt, 30 samples):
 | servo offset, worst of 30 samples | 15 |
 | spread of the target itself over mismatch (it follows the bias current), sigma | 38 |
 | ramp tracking error (a type-2 loop follows a ramp with no steady error) | 0 |
-| least room left under flicker and pulses (flicker_room_d1) | 37 (ff_cold), 60 (ss_cold) |
+| least room left under flicker and pulses (flicker_room_d1, with Cb) | 35 (ff_cold), 60 (ss_cold) |
 
 A 0.5 uA pulse moves d1 by ~160 mV for ~50 us; the room above counts it. The
 target's own spread is not covered: over 30 mismatch samples of the flicker
@@ -156,15 +226,16 @@ Bench psrr, zero ambient, an AC source on vdd and two receivers: one with the
 photodiode's cathode on vdd as in use, one with it on a quiet source at the same
 DC level. PSRR here is 20 log10 |v(vdd)/v(out)|, so 0 dB means `out` follows the
 supply one to one and a negative figure means it moves more than the supply.
-From `signoff sim signoff/tia.toml psrr` at the five corners (2026-12-21,
-extracted core), tt with the range over the corners:
+From `signoff sim signoff/tia.toml psrr` at the five corners with Cb in place
+(2026-12-22, extracted core, other blocks schematic), tt with the range over the
+corners:
 
 | frequency | cathode on vdd | cathode on a quiet node |
 |---|---|---|
 | 1 kHz | 0.45 dB (0.30 to 0.64) | 0.45 dB (0.30 to 0.64) |
 | 100 kHz | 0.52 dB (0.34 to 0.74) | 0.69 dB (0.52 to 0.94) |
-| 1 MHz | -3.82 dB (-4.39 to -3.21) | 0.57 dB (0.39 to 0.76) |
-| 10 MHz | -21.8 dB (-22.7 to -20.7) | -2.66 dB (-3.47 to -1.93) |
+| 1 MHz | -3.82 dB (-4.38 to -3.21) | 0.59 dB (0.40 to 0.79) |
+| 10 MHz | -20.4 dB (-20.7 to -19.8) | -1.05 dB (-1.32 to -0.78) |
 
 R2 hangs from vdd and vg2 follows it, so `out` follows the supply below 1 MHz
 whatever the photodiode does. At tt, 1 mV of supply ripple below 100 kHz reads as

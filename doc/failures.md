@@ -339,3 +339,14 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
    once benches/ac.spice read its rooms from net voltages and bench replicas,
    benches/core_ac.spice became the four other leaves plus benches/ac.spice.
    Run: `signoff run signoff/tia_core.toml`.
+48. **Whole-band noise run wrote no spectrum.** Symptom: "no such vector
+    onoise_spectrum" after `noise v(out) Iph dec 20 1e3 1e9`, and every row
+    of the noise bench void. Cause: a .noise sweep of many points makes its
+    integrated-noise plot even without a summary count (only a one-point run
+    does not, 9), and that plot is left current. Fix: `setplot previous`
+    before its wrdata. Run: `signoff sim signoff/tia.toml noise --corner tt`.
+49. **Test file with a run-together header.** Symptom: test_noise_cli refused
+    its own noise_wb.txt ("column 'onoise_spectrum' missing"). Cause: the
+    tests' wrdata stand-in padded names to 15 characters with no separator,
+    and onoise_spectrum is 15 long. Fix: a space after every padded name.
+    Run: `python3 -m pytest tests`.
