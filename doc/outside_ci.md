@@ -62,22 +62,27 @@ the core by `ac`, the servo by `servo`, and the buffer by `ac` (its room) and
 
 | corner | iref | Zt 1 MHz | upper corner | f_low | buffer sink room | servo PM 0-10 / 20 uA | servo offset | pulse |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 4.07 uA | 101.17 dBOhm | 36.9 MHz | 2.88 kHz | 344 mV | 67.3 / 76.7 deg | +3.2 mV | 101.15 dBOhm |
-| ff_hot_1v62 | 6.61 uA | 99.57 | 52.3 | 6.80 | 252 | 65.0 / 67.9 | -6.7 | 99.51 |
-| ss_hot_1v98 | 5.13 uA | 101.64 | 44.2 | 3.69 | 517 | 66.4 / 72.4 | -3.0 | 101.61 |
-| ss_cold_rclow | 5.61 uA | 98.59 | 52.2 | 4.88 | 278 | 67.4 / 75.4 | +3.4 | 98.54 |
-| ss_hot_rclow | 7.02 uA | 98.92 | 58.3 | 5.52 | 101 | 66.7 / 73.1 | -2.6 | 98.86 |
-| ff_cold_rchigh | 3.87 uA | 101.94 | 35.9 | 4.12 | 823 | 65.7 / 69.0 | -1.0 | 101.93 |
-| ff_hot_rchigh | 4.86 uA | 102.27 | 40.2 | 4.64 | 670 | 63.8 / 66.7 | -7.4 | 102.25 |
+| ss_cold | 4.07 uA | 101.17 dBOhm | 12.5 MHz | 2.88 kHz | 344 mV | 67.3 / 76.7 deg | +3.2 mV | 101.15 dBOhm |
+| ff_hot_1v62 | 6.61 uA | 99.57 | 18.8 | 6.80 | 252 | 65.0 / 67.9 | -6.7 | 99.51 |
+| ss_hot_1v98 | 5.13 uA | 101.64 | 12.6 | 3.69 | 517 | 66.4 / 72.4 | -3.0 | 101.61 |
+| ss_cold_rclow | 5.61 uA | 98.59 | 20.4 | 4.88 | 278 | 67.4 / 75.4 | +3.4 | 98.54 |
+| ss_hot_rclow | 7.02 uA | 98.92 | 20.4 | 5.52 | 101 | 66.7 / 73.1 | -2.6 | 98.86 |
+| ff_cold_rchigh | 3.87 uA | 101.94 | 11.8 | 4.12 | 823 | 65.7 / 69.0 | -1.0 | 101.93 |
+| ff_hot_rchigh | 4.86 uA | 102.27 | 11.7 | 4.64 | 670 | 63.8 / 66.7 | -7.4 | 102.25 |
 
-The reference settles to 0 % error from 20 us on in all three start-up runs at
-every crossing. Every locked row run here is met, and the servo's sign row
-reads -95 to -126 deg. The buffer sink's room (`room_buffer_sink`, at least
-50 mV) was 39 mV at ss_hot_rclow before the follower and the sink's top device
-were widened, and is 101 mV now (doc/failures.md). The stretch row f_low (at
-most 5 kHz) reads 5.5 and 6.8 kHz at ss_hot_rclow and ff_hot_1v62, where the
-servo's loop gain is highest. The follower keeps at
-least 279 mV (ff_hot_1v62).
+The upper corner column is from a later run with the band-limiting capacitor Cb
+in `out_buf`: `signoff sim -j 3 recorded/tia_outside.toml ac pulse --corner` at
+these seven corners, `--samples 0` (2026-12-22, extracted core, other blocks
+schematic). There the corner is least at ff with res and cap high (11.7 MHz at
+ff_hot_rchigh), where R2 Cb is largest and the loop adds little, and Zt and the
+pulse read within 0.03 dB of the columns beside it. The reference settles to 0 %
+error from 20 us on in all three start-up runs at every crossing. Every locked
+row run here is met, and the servo's sign row reads -95 to -126 deg. The buffer
+sink's room (`room_buffer_sink`, at least 50 mV) was 39 mV at ss_hot_rclow
+before the follower and the sink's top device were widened, and is 101 mV now
+(doc/failures.md). The stretch row f_low (at most 5 kHz) reads 5.5 and 6.8 kHz
+at ss_hot_rclow and ff_hot_1v62, where the servo's loop gain is highest. The
+follower keeps at least 279 mV (ff_hot_1v62).
 
 ## Mismatch (`make mc`)
 
@@ -89,13 +94,18 @@ corners that change moved the flicker bench's pulse readings by under 0.02 dB.
 | figure | nominal | mean | sigma | least | greatest | samples |
 |---|---|---|---|---|---|---|
 | Zt at 1 MHz | 100.53 dBOhm | 100.53 | 0.071 | 100.31 | 100.78 | 200 |
-| upper corner | 45.3 MHz | 45.0 | 4.0 | 35.2 | 56.0 | 200 |
+| upper corner, with Cb | 15.3 MHz | 15.26 | 0.31 | 14.38 | 15.94 | 200 |
 | lower corner | 4.61 kHz | 4.57 | 0.82 | 2.82 | 7.35 | 200 |
 | d1 | 1.192 V | 1.196 | 0.038 | 1.093 | 1.280 | 200 |
 | servo offset, d1 minus its target | -1.1 mV | -3.1 | 6.5 | -15.0 | +10.6 | 30 |
 | servo PM, 0-10 uA | 66.6 deg | 66.5 | 1.0 | 64.2 | 68.9 | 30 |
 | servo PM, 20 uA | 71.7 deg | 72.0 | 2.9 | 66.2 | 76.8 | 30 |
 | servo crossover, 0 / 20 uA | 5.9 / 13.6 kHz | 5.9 / 13.3 | 1.3 / 3.0 | 3.9 / 8.9 | 8.7 / 19.7 | 30 |
+
+The upper corner row is from `signoff sim -j 3 recorded/tia_outside.toml ac
+--corner tt --samples 200` with the band-limiting capacitor Cb (2026-12-22). R2 Cb
+now sets the corner, so its sigma fell from 4.0 to 0.31 MHz. Zt and the lower
+corner in that run agree with the rows above within 0.03 dB and 0.02 kHz.
 
 Flicker over 30 samples (the `flicker` bench, rows `flicker_zt_min_mc` and
 `flicker_room_d1_mc` of `recorded/tia_outside.toml`):
