@@ -85,7 +85,9 @@ three times below the 47 MHz that the loop and the buffer give, and the upper
 corner falls to 15.3 MHz. At ss, R2 and the MIM are both at their high corner
 (R2 Cb up 24-28 %) and the loop is slower, so the corner is least there
 (12.5 MHz). Over 30 mismatch samples at tt it reads 14.7 to 15.9 MHz, and the
-mid-band transimpedance 100.36 to 100.62 dBOhm.
+mid-band transimpedance 100.36 to 100.62 dBOhm. At the corner crossings outside
+CI the corner is least at ff, 1.98 V, 70 C with res and cap high (11.7 MHz,
+`doc/outside_ci.md`).
 
 Cb lies outside the loop and far above its low crossing, so the worst loop
 margin, which is at the low crossing, reads as before (63.8 deg at tt and
