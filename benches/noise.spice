@@ -5,7 +5,7 @@
 * the measured value at the same temperature: thermal noise must agree (F10).
 * Per-device integrated contributions go to noise_contrib.txt (F11).
 * The whole-band output noise at out (1 kHz-1 GHz, zero ambient) is what one
-* ADC sample sees; its spectrum goes to noise_wb.txt.
+* ADC sample sees. Its spectrum goes to noise_wb.txt.
 .include benches/common.inc
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
@@ -25,7 +25,7 @@ noise v(out) Iph dec 20 1e5 1e7 1
 print all > noise_contrib.txt
 setplot previous
 wrdata noise.txt inoise_spectrum
-* whole band at out; a sweep of many points leaves the integrated plot current
+* whole band at out: a sweep of many points leaves its integrated plot current
 noise v(out) Iph dec 20 1e3 1e9
 setplot previous
 wrdata noise_wb.txt onoise_spectrum inoise_spectrum
