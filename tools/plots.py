@@ -2,13 +2,14 @@
 
 Reads the bench outputs in RUNROOT/<bench>/tt/ (written by ngspice wrdata) and
 writes small PNGs into doc/: transimpedance vs frequency, input noise density,
-the pulse, the pulse train and the pulses under 120 Hz flicker.
+the noise at out over the whole band, the pulse, the pulse train and the pulses
+under 120 Hz flicker.
 Usage: python3 tools/plots.py [RUNROOT [FIGURE ...]].
 
 RUNROOT is the spec folder of a run (build/signoff/tia/spec after `signoff run`,
 the default) or the folder above it (build/signoff/tia, or the --out folder of
-`signoff sim`). FIGURE names the plots to make (zt, noise, pulse, train,
-flicker); all of them by default. A missing run folder or file is an error."""
+`signoff sim`). FIGURE names the plots to make (zt, noise, noise_out, pulse,
+train, flicker); all of them by default. A missing run folder or file is an error."""
 import os
 import sys
 import tomllib
@@ -84,6 +85,19 @@ def plot_noise(root):
     save(fig, "noise.png")
 
 
+def plot_noise_out(root):
+    n = lib.read(os.path.join(run(root, "noise"), "noise_wb.txt"), ["frequency", "onoise_spectrum"])
+    f, d = lib.spectrum(n["frequency"], n["onoise_spectrum"])
+    power = np.concatenate(([0], np.cumsum((d[1:] ** 2 + d[:-1] ** 2) / 2 * np.diff(f))))
+    fig, ax = plt.subplots(figsize=(5, 3))
+    ax.loglog(f, d * 1e9, label="density (nV/rtHz)")
+    ax.loglog(f, np.sqrt(power) * 1e6, label="RMS from 1 kHz (uV)")
+    ax.set(xlabel="frequency (Hz)", title="noise at out, tt, extracted core (bench noise)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+    save(fig, "noise_out.png")
+
+
 def plot_out(root, bench, title):
     w = lib.read(os.path.join(run(root, bench), f"{bench}.txt"), ["time", "vout"])
     fig, ax = plt.subplots(figsize=(5, 3))
@@ -114,6 +128,7 @@ def plot_flicker(root):
 FIGURES = {
     "zt": (plot_zt, "ac"),
     "noise": (plot_noise, "noise"),
+    "noise_out": (plot_noise_out, "noise"),
     "pulse": (lambda root: plot_out(root, "pulse", "0.5 uA pulse"), "pulse"),
     "train": (lambda root: plot_out(root, "train", "train on 10 uA"), "train"),
     "flicker": (plot_flicker, "flicker"),
