@@ -248,6 +248,10 @@ def crossings(f, t):
     frequency, PM = 180 + phase; where it rises through 1 (the low crossing of a
     band-pass loop), PM = 180 - phase. A loop whose phase has run past -180 deg at its
     upper crossing (or past +180 deg at its lower one) reads a negative margin.
+    A reading above 180 deg means that the phase passed +-180 deg while |T| > 1 on
+    the way from the reference (a resonance of T whose phase rises through it, as
+    right-half-plane poles of the broken loop give): there the margin is the phase
+    distance from T to -1, 180 - |phase wrapped|.
     Between samples, dB |T| and the phase are interpolated linearly in log f."""
     f, t = spectrum(f, t)
     db, lf = 20 * np.log10(np.abs(t)), np.log10(f)
@@ -260,7 +264,8 @@ def crossings(f, t):
         x = db[k] / (db[k] - db[k + 1])
         fc = 10 ** (lf[k] + x * (lf[k + 1] - lf[k]))
         phc = ph[k] + x * (ph[k + 1] - ph[k])
-        out.append((fc, 180 + phc if above[k] else 180 - phc))
+        pm = 180 + phc if above[k] else 180 - phc
+        out.append((fc, pm if pm <= 180 else 180 - abs(wrap_deg(phc))))
     return out
 
 

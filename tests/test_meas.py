@@ -331,6 +331,29 @@ def test_low_crossing_margin():
     assert found[1][1] == pytest.approx(90, abs=2)
 
 
+def test_margin_past_a_resonance_is_the_distance_to_minus_one():
+    """A band-pass loop with a resonance of T whose phase rises by 180 deg through it
+    (a right-half-plane pole pair of the broken loop, Q = 5 at 100 kHz, |T| > 1): the
+    phase at the upper crossing nears +180 deg, so the classical reading there is over
+    180 deg; the margin is the distance from T to -1."""
+    f = np.logspace(0, 9, 901)
+    s = 1j * f / 1e5
+    t = 100 * (1j * f / 1e3) / (1 + 1j * f / 1e3) / (1 + 1j * f / 1e7) / (s * s - s / 5 + 1)
+    found = lib.crossings(f, t)
+    assert len(found) == 2
+    for fc, pm in found:
+        phase = lib.wrap_deg(np.degrees(np.angle(lib.at(f, t, fc))))
+        assert 0 <= pm <= 180
+        assert pm == pytest.approx(180 - abs(phase), abs=1)
+    # the case the rule is for: unwrapped from |T|'s peak, the upper crossing's
+    # classical reading (180 + phase) is over 180 deg
+    ph = np.degrees(np.unwrap(np.angle(t)))
+    k0 = int(np.argmax(np.abs(t)))
+    ph = ph - ph[k0] + lib.wrap_deg(np.degrees(np.angle(t[k0])))
+    k1 = int(np.argmin(np.abs(f - found[1][0])))
+    assert 180 + ph[k1] > 180
+
+
 def test_servo_loop_gain(loops):
     for op, gm in SERVO_GM.items():
         f, t, _ = lib.read_loop(loops / f"servo_{op}_v.txt", loops / f"servo_{op}_i.txt")

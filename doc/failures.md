@@ -350,3 +350,17 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     tests' wrdata stand-in padded names to 15 characters with no separator,
     and onoise_spectrum is 15 long. Fix: a space after every padded name.
     Run: `python3 -m pytest tests`.
+50. **Loop margin read 360 deg high at a low crossing.** Symptom: `signoff sim
+    signoff/tia.toml loop` printed a low-crossing margin of 420.8 deg at ff_hot
+    (0 uA; 421-428 deg at tt, ff_cold and ff_hot with 10 uA), so the worst
+    margin shown came from the upper crossing (74.1 deg at ff_hot). Cause: with
+    the TIA loop broken at x, the servo and the amplifier form a loop of their
+    own whose right-half-plane pole pair puts a 44 dB resonance into T near
+    80 kHz; its phase swings through +-180 deg there while |T| >> 1, and
+    `meas.lib.crossings` unwrapped the phase from that peak down to the low
+    crossing, 360 deg from the branch that gives the distance to -1. The closed
+    loop is stable (the pulse, train, flicker and step transients at ff_hot).
+    Fix: a reading above 180 deg is replaced by the phase distance from T to
+    -1, 180 - |phase wrapped| (60.8 deg at that crossing), with a test of a
+    resonant loop. Run: the loop bench on the band-limit branch (ff_hot), then
+    `signoff sim signoff/tia.toml loop` at the five corners.
