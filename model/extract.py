@@ -26,9 +26,11 @@ import os
 import re
 import subprocess
 import sys
+import warnings
 
 import numpy as np
 from scipy.optimize import least_squares
+from scipy.special import expit
 
 from meas.lib import MeasError, about, corner, db_at, read, read_complex
 
@@ -296,7 +298,7 @@ def window_share(u, u_t, w, b):
     """A window's output, 0 to 1, against how far d1 is out (u, volts, positive
     outwards): its pair's share of the tail past the threshold u_t on the scale w,
     less the bleed b, rising from zero with zero slope (model/tia.va, dead())."""
-    z = 1 / (1 + np.exp(-(u - u_t) / w)) - b
+    z = expit((u - u_t) / w) - b
     return np.where(z > 0, z * z / (np.abs(z) + 0.02), 0.0) * (1.02 - b) / (1 - b) ** 2
 
 
@@ -488,13 +490,15 @@ def bench():
 
 def main(compute, prog):
     """Print the figures of compute() as `name = value`; on any error print
-    nothing, say why on stderr and exit non-zero."""
+    nothing, say why on stderr and exit non-zero. A numerical warning is an error
+    (its text would otherwise reach the run's log beside the figures)."""
+    warnings.simplefilter("error")
     try:
         figures = compute()
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasError(f"figure {name} is not finite ({value})")
-    except MeasError as err:
+    except (MeasError, ArithmeticError, RuntimeWarning) as err:
         sys.exit(f"{prog}: error: {err}")
     for name, value in figures:
         print(f"{name} = {value:.7g}")
