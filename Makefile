@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps netlist sim test pytest signoff clean plots layout layout-png
+.PHONY: deps netlist sim test pytest signoff clean plots closed-form layout layout-png
 deps:
 	@for t in xschem ngspice signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 	$(PYTHON) -m pip install -q numpy scipy pytest
@@ -46,6 +46,10 @@ PLOTS_FROM ?= build/signoff/tia/spec
 plots:
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) tools/plots.py $(PLOTS_FROM)
+
+# the datasheet's closed-form tables from the model bench of the last whole run
+closed-form:
+	$(PYTHON) tools/closed_form.py build/signoff/tia/spec --run "the last whole \`signoff run signoff/tia.toml\`"
 
 # drawn core: Magic (sky130A) builds build/layout/tia_core.gds from layout/tia_core.tcl
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

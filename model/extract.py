@@ -32,7 +32,7 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.special import expit
 
-from meas.lib import MeasError, about, corner, db_at, read, read_complex
+from meas.lib import MeasError, about, corner, db_at, read, read_complex, read_figures
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -73,27 +73,6 @@ def ngspice(run_dir, name, text):
                or "simulation(s) aborted" in ln or "cannot open" in ln.lower()]
     if rc != 0 or bad:
         raise MeasError(f"{log}: ngspice failed (exit {rc}){': ' + bad[0] if bad else ''}")
-
-
-def read_prints(path, names):
-    """{name: float} from ngspice `print` lines `name = value`; every name must appear once."""
-    try:
-        with open(path) as fh:
-            text = fh.read()
-    except OSError as err:
-        raise MeasError(f"{path}: cannot read ({err.strerror})") from None
-    out = {}
-    for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise MeasError(f"{path}: {name} found {len(found)} times")
-        try:
-            out[name] = float(found[0])
-        except ValueError:
-            raise MeasError(f"{path}: {name} = {found[0]} is not a number") from None
-        if not math.isfinite(out[name]):
-            raise MeasError(f"{path}: {name} is not finite")
-    return out
 
 
 # ---- small-signal reading ------------------------------------------------------
@@ -429,7 +408,7 @@ def build_model(env):
     tokens = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
               "DIR": run_dir}
     ngspice(run_dir, "rx", fill("benches/model/rx.spice", tokens))
-    ops = read_prints(os.path.join(run_dir, "rx_op.txt"), OPS)
+    ops = read_figures(os.path.join(run_dir, "rx_op.txt"), OPS)
     ops["vdd"] = float(env["SIGNOFF_VDD"])
     ops_inc = os.path.join(run_dir, "ops.inc")
     with open(ops_inc, "w") as fh:
@@ -437,7 +416,7 @@ def build_model(env):
         fh.writelines(f".param {k}={v:.9g}\n" for k, v in ops.items() if k.startswith("op_"))
     for deck in ("blocks", "window"):
         ngspice(run_dir, deck, fill(f"benches/model/{deck}.spice", dict(tokens, OPS=ops_inc)))
-    svo = read_prints(os.path.join(run_dir, "blocks_op.txt"), SERVO)
+    svo = read_figures(os.path.join(run_dir, "blocks_op.txt"), SERVO)
     p = parameters(run_dir, ops, svo)
 
     osdi = os.path.join(run_dir, "tia.osdi")

@@ -183,15 +183,6 @@ def test_read_ac_refuses_missing_garbled_and_nan(tmp_path):
         extract.read_ac(str(tmp_path / "d.txt"), ["y"])
 
 
-def test_read_prints_refuses_missing_and_repeated(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text("op_in = 6.0e-01\nop_d1 = 1.19e+00\nop_d1 = 1.2\nop_x = nan\n")
-    assert extract.read_prints(str(path), ["op_in"]) == {"op_in": 0.6}
-    for name, why in (("op_d1", "2 times"), ("op_g2", "0 times"), ("op_x", "not finite")):
-        with pytest.raises(MeasError, match=why):
-            extract.read_prints(str(path), [name])
-
-
 def test_core_parameters_refuse_a_missing_record(tmp_path):
     with pytest.raises(MeasError, match="cannot read"):
         extract.core_params(str(tmp_path), {"vdd": 1.8, "op_out1": 1.5})

@@ -1,19 +1,15 @@
 # Datasheet: tia, photodiode receiver (SKY130)
 
 Unless a section names another run, every figure here comes from the last whole
-run of `signoff run signoff/tia.toml` (2026-12-21). In that run the core
+run of `signoff run signoff/tia.toml` (2026-12-22). In that run the core
 `tia_core` is extracted from its layout (Magic, capacitance only) and the other
-four blocks are schematics with junction areas and estimated wire loads; no
-model is built yet. Corners: tt 1.8 V 27 C; ss_cold 1.62 V 0 C and ss_hot
-1.62 V 70 C (res, cap high); ff_cold 1.98 V 0 C and ff_hot 1.98 V 70 C (res,
-cap low). The band-limiting capacitor Cb in `out_buf` came after that run. The
-figures marked "with Cb" and the sections that say so are from `signoff sim
-signoff/tia.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` runs of the
-benches ac, noise, loop, pulse, flicker and psrr with Cb in place (2026-12-22),
-with the same views.
-The plots are made by `make plots PLOTS_FROM=build/sim_plots/spec` from
-`signoff sim signoff/tia.toml ac noise pulse train --corner tt --out build/sim_plots`
-(2026-12-22, extracted core, other blocks schematic).
+four blocks are schematics with junction areas and estimated wire loads; the
+Verilog-A model (`model/tia.va`) takes its parameters from block simulations of
+those netlists at each corner (bench `model`). Corners: tt 1.8 V 27 C; ss_cold
+1.62 V 0 C and ss_hot 1.62 V 70 C (res, cap high); ff_cold 1.98 V 0 C and ff_hot
+1.98 V 70 C (res, cap low). The plots are made by `make plots` from the tt runs
+of that run. A figure marked "model" comes from the model, one marked
+"schematic core" from a run with the core as its schematic.
 
 ## Pins
 
@@ -30,16 +26,17 @@ The plots are made by `make plots PLOTS_FROM=build/sim_plots/spec` from
 |---|---|---|---|
 | transimpedance at 1 MHz | 100.5 dBOhm | 99.4 (ff_cold) to 101.5 (ss_hot) | ac |
 | transimpedance, 30 mismatch samples at tt | 100.4 to 100.6 dBOhm | - | ac |
-| upper -3 dB corner (with Cb) | 15.3 MHz | 12.5 (ss_hot) to 19.2 | ac |
+| upper -3 dB corner | 15.3 MHz | 12.5 (ss_hot) to 19.2 | ac |
 | lower -3 dB corner | 4.6 kHz | 2.9 (ss_cold) to 7.5 (ff_hot) | ac |
-| input noise, RMS 100 kHz-10 MHz, no ambient (with Cb) | 0.858 pA/rtHz | 0.839 to 0.932 (ff_hot) | noise |
-| input noise with 10 uA ambient, photocurrent shot noise excluded (with Cb) | 2.27 pA/rtHz | 2.02 to 2.66 (ff_hot) | noise |
-| noise at out, RMS 1 kHz-1 GHz, no ambient (with Cb) | 1.02 mV | 0.88 to 1.22 (ff_hot) | noise |
+| input noise, RMS 100 kHz-10 MHz, no ambient | 0.858 pA/rtHz | 0.839 to 0.932 (ff_hot) | noise |
+| input noise with 10 uA ambient, photocurrent shot noise excluded | 2.27 pA/rtHz | 2.02 to 2.66 (ff_hot) | noise |
+| noise at out, RMS 1 kHz-1 GHz, no ambient | 1.02 mV | 0.88 to 1.22 (ff_hot) | noise |
+| single-sample SNR of a 0.5 uA x 1 us pulse (step over the noise at out) | 34.3 dB | - | pulse, noise |
 | Zt shift at 10 uA ambient | -0.006 dB | -0.016 to -0.001 | ambient |
-| feedback loop: phase margin, worst crossing (with Cb) | 63.8 deg | 62.6 (ff_cold) to 74.1 | loop |
-| feedback loop: unity crossing f_c (with Cb) | 34.0 MHz | 27.5 (ss_cold) to 42.5 | loop |
+| feedback loop: phase margin, worst crossing | 63.8 deg | 60.8 (ff_hot, low crossing) to 65.9 | loop |
+| feedback loop: unity crossing f_c | 34.0 MHz | 27.5 (ss_cold) to 42.5 | loop |
 | feedback loop: low crossing f_L | 8.0 kHz | 5.2 (ss_cold) to 12.9 | loop |
-| d1 pole (with Cb) | 81 MHz | 69 (ss_hot) to 95 | loop |
+| d1 pole | 81 MHz | 69 (ss_hot) to 95 | loop |
 | servo phase margin, 0-10 uA | 66.6 deg | 63.6 (ff_hot) to 67.3 | servo |
 | servo phase margin, 20 uA | 71.7 deg | 65.6 (ff_hot) to 76.7 | servo |
 | servo crossover at 0 / 20 uA | 5.9 / 13.6 kHz | 3.4 (ss_cold) to 23.2 kHz (ff_hot, 20 uA) | servo |
@@ -53,6 +50,10 @@ The plots are made by `make plots PLOTS_FROM=build/sim_plots/spec` from
 | reference settling after a 10 us ramp, a 1 ms ramp, an en edge | 0 % error from 20 us on | all corners | startup |
 | wake-up after power-up, zero ambient (d1 within 50 mV of its final value) | 4.0 ms | 2.6 to 5.0 ms (ss_cold) | supply |
 | en low, 10 uA of light: V(in) | 24 mV | 18 to 34 mV | ambient |
+| model: transimpedance at 1 MHz | 100.57 dBOhm | 99.43 (ff_cold) to 101.52 (ss_hot) | model |
+| model minus transistors at 1 MHz | +0.059 dB | +0.053 to +0.066 (ff_hot) | model |
+| linear input range: 1 dB compression of a 1 us pulse | 2.58 uA | 2.13 (ss_cold) to 3.32 | linearity |
+| core area (drawn) | 192.7 um x 175.5 um | - | tia_core layout |
 
 The low crossing f_L of the feedback loop reads 5-13 kHz here because the
 servo's own crossing (3-23 kHz) now lies above R_B's corner: below it the servo
@@ -78,7 +79,7 @@ noise across the input capacitance), so most of the noise at `out` lies above
 of which 0.37 mV lay below 10 MHz, 2.46 mV between 10 and 100 MHz and 1.19 mV
 above.
 
-We therefore put one pole outside the loop, at out1. Cb is a cap_mim_m3_1 of
+One pole therefore sits outside the loop, at out1. Cb is a cap_mim_m3_1 of
 12.8 um x 12.8 um (340 fF at tt) in `out_buf`, from its input inp (out1) to vss.
 R2 (25.1 kOhm at tt) and Cb with the ~55 fF already on out1 set a pole at 16 MHz,
 three times below the 47 MHz that the loop and the buffer give, and the upper
@@ -89,12 +90,14 @@ mid-band transimpedance 100.36 to 100.62 dBOhm. At the corner crossings outside
 CI the corner is least at ff, 1.98 V, 70 C with res and cap high (11.7 MHz,
 `doc/outside_ci.md`).
 
-Cb lies outside the loop and far above its low crossing, so the worst loop
-margin, which is at the low crossing, reads as before (63.8 deg at tt and
-62.6 deg at ff_cold, with and without Cb). Cb also holds out1 still above its
-pole, so M2's gate-drain capacitance no longer carries out1's swing back to g2.
-The loop's upper crossing moves from 32.1 to 34.0 MHz at tt and its margin from
-73.4 to 74.9 deg.
+Cb lies outside the loop and far above its low crossing, so the loop's worst
+margin, at its low crossing, is the same with and without Cb (63.8 deg at tt;
+60.8 deg at ff_hot, `doc/failures.md`, 50, for how that crossing is read). Cb
+also holds out1 still above its pole, so M2's gate-drain capacitance no longer
+carries out1's swing back to g2: the loop's upper crossing moves from 32.1 to
+34.0 MHz at tt and its margin from 73.4 to 74.9 deg. The plan asked for the
+poles outside the loop at twice the closed-loop corner or more; Cb's pole is
+deliberately below it (the review case R3-1 in `doc/design_review.rst`).
 
 | corner | bw_upper (MHz) | zt_mid (dBOhm) | noise_in (pA/rtHz) | pm_tia (deg) | pulse (dBOhm) | noise at out, 1 kHz-1 GHz (mV rms) | the same at the input (nA rms) |
 |---|---|---|---|---|---|---|---|
@@ -102,16 +105,13 @@ The loop's upper crossing moves from 32.1 to 34.0 MHz at tt and its margin from
 | ss_cold | 12.5 | 101.14 | 0.839 | 65.9 | 101.15 | 0.88 | 7.7 |
 | ss_hot | 12.5 | 101.47 | 0.923 | 64.3 | 101.48 | 1.08 | 9.1 |
 | ff_cold | 19.2 | 99.36 | 0.845 | 62.6 | 99.32 | 1.00 | 10.8 |
-| ff_hot | 19.1 | 99.68 | 0.932 | 74.1 | 99.64 | 1.22 | 12.7 |
+| ff_hot | 19.1 | 99.68 | 0.932 | 60.8 | 99.64 | 1.22 | 12.7 |
 | tt without Cb | 45.3 | 100.53 | 0.860 | 63.8 | 100.49 | 2.76 | 26.0 |
 
-All figures are from the extracted core with the other blocks as schematics:
-bw_upper and zt_mid from `signoff sim signoff/tia.toml ac --corner
-tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` (and `--corner tt --samples 30`
-for the mismatch), noise_in and the whole-band noise from `signoff sim
-signoff/tia.toml noise` at the same corners, pm_tia and pulse from `signoff sim
-signoff/tia.toml pulse loop` at the same corners. The row without Cb is from the
-ac, noise, loop and pulse benches at tt with Cb taken out of `out_buf`. The
+The corner rows are from the whole run (benches ac, noise, loop and pulse;
+extracted core, other blocks schematics). The row without Cb is from `signoff
+sim signoff/tia.toml ac noise loop pulse --corner tt` with Cb taken out of
+`out_buf` (2026-12-22, same views). The
 input-referred figure is the noise at `out` divided by the mid-band
 transimpedance, |Zt(1 MHz)| of the same noise run.
 
@@ -120,7 +120,7 @@ and 100 MHz and 0.24 mV above. The 10-100 MHz part still leads because one pole
 turns the input noise that rises with frequency into a flat density at `out`
 (about 125 nV/rtHz from 16 MHz to the loop's corner near 47 MHz), which only the
 loop's own roll-off ends (`noise_out.png`). The own row noise_out_wb holds the
-whole-band noise at `out` to at most 1.5 mV at every corner. We set that limit
+whole-band noise at `out` to at most 1.5 mV at every corner. The limit was set
 from this design as its worst corner (1.22 mV, ff_hot) plus 23 %. The receiver
 without Cb (2.76 mV) fails it.
 
@@ -139,16 +139,16 @@ time-domain reflectometer on the paper's 180 nm CMOS process at 1.8 V. The
 topology carries over (section 2): the cascoded common-source stage with 80 % of
 its current in the gain-boost source M3, the follower, the C1/C2 divider, R2 at
 the follower's drain and the PMOS pseudo-resistor at the follower's gate. What
-the wrist changes is the signal. We receive 1 us LED pulses of 0.1 to 1 uA from a
+the wrist changes is the signal: 1 us LED pulses of 0.1 to 1 uA from a
 photodiode of about 2 pF, under up to 20 uA of ambient light with 120 Hz lamp
 flicker, from a battery at 1.62 to 1.98 V. The paper's figures are from its own
-schematic simulation. Ours are from the whole run named at the top (extracted
-core), with the bench in brackets, unless the row names another source.
+schematic simulation; this design's are from the whole run named at the top
+(extracted core), with the bench in brackets, unless the row names another source.
 
 | item | paper (section) | this design | why |
 |---|---|---|---|
-| band | upper corner about 1.0 GHz (section 3, table 2, and section 4), lower cut-off 100 kHz (section 2) | 45.3 MHz at tt, 36.9 to 55.8 MHz over the corners, and a lower corner of 4.6 kHz, 2.9 to 7.5 kHz (ac) | A 1 us pulse needs a settled top, which 10 MHz gives, and noise is counted over 100 kHz to 10 MHz. The lower corner sits far under the pulse, because a first-order corner at 5 kHz already droops a 1 us top by about 3 % |
-| photodiode | C_T of 0.7 pF as designed, and 391 MHz estimated at 2 pF (section 3, table 3) | 2 pF bench model with 10 ns edges, cathode on vdd, and 0.860 pA/rtHz at tt (noise) against the paper's below 1.8 (section 3) | A wrist sensor needs a large-area diode. By eq. 11 the amplifier's voltage noise reaches the input through C_T + C2, so M1 is large and is still the largest share (0.56 of 0.84 pA/rtHz in the noise breakdown below, schematic core) |
+| band | upper corner about 1.0 GHz (section 3, table 2, and section 4), lower cut-off 100 kHz (section 2) | 15.3 MHz at tt, 12.5 to 19.2 MHz over the corners, set by a pole at out1 (45 MHz at tt without it), and a lower corner of 4.6 kHz, 2.9 to 7.5 kHz (ac) | A 1 us pulse needs a settled top, which 10 MHz gives, and noise is counted over 100 kHz to 10 MHz. The lower corner sits far under the pulse, because a first-order corner at 5 kHz already droops a 1 us top by about 3 % |
+| photodiode | C_T of 0.7 pF as designed, and 391 MHz estimated at 2 pF (section 3, table 3) | 2 pF bench model with 10 ns edges, cathode on vdd, and 0.858 pA/rtHz at tt (noise) against the paper's below 1.8 (section 3) | A wrist sensor needs a large-area diode. By eq. 11 the amplifier's voltage noise reaches the input through C_T + C2, so M1 is large and is still the largest share (0.56 of 0.84 pA/rtHz in the noise breakdown below, schematic core) |
 | gain | 10 kOhm base (83/80 dBOhm in table 4), switched to 25-500 kOhm by C1 and R_bias,1 (sections 2 and 3, table 1) | 100.5 dBOhm at 1 MHz, 99.4 to 101.5 (ac), fixed, with G = 1 + C1/C2 = 5 from 28 and 7 MIM units | A low LED current saves the battery, and at 100 dBOhm a 0.5 uA pulse still reaches the ADC as 50 mV. The switched sections are not built |
 | input bias | R_bias,1 a 16 kOhm resistor at 10 kOhm gain, transistors at the higher gains (sections 2 and 3, table 1) | R_B, a res_high_po of about 0.6 MOhm from V_b1 (amb_sink schematic), with 0.16 pA/rtHz of the noise (noise breakdown, schematic core) and the loop's low crossing f_L at 8.0 kHz (loop) | R_B's noise enters the input undivided, and 16 kOhm alone would make 1.0 pA/rtHz, the whole budget. The large R_B also puts the low corner in the kHz range |
 | ambient | dark current only, taken by a transistor pair at M1's gate after earlier designs (section 2) | type-2 servo sinking up to 20 uA, Zt shift of -0.006 dB at 10 uA (ambient), and pulses on 1 uA of 120 Hz flicker at 100.4-100.5 dBOhm at tt, 99.2-101.5 over the corners (flicker) | Through R_B, 20 uA would need 12 V. Ambient is 40 times the 0.5 uA pulse and moves at 120 Hz, so the sink must follow it (\|G_s(120 Hz)\| is 42 uS at tt and 18 uS at ss_cold, ambient) |
@@ -177,10 +177,10 @@ they are open; c1 is also clamped about a copy of the target.
 | \|G_s(120 Hz)\| at 10 uA (from \|V(d1)/I\|) | 42 uS | 18 uS (ss_cold) |
 | d1 swing for 1 uA of 120 Hz flicker | 24 mV | 55 mV (ss_cold) |
 | phase at 10 Hz, 10 uA, unwrapped from 1 Hz | -111 deg | -92 (ff_cold) to -126 deg (ss_cold) |
-| sink peak in a 0 -> 20 -> 0 uA step | 20.8 uA | 21.1 uA (ff_hot) |
-| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 0.40 ms | 0.15 (ff_hot) to 0.72 ms (ss_hot) |
-| recovery after 20 -> 0 uA | 0.69 ms | 0.33 (ff_hot) to 1.66 ms (ss_cold) |
-| wake-up after an en edge in 20 uA | 1.22 ms | 0.45 (ff_cold) to over 3 ms (ss_hot) |
+| sink peak in a 0 -> 20 -> 0 uA step | 20.7 uA | 21.1 uA (ff_hot) |
+| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 0.42 ms | 0.15 (ff_hot) to 0.70 ms (ss_hot) |
+| recovery after 20 -> 0 uA | 0.68 ms | 0.33 (ff_hot) to 1.66 ms (ss_cold) |
+| wake-up after an en edge in 20 uA | 1.21 ms | 0.45 (ff_cold) to over 3 ms (ss_hot) |
 
 The phase at 10 Hz is not -180 deg because both integrators leak below about
 20 Hz (each OTA's DC gain is ~45 dB). Two step rows (1 ms) are missed and
@@ -207,14 +207,13 @@ A 0.5 uA pulse moves d1 by ~160 mV for ~50 us; the room above counts it. The
 target's own spread is not covered: over 30 mismatch samples of the flicker
 bench at tt, M3 comes within 20 mV of the edge of saturation at the flicker's
 peaks in one (least room 5 mV, `doc/outside_ci.md`), and every pulse still
-reads 100.2-100.5 dBOhm. The
-0.25 uA/ms ramp of the design review was not simulated.
+reads 100.2-100.5 dBOhm. The 0.25 uA/ms ramp of the design review (0 to 20 uA)
+runs on the model only (`make records`, `doc/records.md`): d1 keeps 241 mV of room
+and every pulse reads 100.49-100.50 dBOhm at tt (model).
 
 The record of the flicker bench at tt is plotted below over its window (2 to
 18.7 ms, 34 groups of the 0.5 uA pulse and the train), with `out` above and d1
-below. It comes from `signoff sim signoff/tia.toml flicker --corner tt`
-(2026-12-22, extracted core, the other blocks as schematics), not from the
-whole run, and its pulses read 100.40 to 100.51 dBOhm as in that run. `out`
+below (whole run, bench flicker, tt); its pulses read 100.40 to 100.51 dBOhm. `out`
 keeps its level between the groups while the flicker runs. d1 carries what the
 servo leaves of the flicker, under the swing of the pulses themselves (512 mV
 peak to peak over the window, pulses included), and M3 keeps at least 83 mV of
@@ -225,21 +224,21 @@ room.
 ## Noise breakdown (bench noise, RMS density over 100 kHz-10 MHz, zero ambient)
 
 From ngspice's integrated-noise listing (`nc_*` figures) of
-`signoff sim signoff/tia.toml noise --corner tt,ss_hot --schematic`: the core as
-its schematic, because extraction renumbers the core's devices (M1's fingers
-appear one by one). Totals there are 0.845 (tt) and 0.907 (ss_hot) against
-0.860 and 0.924 with the extracted core.
+`signoff sim signoff/tia.toml noise --corner tt,ss_hot --schematic` (2026-12-22,
+with Cb): the core as its schematic (schematic core), because extraction
+renumbers the core's devices (M1's fingers appear one by one). Totals there are
+0.843 (tt) and 0.905 (ss_hot) against 0.858 and 0.923 with the extracted core.
 
 | source | tt | ss_hot |
 |---|---|---|
-| M1, input device (thermal and flicker) | 0.56 | 0.65 |
+| M1, input device (thermal and flicker) | 0.56 | 0.66 |
 | M5, x sink | 0.34 | 0.35 |
-| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.22 | 0.19 |
+| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.21 | 0.18 |
 | Ms, ambient sink at idle current | 0.22 | 0.24 |
 | R2 (divided by G) | 0.17 | 0.17 |
 | R_B, input bias | 0.16 | 0.16 |
 | M3, gain-boost source | 0.15 | 0.18 |
-| servo loop (OTA2 pair, R_z2, bias mirrors), root sum of squares | 0.16 | 0.14 |
+| servo loop: every amb_sink device but Ms, R_B and R_B's bias diode Mb1 (largest: OTA2's pair, R_z2, the tail mirrors), root sum of squares | 0.20 | 0.18 |
 | total | 0.84 | 0.91 |
 
 The servo's own share is above the plan's 0.1 pA/rtHz target: OTA2's noise
@@ -289,7 +288,7 @@ Bench linearity, zero ambient: one 1 us pulse a run, 0.1 to 6 uA. The
 transimpedance of each pulse is taken as in the pulse bench, and the 1 dB point
 is where it has fallen 1 dB below that of the 0.1 uA pulse (interpolated
 linearly in amplitude). From `signoff sim signoff/tia.toml linearity` at the
-five corners (2026-12-21, extracted core), in dBOhm:
+five corners (2026-12-22, with Cb; extracted core, other blocks schematics), in dBOhm:
 
 | corner | 0.1 uA | 2 uA | 3 uA | 5 uA | 1 dB point |
 |---|---|---|---|---|---|
@@ -306,9 +305,9 @@ near I2/G, where M2 runs out of current. Recovery from larger pulses is in
 
 ## Drawn core
 
-From `signoff run signoff/tia_core.toml` (2026-12-21): DRC clean in KLayout's
+From `signoff run signoff/tia_core.toml` (2026-12-22): DRC clean in KLayout's
 deck and in Magic's full rules, LVS matched, and zt_core met on the extracted
-core at the five corners (99.4 to 101.5 dBOhm).
+core at the five corners (99.36 to 101.47 dBOhm).
 
 | figure | value |
 |---|---|
@@ -321,6 +320,82 @@ counted under every MIM plate (~20 fF a unit, 218 fF under Cc); C1 and C2 grow
 alike, so their ratio and the gain hold (+0.05 dB against the schematic).
 
 ![layout](layout.png)
+
+## Verilog-A model (`model/tia.va`)
+
+A behavioural model of the whole receiver for records too long for the
+transistors, compiled by OpenVAF (continuous-time constructs only). It holds:
+
+- the signal path as a network: `in` (its own capacitance, C2 to x, the input
+  bias R_B as a conductance, the servo's sink), the amplifier gm1 into d1 (g_d1,
+  C_d1: the d1 pole), Cc and the pseudo-resistor at g2, the follower M2 into
+  C1 + C2 at x, R2 and C_o1 at out1 (the band-limiting pole with Cb) and the
+  buffer's gain and pole, so that mid-band Zt = (1 + C1/C2) R2 eta Ab;
+- both bias high-passes from internal nodes (R_B at the input; Cc with the
+  pseudo-resistor);
+- the type-2 servo as built: OTA1 (with its mirror's pole and tail) into
+  R_z1 C_z1, the clamp on c1, OTA2 into R_z2 C_z2 and C_p, the V->I with its
+  square law and pole, and the window path (threshold, width and bleed fitted
+  to each window's DC transfer, lag, drive into C_z2 with a tenth into v2, and
+  the hold of OTA1);
+- soft limits: d1 between the edges of M4's and M3's saturation, x above M5's
+  cascode's edge, M2's current never below zero (out1 at vdd) and the sink never
+  below its idle current.
+
+Its parameters come from the bench `model` (`model/extract.py`), a command
+bench that runs at every corner on the netlists under test: the whole receiver's
+operating point, soft limits (net voltages and bench replicas) and Zt; then each
+block alone with its ports held at that operating point (five copies of the
+core, each driving one port; out_buf; bias_dist at g2; amb_sink for its stages,
+its input admittance, a DC sweep of d1 for the windows and two steps of d1 for
+their drive and lag). It prints `zt_1meg_dbohm` and `zt_err_db` (rows model_zt
+and model_agree), its bandwidth beside the transistors', and every parameter.
+Whole run: the model reads 99.43 (ff_cold) to 101.52 dBOhm (ss_hot) at 1 MHz,
++0.053 to +0.066 dB from the transistors, and its upper corner is 2 to 4 % above
+theirs (table below).
+
+The second planted circuit fault, `tests/faults/band_limit_cap_slip.patch`,
+draws Cb for 3.4 pF in place of 0.34 pF. Run on a patched copy (`signoff sim
+signoff/tia.toml ac model --corner tt,ss_cold`, 2026-12-22): the transistors'
+upper corner falls to 2.30 MHz at tt and 2.05 MHz at ss_cold (bw_upper fails),
+and the model, which reads the larger capacitance at out1 through its block
+simulation of out_buf, follows: 99.45 dBOhm at 1 MHz at tt (100.57 without the
+fault) and a 2.31 MHz corner, still within 0.07 dB of the transistors. The whole
+run's faults check catches it with the other two.
+
+The model's long records (one second of pulses under 120 Hz and 100 Hz flicker,
+a linearity sweep to 5 uA, an ambient ramp to 20 uA) and its comparison with the
+transistors' flicker and linearity benches are in `doc/records.md`
+(`make records`).
+
+## Closed form against ngspice
+
+<!-- closed-form tables: generated by tools/closed_form.py from the model bench; do not edit -->
+Run: `signoff run signoff/tia.toml`, 2026-12-22. At each corner the `model` bench (model/extract.py) simulates each block alone at the whole receiver's operating point (the core extracted from its layout, the other blocks schematics), reads the operating-point gm, R and C, and evaluates the receiver in closed form: eq. 1 and 2 of "A design methodology for programmable-gain low-noise TIA in CMOS" (section 2), G = 1 + C1/C2 and Zt = G R2, times the loop's share T/(1+T) with T = T0 / ((1 + s/w_d1)(1 + s/w_x)), the out1 pole (R2 with C_o1) and the buffer's gain and pole. The ngspice figures are the whole receiver's, from the same bench and netlists; the model's are model/tia.va with the same parameters. Zt at 1 MHz; bandwidth is the upper -3 dB corner.
+
+| corner | G | beta | T0 | f_d1 (MHz) | f_x (MHz) | f_out1 (MHz) | f_buf (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 5.045 | 0.520 | 15.8 | 112 | 2.60 | 17.1 | 191 |
+| ss_cold | 5.040 | 0.549 | 15.7 | 101 | 2.07 | 14.0 | 173 |
+| ss_hot | 5.040 | 0.551 | 17.3 | 98 | 2.22 | 13.5 | 180 |
+| ff_cold | 5.050 | 0.488 | 14.6 | 133 | 3.15 | 22.2 | 205 |
+| ff_hot | 5.050 | 0.489 | 15.7 | 127 | 3.37 | 21.4 | 216 |
+
+| corner | Zt closed form (dBOhm) | Zt ngspice | error (dB) | bw closed form (MHz) | bw ngspice | error (%) | Zt model | error (dB) | bw model (MHz) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 100.52 | 100.51 | +0.012 | 16.35 | 15.31 | +6.8 | 100.57 | +0.059 | 15.77 | +3.0 |
+| ss_cold | 101.15 | 101.14 | +0.004 | 13.25 | 12.54 | +5.6 | 101.20 | +0.054 | 12.80 | +2.0 |
+| ss_hot | 101.48 | 101.47 | +0.008 | 13.19 | 12.46 | +5.8 | 101.52 | +0.053 | 12.74 | +2.2 |
+| ff_cold | 99.38 | 99.36 | +0.015 | 20.68 | 19.20 | +7.7 | 99.43 | +0.063 | 19.91 | +3.7 |
+| ff_hot | 99.70 | 99.68 | +0.021 | 20.64 | 19.07 | +8.2 | 99.75 | +0.066 | 19.83 | +4.0 |
+<!-- end of the generated closed-form tables -->
+
+The closed form agrees with ngspice within 0.02 dB on the transimpedance and
+places the upper corner 6-8 % high. It keeps one pole each for d1, x, out1 and the
+buffer in a product; the model, which solves the same parameters as a network
+(C2 between `in` and x, Cc and g2, the input's own capacitance), is 2-4 % high,
+so about half of the closed form's error is that simplification. `make closed-form` rewrites these tables from the last
+whole run.
 
 ## Known limits
 
@@ -335,5 +410,8 @@ alike, so their ratio and the gain hold (+0.05 dB against the schematic).
   M3's room at flicker peaks falls to 5 mV in one of 30 samples at tt.
 - The buffer sink keeps 39 mV of room at the crossing ss, 1.62 V, 70 C, res and
   cap low, under its own row's 50 mV.
-- The model, the model's circuit fault and the comparison of the closed-form
-  gain and bandwidth with these figures are not built (`signoff/pending`).
+- The model is a behavioural model for records: it agrees with the transistors
+  within 0.07 dB at 1 MHz and 4 % in bandwidth at every corner, and on the
+  flicker case at tt within 0.05 dB (`doc/records.md`), but its servo takes the
+  V->I's conductance and pole from the zero-ambient operating point, scaled
+  with the sink current by a fitted square law.
