@@ -14,15 +14,17 @@ holds the receiver through 120 Hz lamp flicker, and a source-follower buffer int
 the ADC's 2 pF sampling capacitor. Supply 1.62 to 1.98 V, 0 to 70 C; `en` is a
 pin. The core `tia_core` is drawn in Magic (`layout/tia_core.tcl`,
 `doc/layout.png`) and every row is judged with it extracted; the other four
-blocks are schematics, and there is no Verilog-A model yet.
+blocks are schematics. A Verilog-A model (`model/tia.va`, OpenVAF) takes its
+parameters from block simulations at each corner and carries the records too
+long for the transistors.
 
 ```
                  vdd
                   |   photodiode (2 pF; photocurrent flows into in)
                   |
   in ---+--[M1 + M4 cascode]-- d1 --||Cc-- g2 --[M2 follower]-- out1 --[out_buf]--> out (ADC 2 pF)
-        |   load R1 (1/5) + M3 (4/5)            |  x                R2 to vdd
-        +-- C2 -- xc2 ==probe== x -- C1 -- vss  +-- M5/M5c sink
+        |   load R1 (1/5) + M3 (4/5)            |  x                R2 to vdd,
+        +-- C2 -- xc2 ==probe== x -- C1 -- vss  +-- M5/M5c sink     Cb to vss (band limit)
         |
         +-- amb_sink: R_B from V_b1; type-2 servo senses d1 ==probe== d1s
             (OTA1 -> R_z1 C_z1 -> OTA2 -> R_z2 C_z2 -> V->I -> 1:1 sink at in),
@@ -35,60 +37,60 @@ blocks are schematics, and there is no Verilog-A model yet.
 ## Results
 
 From the last whole runs of `signoff run signoff/tia.toml` and
-`signoff run signoff/tia_core.toml` (2026-12-21): the core extracted from its
+`signoff run signoff/tia_core.toml` (2026-12-22): the core extracted from its
 layout (capacitance only), the other four blocks as schematics with junction
 areas and estimated wire loads; five corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C,
 ss_hot 1.62 V 70 C, ff_cold 1.98 V 0 C, ff_hot 1.98 V 70 C); mismatch 30 fixed
-seeds at tt. Verdicts: `tia` SIGNOFF OPEN (every failure is on
-`signoff/pending`: the model rows and two step-recovery rows), `tia_core`
-SIGNOFF PASS.
+seeds at tt. The model rows judge `model/tia.va` with parameters from block
+simulations of those same netlists. Verdicts: `tia` SIGNOFF OPEN (every failure
+is on `signoff/pending`: two step-recovery rows), `tia_core` SIGNOFF PASS.
 
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
 | zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
-| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.38 to 100.63 | - | ac | extracted core |
-| zt_core: the same, tia_core configuration | 94 to 103 dBOhm | 100.5 | 101.5 (ss_hot) | ac | extracted core |
-| bw_upper: upper -3 dB corner (with Cb, see below) | >= 10 MHz | 15.3 | 12.5 (ss_hot) | ac | extracted core |
-| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.860 | 0.934 (ff_hot) | noise | extracted core |
-| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | -0.01 | -0.02 (ff_cold) | ambient | extracted core |
-| pm_tia: loop phase margin, every crossing | >= 55 deg | 63.8 | 62.6 (ff_cold) | loop | extracted core |
+| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.36 to 100.62 | - | ac | extracted core |
+| bw_upper: upper -3 dB corner | >= 10 MHz | 15.3 | 12.5 (ss_hot) | ac | extracted core |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.858 | 0.932 (ff_hot) | noise | extracted core |
+| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | -0.006 | -0.016 (ff_cold) | ambient | extracted core |
+| pm_tia: loop phase margin, every crossing | >= 55 deg | 63.8 | 60.8 (ff_hot) | loop | extracted core |
 | pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 66.6 | 63.6 (ff_hot) | servo | extracted core |
 | startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0 | 0.0 | startup | extracted core |
 | startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | extracted core |
-| idd: supply current (rated at tt only) | <= 600 uA | 502 | (668 at ff_hot, not a limit) | supply | extracted core |
+| idd: supply current (rated at tt only) | <= 600 uA | 502 | tt only | supply | extracted core |
 | pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.5 | 99.3 (ff_cold), 101.5 (ss_hot) | pulse | extracted core |
 | train_min: lowest pulse on 10 uA (tt) | >= 94 dBOhm | 100.4 | tt only | train | extracted core |
 | train_max: highest pulse on 10 uA (tt) | <= 103 dBOhm | 100.5 | tt only | train | extracted core |
-| model_zt, model_agree | 94 to 103 dBOhm; +-1 dB | not built | - | model | pending |
+| model_zt: the model's transimpedance at 1 MHz | 94 to 103 dBOhm | 100.57 | 99.43 (ff_cold), 101.52 (ss_hot) | model | model |
+| model_agree: model minus transistors at 1 MHz | -1 to 1 dB | +0.059 | +0.066 (ff_hot) | model | model and extracted core |
+| zt_core: transimpedance, tia_core configuration | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
 | f_low (stretch): lower -3 dB corner | <= 5 kHz | 4.6 | 7.5 (ff_hot), missed | ac | extracted core |
-| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 2.27 | 2.67 (ff_hot) | noise | extracted core |
+| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 2.27 | 2.66 (ff_hot) | noise | extracted core |
 
 The project's own rows (design review, `doc/design_review.rst`) are in
 `signoff/tia.toml`. From the same run: pulses on 1 uA of 120 Hz flicker read
 99.2 to 101.5 dBOhm at every corner (`flicker`), the servo's offset referred to
-d1 is -15.0 to +10.6 mV over 30 samples (`servo`), and after a 0 -> 20 uA step
-with a 100 us edge the receiver reads pulses within 1 dB again in 0.15 to
-0.72 ms (`step`; the sink peaks at 21.2 uA). Missed and listed: the recovery
+d1 is -15.0 to +10.6 mV over 30 samples (`servo`), after a 0 -> 20 uA step with
+a 100 us edge the receiver reads pulses within 1 dB again in 0.15 to 0.70 ms
+(`step`; the sink peaks at 21.1 uA), and the noise at `out` over 1 kHz-1 GHz,
+which one ADC sample sees, is 1.02 mV rms at tt and at most 1.22 mV (ff_hot;
+own row noise_out_wb, at most 1.5 mV): a 0.5 uA pulse stands 34.3 dB above it.
+A 340 fF MIM (Cb) on out1 in `out_buf` puts the pole outside the loop that sets
+the upper corner (45.3 MHz at tt without it). Missed and listed: the recovery
 after 20 -> 0 uA at ss_cold (1.66 ms; 0.33 to 0.87 ms elsewhere) and the wake
 after an `en` edge in 20 uA (0.45 ms at ff_cold, 1.2 ms to over 3 ms elsewhere;
-see `doc/failures.md`, 37). The drawn core is 192.7 um x 175.5 um
-(33,816 um2) with 1459 fF of extracted wiring capacitance. The datasheet
-(`doc/datasheet.md`) has the curves, the noise breakdown and the figures that are
-not rows.
-
-The bw_upper row is from `signoff sim signoff/tia.toml ac` at the five corners
-(2026-12-22), after a 340 fF MIM (Cb) on out1 in `out_buf` put a 16 MHz pole
-outside the loop. Without Cb the corner was 45.3 MHz at tt and 36.9 MHz at
-ss_cold. Cb also brings the noise at `out` over 1 kHz-1 GHz, which one ADC sample
-sees, from 2.76 to 1.02 mV rms at tt. The own row noise_out_wb holds it to at
-most 1.5 mV (datasheet, "Output band and whole-band noise").
+see `doc/failures.md`, 37). All three planted faults are caught (start-up cut,
+pseudo-resistor short, Cb drawn for 3.4 pF; the layout fault in `tia_core`). The
+drawn core is 192.7 um x 175.5 um (33,816 um2) with 1459 fF of extracted wiring
+capacitance. The datasheet (`doc/datasheet.md`) has the curves, the noise
+breakdown, the closed-form comparison and the figures that are not rows; the
+model's records are in `doc/records.md`.
 
 ## Commands
 
     make sim     # the whole receiver at typical: pulse and ac, figures printed
     make test    # what CI runs: deps, netlist, pytest, signoff run on each configuration
 
-`make test` needs xschem, ngspice, Magic, netgen, KLayout and `signoff` on the
+`make test` needs xschem, ngspice, OpenVAF, Magic, netgen, KLayout and `signoff` on the
 PATH (the machine image provides them) and installs the Python packages it uses. CI (`.ci/run`) installs
 the Debian packages of any tool that is missing and stops if `signoff` is. `signoff` is the
 project's sign-off tool: it runs the benches at every corner and holds each
@@ -100,13 +102,17 @@ Other targets: `make netlist` (xschem leaves to build/netlist/, headless),
 `make layout` (the core's GDS to build/layout/, Magic), `make layout-png`
 (`doc/layout.png` from it, KLayout's Python module),
 `make plots` (the datasheet curves from the tt runs of the last whole run, or
-of the spec folder that PLOTS_FROM names), `make pytest`.
+of the spec folder that PLOTS_FROM names), `make closed-form` (the datasheet's
+closed-form tables from the model bench of the last whole run), `make pytest`.
 Runs too long for CI are recorded in `doc/outside_ci.md`: `make overload`
 (recovery after 2x and 5x the train's charge and a 5 uA pulse), `make crossings`
 (each block's shortest bench at the corner crossings) and `make mc` (mismatch:
-200 samples of `ac`, 30 of `servo` and of `flicker`). They use `recorded/tia_outside.toml`, which
-adds corners, a bench and a sampled row to `signoff/tia.toml` and lies outside
-`signoff/`, so CI never runs it.
+200 samples of `ac`, 30 of `servo` and of `flicker`); the model's records are
+in `doc/records.md`: `make records` (one second of pulses under 120 and 100 Hz
+flicker, linearity to 5 uA and an ambient ramp to 20 uA, on the model, beside the
+transistors' flicker and linearity benches). They use `recorded/tia_outside.toml`,
+which adds corners, benches and sampled rows to `signoff/tia.toml` and lies
+outside `signoff/`, so CI never runs it.
 
 ## Layout of the repository
 
@@ -123,11 +129,17 @@ adds corners, a bench and a sampled row to `signoff/tia.toml` and lies outside
   is designed (run from a folder holding the corner header from
   `benches/blocks/header.sh` and the block's netlist).
 - `meas/`: the Python measurements the benches call as `post`; tests in `tests/`.
+- `model/`: the Verilog-A model `tia.va`, `extract.py` (the `model` bench:
+  parameters from block simulations, the model and the closed form against the
+  transistors) and `records.py` (its long records); their decks are in
+  `benches/model/`.
 - `signoff/`: the configuration, the locked limits (an unchanged copy) and the
   pending list.
 - `recorded/`: the configuration of the runs outside CI.
 - `doc/`: datasheet, design-review table (`design_review.rst`), failures met on
   the way, the runs outside CI, plots.
+- `tools/closed_form.py`: writes the datasheet's closed-form tables from the
+  model bench's figures.
 - `tools/plots.py`: makes the datasheet PNGs from a signoff run; given a
   `signoff sim` folder and figure names (`python3 tools/plots.py build/sim_flicker
   flicker`) it makes only those, and stops on a missing folder or file.
