@@ -241,25 +241,28 @@ def servo_params(run_dir, ops, svo, p):
     w = read(os.path.join(run_dir, "amb_win.txt"), ["time", "is_w", "v2_w"])
     t, i_s = w["time"], w["is_w"]
     ramp_dn = slope(t, i_s, 60e-6, 200e-6)            # d1 low: more sink
-    ramp_up = slope(t, i_s, 540e-6, 600e-6)           # d1 high: less sink
-    left = float(np.interp(600e-6, t, i_s)) / float(np.interp(520e-6, t, i_s))
-    if not 0.1 < left < 1:
-        raise MeasError(f"amb_win.txt: the sink did not ramp down over 540-600 us "
-                        f"(i_s(600 us) / i_s(520 us) = {left:.3g})")
+    # d1 high: less sink, from 525 us until the sink has fallen to 30 % (at most 600 us)
+    i520 = float(np.interp(520e-6, t, i_s))
+    low = np.nonzero((t > 525e-6) & (i_s < 0.3 * i520))[0]
+    t_end = min(600e-6, float(t[low[0]])) if len(low) else 600e-6
+    if not i520 > 0 or float(np.interp(t_end, t, i_s)) >= i520:
+        raise MeasError("amb_win.txt: the sink did not ramp down after d1 stepped high")
+    ramp_up = slope(t, i_s, 525e-6, t_end)
     # the V->I's square law: sink against v2 over the ramp (20 us: the level held)
     sel = (t >= 60e-6) & (t <= 520e-6)
     dv = np.interp(20e-6, t, w["v2_w"]) - w["v2_w"][sel]
     di = i_s[sel] - np.interp(20e-6, t, i_s) - p["g_vi"] * dv
     p["k_vi"] = max(float(np.sum(di * dv ** 2) / np.sum(dv ** 4)), 0.0)
-    # the windows' drive: the ramp over C_z2 + C_p, at the V->I's mean conductance
+    # each window's drive: its ramp over C_z2 + C_p, at the V->I's mean conductance
     g_mean = p["g_vi"] + p["k_vi"] * float(np.max(dv))
-    p["i_win"] = 0.5 * (abs(ramp_dn) + abs(ramp_up)) * (p["c_z2"] + p["c_p"]) / g_mean
+    p["i_wl"] = abs(ramp_dn) * (p["c_z2"] + p["c_p"]) / g_mean
+    p["i_wh"] = abs(ramp_up) * (p["c_z2"] + p["c_p"]) / g_mean
     # each window's lag (its mirrors run on nA), from the sink's first response
     p["tau_wl"] = lag(t, i_s, 21e-6)
     p["tau_wh"] = lag(t, i_s, 521e-6)
     p["ramp_dn_ua_ms"] = ramp_dn * 1e3
     p["ramp_up_ua_ms"] = ramp_up * 1e3
-    positive(p, ["i_win", "u_h", "u_wh", "u_wl", "v_k", "tau_wl", "tau_wh"])
+    positive(p, ["i_wh", "i_wl", "u_h", "u_wh", "u_wl", "v_k", "tau_wl", "tau_wh"])
     if not p["u_l"] < 0:
         raise MeasError(f"the lower window threshold {p['u_l']:.3g} V is not below the target")
 
@@ -366,7 +369,7 @@ MODEL = ["in0", "d10", "x0", "out10", "out0", "i20", "is0", "gm1", "g_d1", "c_d1
          "c2f", "c1f", "cc", "c_g2", "g_ps", "gm2", "gms2", "gds2", "g_x", "g_r2", "c_o1", "a_buf",
          "f_buf", "g_b", "d1_lo", "d1_hi", "x_lo", "ga", "it1", "fa1", "go1", "c_v1", "r_z1",
          "c_z1", "v_k", "gb", "it2", "fa2", "go2", "r_z2", "c_z2", "c_p", "g_vi", "k_vi", "f_vi", "u_h", "u_l",
-         "u_wh", "u_wl", "b_wh", "b_wl", "i_win", "tau_wh", "tau_wl"]
+         "u_wh", "u_wl", "b_wh", "b_wl", "i_wh", "i_wl", "tau_wh", "tau_wl"]
 
 
 def environment():

@@ -24,7 +24,7 @@
 // C_v1; a tenth
 // of v1 drives OTA2 (gb, fa2, It2) into R_z2 + C_z2 (second zero) and C_p; the
 // V->I turns v2 into the sink current (g_vi, square law k_vi, a pole f_vi). Outside the window
-// [u_l, u_h] the window pairs drive C_z2 with i_win (a tenth into v2) and
+// [u_l, u_h] the window pairs drive C_z2 with i_wh, i_wl (a tenth into v2) and
 // hold OTA1, each after a lag tau_wh, tau_wl (their mirrors run on nA). A clamp keeps c1 within v_k of its operating point.
 //
 // Soft limits make a record that overloads the transistors overload the
@@ -98,7 +98,8 @@ module tia_rx(vdd, vss, in, out);
     parameter real u_wl = 35e-3 from (0:inf);
     parameter real b_wh = 0.2 from (0:1);
     parameter real b_wl = 0.2 from (0:1);
-    parameter real i_win = 2e-6 from [0:inf);
+    parameter real i_wh = 2e-6 from [0:inf);
+    parameter real i_wl = 2e-6 from [0:inf);
     parameter real k_win = 0.1 from [0:1];
     parameter real tau_wh = 10e-6 from (0:inf);
     parameter real tau_wl = 10e-6 from (0:inf);
@@ -197,7 +198,7 @@ module tia_rx(vdd, vss, in, out);
         I(c1) <+ V(c1, v1) / r_z1 + c_z1 * ddt(V(c1));
         I(c1) <+ g_clamp * (splus(V(c1) - v_k, v_soft) - splus(-v_k - V(c1), v_soft));
         i2s = it2 * tanh(gb * V(a2) / it2);
-        iw = i_win * (V(wh) - V(wl));
+        iw = i_wh * V(wh) - i_wl * V(wl);
         I(v2) <+ -i2s - k_win * iw + go2 * V(v2) + V(v2, c2) / r_z2 + c_p * ddt(V(v2));
         I(c2) <+ V(c2, v2) / r_z2 + c_z2 * ddt(V(c2)) - (1 - k_win) * iw;
         // the V->I and its mirror: one pole (C_q on the mirror's gate) at f_vi,

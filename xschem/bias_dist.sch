@@ -21,6 +21,7 @@ C {devices/opin.sym} -400 60 0 0 {name=p10 lab=vbn_buf}
 C {devices/opin.sym} -400 100 0 0 {name=p11 lab=ib_srv}
 C {devices/opin.sym} -400 140 0 0 {name=p12 lab=vg2}
 C {devices/iopin.sym} -400 180 0 0 {name=p13 lab=g2}
+C {devices/ipin.sym} -400 220 0 0 {name=p14 lab=d1}
 T {enable} -60 -330 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MEP W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 lab=en_b}
@@ -398,3 +399,80 @@ C {devices/capa.sym} 900 2400 0 0 {name=Cw_pg2 m=1 value=5f footprint=1206 devic
 C {devices/lab_pin.sym} 900 2370 0 1 {name=lw_pg2_p lab=pg2}
 C {devices/lab_pin.sym} 900 2430 0 1 {name=lw_pg2_m lab=vss}
 T {estimated wire loads on the long nets (ibn, ibp, ngb, dgb, dx, pg2); they go once the block is drawn} 100 2320 0 0 0.25 0.25 {}
+T {wake: g2 held at d1 + V_SG for ~150 us after en rises, so that Cc starts with its working charge} 8900 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 2000 0 0 {name=MTC1 W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9020 1970 0 1 {name=lwk1 lab=vdd}
+C {devices/lab_pin.sym} 8980 2000 0 0 {name=lwk2 lab=ibp}
+C {devices/lab_pin.sym} 9020 2030 0 1 {name=lwk3 lab=ntm}
+C {devices/lab_pin.sym} 9020 2000 0 1 {name=lwk4 lab=vdd}
+T {MTC1, MTC2 in series (L = 40 in all) ~25 nA from the reference into CTC: the wake hold of g2 ends ~150 us after en rises} 9060 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10000 2000 0 0 {name=MTC2 W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 1970 0 1 {name=lwk5 lab=ntm}
+C {devices/lab_pin.sym} 9980 2000 0 0 {name=lwk6 lab=ibp}
+C {devices/lab_pin.sym} 10020 2030 0 1 {name=lwk7 lab=ntc}
+C {devices/lab_pin.sym} 10020 2000 0 1 {name=lwk8 lab=vdd}
+T {MTC2} 10060 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 9000 2170 0 0 {name=CTC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 9000 2140 0 1 {name=lwk9 lab=ntc}
+C {devices/lab_pin.sym} 9000 2200 0 1 {name=lwk10 lab=vss}
+T {CTC 5 pF} 9060 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 2170 0 0 {name=MRC W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 2140 0 1 {name=lwk11 lab=ntc}
+C {devices/lab_pin.sym} 9980 2170 0 0 {name=lwk12 lab=en_b}
+C {devices/lab_pin.sym} 10020 2200 0 1 {name=lwk13 lab=vss}
+C {devices/lab_pin.sym} 10020 2170 0 1 {name=lwk14 lab=vss}
+T {MRC: en low empties CTC (hold on)} 10060 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 2340 0 0 {name=MIC1 W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9020 2310 0 1 {name=lwk15 lab=vdd}
+C {devices/lab_pin.sym} 8980 2340 0 0 {name=lwk16 lab=ntc}
+C {devices/lab_pin.sym} 9020 2370 0 1 {name=lwk17 lab=wc}
+C {devices/lab_pin.sym} 9020 2340 0 1 {name=lwk18 lab=vdd}
+T {MIC1, MNC1 inverter: wc high while ntc is low; L = 1 keeps the crowbar current of the slow ramp to a few uA} 9060 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 2340 0 0 {name=MNC1 W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 2310 0 1 {name=lwk19 lab=wc}
+C {devices/lab_pin.sym} 9980 2340 0 0 {name=lwk20 lab=ntc}
+C {devices/lab_pin.sym} 10020 2370 0 1 {name=lwk21 lab=vss}
+C {devices/lab_pin.sym} 10020 2340 0 1 {name=lwk22 lab=vss}
+T {MNC1} 10060 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 2510 0 0 {name=MIC2 W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9020 2480 0 1 {name=lwk23 lab=vdd}
+C {devices/lab_pin.sym} 8980 2510 0 0 {name=lwk24 lab=wc}
+C {devices/lab_pin.sym} 9020 2540 0 1 {name=lwk25 lab=wcb}
+C {devices/lab_pin.sym} 9020 2510 0 1 {name=lwk26 lab=vdd}
+T {MIC2, MNC2 inverter: wcb low while the hold is on} 9060 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 10000 2510 0 0 {name=MNC2 W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 2480 0 1 {name=lwk27 lab=wcb}
+C {devices/lab_pin.sym} 9980 2510 0 0 {name=lwk28 lab=wc}
+C {devices/lab_pin.sym} 10020 2540 0 1 {name=lwk29 lab=vss}
+C {devices/lab_pin.sym} 10020 2510 0 1 {name=lwk30 lab=vss}
+T {MNC2} 10060 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9000 2680 0 0 {name=MGQ W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9020 2650 0 1 {name=lwk31 lab=vdd}
+C {devices/lab_pin.sym} 8980 2680 0 0 {name=lwk32 lab=ibp}
+C {devices/lab_pin.sym} 9020 2710 0 1 {name=lwk33 lab=gqs}
+C {devices/lab_pin.sym} 9020 2680 0 1 {name=lwk34 lab=vdd}
+T {MGQ ~5 uA (a copy of the reference) for the follower MGF, on only during the hold} 9060 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10000 2680 0 0 {name=MGE W=1 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 2650 0 1 {name=lwk35 lab=gqs}
+C {devices/lab_pin.sym} 9980 2680 0 0 {name=lwk36 lab=wcb}
+C {devices/lab_pin.sym} 10020 2710 0 1 {name=lwk37 lab=gq}
+C {devices/lab_pin.sym} 10020 2680 0 1 {name=lwk38 lab=vdd}
+T {MGE: the follower's current only while the hold is on (no current in operation)} 10060 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 2850 0 0 {name=MGF W=8 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 9020 2820 0 1 {name=lwk39 lab=gq}
+C {devices/lab_pin.sym} 8980 2850 0 0 {name=lwk40 lab=d1}
+C {devices/lab_pin.sym} 9020 2880 0 1 {name=lwk41 lab=vss}
+C {devices/lab_pin.sym} 9020 2850 0 1 {name=lwk42 lab=gq}
+T {MGF lvt PMOS follower from d1 (own well): gq = d1 + V_SG, about g2's working distance above d1 (0.47-0.66 V over the corners)} 9060 2830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 10000 2850 0 0 {name=MGW W=1 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 10020 2820 0 1 {name=lwk43 lab=gq}
+C {devices/lab_pin.sym} 9980 2850 0 0 {name=lwk44 lab=wcb}
+C {devices/lab_pin.sym} 10020 2880 0 1 {name=lwk45 lab=g2}
+C {devices/lab_pin.sym} 10020 2850 0 1 {name=lwk46 lab=vdd}
+T {MGW, MGWN transmission gate: g2 held at d1 + V_SG while the hold is on: Cc takes its working charge at the en edge, whatever light pulls d1 to, instead of none (g2 = d1 = vdd while en is low)} 10060 2830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9000 3020 0 0 {name=MGWN W=1 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 9020 2990 0 1 {name=lwk47 lab=g2}
+C {devices/lab_pin.sym} 8980 3020 0 0 {name=lwk48 lab=wc}
+C {devices/lab_pin.sym} 9020 3050 0 1 {name=lwk49 lab=gq}
+C {devices/lab_pin.sym} 9020 3020 0 1 {name=lwk50 lab=vss}
+T {MGWN: passes the low levels (d1 near 0 V with light)} 9060 3000 0 0 0.2 0.2 {}

@@ -28,7 +28,8 @@ Iibp ibp 0 5u
 Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1k
 
-X1 vdd 0 en ibn ibp vbp_gb vbn_cas vbn_x vbn_xc vbn_buf ib_srv vg2 g2 bias_dist
+* d1 (the wake hold's follower) on M4's drain
+X1 vdd 0 en ibn ibp vbp_gb vbn_cas vbn_x vbn_xc vbn_buf ib_srv vg2 g2 d4 bias_dist
 
 * M3: gain-boost source, drain at vdd-0.5 V
 XM3 d3 vbp_gb vddl vddl sky130_fd_pr__pfet_01v8 W=80 L=2 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' as='int((nf+2)/2) * W/nf * 0.29' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
@@ -62,7 +63,8 @@ XMSV sv sv 0 0 sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad='int((nf+1)/2) * W/nf * 0
 Vdd2 vdd2 0 {vdd}
 Iibn2 0 ibn2 5u
 Iibp2 ibp2 0 5u
-X2 vdd2 0 vdd2 ibn2 ibp2 gb2 cas2 vx2 xc2 buf2 srv2 vg2b g2t bias_dist
+X2 vdd2 0 vdd2 ibn2 ibp2 gb2 cas2 vx2 xc2 buf2 srv2 vg2b g2t d1t bias_dist
+Vd1t d1t 0 1.2
 Vsrv2 srv2 0 0.7
 Vg2t g2t 0 dc 1.55 ac 1
 * and vbp_gb, vbn_x held at their operating points for the filter resistance

@@ -35,12 +35,13 @@ Vvbuf vbuf 0 {op_vbuf}
 Xb vdd 0 bi bo vbuf out_buf
 Cb bo 0 2p
 
-* ---- bias_dist: g2 driven (the pseudo-resistor), inputs held ----
+* ---- bias_dist: g2 driven (the pseudo-resistor), inputs and d1 held ----
 Ven en 0 {op_en}
 Vibn ibn 0 {op_ibn}
 Vibp ibp 0 {op_ibp}
 Vbg2 bg2 0 dc {op_g2} ac 1
-Xd vdd 0 en ibn ibp dgb dcas dvx dvxc dbuf dsrv dvg2 bg2 bias_dist
+Vdd1 bd1d 0 {op_d1}
+Xd vdd 0 en ibn ibp dgb dcas dvx dvxc dbuf dsrv dvg2 bg2 bd1d bias_dist
 
 * ---- amb_sink: copy a (d1s driven: the servo), copy b (in driven: R_B)
 Vsrv srv 0 {op_srv}
