@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 9980 2680 0 0 {name=lwk36 lab=wcb}
 C {devices/lab_pin.sym} 10020 2710 0 1 {name=lwk37 lab=gq}
 C {devices/lab_pin.sym} 10020 2680 0 1 {name=lwk38 lab=vdd}
 T {MGE: the follower's current only while the hold is on (no current in operation)} 10060 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 2850 0 0 {name=MGF W=8 L=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 9000 2850 0 0 {name=MGF W=2 L=0.35 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 9020 2820 0 1 {name=lwk39 lab=gq}
 C {devices/lab_pin.sym} 8980 2850 0 0 {name=lwk40 lab=d1}
 C {devices/lab_pin.sym} 9020 2880 0 1 {name=lwk41 lab=vss}
