@@ -70,7 +70,7 @@ m(N,'Mwh1','nwa','d1s','twh','vss',1,2,1,"Mwh1, Mwh2: d1 above vth steers the ta
 m(N,'Mwh2','vdd','vth','twh','vss',1,2,1,"Mwh2 reference side")
 m(P,'Mwhd','nwa','nwa','vdd','vdd',2,1,1,"Mwhd diode: conducts only past the bleed, so the path is dead inside the window")
 m(P,'Mwhb','nwa','pm','vdd','vdd',0.5,4,1,"Mwhb bleed ~60 nA: the dead zone (about 30 mV past vth)")
-m(P,'Mwhm','c2','nwa','vdd','vdd',10.8,1,2,"Mwhm: pushes c2 up (sink falls at ~100 uA/ms)")
+m(P,'Mwhm','c2','nwa','vdd','vdd',10.8,1,2,"Mwhm: pushes c2 up with 3x Mwlo's pull (the sink falls at ~90 uA/ms at tt with d1 0.25 V high), so 20 -> 0 uA recovers within 1 ms at ss_cold; a lower window as strong overshoots d1 into M3 under flicker")
 m(P,'Mwhp','v2','nwa','vdd','vdd',1.26,1,1,"Mwhp: a tenth of it into v2, through R_z2: the window path gets the servo's zero, without which it rings against the plant's integrator")
 m(P,'Mhh','tl1','nwa','vdd','vdd',0.5,1,1,"Mhh: feeds OTA1's tail while the window is open, so integrator 1 holds and stores no error")
 m(N,'Mwlt','twl','ib_srv','vss','vss',1,10,1,"Mwlt window tail ~0.2 uA")

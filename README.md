@@ -31,7 +31,8 @@ long for the transistors.
             window path for large steps; en low clamps in to vss
 
   cgm_ref --ibn/ibp--> bias_dist --RC-filtered gate lines--> tia_core, out_buf, amb_sink
-  (start-up, en)        vg2 --pseudo-resistor--> g2
+  (start-up, en)        vg2 --pseudo-resistor--> g2; after en rises, g2 held at d1 + V_SG
+                        (~0.1 ms) and the servo's integrators preset, for a fast wake
 ```
 
 ## Results
@@ -42,43 +43,45 @@ layout (capacitance only), the other four blocks as schematics with junction
 areas and estimated wire loads; five corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C,
 ss_hot 1.62 V 70 C, ff_cold 1.98 V 0 C, ff_hot 1.98 V 70 C); mismatch 30 fixed
 seeds at tt. The model rows judge `model/tia.va` with parameters from block
-simulations of those same netlists. Verdicts: `tia` SIGNOFF OPEN (every failure
-is on `signoff/pending`: two step-recovery rows), `tia_core` SIGNOFF PASS.
+simulations of those same netlists. Verdicts: `tia` SIGNOFF PASS, `tia_core`
+SIGNOFF PASS. `signoff/pending` still lists one figure of a run outside CI (M3's
+room under flicker over mismatch, below).
 
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
 | zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
-| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.36 to 100.62 | - | ac | extracted core |
-| bw_upper: upper -3 dB corner | >= 10 MHz | 15.3 | 12.5 (ss_hot) | ac | extracted core |
-| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.858 | 0.932 (ff_hot) | noise | extracted core |
+| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.33 to 100.65 | - | ac | extracted core |
+| bw_upper: upper -3 dB corner | >= 10 MHz | 15.5 | 12.6 (ss_hot) | ac | extracted core |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.855 | 0.928 (ff_hot) | noise | extracted core |
 | zt_ambient: shift with 10 uA ambient | -1 to 1 dB | -0.006 | -0.016 (ff_cold) | ambient | extracted core |
-| pm_tia: loop phase margin, every crossing | >= 55 deg | 63.8 | 60.8 (ff_hot) | loop | extracted core |
-| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 66.6 | 63.6 (ff_hot) | servo | extracted core |
-| startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0 | 0.0 | startup | extracted core |
+| pm_tia: loop phase margin, every crossing | >= 55 deg | 63.9 | 60.9 (ff_hot) | loop | extracted core |
+| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 66.7 | 63.7 (ff_hot) | servo | extracted core |
+| startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.004 | 0.011 (ss_cold) | startup | extracted core |
 | startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | extracted core |
 | idd: supply current (rated at tt only) | <= 600 uA | 502 | tt only | supply | extracted core |
 | pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.5 | 99.3 (ff_cold), 101.5 (ss_hot) | pulse | extracted core |
 | train_min: lowest pulse on 10 uA (tt) | >= 94 dBOhm | 100.4 | tt only | train | extracted core |
 | train_max: highest pulse on 10 uA (tt) | <= 103 dBOhm | 100.5 | tt only | train | extracted core |
-| model_zt: the model's transimpedance at 1 MHz | 94 to 103 dBOhm | 100.57 | 99.43 (ff_cold), 101.52 (ss_hot) | model | model |
+| model_zt: the model's transimpedance at 1 MHz | 94 to 103 dBOhm | 100.57 | 99.42 (ff_cold), 101.52 (ss_hot) | model | model |
 | model_agree: model minus transistors at 1 MHz | -1 to 1 dB | +0.059 | +0.066 (ff_hot) | model | model and extracted core |
 | zt_core: transimpedance, tia_core configuration | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
-| f_low (stretch): lower -3 dB corner | <= 5 kHz | 4.6 | 7.5 (ff_hot), missed | ac | extracted core |
+| f_low (stretch): lower -3 dB corner | <= 5 kHz | 4.6 | 7.6 (ff_hot), missed | ac | extracted core |
 | noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 2.27 | 2.66 (ff_hot) | noise | extracted core |
 
 The project's own rows (design review, `doc/design_review.rst`) are in
 `signoff/tia.toml`. From the same run: pulses on 1 uA of 120 Hz flicker read
 99.2 to 101.5 dBOhm at every corner (`flicker`), the servo's offset referred to
-d1 is -15.0 to +10.6 mV over 30 samples (`servo`), after a 0 -> 20 uA step with
-a 100 us edge the receiver reads pulses within 1 dB again in 0.15 to 0.70 ms
-(`step`; the sink peaks at 21.1 uA), and the noise at `out` over 1 kHz-1 GHz,
+d1 is -16.3 to +16.8 mV over 30 samples (`servo`), after a 0 -> 20 -> 0 uA step
+with 100 us edges the receiver reads pulses within 1 dB again in 0.15 to 0.77 ms
+and after an `en` edge in 20 uA in 0.26 to 0.78 ms (`step`; the sink peaks at
+21.1 uA), and the noise at `out` over 1 kHz-1 GHz,
 which one ADC sample sees, is 1.02 mV rms at tt and at most 1.22 mV (ff_hot;
 own row noise_out_wb, at most 1.5 mV): a 0.5 uA pulse stands 34.3 dB above it.
 A 340 fF MIM (Cb) on out1 in `out_buf` puts the pole outside the loop that sets
-the upper corner (45.3 MHz at tt without it). Missed and listed: the recovery
-after 20 -> 0 uA at ss_cold (1.66 ms; 0.33 to 0.87 ms elsewhere) and the wake
-after an `en` edge in 20 uA (0.45 ms at ff_cold, 1.2 ms to over 3 ms elsewhere;
-see `doc/failures.md`, 37). All three planted faults are caught (start-up cut,
+the upper corner (45.3 MHz at tt without it). Outside CI and listed: over 30
+mismatch samples of the flicker bench (`make mc`) M3 keeps under 20 mV of room at
+the flicker's peaks in two samples (2.5 mV at worst), since the d1 target follows
+the bias current (`doc/failures.md`, 40 and 53). All three planted faults are caught (start-up cut,
 pseudo-resistor short, Cb drawn for 3.4 pF; the layout fault in `tia_core`). The
 drawn core is 192.7 um x 175.5 um (33,816 um2) with 1459 fF of extracted wiring
 capacitance. The datasheet (`doc/datasheet.md`) has the curves, the noise
@@ -119,6 +122,8 @@ outside `signoff/`, so CI never runs it.
 - `xschem/`: the five leaf blocks as xschem schematics (`tia_core`, `cgm_ref`,
   `bias_dist`, `amb_sink`, `out_buf`), each with a symbol; every device has the
   reason for its size beside it.
+  `xschem/amb_sink.sch` is generated from the device table in
+  `tools/amb_sink_sch.py` (edit the table, then run it).
 - `layout/tia_core.tcl`: the core in Magic: the kit's device generators,
   wiring painted; C1/C2 as one common-centroid array of 35 MIM units with a
   dummy ring, Cc beside it. `signoff/tia_core.toml` holds its DRC, LVS and

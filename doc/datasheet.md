@@ -16,7 +16,7 @@ of that run. A figure marked "model" comes from the model, one marked
 | pin | function |
 |---|---|
 | vdd, vss | 1.62-1.98 V supply |
-| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss |
+| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss; after it rises, timers hold the servo's integrators and g2 at their working levels for 0.1-0.2 ms (Ambient servo, wake) |
 | in | photodiode anode (cathode at vdd); photocurrent flows into `in` |
 | out | to the ADC's 2 pF sampling capacitor |
 
@@ -25,32 +25,33 @@ of that run. A figure marked "model" comes from the model, one marked
 | figure | tt | range over the five corners | bench |
 |---|---|---|---|
 | transimpedance at 1 MHz | 100.5 dBOhm | 99.4 (ff_cold) to 101.5 (ss_hot) | ac |
-| transimpedance, 30 mismatch samples at tt | 100.4 to 100.6 dBOhm | - | ac |
-| upper -3 dB corner | 15.3 MHz | 12.5 (ss_hot) to 19.2 | ac |
+| transimpedance, 30 mismatch samples at tt | 100.3 to 100.6 dBOhm | - | ac |
+| upper -3 dB corner | 15.5 MHz | 12.6 (ss_hot) to 19.4 | ac |
 | lower -3 dB corner | 4.6 kHz | 2.9 (ss_cold) to 7.5 (ff_hot) | ac |
-| input noise, RMS 100 kHz-10 MHz, no ambient | 0.858 pA/rtHz | 0.839 to 0.932 (ff_hot) | noise |
+| input noise, RMS 100 kHz-10 MHz, no ambient | 0.855 pA/rtHz | 0.837 to 0.928 (ff_hot) | noise |
 | input noise with 10 uA ambient, photocurrent shot noise excluded | 2.27 pA/rtHz | 2.02 to 2.66 (ff_hot) | noise |
 | noise at out, RMS 1 kHz-1 GHz, no ambient | 1.02 mV | 0.88 to 1.22 (ff_hot) | noise |
 | single-sample SNR of a 0.5 uA x 1 us pulse (step over the noise at out) | 34.3 dB | - | pulse, noise |
 | Zt shift at 10 uA ambient | -0.006 dB | -0.016 to -0.001 | ambient |
-| feedback loop: phase margin, worst crossing | 63.8 deg | 60.8 (ff_hot, low crossing) to 65.9 | loop |
-| feedback loop: unity crossing f_c | 34.0 MHz | 27.5 (ss_cold) to 42.5 | loop |
-| feedback loop: low crossing f_L | 8.0 kHz | 5.2 (ss_cold) to 12.9 | loop |
-| d1 pole | 81 MHz | 69 (ss_hot) to 95 | loop |
-| servo phase margin, 0-10 uA | 66.6 deg | 63.6 (ff_hot) to 67.3 | servo |
-| servo phase margin, 20 uA | 71.7 deg | 65.6 (ff_hot) to 76.7 | servo |
-| servo crossover at 0 / 20 uA | 5.9 / 13.6 kHz | 3.4 (ss_cold) to 23.2 kHz (ff_hot, 20 uA) | servo |
-| servo offset, d1 minus its target, 30 samples at tt | -15.0 to +10.6 mV | - | servo |
+| feedback loop: phase margin, worst crossing | 63.9 deg | 60.9 (ff_hot, low crossing) to 65.9 | loop |
+| feedback loop: unity crossing f_c | 33.4 MHz | 27.1 (ss_cold) to 41.7 | loop |
+| feedback loop: low crossing f_L | 8.1 kHz | 5.2 (ss_cold) to 13.0 | loop |
+| d1 pole | 74 MHz | 63 (ss_hot) to 88 | loop |
+| servo phase margin, 0-10 uA | 66.7 deg | 63.7 (ff_hot) to 67.5 | servo |
+| servo phase margin, 20 uA | 71.7 deg | 65.5 (ff_hot) to 76.8 | servo |
+| servo crossover at 0 / 20 uA | 6.0 / 13.7 kHz | 3.4 (ss_cold) to 23.4 kHz (ff_hot, 20 uA) | servo |
+| servo offset, d1 minus its target, 30 samples at tt | -16.3 to +16.8 mV | - | servo |
 | \|V(d1)/I\| at 120 Hz, 10 uA | 87.5 dBOhm | 80.2 (ff_hot) to 94.8 (ss_cold) | ambient |
 | pulse, 0.5 uA x 1 us | 100.5 dBOhm | 99.3 to 101.5 | pulse |
 | pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.4 to 100.5 dBOhm | 99.2 to 101.5 (locked rows at tt only) | train |
 | pulses on 10 uA with 1 uA of 120 Hz flicker | 100.4 to 100.5 dBOhm | 99.2 to 101.5 | flicker |
 | supply current, zero ambient | 502 uA | 401 (ss_cold) to 668 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
-| reference settling after a 10 us ramp, a 1 ms ramp, an en edge | 0 % error from 20 us on | all corners | startup |
-| wake-up after power-up, zero ambient (d1 within 50 mV of its final value) | 4.0 ms | 2.6 to 5.0 ms (ss_cold) | supply |
+| reference settling after a 10 us ramp, a 1 ms ramp, an en edge | under 0.02 % error from 20 us on | all corners | startup |
+| wake-up after power-up, zero ambient (d1 within 50 mV of its final value) | 2.1 ms | 0.48 (ff_cold) to 4.9 ms (ss_cold) | supply |
+| wake-up after an en edge in 20 uA (pulses within 1 dB, d1 within 50 mV) | 0.37 ms | 0.26 (ff_hot) to 0.78 ms (ss_cold) | step |
 | en low, 10 uA of light: V(in) | 24 mV | 18 to 34 mV | ambient |
-| model: transimpedance at 1 MHz | 100.57 dBOhm | 99.43 (ff_cold) to 101.52 (ss_hot) | model |
+| model: transimpedance at 1 MHz | 100.57 dBOhm | 99.42 (ff_cold) to 101.52 (ss_hot) | model |
 | model minus transistors at 1 MHz | +0.059 dB | +0.053 to +0.066 (ff_hot) | model |
 | linear input range: 1 dB compression of a 1 us pulse | 2.58 uA | 2.13 (ss_cold) to 3.32 | linearity |
 | core area (drawn) | 192.7 um x 175.5 um | - | tia_core layout |
@@ -83,16 +84,17 @@ One pole therefore sits outside the loop, at out1. Cb is a cap_mim_m3_1 of
 12.8 um x 12.8 um (340 fF at tt) in `out_buf`, from its input inp (out1) to vss.
 R2 (25.1 kOhm at tt) and Cb with the ~55 fF already on out1 set a pole at 16 MHz,
 three times below the 47 MHz that the loop and the buffer give, and the upper
-corner falls to 15.3 MHz. At ss, R2 and the MIM are both at their high corner
+corner falls to 15.5 MHz. At ss, R2 and the MIM are both at their high corner
 (R2 Cb up 24-28 %) and the loop is slower, so the corner is least there
-(12.5 MHz). Over 30 mismatch samples at tt it reads 14.7 to 15.9 MHz, and the
+(12.6 MHz). Over 30 mismatch samples at tt it reads 14.7 to 15.9 MHz (`signoff sim`, before the
+wake changes), and the
 mid-band transimpedance 100.36 to 100.62 dBOhm. At the corner crossings outside
 CI the corner is least at ff, 1.98 V, 70 C with res and cap high (11.7 MHz,
 `doc/outside_ci.md`).
 
 Cb lies outside the loop and far above its low crossing, so the loop's worst
-margin, at its low crossing, is the same with and without Cb (63.8 deg at tt;
-60.8 deg at ff_hot, `doc/failures.md`, 50, for how that crossing is read). Cb
+margin, at its low crossing, is the same with and without Cb (63.9 deg at tt;
+60.9 deg at ff_hot, `doc/failures.md`, 50, for how that crossing is read). Cb
 also holds out1 still above its pole, so M2's gate-drain capacitance no longer
 carries out1's swing back to g2: the loop's upper crossing moves from 32.1 to
 34.0 MHz at tt and its margin from 73.4 to 74.9 deg. The plan asked for the
@@ -101,11 +103,11 @@ deliberately below it (the review case R3-1 in `doc/design_review.rst`).
 
 | corner | bw_upper (MHz) | zt_mid (dBOhm) | noise_in (pA/rtHz) | pm_tia (deg) | pulse (dBOhm) | noise at out, 1 kHz-1 GHz (mV rms) | the same at the input (nA rms) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.3 | 100.51 | 0.858 | 63.8 | 100.49 | 1.02 | 9.6 |
-| ss_cold | 12.5 | 101.14 | 0.839 | 65.9 | 101.15 | 0.88 | 7.7 |
-| ss_hot | 12.5 | 101.47 | 0.923 | 64.3 | 101.48 | 1.08 | 9.1 |
-| ff_cold | 19.2 | 99.36 | 0.845 | 62.6 | 99.32 | 1.00 | 10.8 |
-| ff_hot | 19.1 | 99.68 | 0.932 | 60.8 | 99.64 | 1.22 | 12.7 |
+| tt | 15.5 | 100.51 | 0.855 | 63.9 | 100.49 | 1.02 | 9.6 |
+| ss_cold | 12.6 | 101.14 | 0.837 | 65.9 | 101.15 | 0.88 | 7.7 |
+| ss_hot | 12.6 | 101.47 | 0.920 | 64.3 | 101.48 | 1.08 | 9.1 |
+| ff_cold | 19.4 | 99.36 | 0.841 | 62.6 | 99.32 | 0.99 | 10.7 |
+| ff_hot | 19.3 | 99.68 | 0.928 | 60.9 | 99.64 | 1.21 | 12.6 |
 | tt without Cb | 45.3 | 100.53 | 0.860 | 63.8 | 100.49 | 2.76 | 26.0 |
 
 The corner rows are from the whole run (benches ac, noise, loop and pulse;
@@ -147,13 +149,13 @@ schematic simulation; this design's are from the whole run named at the top
 
 | item | paper (section) | this design | why |
 |---|---|---|---|
-| band | upper corner about 1.0 GHz (section 3, table 2, and section 4), lower cut-off 100 kHz (section 2) | 15.3 MHz at tt, 12.5 to 19.2 MHz over the corners, set by a pole at out1 (45 MHz at tt without it), and a lower corner of 4.6 kHz, 2.9 to 7.5 kHz (ac) | A 1 us pulse needs a settled top, which 10 MHz gives, and noise is counted over 100 kHz to 10 MHz. The lower corner sits far under the pulse, because a first-order corner at 5 kHz already droops a 1 us top by about 3 % |
-| photodiode | C_T of 0.7 pF as designed, and 391 MHz estimated at 2 pF (section 3, table 3) | 2 pF bench model with 10 ns edges, cathode on vdd, and 0.858 pA/rtHz at tt (noise) against the paper's below 1.8 (section 3) | A wrist sensor needs a large-area diode. By eq. 11 the amplifier's voltage noise reaches the input through C_T + C2, so M1 is large and is still the largest share (0.56 of 0.84 pA/rtHz in the noise breakdown below, schematic core) |
+| band | upper corner about 1.0 GHz (section 3, table 2, and section 4), lower cut-off 100 kHz (section 2) | 15.5 MHz at tt, 12.6 to 19.4 MHz over the corners, set by a pole at out1 (45 MHz at tt without it), and a lower corner of 4.6 kHz, 2.9 to 7.5 kHz (ac) | A 1 us pulse needs a settled top, which 10 MHz gives, and noise is counted over 100 kHz to 10 MHz. The lower corner sits far under the pulse, because a first-order corner at 5 kHz already droops a 1 us top by about 3 % |
+| photodiode | C_T of 0.7 pF as designed, and 391 MHz estimated at 2 pF (section 3, table 3) | 2 pF bench model with 10 ns edges, cathode on vdd, and 0.855 pA/rtHz at tt (noise) against the paper's below 1.8 (section 3) | A wrist sensor needs a large-area diode. By eq. 11 the amplifier's voltage noise reaches the input through C_T + C2, so M1 is large and is still the largest share (0.56 of 0.84 pA/rtHz in the noise breakdown below, schematic core) |
 | gain | 10 kOhm base (83/80 dBOhm in table 4), switched to 25-500 kOhm by C1 and R_bias,1 (sections 2 and 3, table 1) | 100.5 dBOhm at 1 MHz, 99.4 to 101.5 (ac), fixed, with G = 1 + C1/C2 = 5 from 28 and 7 MIM units | A low LED current saves the battery, and at 100 dBOhm a 0.5 uA pulse still reaches the ADC as 50 mV. The switched sections are not built |
-| input bias | R_bias,1 a 16 kOhm resistor at 10 kOhm gain, transistors at the higher gains (sections 2 and 3, table 1) | R_B, a res_high_po of about 0.6 MOhm from V_b1 (amb_sink schematic), with 0.16 pA/rtHz of the noise (noise breakdown, schematic core) and the loop's low crossing f_L at 8.0 kHz (loop) | R_B's noise enters the input undivided, and 16 kOhm alone would make 1.0 pA/rtHz, the whole budget. The large R_B also puts the low corner in the kHz range |
+| input bias | R_bias,1 a 16 kOhm resistor at 10 kOhm gain, transistors at the higher gains (sections 2 and 3, table 1) | R_B, a res_high_po of about 0.6 MOhm from V_b1 (amb_sink schematic), with 0.16 pA/rtHz of the noise (noise breakdown, schematic core) and the loop's low crossing f_L at 8.1 kHz (loop) | R_B's noise enters the input undivided, and 16 kOhm alone would make 1.0 pA/rtHz, the whole budget. The large R_B also puts the low corner in the kHz range |
 | ambient | dark current only, taken by a transistor pair at M1's gate after earlier designs (section 2) | type-2 servo sinking up to 20 uA, Zt shift of -0.006 dB at 10 uA (ambient), and pulses on 1 uA of 120 Hz flicker at 100.4-100.5 dBOhm at tt, 99.2-101.5 over the corners (flicker) | Through R_B, 20 uA would need 12 V. Ambient is 40 times the 0.5 uA pulse and moves at 120 Hz, so the sink must follow it (\|G_s(120 Hz)\| is 42 uS at tt and 18 uS at ss_cold, ambient) |
 | current | 11.7 mA, 21 mW from 1.8 V (abstract, sections 3 and 4) | 502 uA at tt and 1.8 V, 401 to 668 uA over the corners (supply) | The receiver runs from a battery (at most 600 uA at tt), and a band of tens of MHz needs far less current than 1 GHz. The headroom is budgeted at 1.62 V, the low end of the supply |
-| output | a buffer with 1/gm = 50 Ohm for 50 Ohm loads (section 2) | source follower with a cascoded sink into the ADC's 2 pF, with 854 mV of V_DS - V_DSAT and 489 mV of sink room at tt, 184 mV at ss_hot (ac), and a band-limiting pole at out1 (Cb, 340 fF with R2: 15.3 MHz at tt, next section) | The ADC is on chip, so there is no line to match, only 2 pF to charge |
+| output | a buffer with 1/gm = 50 Ohm for 50 Ohm loads (section 2) | source follower with a cascoded sink into the ADC's 2 pF, with 854 mV of V_DS - V_DSAT and 489 mV of sink room at tt, 184 mV at ss_hot (ac), and a band-limiting pole at out1 (Cb, 340 fF with R2: 15.5 MHz at tt, next section) | The ADC is on chip, so there is no line to match, only 2 pF to charge |
 
 
 ## Ambient servo
@@ -170,7 +172,22 @@ drives the sink through a 1:1 mirror. Both OTAs run at 27-64 nA tails (no servo
 branch under 10 nA). For large steps, two window pairs that are dead inside
 d1's room (+0.13 V, -0.18 V) drive C_z2, with a tenth of their current into v2
 so that this path shares the servo's zero, and hold the first integrator while
-they are open; c1 is also clamped about a copy of the target.
+they are open; c1 is also clamped about a copy of the target. The upper window
+drives three times the lower one's current: a lower window as strong overshoots
+d1 into M3's edge after each 1 uA pulse under flicker (`doc/failures.md`, 51).
+
+Wake. While `en` is low nothing is biased, d1 and g2 sit at vdd, and c1 rests
+wherever leakage leaves it. After `en` rises, three timers (a nA copy of the
+bias into a MIM, then two inverters) hold the working levels for a short time:
+c2 and v2 at a replica of the V->I at its offset current (the zero-sink edge,
+~60 us), c1 at vtc = vth - 30 mV, where it rests at 10 uA (~200 us), and, in
+bias_dist, g2 at d1 + V_SG of an lvt PMOS follower of d1 through a transmission
+gate (~100 us), so that Cc starts with about its working charge whatever light
+pulls d1 to. Without the last, Cc holds no charge after `en` low (g2 = d1 = vdd),
+g2 returns only through the pseudo-resistor, and at ss_hot the pulses were not
+back within 3 ms. bias_dist has a pin `d1` for this, beside those of
+`../shared/architecture.md`. The follower, the replica and the timers draw no
+current in operation or with `en` low.
 
 | figure | tt | worst corner |
 |---|---|---|
@@ -178,16 +195,13 @@ they are open; c1 is also clamped about a copy of the target.
 | d1 swing for 1 uA of 120 Hz flicker | 24 mV | 55 mV (ss_cold) |
 | phase at 10 Hz, 10 uA, unwrapped from 1 Hz | -111 deg | -92 (ff_cold) to -126 deg (ss_cold) |
 | sink peak in a 0 -> 20 -> 0 uA step | 20.7 uA | 21.1 uA (ff_hot) |
-| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 0.42 ms | 0.15 (ff_hot) to 0.70 ms (ss_hot) |
-| recovery after 20 -> 0 uA | 0.68 ms | 0.33 (ff_hot) to 1.66 ms (ss_cold) |
-| wake-up after an en edge in 20 uA | 1.21 ms | 0.45 (ff_cold) to over 3 ms (ss_hot) |
+| recovery within 1 dB and 50 mV after 0 -> 20 uA, 100 us edge | 0.41 ms | 0.15 (ff_hot) to 0.71 ms (ss_hot) |
+| recovery after 20 -> 0 uA | 0.40 ms | 0.19 (ff_hot) to 0.77 ms (ss_cold) |
+| wake-up after an en edge in 20 uA | 0.37 ms | 0.26 (ff_hot) to 0.78 ms (ss_cold) |
 
 The phase at 10 Hz is not -180 deg because both integrators leak below about
-20 Hz (each OTA's DC gain is ~45 dB). Two step rows (1 ms) are missed and
-listed: the recovery after 20 -> 0 uA at ss_cold, and the wake after an `en`
-edge in 20 uA at four corners, which starts from whatever level c1 drifted to
-while the servo was unbiased (at ss_hot 0.3 V above its working level). The
-attempts are in `doc/failures.md`, 37.
+20 Hz (each OTA's DC gain is ~45 dB). The step rows (1 ms) are met at every
+corner; the attempts that led here are in `doc/failures.md`, 37 and 51.
 
 ### Room at d1 (worst corner)
 
@@ -198,25 +212,25 @@ the offset run (tt, 30 samples):
 | item | mV |
 |---|---|
 | flicker, 1 uA peak at 120 Hz (1 uA / \|G_s\|) | 10 (ff_cold), 55 at ss_cold |
-| servo offset, worst of 30 samples | 15 |
+| servo offset, worst of 30 samples | 17 |
 | spread of the target itself over mismatch (it follows the bias current), sigma | 38 |
 | ramp tracking error (a type-2 loop follows a ramp with no steady error) | 0 |
-| least room left under flicker and pulses (flicker_room_d1, with Cb) | 35 (ff_cold), 60 (ss_cold) |
+| least room left under flicker and pulses (flicker_room_d1) | 29 (ff_cold), 60 (ss_cold) |
 
 A 0.5 uA pulse moves d1 by ~160 mV for ~50 us; the room above counts it. The
 target's own spread is not covered: over 30 mismatch samples of the flicker
 bench at tt, M3 comes within 20 mV of the edge of saturation at the flicker's
-peaks in one (least room 5 mV, `doc/outside_ci.md`), and every pulse still
-reads 100.2-100.5 dBOhm. The 0.25 uA/ms ramp of the design review (0 to 20 uA)
+peaks in two (least room 2.5 mV, `make mc-flicker`, `doc/outside_ci.md`), and
+every pulse still reads 100.2-100.6 dBOhm. The 0.25 uA/ms ramp of the design review (0 to 20 uA)
 runs on the model only (`make records`, `doc/records.md`): d1 keeps 241 mV of room
-and every pulse reads 100.49-100.50 dBOhm at tt (model).
+and every pulse reads 100.49 dBOhm at tt (model).
 
 The record of the flicker bench at tt is plotted below over its window (2 to
 18.7 ms, 34 groups of the 0.5 uA pulse and the train), with `out` above and d1
 below (whole run, bench flicker, tt); its pulses read 100.40 to 100.51 dBOhm. `out`
 keeps its level between the groups while the flicker runs. d1 carries what the
-servo leaves of the flicker, under the swing of the pulses themselves (512 mV
-peak to peak over the window, pulses included), and M3 keeps at least 83 mV of
+servo leaves of the flicker, under the swing of the pulses themselves (516 mV
+peak to peak over the window, pulses included), and M3 keeps at least 80 mV of
 room.
 
 ![pulses under flicker](flicker.png)
@@ -227,7 +241,7 @@ From ngspice's integrated-noise listing (`nc_*` figures) of
 `signoff sim signoff/tia.toml noise --corner tt,ss_hot --schematic` (2026-12-22,
 with Cb): the core as its schematic (schematic core), because extraction
 renumbers the core's devices (M1's fingers appear one by one). Totals there are
-0.843 (tt) and 0.905 (ss_hot) against 0.858 and 0.923 with the extracted core.
+0.840 (tt) and 0.903 (ss_hot) against 0.855 and 0.920 with the extracted core.
 
 | source | tt | ss_hot |
 |---|---|---|
@@ -350,13 +364,14 @@ core, each driving one port; out_buf; bias_dist at g2; amb_sink for its stages,
 its input admittance, a DC sweep of d1 for the windows and two steps of d1 for
 their drive and lag). It prints `zt_1meg_dbohm` and `zt_err_db` (rows model_zt
 and model_agree), its bandwidth beside the transistors', and every parameter.
-Whole run: the model reads 99.43 (ff_cold) to 101.52 dBOhm (ss_hot) at 1 MHz,
+Whole run: the model reads 99.42 (ff_cold) to 101.52 dBOhm (ss_hot) at 1 MHz,
 +0.053 to +0.066 dB from the transistors, and its upper corner is 2 to 4 % above
 theirs (table below).
 
 The second planted circuit fault, `tests/faults/band_limit_cap_slip.patch`,
 draws Cb for 3.4 pF in place of 0.34 pF. Run on a patched copy (`signoff sim
-signoff/tia.toml ac model --corner tt,ss_cold`, 2026-12-22): the transistors'
+signoff/tia.toml ac model --corner tt,ss_cold`, 2026-12-22, before the wake
+changes of the servo): the transistors'
 upper corner falls to 2.30 MHz at tt and 2.05 MHz at ss_cold (bw_upper fails),
 and the model, which reads the larger capacitance at out1 through its block
 simulation of out_buf, follows: 99.45 dBOhm at 1 MHz at tt (100.57 without the
@@ -383,11 +398,11 @@ Run: `signoff run signoff/tia.toml`, 2026-12-22. At each corner the `model` benc
 
 | corner | Zt closed form (dBOhm) | Zt ngspice | error (dB) | bw closed form (MHz) | bw ngspice | error (%) | Zt model | error (dB) | bw model (MHz) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 100.52 | 100.51 | +0.012 | 16.52 | 15.46 | +6.9 | 100.57 | +0.059 | 15.93 | +3.0 |
-| ss_cold | 101.15 | 101.14 | +0.004 | 13.37 | 12.65 | +5.7 | 101.20 | +0.054 | 12.90 | +2.0 |
-| ss_hot | 101.47 | 101.47 | +0.008 | 13.32 | 12.59 | +5.9 | 101.52 | +0.053 | 12.86 | +2.2 |
-| ff_cold | 99.37 | 99.36 | +0.015 | 20.92 | 19.40 | +7.9 | 99.42 | +0.063 | 20.11 | +3.7 |
-| ff_hot | 99.70 | 99.68 | +0.021 | 20.93 | 19.29 | +8.5 | 99.75 | +0.066 | 20.09 | +4.1 |
+| tt | 100.52 | 100.51 | +0.012 | 16.52 | 15.45 | +7.0 | 100.57 | +0.059 | 15.93 | +3.1 |
+| ss_cold | 101.15 | 101.14 | +0.004 | 13.37 | 12.64 | +5.8 | 101.20 | +0.054 | 12.90 | +2.1 |
+| ss_hot | 101.47 | 101.47 | +0.008 | 13.32 | 12.58 | +5.9 | 101.52 | +0.053 | 12.86 | +2.2 |
+| ff_cold | 99.37 | 99.36 | +0.015 | 20.92 | 19.38 | +8.0 | 99.42 | +0.063 | 20.11 | +3.8 |
+| ff_hot | 99.70 | 99.68 | +0.021 | 20.93 | 19.27 | +8.6 | 99.75 | +0.066 | 20.09 | +4.2 |
 <!-- end of the generated closed-form tables -->
 
 The closed form agrees with ngspice within 0.02 dB on the transimpedance and
@@ -399,17 +414,13 @@ whole run.
 
 ## Known limits
 
-- The recovery after 20 -> 0 uA at ss_cold (1.66 ms) and the wake after an en
-  edge in 20 uA (1.2 ms to over 3 ms but at ff_cold) miss the own rows' 1 ms
-  (listed in `signoff/pending`).
 - At ss_cold, some operating points on the way to 10-20 uA of ambient fail
   ngspice's gmin and source stepping before the next step converges. The
   benches reach every ambient level in steps of 1 uA or less from a solved
   point; the figures of those runs are in line with the other corners.
 - Over mismatch the d1 target spreads with the bias current (sigma 38 mV), and
-  M3's room at flicker peaks falls to 5 mV in one of 30 samples at tt.
-- The buffer sink keeps 39 mV of room at the crossing ss, 1.62 V, 70 C, res and
-  cap low, under its own row's 50 mV.
+  M3's room at flicker peaks falls under 20 mV in two of 30 samples at tt
+  (2.5 mV at worst; listed in `signoff/pending`).
 - The model is a behavioural model for records: it agrees with the transistors
   within 0.07 dB at 1 MHz and 4 % in bandwidth at every corner, and on the
   flicker case at tt within 0.05 dB (`doc/records.md`), but its servo takes the

@@ -364,3 +364,47 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     -1, 180 - |phase wrapped| (60.8 deg at that crossing), with a test of a
     resonant loop. Run: the loop bench on the band-limit branch (ff_hot), then
     `signoff sim signoff/tia.toml loop` at the five corners.
+51. **Wake after an en edge in 20 uA, and recovery after 20 -> 0 uA at ss_cold
+    (rows step_wake, step_recovery_down; now met).** Follow-up of 37. Traced on
+    copies of the whole run's step bench, first with ideal switches keyed to the
+    en edge (scratch runs in build/, not kept):
+    l. c2 and v2 held at the V->I's zero-sink level for 30 us after en (an ideal
+       source): the sink ramps at once; ss_cold 1.38 -> 0.74 ms, ss_hot still
+       over 3 ms (c1 starts 0.3 V above its working level there).
+    m. g2 held at vg2 for 0.5-0.7 ms after en (the en-low switch MPY kept on):
+       worse, 1.4-2.6 ms: at release d1 has not come back, so Cc takes the wrong
+       charge, or d1 is mid-overshoot.
+    n. g2 held at d1 + V (an ideal level shift) for 100 us, c2 preset 30 us, c1
+       preset to vth 150 us: 0.26-0.92 ms at the five corners, insensitive to
+       +-0.12 V in the shift; a 60 us c1 preset is worse (vth has not settled).
+    o. In transistors: timers (a nA copy of the bias into a MIM, CMOS inverters
+       with L = 1), a replica of the V->I for c2's level, PMOS switches (L = 1,
+       low leakage) on c2, v2 and c1, and in bias_dist a PMOS follower of d1
+       through a switch onto g2. A regular-Vt follower gave d1 + 1.0 V (too
+       high); an lvt one gives d1 + 0.37-0.62 V, but a PMOS-only switch could not
+       pass g2's low levels (d1 near 0 with light): a transmission gate does.
+       With the windows as before, ss_cold woke in 1.10 ms, limited by the
+       lower window's ramp; with both windows 3x, recovery after 20 -> 0 uA at
+       ss_cold fell to 0.77 ms, but c1 rests 60 mV under vth at 20 uA (OTA2's
+       finite gain), so its preset moved to vtc = vth - 30 mV (middle of 0-20 uA):
+       wake 0.20-0.71 ms.
+    p. The 3x lower window failed flicker_room_d1 in the whole run (-76 mV at
+       ff_cold, four corners under 20): after each 1 uA pulse it overshoots d1
+       upwards into M3's edge. Kept: upper window 3x, lower as before; wake
+       0.26-0.78 ms, recovery 0.15-0.70 ms up and 0.19-0.77 ms down,
+       flicker_room_d1 at least 28 mV (ff_cold).
+    Run: whole runs of `signoff run signoff/tia.toml` (2026-12-22).
+52. **Model bench after the stronger upper window.** Symptom: `model.extract:
+    error: amb_win.txt: the sink did not ramp down over 540-600 us` at ss_hot.
+    Cause: the sink now falls to zero within 80 us of d1 stepping high, so the
+    fixed fit window held no ramp. Fix: the ramp is fitted from 525 us until the
+    sink has fallen to 30 % (at most 600 us), and each window's drive is its own
+    model parameter (i_wh, i_wl). Run: `signoff sim signoff/tia.toml model`.
+53. **d1 target at vdd - 0.65 V, once more (mc-flicker-room, still missed).**
+    With the wake presets in place, a target 50 mV lower (Rt L = 643, Rt1
+    L = 514) gave flicker_room_d1 at least 72 mV at the five corners, but the
+    step bench's DC continuation to 20 uA at ss_hot then lands on d1 = vdd
+    (1.62 V) while the transient starts at 1.17 V, so that bench is void there.
+    Reverted; over 30 mismatch samples at tt M3 keeps only 2.5 mV in the worst
+    (2 of 30 under 20 mV; `make mc-flicker`, 2026-12-22). Run: `signoff sim
+    signoff/tia.toml supply flicker step` at the five corners.

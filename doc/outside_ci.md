@@ -108,20 +108,22 @@ now sets the corner, so its sigma fell from 4.0 to 0.31 MHz. Zt and the lower
 corner in that run agree with the rows above within 0.03 dB and 0.02 kHz.
 
 Flicker over 30 samples (the `flicker` bench, rows `flicker_zt_min_mc` and
-`flicker_room_d1_mc` of `recorded/tia_outside.toml`):
+`flicker_room_d1_mc` of `recorded/tia_outside.toml`), rerun with the wake presets
+and the 3x upper window of the final design: `make mc-flicker` (2026-12-22):
 
 | figure | nominal | mean | sigma | least | greatest | samples |
 |---|---|---|---|---|---|---|
-| least pulse Zt under flicker | 100.40 dBOhm | 100.4 | 0.064 | 100.2 | 100.5 | 30 |
-| greatest pulse Zt under flicker | 100.50 dBOhm | 100.5 | 0.060 | 100.4 | 100.6 | 30 |
-| least room at d1 (M1, M4, M3) | 83.2 mV | 79.9 | 38.0 | **5.3** | 175.7 | 30 |
-| least room at x (M5, M5c, M2) | 56.3 mV | 56.2 | 7.5 | 44.0 | 72.2 | 30 |
+| least pulse Zt under flicker | 100.40 dBOhm | 100.39 | 0.079 | 100.21 | 100.55 | 30 |
+| greatest pulse Zt under flicker | 100.51 dBOhm | 100.51 | 0.074 | 100.33 | 100.65 | 30 |
+| least room at d1 (M1, M4, M3) | 79.7 mV | 93.7 | 51.6 | **2.5** | 194.2 | 30 |
+| least room at x (M5, M5c, M2) | 56.3 mV | 57.0 | 6.6 | 43.9 | 69.1 | 30 |
 
 The transimpedance row holds over all 200 samples, and every pulse on flicker
 reads within 0.3 dB of nominal in all 30. The servo's offset referred to d1
 stays within 15 mV (own row `servo_offset`, in CI), but d1 itself spreads
 wider (sigma 38 mV), because its target vt = vdd - I R follows the mismatch of
-the bias current that reaches the servo. In one of the 30 flicker samples M3
-comes within 5 mV of the edge of saturation at the flicker's peaks (the row
-asks for 20 mV). This is listed in `signoff/pending`; the attempts are in
-doc/failures.md, 40.
+the bias current that reaches the servo. In two of the 30 flicker samples M3
+comes within 20 mV of the edge of saturation at the flicker's peaks (2.5 mV in
+the worst; the row asks for 20 mV; before the wake changes one sample, 5.3 mV).
+This is listed in `signoff/pending`; the attempts are in doc/failures.md, 40
+and 53.
