@@ -33,6 +33,7 @@ of that run. A figure marked "model" comes from the model, one marked
 | noise at out, RMS 1 kHz-1 GHz, no ambient | 1.02 mV | 0.88 to 1.22 (ff_hot) | noise |
 | single-sample SNR of a 0.5 uA x 1 us pulse (step over the noise at out) | 34.3 dB | - | pulse, noise |
 | Zt shift at 10 uA ambient | -0.006 dB | -0.016 to -0.001 | ambient |
+| ambient photocurrent taken by the servo (DC; step and flicker benches run to 20 uA) | 0 to 20 uA | all corners; sink peak 20.5-21.1 uA in a 0 -> 20 -> 0 uA step | step, ambient |
 | feedback loop: phase margin, worst crossing | 63.9 deg | 60.9 (ff_hot, low crossing) to 65.9 | loop |
 | feedback loop: unity crossing f_c | 33.4 MHz | 27.1 (ss_cold) to 41.7 | loop |
 | feedback loop: low crossing f_L | 8.1 kHz | 5.2 (ss_cold) to 13.0 | loop |
