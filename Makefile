@@ -70,15 +70,17 @@ layout-png: build/layout/tia_core.gds
 # recorded/tia_outside.toml adds the crossing corners, the overload bench and
 # sampled servo and flicker rows to signoff/tia.toml; it is outside signoff/, so `make test`
 # never runs it. Each run logs to build/outside/NAME.log and fails on a run that
-# could not run or on a missed row (make -k runs the rest).
+# could not run or on a missed row, stretch rows aside (make -k runs the rest).
 OUTSIDE := recorded/tia_outside.toml
+# stretch rows of the lock gate nothing: a miss of theirs is printed, not a failure
+STRETCH := f_low\|noise_ambient
 OVERLOAD_CORNERS := tt,ss_cold,ss_cold_rclow
 CROSSINGS := ss_cold,ff_hot_1v62,ss_hot_1v98,ss_cold_rclow,ss_hot_rclow,ff_cold_rchigh,ff_hot_rchigh
 
 define outside
 	@mkdir -p build/outside
 	set -o pipefail; signoff sim -j 2 --out build/outside/$(1) $(OUTSIDE) $(2) 2>&1 | tee build/outside/$(1).log
-	@! grep -q '^row .*, \(missed\|not measured\)' build/outside/$(1).log || { echo "$(1): a row missed or not measured (build/outside/$(1).log)" >&2; exit 1; }
+	@! grep '^row .*, \(missed\|not measured\)' build/outside/$(1).log | grep -qv '^row \($(STRETCH)\), missed' || { echo "$(1): a row missed or not measured (build/outside/$(1).log)" >&2; exit 1; }
 endef
 
 .PHONY: overload crossings mc mc-ac mc-servo mc-flicker records

@@ -6,9 +6,10 @@ does not define. They run from `recorded/tia_outside.toml`, which includes
 sampled rows for the servo and the flicker bench. It lies outside `signoff/`, so
 `make test` never runs it. Every figure below is from the receiver with the
 core extracted from its layout and the other four blocks as schematics with
-estimated wire loads (no model), run on 2026-12-21 with `signoff sim -j 2`
-on the type-2 servo as committed (window path into v2 and C_z2, hold of the
-first integrator).
+estimated wire loads, run with `signoff sim -j 2`. Each section names its run:
+the crossings, the overload and the servo and flicker mismatch runs are from the
+final design (2026-12-22); the 200 ac samples are from 2026-12-21 and 2026-12-22
+as their section says. The model's records are in `doc/records.md`.
 
 ## Overload (`make overload`)
 
@@ -23,21 +24,23 @@ after the overload, less its level before the baseline probe.
 
 | run | figure | tt | ss_cold | ss_cold_rclow |
 |---|---|---|---|---|
-| single 5 uA | recovery to 1 % | 119 us | 179 us | 139 us |
-| | first probe (19 us after) | -0.4 % | -0.1 % | -29.9 % |
-| | shift at 3-6 us | -115.0 mV | +22.8 mV | -76.7 mV |
-| train x2 | recovery to 1 % | 99 us | 99 us | 79 us |
-| | first probe | -18.5 % | -1.1 % | -33.3 % |
-| | shift at 3-6 us | +15.7 mV | -41.9 mV | +6.3 mV |
-| train x5 | recovery to 1 % | 139 us | 179 us | 139 us |
-| | first probe | -6.3 % | -8.7 % | +46.6 % |
-| | shift at 3-6 us | +8.4 mV | -85.9 mV | -7.2 mV |
+| single 5 uA | recovery to 1 % | 59 us | 159 us | 79 us |
+| | first probe (19 us after) | -0.5 % | -0.5 % | -0.6 % |
+| | shift at 3-6 us | -115.1 mV | +24.3 mV | -76.7 mV |
+| train x2 | recovery to 1 % | 39 us | 99 us | 79 us |
+| | first probe | +2.1 % | -1.4 % | -16.9 % |
+| | shift at 3-6 us | +21.4 mV | -41.9 mV | +11.6 mV |
+| train x5 | recovery to 1 % | 99 us | 139 us | 99 us |
+| | first probe | -16.8 % | -1.9 % | -2.1 % |
+| | shift at 3-6 us | -3.4 mV | -90.0 mV | -29.5 mV |
 
+From `make overload` on the final design (2026-12-22: Cb, the wake presets and
+the 3x upper window of the servo; extracted core, other blocks schematics).
 ss_cold_rclow is the cap-low crossing (ss, 1.62 V, 0 C, res and cap low), where
-the stacked charge moves x furthest. Every run is back within 1 % in 180 us or
-less. A 5 uA pulse moves d1 far enough to open the servo's lower window for a
-moment, which is why the first probes after it read up to 30 % off at the
-cap-low crossing. With the type-1 servo of the first cut the single 5 uA pulse
+the stacked charge moves x furthest. Every run is back within 1 % in 160 us or
+less (180 us before the upper window was made 3x stronger). A large pulse moves
+d1 far enough to open one of the servo's windows for a moment, which is why some
+first probes after it read up to 17 % off. With the type-1 servo of the first cut the single 5 uA pulse
 took 1.7 ms at tt and had not recovered within 4 ms at ss_cold: its ~10 Hz
 crossover at zero ambient left `out` ~2 mV low for milliseconds. The type-2
 servo crosses at 3-10 kHz at zero ambient and takes that residue out within a
@@ -62,34 +65,34 @@ the core by `ac`, the servo by `servo`, and the buffer by `ac` (its room) and
 
 | corner | iref | Zt 1 MHz | upper corner | f_low | buffer sink room | servo PM 0-10 / 20 uA | servo offset | pulse |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 4.07 uA | 101.17 dBOhm | 12.5 MHz | 2.88 kHz | 344 mV | 67.3 / 76.7 deg | +3.2 mV | 101.15 dBOhm |
-| ff_hot_1v62 | 6.61 uA | 99.57 | 18.8 | 6.80 | 252 | 65.0 / 67.9 | -6.7 | 99.51 |
-| ss_hot_1v98 | 5.13 uA | 101.64 | 12.6 | 3.69 | 517 | 66.4 / 72.4 | -3.0 | 101.61 |
-| ss_cold_rclow | 5.61 uA | 98.59 | 20.4 | 4.88 | 278 | 67.4 / 75.4 | +3.4 | 98.54 |
-| ss_hot_rclow | 7.02 uA | 98.92 | 20.4 | 5.52 | 101 | 66.7 / 73.1 | -2.6 | 98.86 |
-| ff_cold_rchigh | 3.87 uA | 101.94 | 11.8 | 4.12 | 823 | 65.7 / 69.0 | -1.0 | 101.93 |
-| ff_hot_rchigh | 4.86 uA | 102.27 | 11.7 | 4.64 | 670 | 63.8 / 66.7 | -7.4 | 102.25 |
+| ss_cold | 4.07 uA | 101.14 dBOhm | 12.6 MHz | 2.89 kHz | 344 mV | 67.5 / 76.8 deg | +3.2 mV | 101.15 dBOhm |
+| ff_hot_1v62 | 6.61 uA | 99.56 | 18.9 | 6.84 | 252 | 65.0 / 67.9 | -6.8 | 99.51 |
+| ss_hot_1v98 | 5.13 uA | 101.61 | 12.7 | 3.70 | 517 | 66.5 / 72.4 | -3.0 | 101.61 |
+| ss_cold_rclow | 5.61 uA | 98.58 | 20.6 | 4.92 | 278 | 67.6 / 75.5 | +3.4 | 98.54 |
+| ss_hot_rclow | 7.02 uA | 98.91 | 20.6 | 5.56 | 101 | 66.9 / 73.1 | -2.6 | 98.86 |
+| ff_cold_rchigh | 3.87 uA | 101.91 | 11.9 | 4.13 | 823 | 65.7 / 69.0 | -1.0 | 101.93 |
+| ff_hot_rchigh | 4.86 uA | 102.23 | 11.8 | 4.65 | 670 | 63.9 / 66.6 | -7.4 | 102.25 |
 
-The upper corner column is from a later run with the band-limiting capacitor Cb
-in `out_buf`: `signoff sim -j 3 recorded/tia_outside.toml ac pulse --corner` at
-these seven corners, `--samples 0` (2026-12-22, extracted core, other blocks
-schematic). There the corner is least at ff with res and cap high (11.7 MHz at
-ff_hot_rchigh), where R2 Cb is largest and the loop adds little, and Zt and the
-pulse read within 0.03 dB of the columns beside it. The reference settles to 0 %
-error from 20 us on in all three start-up runs at every crossing. Every locked
-row run here is met, and the servo's sign row reads -95 to -126 deg. The buffer
-sink's room (`room_buffer_sink`, at least 50 mV) was 39 mV at ss_hot_rclow
-before the follower and the sink's top device were widened, and is 101 mV now
-(doc/failures.md). The stretch row f_low (at most 5 kHz) reads 5.5 and 6.8 kHz
-at ss_hot_rclow and ff_hot_1v62, where the servo's loop gain is highest. The
-follower keeps at least 279 mV (ff_hot_1v62).
+From `make crossings` on the final design (2026-12-22: Cb in `out_buf`, the wake
+presets and the 3x upper window of the servo; extracted core, other blocks
+schematics). The upper corner is least at ff with res and cap high (11.8 MHz at
+ff_hot_rchigh), where R2 Cb is largest and the loop adds little. The reference
+settles to under 0.03 % error from 20 us on in all three start-up runs at every
+crossing. Every locked and own row run here is met, and the servo's sign row
+reads -95 to -126 deg. The buffer sink's room (`room_buffer_sink`, at least
+50 mV) was 39 mV at ss_hot_rclow before the follower and the sink's top device
+were widened, and is 101 mV now (doc/failures.md). The stretch row f_low (at
+most 5 kHz) reads 5.6 and 6.8 kHz at ss_hot_rclow and ff_hot_1v62, where the
+servo's loop gain is highest; `make crossings` prints that miss but, as a
+stretch row's, does not count it as a failure. The follower keeps at least 279 mV
+(ff_hot_1v62).
 
 ## Mismatch (`make mc`)
 
 200 samples of `ac` and 30 of `servo` and `flicker` at tt, seeds 1 to 200 and
-1 to 30. The servo and flicker samples ran just before the output buffer was
-widened (doc/failures.md); the buffer is outside both loops, and at the five
-corners that change moved the flicker bench's pulse readings by under 0.02 dB.
+1 to 30. The ac samples (first rows) ran on 2026-12-21, before Cb, except the
+upper-corner row (below); the servo samples (`make mc-servo`) and the flicker
+samples (`make mc-flicker`) ran on the final design (2026-12-22).
 
 | figure | nominal | mean | sigma | least | greatest | samples |
 |---|---|---|---|---|---|---|
@@ -97,10 +100,10 @@ corners that change moved the flicker bench's pulse readings by under 0.02 dB.
 | upper corner, with Cb | 15.3 MHz | 15.26 | 0.31 | 14.38 | 15.94 | 200 |
 | lower corner | 4.61 kHz | 4.57 | 0.82 | 2.82 | 7.35 | 200 |
 | d1 | 1.192 V | 1.196 | 0.038 | 1.093 | 1.280 | 200 |
-| servo offset, d1 minus its target | -1.1 mV | -3.1 | 6.5 | -15.0 | +10.6 | 30 |
-| servo PM, 0-10 uA | 66.6 deg | 66.5 | 1.0 | 64.2 | 68.9 | 30 |
-| servo PM, 20 uA | 71.7 deg | 72.0 | 2.9 | 66.2 | 76.8 | 30 |
-| servo crossover, 0 / 20 uA | 5.9 / 13.6 kHz | 5.9 / 13.3 | 1.3 / 3.0 | 3.9 / 8.9 | 8.7 / 19.7 | 30 |
+| servo offset, d1 minus its target | -1.1 mV | -1.7 | 7.4 | -16.3 | +16.8 | 30 |
+| servo PM, 0-10 uA | 66.7 deg | 66.7 | 1.0 | 64.2 | 69.1 | 30 |
+| servo PM, 20 uA | 71.7 deg | 71.7 | 2.6 | 65.7 | 75.9 | 30 |
+| servo crossover, 0 / 20 uA | 6.0 / 13.7 kHz | 5.9 / 13.8 | 1.1 / 2.6 | 4.1 / 9.3 | 8.6 / 19.3 | 30 |
 
 The upper corner row is from `signoff sim -j 3 recorded/tia_outside.toml ac
 --corner tt --samples 200` with the band-limiting capacitor Cb (2026-12-22). R2 Cb
