@@ -10,6 +10,7 @@ import argparse
 import math
 import os
 import sys
+import tomllib
 from contextlib import contextmanager
 
 import numpy as np
@@ -64,6 +65,20 @@ def run(compute):
 
 
 # ---- reading ------------------------------------------------------------------
+
+def post_option(config, bench, option):
+    """The value of OPTION in bench BENCH's post command of a signoff configuration,
+    so that a plot or a record keeps to that bench's own timing."""
+    try:
+        with open(config, "rb") as fh:
+            posts = {b["name"]: b.get("post", "") for b in tomllib.load(fh).get("bench", [])}
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise MeasError(f"{config}: cannot read ({err})") from None
+    words = posts.get(bench, "").split()
+    if option not in words[:-1]:
+        raise MeasError(f"{config}: bench {bench} has no post option {option}")
+    return words[words.index(option) + 1]
+
 
 def read(path, columns):
     """Read a wrdata file; return {name: float array} for the named columns.

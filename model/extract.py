@@ -39,7 +39,7 @@ ROOT = os.path.dirname(HERE)
 F_LO, F_MID = 10e3, 1e6        # conductances at F_LO, capacitances at F_MID
 F_PS = 1.0                     # the pseudo-resistor's conductance (g2 high-pass ~50 Hz)
 F_A_MAX = 1e9                  # an OTA pole that the servo's band does not see
-C_PD, C_ADC = 2e-12, 2e-12     # the bench photodiode and the ADC's sampling capacitor
+C_PD = 2e-12                   # the bench photodiode
 TWO_PI = 2 * math.pi
 
 
@@ -202,7 +202,7 @@ def buf_bias_params(run_dir, p):
     positive(p, ["a_buf", "f_buf", "g_ps"])
 
 
-def servo_params(run_dir, ops, svo, p):
+def servo_params(run_dir, svo, p):
     f, (h_p, h_v1, h_t2, h_v2, g_s, y_b) = read_ac(
         os.path.join(run_dir, "amb_ac.txt"), ["h_p", "h_v1", "h_t2", "h_v2", "g_s", "y_b"])
     keep = f <= 1e5                                   # the servo's band; above it wiring
@@ -364,8 +364,8 @@ OPS = ["op_in", "op_d1", "op_g2", "op_x", "op_out1", "op_out", "op_gb", "op_cas"
        "lim_d1_lo", "lim_d1_hi", "lim_x_lo"]
 SERVO = ["sv_vt", "sv_vth", "sv_vtl", "sv_vtq", "sv_c1", "sv_v1", "sv_v2", "sv_is", "sv_gm1",
          "sv_id1", "sv_gm2", "sv_id2", "sv_vthk1", "sv_vthk2"]
-# the module's parameters, in model/tia.va's order
-MODEL = ["in0", "d10", "x0", "out10", "out0", "i20", "is0", "gm1", "g_d1", "c_d1", "c_in",
+# the module's parameters, written on its .model line
+MODEL = ["in0", "d10", "x0", "out0", "i20", "is0", "gm1", "g_d1", "c_d1", "c_in",
          "c2f", "c1f", "cc", "c_g2", "g_ps", "gm2", "gms2", "gds2", "g_x", "g_r2", "c_o1", "a_buf",
          "f_buf", "g_b", "d1_lo", "d1_hi", "x_lo", "ga", "it1", "fa1", "go1", "c_v1", "r_z1",
          "c_z1", "v_k", "gb", "it2", "fa2", "go2", "r_z2", "c_z2", "c_p", "g_vi", "k_vi", "f_vi", "u_h", "u_l",
@@ -393,10 +393,9 @@ def model_card(p):
 def parameters(run_dir, ops, svo):
     p = core_params(run_dir, ops)
     buf_bias_params(run_dir, p)
-    servo_params(run_dir, ops, svo, p)
-    p.update(in0=ops["op_in"], d10=ops["op_d1"], x0=ops["op_x"], out10=ops["op_out1"],
-             out0=ops["op_out"], d1_lo=ops["lim_d1_lo"], d1_hi=ops["lim_d1_hi"],
-             x_lo=ops["lim_x_lo"])
+    servo_params(run_dir, svo, p)
+    p.update(in0=ops["op_in"], d10=ops["op_d1"], x0=ops["op_x"], out0=ops["op_out"],
+             d1_lo=ops["lim_d1_lo"], d1_hi=ops["lim_d1_hi"], x_lo=ops["lim_x_lo"])
     if not p["d1_lo"] < p["d10"] < p["d1_hi"]:
         raise MeasError(f"d1 {p['d10']:.3f} V is outside its room "
                         f"{p['d1_lo']:.3f}-{p['d1_hi']:.3f} V at the operating point")
@@ -463,7 +462,7 @@ def bench():
     out += [("cf_t0", q["t0"]), ("cf_beta", q["beta"]), ("cf_f_d1_mhz", q["f_d1"] / 1e6),
             ("cf_f_x_mhz", q["f_x"] / 1e6), ("cf_f_o1_mhz", q["f_o1"] / 1e6),
             ("cf_f_buf_mhz", p["f_buf"] / 1e6)]
-    out += [(f"p_{k}", p[k]) for k in MODEL if k in p]
+    out += [(f"p_{k}", p[k]) for k in MODEL]
     out += [("fit_servo1_db", p["fit1_db"]), ("fit_servo2_db", p["fit2_db"]),
             ("fit_window_hi", p["fitwh"]), ("fit_window_lo", p["fitwl"]),
             ("win_ramp_dn_ua_ms", p["ramp_dn_ua_ms"]), ("win_ramp_up_ua_ms", p["ramp_up_ua_ms"])]

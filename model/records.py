@@ -20,8 +20,9 @@ import os
 
 import numpy as np
 
-from meas.lib import MeasError, about, least, parse_pulses, peak_to_peak, pulse_step, \
-    pulse_step_sloped, pulse_times, read, zt_dbohm, zt_signed_dbohm
+from meas.flicker import span
+from meas.lib import MeasError, about, least, parse_pulses, peak_to_peak, post_option, \
+    pulse_step, pulse_step_sloped, pulse_times, read, zt_dbohm, zt_signed_dbohm
 from meas.linearity import compression_point
 from model.extract import build_model, environment, fill, main, ngspice
 
@@ -33,12 +34,21 @@ FLICKER_1S = ("benches/model/stim_flicker_1s.inc", "2u 1.05", "0.5e-6@50e-3", 10
 RECORDS = {
     "flicker120": FLICKER_1S[:1] + ("120",) + FLICKER_1S[1:],
     "flicker100": FLICKER_1S[:1] + ("100",) + FLICKER_1S[1:],
-    "flicker_bench": ("benches/flicker_stimulus.inc", "0", "2u 18.7m",
-                      "0.5e-6@2.05e-3,0.1e-6@2.07e-3,0.3e-6@2.09e-3,1e-6@2.11e-3", 500e-6, 34,
-                      (2e-3, 18.7e-3)),
     "ramp": ("benches/model/stim_ramp.inc", "0", "2u 101m", "0.5e-6@0.5e-3", 1e-3, 100,
              (1e-3, 101e-3)),
 }
+CONFIG = "signoff/tia.toml"
+
+
+def flicker_bench_record():
+    """The transistors' flicker case: its stimulus, and the pulses, period, count and
+    window that its post command in signoff/tia.toml reads, so that both read alike."""
+    def opt(name):
+        return post_option(CONFIG, "flicker", name)
+    return ("benches/flicker_stimulus.inc", "0", "2u 18.7m", opt("--pulses"),
+            float(opt("--period")), int(opt("--count")), span(opt("--window")))
+
+
 # linearity: amplitudes (uA) and starts, as benches/model/stim_linearity.inc
 LINEARITY = [(0.1, 0.1e-3), (0.5, 0.6e-3), (1, 1.1e-3), (1.5, 1.6e-3), (2, 2.1e-3),
              (2.5, 2.6e-3), (3, 3.1e-3), (4, 3.6e-3), (5, 4.1e-3)]
@@ -73,7 +83,8 @@ def records():
     run_dir = env["SIGNOFF_DIR"]
     p, tokens = build_model(env)
     out = []
-    for name, (stim, fl_hz, tran, pulses, period, count, window) in RECORDS.items():
+    for name, (stim, fl_hz, tran, pulses, period, count, window) in dict(
+            RECORDS, flicker_bench=flicker_bench_record()).items():
         w = run_record(run_dir, tokens, name, stim, fl_hz, tran)
         with about(f"{name}.txt"):
             out += pulse_record(name, w, p, pulses, period, count, window)

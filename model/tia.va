@@ -44,7 +44,6 @@ module tia_rx(vdd, vss, in, out);
     parameter real in0 = 0.6;
     parameter real d10 = 1.0;
     parameter real x0 = 0.5;
-    parameter real out10 = 1.5;
     parameter real out0 = 0.9;
     parameter real i20 = 10e-6 from (0:inf);
     parameter real is0 = 50e-12;                    // idle sink (leakage: either sign)

@@ -12,7 +12,6 @@ the default) or the folder above it (build/signoff/tia, or the --out folder of
 train, flicker); all of them by default. A missing run folder or file is an error."""
 import os
 import sys
-import tomllib
 
 import matplotlib
 matplotlib.use("Agg")
@@ -43,16 +42,6 @@ def run(root, bench):
     if not os.path.isdir(path):
         sys.exit(f"plots: no run folder {path}: run `signoff run {CONFIG}` first")
     return path
-
-
-def post_option(bench, option):
-    """The value of OPTION in the bench's post command, so the plot keeps to its timing."""
-    with open(CONFIG, "rb") as fh:
-        posts = {b["name"]: b.get("post", "") for b in tomllib.load(fh)["bench"]}
-    words = posts.get(bench, "").split()
-    if option not in words[:-1]:
-        sys.exit(f"plots: {CONFIG}: bench {bench} has no post option {option}")
-    return words[words.index(option) + 1]
 
 
 def save(fig, name):
@@ -110,7 +99,7 @@ def plot_out(root, bench, title):
 def plot_flicker(root):
     # the bench does not write the photocurrent; d1 shows what the servo holds
     w = lib.read(os.path.join(run(root, "flicker"), "flicker.txt"), ["time", "vout", "d1"])
-    t1, t2 = span(post_option("flicker", "--window"))
+    t1, t2 = span(lib.post_option(CONFIG, "flicker", "--window"))
     inside = (w["time"] >= t1) & (w["time"] <= t2)
     if np.count_nonzero(inside) < 2:
         sys.exit(f"plots: flicker.txt has no points in the window {t1:g} to {t2:g} s")
