@@ -408,3 +408,28 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     Reverted; over 30 mismatch samples at tt M3 keeps only 2.5 mV in the worst
     (2 of 30 under 20 mV; `make mc-flicker`, 2026-12-22). Run: `signoff sim
     signoff/tia.toml supply flicker step` at the five corners.
+54. **The model, on its way to agreeing (model/tia.va, model/extract.py).**
+    Each found with `signoff sim signoff/tia.toml model` and scratch transient
+    decks of the model at tt (build/, not kept):
+    a. Mid-band Zt 0.65 dB low at tt: R2 was read with M2's output conductance
+       in parallel (source held), which the loop degenerates away. Fix: M2's
+       gds read on its own (out1 driving x) and kept in the follower's current.
+    b. Operating point aborted at ss_cold: the idle sink current is -31 pA there
+       (leakage), outside the parameter's bound of [0, inf). Fix: either sign
+       allowed; the sink's floor sits 20 nA under its idle value.
+    c. Lower corner 25 kHz against the transistors' 4.6 kHz: the windows'
+       logistic tails were open at the operating point and made a proportional
+       path into v2. Fix: each window's output starts past its bleed, with its
+       threshold, width and bleed fitted to a DC sweep of its diode current.
+    d. Lower corner still off at 10-30 kHz: the V->I and its mirror have a pole
+       near 74 kHz that the first model left out. Adding it as a constant made
+       the flicker record ring at 50 kHz (the windows bang-banging), because at
+       10 uA the V->I's conductance is 2.4x its zero-ambient value. Fix: a
+       square law fitted to a step of d1, and the pole scaled with the
+       conductance. The model then reads the flicker case within 0.04 dB.
+    e. Pulses drooped 11 % in 1 us: the windows acted at once, while their
+       nA mirrors take microseconds. Fix: a first-order lag per window, read
+       from the sink's first response to a step of d1.
+    Kit facts met in the same work: pfet_01v8 has no model bin at L = 40
+    (two L = 20 devices in series instead), and pfet_01v8_lvt none under
+    L = 0.35.
