@@ -8,14 +8,16 @@
 Vdd vdd 0 dc {vdd} ac 1
 Vq vq 0 dc {vdd}
 Ven en_s 0 {vdd}
+* both at 100 kOhm
+Rg100 en_s g100 1k
 
-Xdut vdd 0 en in out tia
+Xdut vdd 0 en in out g100 g100 0 0 tia
 Xpd vdd in pdj photodiode
 Cadc out 0 2p
 Ren en_s en 1k
 Iph vdd pdj dc 0
 
-Xq vdd 0 enq inq outq tia
+Xq vdd 0 enq inq outq g100 g100 0 0 tia
 Xpdq vq inq pdjq photodiode
 Cadcq outq 0 2p
 Renq en_s enq 1k

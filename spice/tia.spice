@@ -2,16 +2,18 @@
 * Hand-written SPICE over the five xschem leaves (build/netlist/*.spice):
 *   cgm_ref -> bias_dist -> tia_core, amb_sink, out_buf.
 * Pins: vdd (1.62-1.98 V), vss, en (high = on), in (photodiode anode; its
-* cathode is at vdd, photocurrent flows into in), out (ADC 2 pF).
+* cathode is at vdd, photocurrent flows into in), out (ADC 2 pF),
+* gain1-gain4 (thermometer code: none high 25 kOhm, gain1 50, gain1-2 100,
+* gain1-3 200, all four 500 kOhm).
 * The loops are joined through probe elements set by parameters, zero in
 * normal use: x-xc2 (capacitive feedback loop) and d1-d1s (ambient servo), so
 * the loop and servo benches break them on any netlist of the core (F4).
 * The Vm_iref element is a 0 V ammeter in the reference's output line.
-.subckt tia vdd vss en in out prb_xv=0 prb_xi=0 prb_dv=0 prb_di=0
+.subckt tia vdd vss en in out gain1 gain2 gain3 gain4 prb_xv=0 prb_xi=0 prb_dv=0 prb_di=0
 Xref  vdd vss en ibn ibp cgm_ref
 Vm_iref ibn ibn_d dc 0
 Xbias vdd vss en ibn_d ibp vbp_gb vbn_cas vbn_x vbn_xc vbn_buf ib_srv vg2 g2 d1 bias_dist
-Xcore vdd vss in d1 g2 x xc2 out1 vbp_gb vbn_cas vbn_x vbn_xc tia_core
+Xcore vdd vss in d1 g2 x xc2 out1 vbp_gb vbn_cas vbn_x vbn_xc gain1 gain2 gain3 gain4 tia_core
 Xamb  vdd vss en in d1s ib_srv amb_sink
 Xbuf  vdd vss out1 out vbn_buf out_buf
 * loop probes (Middlebrook double injection): series V, shunt I into the

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 260 {}
+B 4 -80 -20 80 340 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -44,5 +44,17 @@ T {vbn_x} -75 194 0 0 0.2 0.2 {}
 L 4 -100 220 -80 220 {}
 B 5 -102.5 217.5 -97.5 222.5 {name=vbn_xc dir=in}
 T {vbn_xc} -75 214 0 0 0.2 0.2 {}
-T {@symname} -60 265 0 0 0.3 0.3 {}
+L 4 -100 240 -80 240 {}
+B 5 -102.5 237.5 -97.5 242.5 {name=gain1 dir=in}
+T {gain1} -75 234 0 0 0.2 0.2 {}
+L 4 -100 260 -80 260 {}
+B 5 -102.5 257.5 -97.5 262.5 {name=gain2 dir=in}
+T {gain2} -75 254 0 0 0.2 0.2 {}
+L 4 -100 280 -80 280 {}
+B 5 -102.5 277.5 -97.5 282.5 {name=gain3 dir=in}
+T {gain3} -75 274 0 0 0.2 0.2 {}
+L 4 -100 300 -80 300 {}
+B 5 -102.5 297.5 -97.5 302.5 {name=gain4 dir=in}
+T {gain4} -75 294 0 0 0.2 0.2 {}
+T {@symname} -60 345 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

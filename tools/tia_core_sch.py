@@ -1,0 +1,94 @@
+"""Writes xschem/tia_core.sch from the device table below (the schematic is
+generated: edit the table, then run `python3 tools/tia_core_sch.py xschem/tia_core.sch`
+and `make netlist`). layout/tia_core.tcl draws the same unit counts."""
+import sys
+
+from schematic import C, N, NL, P, Table
+
+# C1 units per section: S0 always on, S1-S4 switched by gain1-gain4
+SECTIONS = {0: 2, 1: 8, 2: 18, 3: 36, 4: 106}
+C2_UNITS = 7
+# main switch of each section: W (um) and fingers, R_on C_section <= 1/(2 pi 10 f_c)
+SWITCH = {1: (8, 2), 2: (12, 2), 3: (20, 4), 4: (40, 8)}
+
+t = Table()
+t.group("input stage")
+t.m(N, 'M1', 's1', 'in', 'vss', 'vss', 400, 0.5, 40,
+    "M1 input: 250 uA at gm/ID ~20 (gm1 ~5 mS) so its thermal noise x wC_in stays near 0.45 pA/rtHz; "
+    "gate area 200 um2 for flicker at 100 kHz")
+t.m(N, 'M4', 'd1', 'vbn_cas', 's1', 'vss', 100, 0.15, 10,
+    "M4 cascode: short and wide so its source pole at s1 is far above the loop (gm4/C ~ GHz) and M1 Vds ~0.25 V")
+t.m(P, 'M3', 'd1', 'vbp_gb', 'vdd', 'vdd', 80, 2, 8,
+    "M3 gain-boost source: 4/5 of I1 (200 uA) at gm/ID ~3: long so its noise gm3 and flicker stay low, "
+    "Vsd 0.5 V above its 0.3 V Vdsat")
+t.r('R1', 'd1', 'vdd', 5.3, "R1 10 kOhm: carries 1/5 of I1 (50 uA, 0.5 V); sets A = gm1 R1 ~ 28")
+
+t.group("follower and output")
+t.c('Cc', 'g2', 'd1', 50,
+    "Cc 5 pF: >> gate of M2 so d1 reaches g2 whole; with the pseudo-resistor its high-pass stays below f_L/10. "
+    "Bottom plate (c1) on d1, the lower-impedance side")
+t.m(NL, 'M2', 'out1', 'g2', 'xs', 'vss', 20, 0.5, 4,
+    "M2 follower: I2 ~11 uA at gm/ID ~20 (gm2 ~210 uS) puts the loop pole gm2/(2pi(C1+C2)) near 2 MHz, "
+    "f_c ~ T0 x that ~ 30 MHz; lvt for room under out1")
+t.r('R2', 'out1', 'vdd', 24.3, "R2 24 kOhm: Zt = G R2 eta Ab ~ 99 dBOhm with G = 5; V_R2 = I2 R2 ~ 0.26 V of output room")
+t.m(N, 'M5c', 'xs', 'vbn_xc', 's5', 'vss', 4, 0.5, 1,
+    "M5c cascode of the x sink: keeps r_x high so r_x C1 stays far below f_L (F7); holds M5 drain at ~0.3 V")
+t.m(N, 'M5', 's5', 'vbn_x', 'vss', 'vss', 4, 4, 1,
+    "M5 x sink: 11 uA at low gm/ID (~6, gm5 ~60 uS): its current noise reaches the input divided by G only, "
+    "so keep gm5 small; long for matching and flicker")
+
+t.group("follower series resistor: holds the loop's pole at the low gains")
+t.r('Rsa', 'xm', 'xs', 6,
+    "Rsa: in at 50 kOhm, where C_x is 2.4x smaller; with 1/gm2 it keeps gm2/C_x, so f_c stays near 30 MHz. "
+    "Sunk current enters at xs, so no DC crosses it and x sits where it does at 100 kOhm")
+t.r('Rsb', 'x', 'xm', 18, "Rsb: added at 25 kOhm (C_x 6x smaller); res_high_po like the reference, so gm2 R_s holds over corners")
+t.m(P, 'Mba', 'x', 'gb2', 'xs', 'vdd', 30, 0.15, 6,
+    "Mba, Mbn: transmission gate across R_s from 100 kOhm up, ~160 Ohm at ss_cold (x near 0.9 V) "
+    "beside 1/gm2 ~5 kOhm")
+t.m(N, 'Mbn', 'x', 'gain2', 'xs', 'vss', 10, 0.15, 2, "")
+t.m(P, 'Mbb', 'x', 'gb1', 'xm', 'vdd', 10, 0.15, 2, "Mbb: shorts Rsb at 50 kOhm")
+
+t.group("C1 and C2: one array of 0.5 pF units")
+notes = {0: f"C1 S0: {SECTIONS[0]} units always on; with the off plates' and switches' capacitance they set 25 kOhm",
+         1: f"C1 S1: {SECTIONS[1]} units, on from 50 kOhm",
+         2: f"C1 S2: {SECTIONS[2]} units, on from 100 kOhm (C1 = 14 pF, G = 5 with S0 and S1)",
+         3: f"C1 S3: {SECTIONS[3]} units, on from 200 kOhm",
+         4: f"C1 S4: {SECTIONS[4]} units, on at 500 kOhm (G ~ 25)"}
+for k, units in SECTIONS.items():
+    plate = 'vss' if k == 0 else f'p{k}'
+    for i in range(units):
+        t.c(f'C1_{k}_{i}', 'x', plate, 15.65, notes[k] if i == 0 else "")
+for i in range(C2_UNITS):
+    t.c(f'C2_{i}', 'in', 'xc2', 15.65,
+        "C2: 7 units, 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); "
+        "top plate on in, bottom plate on the low-impedance x side" if i == 0 else "")
+
+for k, (width, fingers) in SWITCH.items():
+    t.group(f"section {k} switch, gain{k}")
+    first = k == 1
+    t.m(N, f'Msw{k}', f'p{k}', f'gon{k}', 'vss', 'vss', width, 0.15, fingers,
+        f"Msw{k}: section plate to vss, R_on ~{round(250/width)*10} Ohm at ss_cold")
+    t.m(N, f'Mss{k}', f'p{k}', f'gain{k}', 'vss', 'vss', 0.42, 16, 1,
+        "Mss soft start: a few uA pulls the held plate down first, so the follower gives the section's "
+        "charge (C x ~1.1 V) within its range" if first else "")
+    t.m(P, f'Mhd{k}', f'p{k}', f'gain{k}', 'x', 'vdd', 0.42, 1, 1,
+        "Mhd hold: an off plate rests at x's DC level, so a strong pulse cannot take it below vss (G1)" if first else "")
+    t.m(P, f'Mip{k}', f'gb{k}', f'gain{k}', 'vdd', 'vdd', 1, 0.15, 1, "Mip, Min inverter" if first else "")
+    t.m(N, f'Min{k}', f'gb{k}', f'gain{k}', 'vss', 'vss', 0.5, 0.15, 1, "")
+    t.m(P, f'Mrs{k}', f'rs{k}', 'vbp_gb', 'vdd', 'vdd', 0.42, 20, 1,
+        "Mrs starves the switch's pull-up (~0.1 uA from M3's line; none while en is low)" if first else "")
+    t.m(P, f'Mrp{k}', f'gon{k}', f'gb{k}', f'rs{k}', 'vdd', 0.42, 1, 1, "Mrp, Mrn ramp stage" if first else "")
+    t.m(N, f'Mrn{k}', f'gon{k}', f'gb{k}', 'vss', 'vss', 0.42, 0.15, 1, "")
+    t.m(N, f'Mcd{k}', 'vss', f'gon{k}', 'vss', 'vss', 20, 20, 1,
+        "Mcd gate capacitor: the switch closes ~30 us after the soft start began" if first else "")
+
+PINS = [('iopin', 'vdd'), ('iopin', 'vss'), ('iopin', 'in'), ('iopin', 'd1'), ('iopin', 'g2'), ('iopin', 'x'),
+        ('iopin', 'xc2'), ('opin', 'out1'), ('ipin', 'vbp_gb'), ('ipin', 'vbn_cas'), ('ipin', 'vbn_x'),
+        ('ipin', 'vbn_xc'), ('ipin', 'gain1'), ('ipin', 'gain2'), ('ipin', 'gain3'), ('ipin', 'gain4')]
+
+if __name__ == '__main__':
+    count = t.write(sys.argv[1],
+                    "tia_core: capacitive-feedback TIA core (M1/M4 + R1/M3 load, Cc, follower M2, C1/C2 feedback, R2, "
+                    "cascoded x sink M5/M5c), C1 in four switched sections for 25-500 kOhm. Generated by "
+                    "tools/tia_core_sch.py", PINS)
+    print(count, 'devices')
