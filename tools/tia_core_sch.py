@@ -42,11 +42,10 @@ t.r('Rsa', 'xm', 'xs', 6,
     "Rsa: in at 50 kOhm, where C_x is 2.4x smaller; with 1/gm2 it keeps gm2/C_x, so f_c stays near 30 MHz. "
     "Sunk current enters at xs, so no DC crosses it and x sits where it does at 100 kOhm")
 t.r('Rsb', 'x', 'xm', 18, "Rsb: added at 25 kOhm (C_x 6x smaller); res_high_po like the reference, so gm2 R_s holds over corners")
-t.m(P, 'Mba', 'x', 'gb2', 'xs', 'vdd', 30, 0.15, 6,
-    "Mba, Mbn: transmission gate across R_s from 100 kOhm up, ~160 Ohm at ss_cold (x near 0.9 V) "
-    "beside 1/gm2 ~5 kOhm")
-t.m(N, 'Mbn', 'x', 'gain2', 'xs', 'vss', 10, 0.15, 2, "")
-t.m(P, 'Mbb', 'x', 'gb1', 'xm', 'vdd', 10, 0.15, 2, "Mbb: shorts Rsb at 50 kOhm")
+t.m(P, 'Mba', 'x', 'gb2', 'xs', 'x', 120, 0.15, 24,
+    "Mba: shorts R_s from 100 kOhm up. Its well is on x, not vdd: with x near 0.9 V at ss_cold the body "
+    "effect would leave it a few kOhm; ~0.15 kOhm beside 1/gm2 ~5 kOhm")
+t.m(P, 'Mbb', 'x', 'gb1', 'xm', 'x', 20, 0.15, 4, "Mbb: shorts Rsb at 50 kOhm, its well on x as Mba's")
 
 t.group("C1 and C2: one array of 0.5 pF units")
 notes = {0: f"C1 S0: {SECTIONS[0]} units always on; with the off plates' and switches' capacitance they set 25 kOhm",

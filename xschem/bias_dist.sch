@@ -177,11 +177,11 @@ C {devices/lab_pin.sym} 3580 60 0 0 {name=l96 lab=dbuf}
 C {devices/lab_pin.sym} 3620 90 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 3620 60 0 1 {name=l98 lab=vss}
 T {MUB W=1.6 L=4: bottom (8/1): W/L / 20 as 1.6/4, wide to avoid the narrow-W shift} 3710 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3600 190 0 0 {name=RUB L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3600 190 0 0 {name=RUB L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3600 160 0 1 {name=l99 lab=dbuf}
 C {devices/lab_pin.sym} 3600 220 0 1 {name=l100 lab=vbn_buf}
 C {devices/lab_pin.sym} 3580 190 0 0 {name=l101 lab=vss}
-T {RUB 0p35 L=60: 50 kOhm: tau 0.13 us with CUB} 3710 180 0 0 0.2 0.2 {}
+T {RUB 0p35 L=600: 0.5 MOhm, 180 kHz with CUB: the buffer sink adds its line noise to out directly, which counts 4x at 25 kOhm} 3710 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 320 0 0 {name=CUB W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 290 0 1 {name=l102 lab=vbn_buf}
 C {devices/lab_pin.sym} 3600 350 0 1 {name=l103 lab=vss}
