@@ -4,12 +4,7 @@
 * sets it (alterparam setting, then reset).
 * Benches set the photocurrent with `alter Iph` and open a loop by altering the
 * AC magnitude of its probe sources in tia (zero = loops closed).
-.include spice/tia.spice
-.include benches/photodiode.spice
-Xdut vdd 0 en in out gain1 gain2 gain3 gain4 tia
-Xpd vdd in pdj photodiode
-Cadc out 0 2p
-Ren en_s en 1k
+.include benches/receiver.inc
 * gain pins, thermometer code
 .param setting=100
 Vgain1 gain1_s 0 {setting >= 50 ? vdd : 0}

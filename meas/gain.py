@@ -13,10 +13,19 @@ margin over every crossing at both points) and fc_<s>k_mhz (highest crossing, 0 
 
 pulse: pulse_<s>k.txt (time, vout) with a test pulse at 5 us (and at 25 kOhm a second,
 shorter one at 25 us), and ac1m_<s>k.txt, the same setting's Zt at 1 MHz; prints pulse_<s>k_dbohm and pulse_err_<s>k_db (pulse minus ac), and
-pulse_short_25k_dbohm, pulse_err_short_25k_db."""
+pulse_short_25k_dbohm, pulse_err_short_25k_db.
+switch: gain.txt (time, vout, out1, vsup): pulses of 1 us every 20 us while the setting
+steps 100 -> 500 -> 25 -> 100 kOhm, and ac1m_<s>k.txt for those settings. For each edge
+it prints settle_to<s>k_us, the time from the edge to the end of the first pulse from
+which every pulse up to the next edge reads within 1 dB of Zt at 1 MHz, and
+draw_to<s>k, out1's largest move (1 us average) between pulses in the 60 us after the edge over its
+room vdd - out1 before it (the sections' charge drawn through M2, against I2). A
+stretch whose last pulse is still off by more than 1 dB is an error."""
 import os
 
-from meas.lib import (MeasError, about, corner, db_at, need_crossings, pulse_step, read, read_complex,
+import numpy as np
+
+from meas.lib import (MeasError, about, corner, db_at, need_crossings, pulse_step, pulse_step_sloped, read, read_complex,
                       read_loop, rms_density, run, run_dir, zt_dbohm)
 
 SETTINGS = (25, 50, 200, 500)
@@ -94,7 +103,87 @@ def pulse(argv):
     return out
 
 
-BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse}
+# the switching bench's sequence: (edge time, new setting), pulse train, amplitudes
+EDGES = ((60e-6, 500), (220e-6, 25), (380e-6, 100))
+TRAIN = (10e-6, 20e-6, 27, 1e-6)
+AMPS = {100: 0.2e-6, 500: 0.1e-6, 25: 0.2e-6}
+SETTLED_DB = 1.0
+DRAW_WINDOW = 60e-6
+DRAW_AVERAGE = 1e-6
+DRAW_STEP = 10e-9
+PULSE_SHADOW = 8e-6
+
+
+def setting_at(t):
+    setting = 100
+    for edge, new in EDGES:
+        if t >= edge:
+            setting = new
+    return setting
+
+
+def ac_reference(setting):
+    path = os.path.join(run_dir(), f"ac1m_{setting}k.txt")
+    f, (zt,) = read_complex(path, "frequency", ["zt"])
+    with about(path):
+        return db_at(f, zt, F_MID)
+
+
+def settle_time(edge, end, starts, errors, width):
+    """Edge to the end of the first pulse after which every pulse before end is within
+    SETTLED_DB; the stretch's last pulse must be."""
+    inside = [(t0, e) for t0, e in zip(starts, errors) if edge < t0 < end]
+    if not inside:
+        raise MeasError(f"no pulse between {edge:g} s and {end:g} s")
+    if abs(inside[-1][1]) > SETTLED_DB:
+        raise MeasError(f"the last pulse before {end:g} s reads {inside[-1][1]:+.2f} dB off its setting")
+    first = len(inside) - 1
+    while first > 0 and abs(inside[first - 1][1]) <= SETTLED_DB:
+        first -= 1
+    return inside[first][0] + width - edge
+
+
+def draw(t, out1, vsup, edge, starts):
+    """out1's largest move between pulses within DRAW_WINDOW after the edge, averaged over
+    DRAW_AVERAGE (the edge's own gate feedthrough lasts nanoseconds and draws no
+    charge), over the room vdd - out1 just before the edge."""
+    grid = np.arange(edge - 5e-6, edge + DRAW_WINDOW, DRAW_STEP)
+    if grid[0] < t[0] or grid[-1] > t[-1]:
+        raise MeasError(f"the run does not cover 5 us before to {DRAW_WINDOW:g} s after the edge at {edge:g} s")
+    span = int(round(DRAW_AVERAGE / DRAW_STEP))
+    smooth = np.convolve(np.interp(grid, t, out1), np.ones(span) / span, mode="same")
+    before = grid < edge - DRAW_AVERAGE
+    base = smooth[before][span:].mean()
+    room = float(np.interp(edge, t, vsup)) - base
+    gap = (grid > edge) & (grid < edge + DRAW_WINDOW - DRAW_AVERAGE)
+    for t0 in starts:
+        gap &= ~((grid >= t0 - DRAW_AVERAGE) & (grid < t0 + PULSE_SHADOW))
+    if not gap.any():
+        raise MeasError(f"no samples between pulses after the edge at {edge:g} s")
+    return float(np.max(np.abs(smooth[gap] - base))) / room
+
+
+def switch(argv):
+    path = os.path.join(run_dir(), "gain.txt")
+    cols = read(path, ["time", "vout", "out1", "vsup"])
+    refs = {s: ac_reference(s) for s in AMPS}
+    first, period, count, width = TRAIN
+    starts = [first + k * period for k in range(count)]
+    out = []
+    with about(path):
+        t, vout = cols["time"], cols["vout"]
+        errors = []
+        for t0 in starts:
+            s = setting_at(t0)
+            errors.append(zt_dbohm(pulse_step_sloped(t, vout, t0, width), AMPS[s]) - refs[s])
+        ends = [e for e, _ in EDGES[1:]] + [t[-1]]
+        for (edge, s), end in zip(EDGES, ends):
+            out += [(f"settle_to{s}k_us", settle_time(edge, end, starts, errors, width) * 1e6),
+                    (f"draw_to{s}k", draw(t, cols["out1"], cols["vsup"], edge, starts))]
+    return out
+
+
+BENCHES = {"ac": ac, "noise": noise, "loop": loop, "pulse": pulse, "switch": switch}
 
 
 def compute(argv):

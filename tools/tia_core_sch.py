@@ -10,6 +10,9 @@ SECTIONS = {0: 2, 1: 8, 2: 18, 3: 36, 4: 106}
 C2_UNITS = 7
 # main switch of each section: W (um) and fingers, R_on C_section <= 1/(2 pi 10 f_c)
 SWITCH = {1: (8, 2), 2: (12, 2), 3: (20, 4), 4: (40, 8)}
+# soft start of each section, a copy of M5 (W/L 1 at I2): W, L for ~0.4 I2 in all, each
+# section emptied in ~20 us
+SOFT = {1: (0.42, 16), 2: (0.42, 10), 3: (0.42, 5), 4: (1, 4)}
 
 t = Table()
 t.group("input stage")
@@ -62,24 +65,37 @@ for i in range(C2_UNITS):
         "C2: 7 units, 3.5 pF so the stacked train charge moves x <= 0.45 V at cap low (F3); "
         "top plate on in, bottom plate on the low-impedance x side" if i == 0 else "")
 
+t.group("switch ramp bias")
+t.m(N, 'Mrb', 'rd', 'vbn_x', 'vss', 'vss', 0.42, 4, 1, "Mrb: ~1 uA from M5's line (none while en is low) into the diode Mrd")
+t.m(P, 'Mrd', 'rd', 'rd', 'vdd', 'vdd', 2, 1, 1, "Mrd PMOS diode in weak inversion: its copies Mrs carry ~25 nA")
+
 for k, (width, fingers) in SWITCH.items():
     t.group(f"section {k} switch, gain{k}")
     first = k == 1
     t.m(N, f'Msw{k}', f'p{k}', f'gon{k}', 'vss', 'vss', width, 0.15, fingers,
         f"Msw{k}: section plate to vss, R_on ~{round(250/width)*10} Ohm at ss_cold")
-    t.m(N, f'Mss{k}', f'p{k}', f'gain{k}', 'vss', 'vss', 0.42, 16, 1,
-        "Mss soft start: a few uA pulls the held plate down first, so the follower gives the section's "
-        "charge (C x ~1.1 V) within its range" if first else "")
-    t.m(P, f'Mhd{k}', f'p{k}', f'gain{k}', 'x', 'vdd', 0.42, 1, 1,
-        "Mhd hold: an off plate rests at x's DC level, so a strong pulse cannot take it below vss (G1)" if first else "")
+    soft_w, soft_l = SOFT[k]
+    t.m(N, f'Mss{k}', f'p{k}', f'sg{k}', 'vss', 'vss', soft_w, soft_l, 1,
+        "Mss soft start, a copy of M5 sized to the section (0.02-0.25 I2): it pulls the held plate down "
+        "first, so the follower gives the section's charge (C x ~1.1 V) within its range, ~0.4 I2 "
+        "with all four sections at once" if first else "")
+    t.m(N, f'Mpa{k}', 'vbn_x', f'gain{k}', f'sg{k}', 'vss', 0.42, 0.15, 1,
+        "Mpa, Mpd: soft start's gate to M5's line, or to vss" if first else "")
+    t.m(N, f'Mpd{k}', f'sg{k}', f'gb{k}', 'vss', 'vss', 0.42, 0.15, 1, "")
+    t.m(P, f'Mhd{k}', f'p{k}', f'gain{k}', 'x', 'x', 1, 1, 1,
+        "Mhd hold: an off plate rests at x's DC level, so a strong pulse cannot take it below vss (G1). "
+        "Its well on x: with the body effect it could not bring a released plate back up within the "
+        "20 us between pulses. Its current returns through the MIM, so x feels none of it" if first else "")
     t.m(P, f'Mip{k}', f'gb{k}', f'gain{k}', 'vdd', 'vdd', 1, 0.15, 1, "Mip, Min inverter" if first else "")
     t.m(N, f'Min{k}', f'gb{k}', f'gain{k}', 'vss', 'vss', 0.5, 0.15, 1, "")
-    t.m(P, f'Mrs{k}', f'rs{k}', 'vbp_gb', 'vdd', 'vdd', 0.42, 20, 1,
-        "Mrs starves the switch's pull-up (~0.1 uA from M3's line; none while en is low)" if first else "")
+    t.m(P, f'Mrs{k}', f'rs{k}', 'rd', 'vdd', 'vdd', 0.42, 20, 1,
+        "Mrs starves the switch's pull-up to ~25 nA: the gate reaches the switch's threshold ~30 us "
+        "after the edge, when the soft start has emptied the plate" if first else "")
     t.m(P, f'Mrp{k}', f'gon{k}', f'gb{k}', f'rs{k}', 'vdd', 0.42, 1, 1, "Mrp, Mrn ramp stage" if first else "")
     t.m(N, f'Mrn{k}', f'gon{k}', f'gb{k}', 'vss', 'vss', 0.42, 0.15, 1, "")
-    t.m(N, f'Mcd{k}', 'vss', f'gon{k}', 'vss', 'vss', 20, 20, 1,
-        "Mcd gate capacitor: the switch closes ~30 us after the soft start began" if first else "")
+    t.m(P, f'Mcd{k}', 'vdd', f'gon{k}', 'vdd', 'vdd', 14, 14, 1,
+        "Mcd gate capacitor ~1.6 pF, a PMOS to vdd: inverted while gon is under ~1.2 V, so the ramp is "
+        "linear through the switch's threshold" if first else "")
 
 PINS = [('iopin', 'vdd'), ('iopin', 'vss'), ('iopin', 'in'), ('iopin', 'd1'), ('iopin', 'g2'), ('iopin', 'x'),
         ('iopin', 'xc2'), ('opin', 'out1'), ('ipin', 'vbp_gb'), ('ipin', 'vbn_cas'), ('ipin', 'vbn_x'),
