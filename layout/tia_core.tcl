@@ -4,9 +4,11 @@
 #
 # Floorplan: the C1/C2 array of equal MIM units in its dummy ring on the
 # left, with the plate buses and the x bus below it; Cc at top right, below
-# it M3 + R1, M1 + M4, then M5 M5c M2 + R2.
-# Layers: m1/m2 device wiring, m3 cap bottom plates, their tabs, plate and
-# vss buses and trunks, m4 channel lines and g2, m5 cap top plates (x, in).
+# it M3 + R1, M1 + M4, then M5 M5c M2 + R2, the follower resistor with its
+# bypass, and the four gain slices down to the plate buses.
+# Layers: m1/m2 device wiring, m3 cap bottom plates and their tabs, plate and
+# vss buses, trunks; m4 channel lines, risers, gate lines and g2; m5 cap top
+# plates (x, in).
 
 file mkdir build/layout
 cellname create tia_core
@@ -318,36 +320,45 @@ for {set i 0} {$i < $columns} {incr i} {
 # ---- devices beside the array: trunks and rows relative to the in track and the vss bus ----
 set in_track_x [expr {[unit_x $columns] + $plate_x + 2.75}]
 set vss_trunk_x [expr {$in_track_x + 2.75}]
-set x_track_x [expr {$in_track_x + 39.5}]
+set x_track_x [expr {$in_track_x + 5.5}]
+set xs_track_x [expr {$in_track_x + 39.5}]
 set d1_trunk_x [expr {$in_track_x + 48.5}]
 set vdd_trunk_x [expr {$in_track_x + 54.5}]
+set vbp_gb_x [expr {$in_track_x + 31.5}]
 set cc_x [expr {$in_track_x + 32.5}] ; set cc_y [expr {$vss_bus_y - 30.25}]
 set row_a_y [expr {$vss_bus_y - 63.75}]
 set row_b_y [expr {$vss_bus_y - 79.75}]
 set row_c_y [expr {$vss_bus_y - 98.75}]
 set r1_x [expr {$in_track_x + 51.5}] ; set r2_x [expr {$in_track_x + 57.5}]
+# follower resistor group under row C, gain slices from the plate buses up
+set group_y [expr {$row_c_y - 15.0}]
+set slice_pitch 24.0
+set slice_bottom [expr {$bus_y([lindex [dict keys $bus_widths] 0]) + 3.0}]
+# plate risers (m4) from the buses up to their slices, left of the vss trunk
+foreach k {1 2 3 4} { set riser_x($k) [expr {$in_track_x - 2.0 + 0.9*($k-1)}] }
 
 # buses: vss (m3, the ring's top row), x and in (m5), plate buses (m3)
 rect m3 [expr {[unit_x -1]-$plate_x}] [expr {[unit_y $rows]+$plate_y-0.1}] [expr {$vss_trunk_x+0.75}] $vss_bus_top
 rect m5 $x_left [expr {$x_bus_y-1}] [expr {$x_track_x+0.8}] [expr {$x_bus_y+1}]
-rect m5 [expr {$x_track_x-0.8}] [expr {$x_bus_y-1}] [expr {$x_track_x+0.8}] [expr {$row_c_y+1.9}]
+rect m5 [expr {$x_track_x-0.8}] [expr {$x_bus_y-1}] [expr {$x_track_x+0.8}] [expr {$group_y-0.45}]
 rect m5 [expr {$in_x-0.8}] [expr {$in_bus_y-0.8}] [expr {$in_track_x+0.8}] [expr {$in_bus_y+0.8}]
 rect m5 [expr {$in_track_x-0.8}] [expr {$row_b_y+4.6}] [expr {$in_track_x+0.8}] [expr {$in_bus_y+0.8}]
 stack $in_track_x [expr {$row_b_y+5.36}] 2 5
-stack $x_track_x [expr {$row_c_y+1.2}] 2 5
-set switch_x [expr {$in_track_x + 10}]
-dict for {net width} $bus_widths {
-    rect m3 [expr {[dict get $bus_left $net]-0.3}] [expr {$bus_y($net)-$width/2}] $switch_x [expr {$bus_y($net)+$width/2}]
+foreach k {1 2 3 4} {
+    set net p$k
+    set width [dict get $bus_widths $net]
+    rect m3 [expr {[dict get $bus_left $net]-0.3}] [expr {$bus_y($net)-$width/2}] [expr {$riser_x($k)+0.25}] [expr {$bus_y($net)+$width/2}]
+    via 3 $riser_x($k) $bus_y($net)
 }
 
 # ---- Cc: top plate g2, bottom plate d1 ----
 place [gen cap_mim_m3_1 w 50 l 50] $cc_x $cc_y
 
 # ---- trunks ----
-rect m3 [expr {$vss_trunk_x-0.75}] [expr {$row_c_y-3.1}] [expr {$vss_trunk_x+0.75}] $vss_bus_top
+rect m3 [expr {$vss_trunk_x-0.75}] $slice_bottom [expr {$vss_trunk_x+0.75}] $vss_bus_top
 # d1 up into Cc's bottom plate
 rect m3 [expr {$d1_trunk_x-0.5}] [expr {$row_b_y-3.2}] [expr {$d1_trunk_x+0.5}] [expr {$cc_y-24.7}]
-rect m3 [expr {$vdd_trunk_x-0.5}] [expr {$row_c_y+12.8}] [expr {$vdd_trunk_x+0.5}] [expr {$row_a_y+4.5}]
+rect m3 [expr {$vdd_trunk_x-0.5}] $slice_bottom [expr {$vdd_trunk_x+0.5}] [expr {$row_a_y+4.5}]
 
 # ---- row A: M3 (pfet, 8 fingers, sources down to its n-tap ring) + R1 ----
 set m3_x [expr {$in_track_x + 26.5}] ; set y $row_a_y ; set m3_pitch 2.29 ; set m3_fingers 8
@@ -419,12 +430,12 @@ place [gen nfet_01v8_lvt w 5 l 0.5 nf 4 guard 1 viagb 100] $m2_x $m2_y
 set x [strip $m5_x 1 4.29 0]
 rect m1 [expr {$x-0.115}] [expr {$y-2.59}] [expr {$x+0.115}] [expr {$y-2}]
 via 1 [strip $m5_x 1 4.29 1] [expr {$y-1}] 1.4
-# M5c: source s5, drain x
+# M5c: source s5, drain xs
 via 1 [strip $m5c_x 1 0.79 0] [expr {$y-1}] 1.4
 via 1 [strip $m5c_x 1 0.79 1] [expr {$y+1.2}] 0.8
 rect m2 [expr {[strip $m5_x 1 4.29 1]-0.2}] [expr {$y-1.7}] [expr {[strip $m5c_x 1 0.79 0]+0.2}] [expr {$y-0.3}]
 pin s5 m2 [expr {($m5_x+$m5c_x)/2}] [expr {$y-1}]
-# M2: sources x (upper band), drains out1 (lower band)
+# M2: sources xs (upper band), drains out1 (lower band)
 foreach k {0 2 4} { via 1 [strip $m2_x 4 0.79 $k] [expr {$y+1.2}] 0.8 }
 foreach k {1 3} { via 1 [strip $m2_x 4 0.79 $k] [expr {$m2_y-1.3}] 1.4 }
 rect m2 [expr {[strip $m5c_x 1 0.79 1]-0.2}] [expr {$y+0.8}] [expr {[strip $m2_x 4 0.79 4]+0.2}] [expr {$y+1.6}]
@@ -454,6 +465,301 @@ rect m1 [expr {$vdd_trunk_x-0.3}] [expr {$y+13.0}] [expr {$r2_x+0.125}] [expr {$
 stack $vdd_trunk_x [expr {$y+13.3}] 1 3
 stack $r2_x [expr {$y-13.2}] 1 2
 rect m2 [expr {$r2_x-0.3}] [expr {$y-13.5}] [expr {$r2_x+0.3}] [expr {$m2_y-0.6}]
+
+# ---- gain devices: sizes (W, L, fingers; W of all fingers) ----
+set switch_sizes {1 {8 2} 2 {12 2} 3 {20 4} 4 {40 8}}
+set soft_start {0.42 16} ; set hold {0.42 1}
+set inverter_p {1 0.15} ; set inverter_n {0.5 0.15}
+set ramp_source {0.42 20} ; set ramp_p {0.42 1} ; set ramp_n {0.42 0.15}
+set gate_cap {20 20}
+set rsa_length 6 ; set rsb_length 18
+set bypass_a {30 0.15 6} ; set bypass_n {10 0.15 2} ; set bypass_b {10 0.15 2}
+
+# kit MOS centred at (x, y) with w per finger; without bottom gate contacts
+# the generator centres the ring, not the device
+proc mos {type x y w l nf args} {
+    set offset [expr {[dict exists $args botc] && [dict get $args botc] == 0 ? 0.155 : 0}]
+    place [gen ${type}fet_01v8 w $w l $l nf $nf guard 1 {*}$args] $x [expr {$y+$offset}]
+}
+proc finger_pitch {l nf} { expr {$l == 0.15 && $nf > 1 ? 0.48 : $l + 0.29} }
+# gate bar and guard bar centres below or above the device centre
+proc gate_offset {type w} { expr {$w/2.0 + ($type eq "n" ? 0.275 : 0.32)} }
+proc guard_offset {type w} { expr {$w/2.0 + ($type eq "n" ? 0.785 : 0.83)} }
+proc hwire {layer x1 x2 y {width 0.32}} {
+    rect $layer [expr {min($x1,$x2)}] [expr {$y-$width/2}] [expr {max($x1,$x2)}] [expr {$y+$width/2}]
+}
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x-$width/2}] [expr {min($y1,$y2)}] [expr {$x+$width/2}] [expr {max($y1,$y2)}]
+}
+# via1 on a narrow S/D strip, its m2 leaving sideways to x2 (close strips
+# leave no room for the kit's via1 pads)
+proc strip_via {x y x2} {
+    box values [expr {$x-0.13}]um [expr {$y-0.13}]um [expr {$x+0.13}]um [expr {$y+0.13}]um
+    paint via1
+    rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    hwire m2 [expr {min($x-0.13, $x2)}] [expr {max($x+0.13, $x2)}] $y
+}
+# gate bars of an L 0.15 multi-finger device: contacts alternate top and
+# bottom, so both bars are joined at the right
+proc join_gates {x y w nf} {
+    set left [strip $x $nf 0.48 0] ; set right [strip $x $nf 0.48 $nf]
+    rect m1 [expr {$left+0.095}] [expr {$y+$w/2+0.16}] [expr {$right+1.2}] [expr {$y+$w/2+0.56}]
+    rect m1 [expr {$left+0.095}] [expr {$y-$w/2-0.39}] [expr {$right+0.6}] [expr {$y-$w/2-0.16}]
+    rect m1 [expr {$right+0.35}] [expr {$y-$w/2-0.39}] [expr {$right+0.6}] [expr {$y+$w/2+0.56}]
+}
+# S/D strips of an L 0.15 multi-finger device: even ones to a band in the
+# lower half, odd ones to a band in the upper half
+proc split_strips {x y w nf} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [strip $x $nf 0.48 $k]
+        via 1 $sx [expr {$k % 2 ? $y+$w/4 : $y-$w/4}] [expr {$w/2-0.8}]
+    }
+}
+
+# ---- follower series resistor and its bypass, under row C ----
+# x: Rsb, the bypasses' even strips; xs: Rsa, the bypasses' odd strips, M2
+# and M5c; xm: Rsa, Rsb, Mbb's odd strip. Gates come up from the slices.
+set y $group_y
+lassign $bypass_b width length fingers
+set finger [expr {double($width)/$fingers}]
+set mbb_x [expr {$in_track_x + 11.92}]
+set mbn_x [expr {$in_track_x + 15.62}]
+set rsa_x [expr {$in_track_x + 20.0}]
+set mba_x [expr {$in_track_x + 32.04}]
+set rsb_x [expr {$in_track_x + 8.5}]
+mos p $mbb_x $y $finger $length $fingers viagb 100
+lassign $bypass_n width length fingers
+mos n $mbn_x $y [expr {double($width)/$fingers}] $length $fingers viagb 100
+lassign $bypass_a width length fingers
+mos p $mba_x $y [expr {double($width)/$fingers}] $length $fingers viagb 100
+foreach {x spec} [list $mbb_x $bypass_b $mbn_x $bypass_n $mba_x $bypass_a] {
+    lassign $spec width length fingers
+    set finger [expr {double($width)/$fingers}]
+    split_strips $x $y $finger $fingers
+    join_gates $x $y $finger $fingers
+    set gate_x($x) [expr {[strip $x $fingers 0.48 $fingers]+0.9}]
+    stack $gate_x($x) [expr {$y+$finger/2+0.36}] 1 4
+}
+# x band across all three, xs band across Mbn and Mba, xm over Mbb
+set half [expr {$finger/2}]
+rect m2 [expr {$x_track_x-0.3}] [expr {$y-$half+0.3}] [expr {[strip $mba_x 6 0.48 6]+0.2}] [expr {$y-0.3}]
+stack $x_track_x [expr {$y-$half/2}] 2 5
+rect m2 [expr {[strip $mbn_x 2 0.48 1]-0.2}] [expr {$y+0.3}] [expr {$xs_track_x+0.3}] [expr {$y+$half-0.3}]
+rect m2 [expr {[strip $mbb_x 2 0.48 1]-0.2}] [expr {$y+0.3}] [expr {[strip $mbb_x 2 0.48 1]+0.2}] [expr {$y+$half-0.3}]
+# xs from row C's M2/M5c band
+via 2 $xs_track_x [expr {$y+$half/2}]
+via 2 $xs_track_x [expr {$row_c_y+1.2}]
+vwire m3 $xs_track_x [expr {$y+$half/2}] [expr {$row_c_y+1.2}]
+# resistors: Rsb x (bottom) to xm (top); Rsa xs (bottom) to xm (top), tops level
+place [gen res_high_po_0p35 w 0.35 l $rsb_length guard 0] $rsb_x $y
+set rsb_end [expr {$rsb_length/2.0 + 1.0}]
+set rsa_y [expr {$y + $rsb_end - $rsa_length/2.0 - 1.0}]
+place [gen res_high_po_0p35 w 0.35 l $rsa_length guard 0] $rsa_x $rsa_y
+stack $rsb_x [expr {$y-$rsb_end}] 1 2
+hwire m2 $rsb_x $x_track_x [expr {$y-$rsb_end}]
+stack $x_track_x [expr {$y-$rsb_end}] 2 5
+stack $rsb_x [expr {$y+$rsb_end}] 1 2
+stack $rsa_x [expr {$y+$rsb_end}] 1 2
+hwire m2 $rsb_x $rsa_x [expr {$y+$rsb_end}]
+set xm_x [strip $mbb_x 2 0.48 1]
+vwire m2 $xm_x [expr {$y+$half-0.4}] [expr {$y+$rsb_end}] 0.4
+via 1 $rsa_x [expr {$y+$half/2}]
+# rings: pfets' to vdd below, Mbn's to vss through m3
+set rail_y [expr {$y-$half-1.8}]
+foreach x [list $mbb_x $mba_x] {
+    via 1 $x [expr {$y-[guard_offset p $finger]}]
+    vwire m2 $x [expr {$y-[guard_offset p $finger]}] $rail_y 0.26
+}
+hwire m2 $mbb_x $vdd_trunk_x $rail_y 0.4
+via 2 $vdd_trunk_x $rail_y
+via 1 $mbn_x [expr {$y-[guard_offset n $finger]}]
+vwire m2 $mbn_x [expr {$y-[guard_offset n $finger]}] [expr {$y-[guard_offset n $finger]-0.5}] 0.26
+via 2 $mbn_x [expr {$y-[guard_offset n $finger]-0.45}]
+vwire m3 $mbn_x [expr {$y-[guard_offset n $finger]-0.45}] [expr {$rail_y-0.8}]
+hwire m3 $vss_trunk_x [expr {$mbn_x+0.15}] [expr {$rail_y-0.8}] 0.4
+# gates to their slices
+set gb1_x $gate_x($mbb_x) ; set gain2_x $gate_x($mbn_x) ; set gb2_x $gate_x($mba_x)
+
+# ---- gain slices, section 4 lowest: switch, soft start, hold, inverter,
+# ramp and gate capacitor; bands gon, gb, gain between the nfet row and the
+# pfet row, vdd band above it, vss band along the bottom ----
+set slice_left [expr {$in_track_x + 4.2}]
+set switch_span 0.0
+dict for {k size} $switch_sizes {
+    lassign $size width fingers
+    set switch_span [expr {max($switch_span, 2*($fingers*0.24 + 0.655))}]
+}
+set jumper_x [expr {$slice_left + $switch_span + 0.8}]
+lassign $soft_start ss_w ss_l
+set ss_x [expr {$jumper_x + 0.8 + $ss_l/2.0 + 0.8}]
+set in_x [expr {$ss_x + $ss_l/2.0 + 0.8 + 1.6 + 0.875}]
+set rn_x [expr {$in_x + 3.35}]
+set hd_x [expr {$in_track_x + 8.0}]
+set ip_x [expr {$jumper_x + 1.7}]
+set rp_x [expr {$in_track_x + 16.0}]
+lassign $ramp_source rs_w rs_l
+set rs_x [expr {$rp_x + 0.645 + 0.6 + $rs_l/2.0 + 0.145}]
+lassign $gate_cap cd_w cd_l
+set cd_x [expr {max($rn_x + 1.5, $rs_x + $rs_l/2.0 + 0.98) + 1.0 + $cd_l/2.0 + 0.8}]
+lassign $hold hd_w hd_l ; lassign $inverter_p ip_w ip_l ; lassign $inverter_n in_w in_l
+lassign $ramp_p rp_w rp_l ; lassign $ramp_n rn_w rn_l
+set hd_s [expr {$hd_l/2.0 + 0.145}] ; set rp_s [expr {$rp_l/2.0 + 0.145}]
+set ss_s [expr {$ss_l/2.0 + 0.145}] ; set rs_s [expr {$rs_l/2.0 + 0.145}] ; set cd_s [expr {$cd_l/2.0 + 0.145}]
+
+foreach k {4 3 2 1} {
+    set base [expr {$slice_bottom + (4-$k)*$slice_pitch}]
+    lassign [dict get $switch_sizes $k] width fingers
+    set h [expr {double($width)/$fingers}]
+
+    # Msw: sources to the vss trunk (lower band), drains to p (upper band)
+    set sw_x [expr {$slice_left + $switch_span - ($fingers*0.24 + 0.655)}]
+    set sw_y [expr {$base + 1.87 + $h/2}]
+    mos n $sw_x $sw_y $h 0.15 $fingers viagb 100
+    split_strips $sw_x $sw_y $h $fingers
+    join_gates $sw_x $sw_y $h $fingers
+    set sw_right [strip $sw_x $fingers 0.48 $fingers]
+    rect m2 [expr {$vss_trunk_x-0.3}] [expr {$sw_y-$h/2+0.3}] [expr {$sw_right+0.2}] [expr {$sw_y-0.3}]
+    via 2 $vss_trunk_x [expr {$sw_y-$h/4}]
+    rect m2 [expr {[strip $sw_x $fingers 0.48 1]-0.2}] [expr {$sw_y+0.3}] [expr {$sw_right+0.2}] [expr {$sw_y+$h/2-0.3}]
+    set row_y [expr {$sw_y + $h/4}]
+    hwire m2 $riser_x($k) [expr {$ss_x-$ss_s}] $row_y
+    stack $riser_x($k) $row_y 2 4
+    vwire m4 $riser_x($k) $bus_y(p$k) $row_y 0.5
+
+    # nfet row: Mss (p, vss), Min (vss, gb), Mrn (vss, gon; gate gb)
+    mos n $ss_x $row_y $ss_w $ss_l 1 viagb 100
+    mos n $in_x $row_y $in_w $in_l 1 viagb 100
+    mos n $rn_x $row_y $rn_w $rn_l 1 viagb 100
+    strip_via [expr {$ss_x-$ss_s}] $row_y [expr {$ss_x-$ss_s}]
+    strip_via [expr {$ss_x+$ss_s}] $row_y [expr {$in_x-0.22}]
+    strip_via [expr {$in_x-0.22}] $row_y [expr {$in_x-0.22}]
+    vwire m2 [expr {$ss_x+$ss_s+0.9}] $row_y [expr {$base+0.45}] 0.26
+    set gb_x [expr {$in_x+1.1}] ; set up_y [expr {$row_y+1.1}]
+    strip_via [expr {$in_x+0.22}] $row_y $gb_x
+    vwire m2 $gb_x $row_y $up_y 0.26
+    hwire m2 $gb_x $rn_x $up_y
+    strip_via [expr {$rn_x-0.22}] $row_y [expr {$rn_x-1.05}]
+    vwire m2 [expr {$rn_x-1.05}] $row_y [expr {$base+0.45}] 0.26
+    strip_via [expr {$rn_x+0.22}] $row_y [expr {$rn_x+1.2}]
+    foreach {x w} [list $gain2_x $ss_w $in_x $in_w $rn_x $rn_w] {
+        via 1 $x [expr {$row_y+[gate_offset n $w]}]
+        vwire m2 $x [expr {$row_y+[gate_offset n $w]}] $up_y 0.26
+        via 2 $x $up_y
+    }
+    # the unused gate contacts of the short devices: m1 up to minimum area
+    foreach x [list $in_x $rn_x] w [list $in_w $rn_w] {
+        rect m1 [expr {$x-0.18}] [expr {$row_y-[gate_offset n $w]-0.13}] [expr {$x+0.18}] [expr {$row_y-[gate_offset n $w]+0.13}]
+    }
+    # nfet rings and Mcd's plates to the vss band
+    rect m2 [expr {$vss_trunk_x-0.3}] [expr {$base+0.2}] [expr {$cd_x+0.3}] [expr {$base+0.7}]
+    via 2 $vss_trunk_x [expr {$base+0.45}]
+    foreach {x y} [list $sw_x [expr {$sw_y-[guard_offset n $h]}] \
+                        [expr {$ss_x-6}] [expr {$row_y-[guard_offset n $ss_w]}] \
+                        $in_x [expr {$row_y-[guard_offset n $in_w]}] \
+                        $rn_x [expr {$row_y-[guard_offset n $rn_w]}]] {
+        via 1 $x $y
+        vwire m2 $x $y [expr {$base+0.45}] 0.26
+    }
+
+    # bands
+    set gon_y [expr {max($sw_y+$h/2+0.9, $row_y+1.9)}]
+    set gb_y [expr {$gon_y+1.0}] ; set gain_y [expr {$gon_y+2.0}]
+    hwire m2 [expr {$sw_x-0.3}] [expr {$cd_x+0.3}] $gon_y 0.4
+    hwire m2 [expr {$gb1_x-0.3}] [expr {$rn_x+0.3}] $gb_y 0.4
+    hwire m2 [expr {$hd_x-0.3}] [expr {$in_x+0.3}] $gain_y 0.4
+    pin gain$k m2 [expr {$hd_x+1.0}] $gain_y
+    # switch gate and Mrn's gon strip up to gon
+    via 1 $sw_x [expr {$sw_y+$h/2+0.36}]
+    vwire m2 $sw_x [expr {$sw_y+$h/2+0.36}] $gon_y 0.26
+    vwire m2 [expr {$rn_x+1.2}] $row_y $gon_y 0.26
+    # m3 up from the nfet row: gain (Mss, Min), gb (Mrn's gate and strips)
+    foreach {x band} [list $gain2_x $gain_y $in_x $gain_y $rn_x $gb_y] {
+        vwire m3 $x $up_y $band
+        via 2 $x $band
+    }
+
+    # pfet row: Mhd (x, p), Mip (vdd, gb), Mrp (gon, rs)
+    set pfet_y [expr {$gain_y + 1.6}]
+    mos p $hd_x $pfet_y $hd_w $hd_l 1 viagt 100
+    mos p $ip_x $pfet_y $ip_w $ip_l 1 viagt 100
+    mos p $rp_x $pfet_y $rp_w $rp_l 1 viagt 100
+    strip_via [expr {$hd_x-$hd_s}] $pfet_y $x_track_x
+    stack $x_track_x $pfet_y 2 5
+    strip_via [expr {$hd_x+$hd_s}] $pfet_y $jumper_x
+    via 2 $jumper_x $pfet_y
+    vwire m3 $jumper_x $row_y $pfet_y
+    via 2 $jumper_x $row_y
+    foreach x [list $hd_x $ip_x] w [list $hd_w $ip_w] {
+        via 1 $x [expr {$pfet_y-[gate_offset p $w]}]
+        vwire m2 $x [expr {$pfet_y-[gate_offset p $w]}] $gain_y 0.26
+    }
+    rect m1 [expr {$ip_x-0.18}] [expr {$pfet_y+[gate_offset p $ip_w]-0.13}] [expr {$ip_x+0.18}] [expr {$pfet_y+[gate_offset p $ip_w]+0.13}]
+    set vdd_y [expr {$pfet_y + 2.1}]
+    strip_via [expr {$ip_x-0.22}] $pfet_y [expr {$ip_x-0.7}]
+    vwire m2 [expr {$ip_x-0.7}] $pfet_y $vdd_y 0.26
+    strip_via [expr {$ip_x+0.22}] $pfet_y $gb1_x
+    via 2 $gb1_x $pfet_y
+    vwire m3 $gb1_x $gb_y $pfet_y
+    via 2 $gb1_x $gb_y
+    via 1 $rp_x [expr {$pfet_y-[gate_offset p $rp_w]}]
+    via 2 $rp_x [expr {$pfet_y-[gate_offset p $rp_w]}]
+    vwire m3 $rp_x $gb_y [expr {$pfet_y-[gate_offset p $rp_w]}]
+    via 2 $rp_x $gb_y
+    set gon_drop [expr {$rp_x-$rp_s-1.05}]
+    strip_via [expr {$rp_x-$rp_s}] $pfet_y $gon_drop
+    via 2 $gon_drop $pfet_y
+    vwire m3 $gon_drop $gon_y $pfet_y
+    via 2 $gon_drop $gon_y
+    foreach {x w} [list $hd_x $hd_w $ip_x $ip_w $rp_x $rp_w] {
+        via 1 $x [expr {$pfet_y+[guard_offset p $w]}]
+        vwire m2 $x [expr {$pfet_y+[guard_offset p $w]}] $vdd_y 0.26
+    }
+    hwire m2 [expr {$hd_x-0.3}] $vdd_trunk_x $vdd_y 0.4
+    via 2 $vdd_trunk_x $vdd_y
+
+    # Mrs above the vdd band: rs down to Mrp, vdd, gate on the vbp_gb line
+    set rs_y [expr {$vdd_y + 1.8}]
+    mos p $rs_x $rs_y $rs_w $rs_l 1 viagb 100
+    set rs_left [expr {$rs_x-$rs_s}]
+    strip_via [expr {$rp_x+$rp_s}] $pfet_y $rs_left
+    via 2 $rs_left $pfet_y
+    vwire m3 $rs_left $pfet_y $rs_y
+    strip_via $rs_left $rs_y $rs_left
+    via 2 $rs_left $rs_y
+    strip_via [expr {$rs_x+$rs_s}] $rs_y [expr {$rs_x+$rs_s+0.8}]
+    vwire m2 [expr {$rs_x+$rs_s+0.8}] $rs_y $vdd_y 0.26
+    via 1 [expr {$rs_x-5}] [expr {$rs_y-[guard_offset p $rs_w]}]
+    vwire m2 [expr {$rs_x-5}] [expr {$rs_y-[guard_offset p $rs_w]}] $vdd_y 0.26
+    stack $vbp_gb_x [expr {$rs_y+[gate_offset p $rs_w]}] 1 4
+    if {$k == 4} { set vbp_gb_low [expr {$rs_y+[gate_offset p $rs_w]}] }
+
+    # Mcd: gate on gon, plates and ring on vss
+    set cd_y [expr {$base + 1.0 + $cd_w/2.0 + 0.715 - 0.155}]
+    mos n $cd_x $cd_y $cd_w $cd_l 1 viagb 100 botc 0
+    foreach side {-1 1} {
+        set x [expr {$cd_x + $side*$cd_s}]
+        rect m1 [expr {$x-0.115}] [expr {$cd_y-$cd_w/2.0-0.59}] [expr {$x+0.115}] [expr {$cd_y-$cd_w/2.0+0.1}]
+    }
+    via 1 $cd_x [expr {$cd_y-$cd_w/2.0-0.475}]
+    vwire m2 $cd_x [expr {$cd_y-$cd_w/2.0-0.475}] [expr {$base+0.45}] 0.26
+    stack $cd_x [expr {$cd_y+$cd_w/2.0+0.275}] 1 3
+    vwire m3 $cd_x $gon_y [expr {$cd_y+$cd_w/2.0+0.275}]
+    via 2 $cd_x $gon_y
+
+    # gates of the bypass: gb1 from slice 1, gb2 and gain2 from slice 2
+    if {$k == 1} {
+        stack $gb1_x $gb_y 2 4
+        vwire m4 $gb1_x $gb_y [expr {$group_y+2.86}] 0.5
+    }
+    if {$k == 2} {
+        stack $gb2_x $gb_y 2 4
+        vwire m4 $gb2_x $gb_y [expr {$group_y+2.86}] 0.5
+        stack $gain2_x $gain_y 2 4
+        vwire m4 $gain2_x $gain_y [expr {$group_y+2.86}] 0.5
+    }
+}
+vwire m4 $vbp_gb_x $vbp_gb_low [expr {$row_a_y+5.405}] 0.5
+stack $vbp_gb_x [expr {$row_a_y+5.405}] 2 4
 
 # ---- ports (on metal, top cell) ----
 set label_y [expr {($row_a_y + $vss_bus_y)/2}]
