@@ -773,6 +773,6 @@ pin xc2 m4 $xc2_x [expr {$xc2_end_y+1}]
 pin out1 m2 $r2_x [expr {$row_c_y-5}]
 
 select top cell
-puts "tia_core bbox (um): [lmap v [box values] {expr {$v*0.005}}]"
+puts "tia_core bbox (um): [lmap v [box values] {format %.3f [expr {$v*0.005}]}]"
 gds write build/layout/tia_core.gds
 quit -noprompt

@@ -18,5 +18,7 @@ view.load_layout(gds, True)
 view.load_layer_props(lyp)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 820)
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 900
+view.save_image(png, width, round(width * box.height() / box.width()) + 20)
 print("wrote", png)
