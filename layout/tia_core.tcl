@@ -473,7 +473,7 @@ set inverter_p {1 0.15} ; set inverter_n {0.5 0.15}
 set ramp_source {0.42 20} ; set ramp_p {0.42 1} ; set ramp_n {0.42 0.15}
 set gate_cap {20 20}
 set rsa_length 6 ; set rsb_length 18
-set bypass_a {30 0.15 6} ; set bypass_n {10 0.15 2} ; set bypass_b {10 0.15 2}
+set bypass_a {120 0.15 24} ; set bypass_b {20 0.15 4}
 
 # kit MOS centred at (x, y) with w per finger; without bottom gate contacts
 # the generator centres the ring, not the device
@@ -517,35 +517,34 @@ proc split_strips {x y w nf} {
 }
 
 # ---- follower series resistor and its bypass, under row C ----
-# x: Rsb, the bypasses' even strips; xs: Rsa, the bypasses' odd strips, M2
-# and M5c; xm: Rsa, Rsb, Mbb's odd strip. Gates come up from the slices.
+# x: Rsb, the bypasses' even strips and their wells; xs: Rsa, Mba's odd
+# strips, M2 and M5c; xm: Rsa, Rsb, Mbb's odd strips. Gates come up from
+# the slices.
 set y $group_y
-lassign $bypass_b width length fingers
-set finger [expr {double($width)/$fingers}]
-set mbb_x [expr {$in_track_x + 11.92}]
-set mbn_x [expr {$in_track_x + 15.62}]
-set rsa_x [expr {$in_track_x + 20.0}]
-set mba_x [expr {$in_track_x + 32.04}]
-set rsb_x [expr {$in_track_x + 8.5}]
-mos p $mbb_x $y $finger $length $fingers viagb 100
-lassign $bypass_n width length fingers
-mos n $mbn_x $y [expr {double($width)/$fingers}] $length $fingers viagb 100
-lassign $bypass_a width length fingers
-mos p $mba_x $y [expr {double($width)/$fingers}] $length $fingers viagb 100
-foreach {x spec} [list $mbb_x $bypass_b $mbn_x $bypass_n $mba_x $bypass_a] {
+set rsb_x [expr {$in_track_x + 8.0}]
+set mbb_x [expr {$in_track_x + 11.44}]
+set rsa_x [expr {$in_track_x + 15.5}]
+set mba_x [expr {$in_track_x + 27.72}]
+foreach {x spec} [list $mbb_x $bypass_b $mba_x $bypass_a] {
     lassign $spec width length fingers
     set finger [expr {double($width)/$fingers}]
+    mos p $x $y $finger $length $fingers viagb 100
     split_strips $x $y $finger $fingers
     join_gates $x $y $finger $fingers
     set gate_x($x) [expr {[strip $x $fingers 0.48 $fingers]+0.9}]
     stack $gate_x($x) [expr {$y+$finger/2+0.36}] 1 4
+    set right($x) [strip $x $fingers 0.48 $fingers]
+    # well ring to the x band
+    via 1 $x [expr {$y-[guard_offset p $finger]}]
+    vwire m2 $x [expr {$y-[guard_offset p $finger]}] [expr {$y-$finger/4}] 0.26
 }
-# x band across all three, xs band across Mbn and Mba, xm over Mbb
+# x band across both, xs band over Mba, xm band over Mbb
 set half [expr {$finger/2}]
-rect m2 [expr {$x_track_x-0.3}] [expr {$y-$half+0.3}] [expr {[strip $mba_x 6 0.48 6]+0.2}] [expr {$y-0.3}]
+rect m2 [expr {$x_track_x-0.3}] [expr {$y-$half+0.3}] [expr {$right($mba_x)+0.2}] [expr {$y-0.3}]
 stack $x_track_x [expr {$y-$half/2}] 2 5
-rect m2 [expr {[strip $mbn_x 2 0.48 1]-0.2}] [expr {$y+0.3}] [expr {$xs_track_x+0.3}] [expr {$y+$half-0.3}]
-rect m2 [expr {[strip $mbb_x 2 0.48 1]-0.2}] [expr {$y+0.3}] [expr {[strip $mbb_x 2 0.48 1]+0.2}] [expr {$y+$half-0.3}]
+rect m2 [expr {$rsa_x-0.3}] [expr {$y+0.3}] [expr {$xs_track_x+0.3}] [expr {$y+$half-0.3}]
+set xm_x [strip $mbb_x 4 0.48 1]
+rect m2 [expr {$xm_x-0.2}] [expr {$y+0.3}] [expr {$right($mbb_x)-0.28}] [expr {$y+$half-0.3}]
 # xs from row C's M2/M5c band
 via 2 $xs_track_x [expr {$y+$half/2}]
 via 2 $xs_track_x [expr {$row_c_y+1.2}]
@@ -561,24 +560,9 @@ stack $x_track_x [expr {$y-$rsb_end}] 2 5
 stack $rsb_x [expr {$y+$rsb_end}] 1 2
 stack $rsa_x [expr {$y+$rsb_end}] 1 2
 hwire m2 $rsb_x $rsa_x [expr {$y+$rsb_end}]
-set xm_x [strip $mbb_x 2 0.48 1]
 vwire m2 $xm_x [expr {$y+$half-0.4}] [expr {$y+$rsb_end}] 0.4
 via 1 $rsa_x [expr {$y+$half/2}]
-# rings: pfets' to vdd below, Mbn's to vss through m3
-set rail_y [expr {$y-$half-1.8}]
-foreach x [list $mbb_x $mba_x] {
-    via 1 $x [expr {$y-[guard_offset p $finger]}]
-    vwire m2 $x [expr {$y-[guard_offset p $finger]}] $rail_y 0.26
-}
-hwire m2 $mbb_x $vdd_trunk_x $rail_y 0.4
-via 2 $vdd_trunk_x $rail_y
-via 1 $mbn_x [expr {$y-[guard_offset n $finger]}]
-vwire m2 $mbn_x [expr {$y-[guard_offset n $finger]}] [expr {$y-[guard_offset n $finger]-0.5}] 0.26
-via 2 $mbn_x [expr {$y-[guard_offset n $finger]-0.45}]
-vwire m3 $mbn_x [expr {$y-[guard_offset n $finger]-0.45}] [expr {$rail_y-0.8}]
-hwire m3 $vss_trunk_x [expr {$mbn_x+0.15}] [expr {$rail_y-0.8}] 0.4
-# gates to their slices
-set gb1_x $gate_x($mbb_x) ; set gain2_x $gate_x($mbn_x) ; set gb2_x $gate_x($mba_x)
+set gb1_x $gate_x($mbb_x) ; set gb2_x $gate_x($mba_x)
 
 # ---- gain slices, section 4 lowest: switch, soft start, hold, inverter,
 # ramp and gate capacitor; bands gon, gb, gain between the nfet row and the
@@ -592,6 +576,7 @@ dict for {k size} $switch_sizes {
 set jumper_x [expr {$slice_left + $switch_span + 0.8}]
 lassign $soft_start ss_w ss_l
 set ss_x [expr {$jumper_x + 0.8 + $ss_l/2.0 + 0.8}]
+set ss_gate_x [expr {$in_track_x + 17.0}]
 set in_x [expr {$ss_x + $ss_l/2.0 + 0.8 + 1.6 + 0.875}]
 set rn_x [expr {$in_x + 3.35}]
 set hd_x [expr {$in_track_x + 8.0}]
@@ -641,7 +626,7 @@ foreach k {4 3 2 1} {
     strip_via [expr {$rn_x-0.22}] $row_y [expr {$rn_x-1.05}]
     vwire m2 [expr {$rn_x-1.05}] $row_y [expr {$base+0.45}] 0.26
     strip_via [expr {$rn_x+0.22}] $row_y [expr {$rn_x+1.2}]
-    foreach {x w} [list $gain2_x $ss_w $in_x $in_w $rn_x $rn_w] {
+    foreach {x w} [list $ss_gate_x $ss_w $in_x $in_w $rn_x $rn_w] {
         via 1 $x [expr {$row_y+[gate_offset n $w]}]
         vwire m2 $x [expr {$row_y+[gate_offset n $w]}] $up_y 0.26
         via 2 $x $up_y
@@ -673,7 +658,7 @@ foreach k {4 3 2 1} {
     vwire m2 $sw_x [expr {$sw_y+$h/2+0.36}] $gon_y 0.26
     vwire m2 [expr {$rn_x+1.2}] $row_y $gon_y 0.26
     # m3 up from the nfet row: gain (Mss, Min), gb (Mrn's gate and strips)
-    foreach {x band} [list $gain2_x $gain_y $in_x $gain_y $rn_x $gb_y] {
+    foreach {x band} [list $ss_gate_x $gain_y $in_x $gain_y $rn_x $gb_y] {
         vwire m3 $x $up_y $band
         via 2 $x $band
     }
@@ -746,7 +731,7 @@ foreach k {4 3 2 1} {
     vwire m3 $cd_x $gon_y [expr {$cd_y+$cd_w/2.0+0.275}]
     via 2 $cd_x $gon_y
 
-    # gates of the bypass: gb1 from slice 1, gb2 and gain2 from slice 2
+    # gates of the bypass: gb1 from slice 1, gb2 from slice 2
     if {$k == 1} {
         stack $gb1_x $gb_y 2 4
         vwire m4 $gb1_x $gb_y [expr {$group_y+2.86}] 0.5
@@ -754,8 +739,6 @@ foreach k {4 3 2 1} {
     if {$k == 2} {
         stack $gb2_x $gb_y 2 4
         vwire m4 $gb2_x $gb_y [expr {$group_y+2.86}] 0.5
-        stack $gain2_x $gain_y 2 4
-        vwire m4 $gain2_x $gain_y [expr {$group_y+2.86}] 0.5
     }
 }
 vwire m4 $vbp_gb_x $vbp_gb_low [expr {$row_a_y+5.405}] 0.5
