@@ -54,6 +54,17 @@ proc gen {device args} {
     load tia_core
     return $cell
 }
+# high-po resistor centred at (x, y), its top end strapped in m1 to the vdd
+# trunk; returns the y of its bottom end, brought up to m2
+proc load_resistor {x y length} {
+    global vdd_trunk_x
+    set end [expr {$length/2.0 + 1.0}]
+    place [gen res_high_po_0p35 w 0.35 l $length guard 0] $x $y
+    rect m1 [expr {min($x,$vdd_trunk_x)-0.125}] [expr {$y+$end-0.3}] [expr {max($x,$vdd_trunk_x)+0.125}] [expr {$y+$end+0.3}]
+    stack $vdd_trunk_x [expr {$y+$end}] 1 3
+    stack $x [expr {$y-$end}] 1 2
+    expr {$y-$end}
+}
 # S/D contact strip x of finger edge k of a device centred at center
 proc strip {center fingers pitch k} { expr {$center + ($k - $fingers/2.0)*$pitch} }
 # even S/D strips down to the source rail, odd ones up by a long via1
@@ -373,12 +384,9 @@ rect m2 [expr {[strip $m3_x $m3_fingers $m3_pitch 0]+0.9}] [expr {$y+5.225}] [ex
 pin vbp_gb m2 $m3_x [expr {$y+5.405}]
 rect m1 [expr {$m3_x+9.6}] [expr {$y-5.59}] [expr {$vdd_trunk_x+0.3}] [expr {$y-5.36}]   ;# n-tap ring to vdd
 stack $vdd_trunk_x [expr {$y-5.475}] 1 3
-place [gen res_high_po_0p35 w 0.35 l 5.3 guard 0] $r1_x $y
-rect m1 [expr {$r1_x-0.125}] [expr {$y+3.6}] [expr {$vdd_trunk_x+0.3}] [expr {$y+4.2}]
-stack $vdd_trunk_x [expr {$y+3.9}] 1 3
-stack $r1_x [expr {$y-3.9}] 1 2
-rect m2 [expr {$d1_trunk_x-0.4}] [expr {$y-4.2}] [expr {$r1_x+0.2}] [expr {$y-3.6}]
-stack $d1_trunk_x [expr {$y-3.9}] 2 3
+set r1_end [load_resistor $r1_x $y 5.3]
+rect m2 [expr {$d1_trunk_x-0.4}] [expr {$r1_end-0.3}] [expr {$r1_x+0.2}] [expr {$r1_end+0.3}]
+stack $d1_trunk_x $r1_end 2 3
 
 # ---- row B: M1 (40 fingers) and its cascode M4 (10 fingers), s1 strap ----
 set y $row_b_y
@@ -460,11 +468,8 @@ rect m1 [expr {$m5_x+2.5}] [expr {$y-2.9}] [expr {$m2_x+2.1}] [expr {$y-2.67}]
 rect m1 [expr {$m5_x+2.5}] [expr {$y-2.9}] [expr {$m5_x+3.0}] [expr {$y-2.36}]
 stack $vss_trunk_x [expr {$y-2.475}] 1 3
 # R2: vdd on top, out1 below
-place [gen res_high_po_0p35 w 0.35 l 24.3 guard 0] $r2_x $y
-rect m1 [expr {$vdd_trunk_x-0.3}] [expr {$y+13.0}] [expr {$r2_x+0.125}] [expr {$y+13.6}]
-stack $vdd_trunk_x [expr {$y+13.3}] 1 3
-stack $r2_x [expr {$y-13.2}] 1 2
-rect m2 [expr {$r2_x-0.3}] [expr {$y-13.5}] [expr {$r2_x+0.3}] [expr {$m2_y-0.6}]
+set r2_end [load_resistor $r2_x $y 24.3]
+rect m2 [expr {$r2_x-0.3}] [expr {$r2_end-0.3}] [expr {$r2_x+0.3}] [expr {$m2_y-0.6}]
 
 # ---- gain devices: sizes (W, L, fingers; W of all fingers) ----
 set switch_sizes {1 {8 2} 2 {12 2} 3 {20 4} 4 {40 8}}
