@@ -15,11 +15,6 @@ cellname create tia_core
 load tia_core
 snap internal
 
-file mkdir build/layout
-cellname create tia_core
-load tia_core
-snap internal
-
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
@@ -28,7 +23,7 @@ proc place {cell x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
 }
-# via of the kit's draw procs on a box centred at (x, y); h for long vias
+# via of the kit's draw procs on a box centred at (x, y); length for long vias
 proc via {n x y {length 0}} {
     set size [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $n]
     if {$length < $size} {set length $size}
@@ -166,21 +161,21 @@ for {set j 0} {$j < $rows} {incr j} {
 for {set j 0} {$j < $centre_row} {incr j} {
     if {![info exists at($centre_column,$j)]} { lappend order [list $centre_column $j] }
 }
-set dealt {}
+set wanted {} ; set given {}
 dict for {section count} $remaining {
-    if {$count > 0} { dict set dealt $section [list [expr {$count/2}] 0] }
+    if {$count > 0} { dict set wanted $section [expr {$count/2}] ; dict set given $section 0 }
 }
 foreach position $order {
     set pick "" ; set best -1
-    dict for {section state} $dealt {
-        lassign $state want given
-        if {$given >= $want} continue
-        set priority [expr {double($want)/(2*$given + 1)}]
+    dict for {section pairs} $wanted {
+        set placed [dict get $given $section]
+        if {$placed >= $pairs} continue
+        set priority [expr {double($pairs)/(2*$placed + 1)}]
         if {$priority > $best} { set best $priority ; set pick $section }
     }
     if {$pick eq ""} { fail "placement ran out of units at $position" }
     assign {*}$position $pick
-    dict set dealt $pick [list [lindex [dict get $dealt $pick] 0] [expr {[lindex [dict get $dealt $pick] 1] + 1}]]
+    dict incr given $pick
 }
 dict for {section count} $remaining {
     if {$count != 0} { fail "section $section placed [expr {-$count}] units off its count" }
