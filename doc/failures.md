@@ -435,18 +435,22 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     L = 0.35.
 55. **The grown core array and the gain devices (layout/tia_core.tcl).**
     Each found with `signoff run signoff/tia_core.toml --only drc,lvs`:
-    a. 346 Magic capm.11 and 18 KLayout m3.3cd errors in the first array:
-       each unit's m3 tab reached its channel line 0.5 um from the next
-       unit's capm, and the plate buses ran 0.6 um under the ring (11 KLayout
-       capm.2b_a). Magic wants 1.34 um from a capm to other m3, KLayout 1.2 um
-       from a bottom plate. Fix: the column pitch is computed so that the last
-       line's via3 clears the next capm by 1.34 um (22.14 um with five lines,
-       21.3 before), and the buses sit 1.2 um under the ring.
+    a. The first array had 346 Magic capm.11, 72 Magic met3.3d and 18
+       KLayout m3.3cd errors: each unit's m3 tab reached its channel line
+       0.5 um from the next unit's capm. The plate buses ran 0.6 um under the
+       ring (11 KLayout capm.2b_a). Magic wants 1.34 um from a capm to other
+       m3, KLayout 1.2 um from a bottom plate. Fix: the column pitch is
+       computed so that the last line's via3 clears the next capm by 1.34 um
+       (22.14 um with five lines, 21.31 before), and the buses sit 1.2 um
+       under the ring.
     b. LVS: the gb nets held an nfet source/drain too many and vss four too
        few. Mrn's source was drawn on gb (its gate net). Fix: its source
        strip to vss.
-    c. Nwell spacing 1.02 um between Mhd and Mip (1.27 needed); 36 met1.6
-       errors on the kit's unused gate contacts of single-finger L 0.15
-       devices (0.067 um² of m1); m2 covering half of a strip via where the
-       wire did not leave it. Fix: Mip 0.3 um further, m1 patches on the
-       unused contacts, the strip via's m2 always around the cut.
+    c. The first gain slices: nwell spacing 1.02 um between Mhd and Mip
+       (1.27 needed); met1.6 on the kit's unused gate contacts of the
+       single-finger L 0.15 devices (0.067 um2 of m1; 36 in Magic, 12 in
+       KLayout); m2 over only half of a strip via where the wire did not
+       leave it (32 in Magic, 8 in KLayout); a 0.15 um m3 tab where a vss
+       wire ended at the middle of a vertical one. Fix: Mip 0.3 um further,
+       m1 patches on the unused contacts, the strip via's m2 always around
+       the cut, the wire drawn to the far edge.
