@@ -2,10 +2,13 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tia_core.tcl
 # Writes build/layout/tia_core.gds. Coordinates in um.
 #
-# Floorplan: cap array (C1 28 + C2 7 units, dummy ring) on the left; Cc at
-# top right; below it M3 + R1, M1 + M4, then M5 M5c M2 + R2.
-# Layers: m1/m2 device wiring, m3 vertical trunks (vss, d1, vdd), m4 cap
-# bottom plates, vss bus and g2, m5 cap top plates (x, in).
+# Floorplan: the C1/C2 array of equal MIM units in its dummy ring on the
+# left, with the plate buses and the x bus below it; Cc at top right, below
+# it M3 + R1, M1 + M4, then M5 M5c M2 + R2, the follower resistor with its
+# bypass, and the four gain slices down to the plate buses.
+# Layers: m1/m2 device wiring, m3 cap bottom plates and their tabs, plate and
+# vss buses, trunks; m4 channel lines, risers, gate lines and g2; m5 cap top
+# plates (x, in).
 
 file mkdir build/layout
 cellname create tia_core
@@ -20,19 +23,19 @@ proc place {cell x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
 }
-# via of the kit's draw procs on a box centred at (x, y); h for long vias
-proc via {n x y {h 0}} {
-    set s [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $n]
-    if {$h < $s} {set h $s}
-    box values [expr {$x-$s/2}]um [expr {$y-$h/2}]um [expr {$x+$s/2}]um [expr {$y+$h/2}]um
+# via of the kit's draw procs on a box centred at (x, y); length for long vias
+proc via {n x y {length 0}} {
+    set size [dict get {1 0.26 2 0.28 3 0.32 4 1.18} $n]
+    if {$length < $size} {set length $size}
+    box values [expr {$x-$size/2}]um [expr {$y-$length/2}]um [expr {$x+$size/2}]um [expr {$y+$length/2}]um
     sky130::via${n}_draw
 }
 # via stack at (x, y) from metal a to metal b, with pads for minimum area
 proc stack {x y a b} {
     set pads {1 {m1 0.3} 2 {m2 0.3} 3 {m3 0.3} 4 {m4 0.3} 5 {m5 0.8}}
     for {set n $a} {$n <= $b} {incr n} {
-        lassign [dict get $pads $n] l d
-        rect $l [expr {$x-$d}] [expr {$y-$d}] [expr {$x+$d}] [expr {$y+$d}]
+        lassign [dict get $pads $n] layer half
+        rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}]
         if {$n < $b} {via $n $x $y}
     }
 }
@@ -41,193 +44,718 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-proc gen {dev args} {
-    set c [magic::gencell_makecell sky130::sky130_fd_pr__$dev {*}$args]
+proc gen {device args} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device {*}$args]
     load tia_core
-    return $c
+    return $cell
 }
-# S/D contact strip x of finger edge k of a device centred at cx
-proc sx {cx nf p k} { expr {$cx + ($k - $nf/2.0)*$p} }
+# high-po resistor centred at (x, y), its top end strapped in m1 to the vdd
+# trunk; returns the y of its bottom end, brought up to m2
+proc load_resistor {x y length} {
+    global vdd_trunk_x
+    set end [expr {$length/2.0 + 1.0}]
+    place [gen res_high_po_0p35 w 0.35 l $length guard 0] $x $y
+    rect m1 [expr {min($x,$vdd_trunk_x)-0.125}] [expr {$y+$end-0.3}] [expr {max($x,$vdd_trunk_x)+0.125}] [expr {$y+$end+0.3}]
+    stack $vdd_trunk_x [expr {$y+$end}] 1 3
+    stack $x [expr {$y-$end}] 1 2
+    expr {$y-$end}
+}
+# S/D contact strip x of finger edge k of a device centred at center
+proc strip {center fingers pitch k} { expr {$center + ($k - $fingers/2.0)*$pitch} }
 # even S/D strips down to the source rail, odd ones up by a long via1
-proc strap_fingers {cx nf p cy} {
-    for {set k 0} {$k <= $nf} {incr k} {
-        set x [sx $cx $nf $p $k]
+proc strap_fingers {center fingers pitch y} {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [strip $center $fingers $pitch $k]
         if {$k % 2 == 0} {
-            rect m1 [expr {$x-0.115}] [expr {$cy-5.59}] [expr {$x+0.115}] [expr {$cy-5}]
+            rect m1 [expr {$x-0.115}] [expr {$y-5.59}] [expr {$x+0.115}] [expr {$y-5}]
         } else {
-            via 1 $x [expr {$cy+2.5}] 4.2
+            via 1 $x [expr {$y+2.5}] 4.2
         }
     }
 }
 
-# ---- capacitor array: 5 x 7 units, C2 in the centre column, dummy ring ----
+# ---- C1/C2 array: units and plates ----
+# Units of each section. S1..S4 switch at their bottom plates p1..p4.
+set unit_counts {c2 7 s0 2 s1 8 s2 18 s3 36 s4 106}
+set plates {c2 {in xc2} s0 {x vss} s1 {x p1} s2 {x p2} s3 {x p3} s4 {x p4} dummy {vss vss}}
+# bottom-plate lines in a channel, in this order from the unit outwards
+set channel_order {vss xc2 p1 p2 p3 p4}
+# bottom-plate buses below the array, top down, and their widths
+set bus_widths {p4 2.0 p3 1.5 p2 1.0 p1 1.0}
+
+proc fail {message} {
+    puts stderr "tia_core: $message"
+    exit 1
+}
+
+# ---- array placement ----
+# unit cell of the generator about its origin: m3 plate half sides, capm
+# centre (top-plate via4 column) and left edge, right edge of the
+# bottom-plate contact
 set unit [gen cap_mim_m3_1 w 15.65 l 15.65]
-set PX 19.0 ; set PY 17.5 ; set AX 30.0 ; set AY 40.0
-set c2col 2
-for {set c -1} {$c <= 5} {incr c} {
-    set cx [expr {$AX + $c*$PX}]
-    for {set r -1} {$r <= 7} {incr r} {
-        set cy [expr {$AY + $r*$PY}]
-        place $unit $cx $cy
-        set tx [expr {$cx - 0.73}]
-        if {$c >= 0 && $c <= 4 && $r >= 0 && $r <= 6} {
-            # active unit: top plate to the column's m5 track, via4 in the
-            # gap below (no via4 over the cap contact)
-            rect m4 [expr {$tx-0.59}] [expr {$cy-8.2}] [expr {$tx+0.59}] [expr {$cy-7.5}]
-            via 4 $tx [expr {$cy-8.75}]
-        } else {
-            # dummy: top plate tied to its own bottom-plate line
-            rect m4 [expr {$tx-1}] [expr {$cy-8.75}] [expr {$tx+1}] [expr {$cy-7.5}]
-            rect m4 [expr {$tx-1}] [expr {$cy-8.75}] [expr {$cx+8.735}] [expr {$cy-8.15}]
-        }
-    }
-    # bottom plates of a column: one m4 line over the units' contact strips
-    if {$c == $c2col} {
-        rect m4 [expr {$cx+8.255}] 3.0 [expr {$cx+8.735}] [expr {$AY + 7*$PY + 7.965}]
-    } else {
-        rect m4 [expr {$cx+8.255}] [expr {$AY - $PY - 8.75}] [expr {$cx+8.735}] 175.0
-    }
-    # top plates: m5 track, x down to the bus, in up and over
-    if {$c == $c2col} {
-        rect m5 [expr {$cx-1.53}] [expr {$AY-9.5}] [expr {$cx+0.07}] 178.5
-    } elseif {$c >= 0 && $c <= 4} {
-        rect m5 [expr {$cx-1.53}] 8.5 [expr {$cx+0.07}] [expr {$AY + 6*$PY - 8.0}]
+set plate_x 8.755 ; set plate_y 8.025 ; set capm_x -0.73 ; set capm_left 8.555 ; set contact_x 8.735
+# m3 of another plate keeps 1.34 from a capm (Magic capm.11), other m3
+# keeps 1.2 from a bottom plate (KLayout capm.2b_a)
+set capm_gap 1.34 ; set plate_gap 1.2
+set pitch_y 17.5 ; set line_width 0.4 ; set line_space 0.3
+set line_pitch [expr {$line_width + $line_space}]
+proc column_pitch {lines} {
+    global capm_left capm_gap contact_x line_width line_space line_pitch
+    # last line's via3 (m3 0.21 about its centre) clears the next unit's capm
+    set last [expr {$contact_x + $line_space + $line_width/2 + ($lines-1)*$line_pitch}]
+    expr {ceil(($last + 0.21 + $capm_gap + $capm_left)*100 - 1e-6)/100.0}
+}
+
+set active 0
+foreach {section count} $unit_counts {
+    if {$count < 0} { fail "negative unit count for $section" }
+    incr active $count
+}
+if {[dict get $unit_counts c2] % 2 == 0} { fail "C2 needs an odd unit count for the centre unit" }
+foreach {section count} $unit_counts {
+    if {$section ne "c2" && $count % 2} { fail "$section needs an even unit count" }
+}
+
+# grid: odd x odd, fewest spare units with sides (at the widest pitch) within 30 %
+set widest [column_pitch [llength $channel_order]]
+set grid {}
+for {set columns 1} {$columns <= 41} {incr columns 2} {
+    set rows [expr {int(ceil(double($active)/$columns))}]
+    if {$rows % 2 == 0} { incr rows }
+    set sides [expr {double($columns*$widest)/($rows*$pitch_y)}]
+    if {$sides > 1.3 || $sides < 1/1.3} continue
+    set spare [expr {$columns*$rows - $active}]
+    if {$grid eq "" || $spare < [lindex $grid 2]} { set grid [list $columns $rows $spare] }
+}
+if {$grid eq ""} { fail "no near-square grid for $active units" }
+lassign $grid columns rows
+set centre_column [expr {($columns-1)/2}] ; set centre_row [expr {($rows-1)/2}]
+
+# point reflection through the centre pairs every unit but the centre one
+proc assign {i j section} {
+    global at columns rows remaining
+    set at($i,$j) $section
+    set at([expr {$columns-1-$i}],[expr {$rows-1-$j}]) $section
+    dict incr remaining $section -2
+}
+set remaining [dict merge $unit_counts [list dummy [expr {$columns*$rows - $active}]]]
+# C2 in the centre column about the centre unit, dummies on from it
+set at($centre_column,$centre_row) c2
+dict incr remaining c2 -1
+for {set j [expr {$centre_row-1}]} {$j >= 0} {incr j -1} {
+    if {[dict get $remaining c2] > 0} {
+        assign $centre_column $j c2
+    } elseif {[dict get $remaining dummy] > 0} {
+        assign $centre_column $j dummy
     }
 }
-set c2x [expr {$AX + $c2col*$PX}]
-rect m4 18.5 172.5 140.0 175.0                       ;# vss bus
-rect m5 28.47 8.5 176.8 10.5                         ;# x bus
-rect m5 175.2 8.5 176.8 76.9
-rect m5 [expr {$c2x-1.53}] 176.9 137.3 178.5          ;# in
-rect m5 135.7 98.6 137.3 178.5
-stack 136.5 99.36 2 5
-stack 176.0 76.2 2 5
+# the rest dealt in proportion (largest n/(2k+1) first) along a serpentine
+# through the left half, so that each section spreads over the array
+set order {}
+for {set j 0} {$j < $rows} {incr j} {
+    set line {}
+    for {set i 0} {$i < $centre_column} {incr i} { lappend line [list $i $j] }
+    if {$j % 2} { set line [lreverse $line] }
+    lappend order {*}$line
+}
+for {set j 0} {$j < $centre_row} {incr j} {
+    if {![info exists at($centre_column,$j)]} { lappend order [list $centre_column $j] }
+}
+set wanted {} ; set given {}
+dict for {section count} $remaining {
+    if {$count > 0} { dict set wanted $section [expr {$count/2}] ; dict set given $section 0 }
+}
+foreach position $order {
+    set pick "" ; set best -1
+    dict for {section pairs} $wanted {
+        set placed [dict get $given $section]
+        if {$placed >= $pairs} continue
+        set priority [expr {double($pairs)/(2*$placed + 1)}]
+        if {$priority > $best} { set best $priority ; set pick $section }
+    }
+    if {$pick eq ""} { fail "placement ran out of units at $position" }
+    assign {*}$position $pick
+    dict incr given $pick
+}
+dict for {section count} $remaining {
+    if {$count != 0} { fail "section $section placed [expr {-$count}] units off its count" }
+}
+
+# channel lines: the bottom nets of each column, in channel order
+for {set i 0} {$i < $columns} {incr i} {
+    set present {}
+    for {set j 0} {$j < $rows} {incr j} { lappend present [lindex [dict get $plates $at($i,$j)] 1] }
+    set lines($i) [lmap net $channel_order {expr {$net in $present ? $net : [continue]}}]
+}
+set most 1
+for {set i 0} {$i < $columns} {incr i} { set most [expr {max($most, [llength $lines($i)])}] }
+set pitch_x [column_pitch $most]
+
+# ---- floorplan, bottom up: x bus, plate buses, array; devices on the right ----
+proc on_grid {value} { expr {round($value*200)/200.0} }
+set xc2_end_y 3.0 ; set x_bus_y 6.0 ; set bus_space 0.4
+set y [expr {$x_bus_y + 2.0}]
+foreach net [lreverse [dict keys $bus_widths]] {
+    set width [dict get $bus_widths $net]
+    set bus_y($net) [expr {$y + $width/2}]
+    set y [expr {$y + $width + $bus_space}]
+}
+set array_y [on_grid [expr {$y - $bus_space + $plate_gap + $plate_y + $pitch_y}]]
+set array_x [on_grid [expr {2.0 + $plate_x + $pitch_x}]]
+proc unit_x {i} { global array_x pitch_x; on_grid [expr {$array_x + $i*$pitch_x}] }
+proc unit_y {j} { global array_y pitch_y; on_grid [expr {$array_y + $j*$pitch_y}] }
+proc inner {i j} { global columns rows; expr {$i >= 0 && $i < $columns && $j >= 0 && $j < $rows} }
+set vss_bus_y [expr {[unit_y $rows] + $plate_y + 1.15}]
+set vss_bus_top [expr {$vss_bus_y + 1.25}]
+set in_bus_y [expr {$vss_bus_top + 2.7}]
+
+# every section's centroid on the array's
+foreach key {all c2 s0 s1 s2 s3 s4 dummy} { set sum($key) {0.0 0.0 0} }
+proc add {key x y} {
+    global sum
+    lassign $sum($key) sx sy n
+    set sum($key) [list [expr {$sx+$x}] [expr {$sy+$y}] [incr n]]
+}
+for {set i -1} {$i <= $columns} {incr i} {
+    for {set j -1} {$j <= $rows} {incr j} {
+        add all [unit_x $i] [unit_y $j]
+        if {[inner $i $j]} { add $at($i,$j) [unit_x $i] [unit_y $j] }
+    }
+}
+proc centroid {key} { global sum; lassign $sum($key) sx sy n; list [expr {$sx/$n}] [expr {$sy/$n}] }
+lassign [centroid all] centre_x centre_y
+foreach {section count} $unit_counts {
+    if {$count == 0} continue
+    if {[lindex $sum($section) 2] != $count} { fail "$section has [lindex $sum($section) 2] units, not $count" }
+    lassign [centroid $section] cx cy
+    if {abs($cx-$centre_x) > 1e-6 || abs($cy-$centre_y) > 1e-6} {
+        fail [format "centroid of %s at (%.4f, %.4f), the array's at (%.4f, %.4f)" $section $cx $cy $centre_x $centre_y]
+    }
+}
+puts [format "array %d x %d units (%d spare) in the dummy ring, pitch %.2f x %.2f um, centroid (%.3f, %.3f)" \
+    $columns $rows [expr {$columns*$rows - $active}] $pitch_x $pitch_y $centre_x $centre_y]
+
+# ---- array ----
+proc line_x {i k} {
+    global contact_x line_space line_width line_pitch
+    expr {[unit_x $i] + $contact_x + $line_space + $line_width/2 + $k*$line_pitch}
+}
+for {set i 0} {$i < $columns} {incr i} {
+    set tops {}
+    for {set j 0} {$j < $rows} {incr j} { lappend tops [lindex [dict get $plates $at($i,$j)] 0] }
+    set track($i,x) [expr {[unit_x $i] + $capm_x}]
+    set track($i,in) [expr {$track($i,x) + ("x" in $tops ? 4.0 : 0)}]
+}
+for {set i -1} {$i <= $columns} {incr i} {
+    set x [unit_x $i]
+    for {set j -1} {$j <= $rows} {incr j} {
+        set y [unit_y $j]
+        place $unit $x $y
+        set section [expr {[inner $i $j] ? $at($i,$j) : "dummy"}]
+        lassign [dict get $plates $section] top bottom
+        if {$section eq "dummy"} {
+            # dummy: top plate to its own bottom-plate contact, in the gap below
+            set t [expr {$x + $capm_x}]
+            rect m4 [expr {$t-1}] [expr {$y-8.75}] [expr {$t+1}] [expr {$y-7.5}]
+            rect m4 [expr {$t-1}] [expr {$y-8.75}] [expr {$x+$contact_x}] [expr {$y-8.15}]
+            rect m4 [expr {$x+$contact_x-0.48}] [expr {$y-8.75}] [expr {$x+$contact_x}] [expr {$y-7.9}]
+        } else {
+            # top plate to its column's m5 track by a via4 in the gap below
+            # (no via4 over the capacitor)
+            set t $track($i,$top)
+            rect m4 [expr {$t-0.59}] [expr {$y-8.2}] [expr {$t+0.59}] [expr {$y-7.5}]
+            via 4 $t [expr {$y-8.75}]
+            lappend reach($i,$top) [expr {$y-8.75}]
+        }
+        if {[inner $i $j]} {
+            # bottom plate: m3 tab under the channel to its net's line
+            set lx [line_x $i [lsearch $lines($i) $bottom]]
+            rect m3 [expr {$x+$plate_x-0.2}] [expr {$y-0.2}] [expr {$lx+0.21}] [expr {$y+0.2}]
+            via 3 $lx $y
+            lappend tabs($i,$bottom) $y
+        }
+    }
+}
+# ring: plates joined in m3, to the vss bus along the top
+for {set i -1} {$i < $columns} {incr i} {
+    set x [unit_x $i] ; set y [unit_y -1]
+    rect m3 [expr {$x+$plate_x-0.1}] [expr {$y-1}] [expr {$x+$pitch_x-$plate_x+0.1}] [expr {$y+1}]
+}
+foreach i [list -1 $columns] {
+    set x [unit_x $i]
+    for {set j -1} {$j < $rows} {incr j} {
+        set y [unit_y $j]
+        rect m3 [expr {$x-1}] [expr {$y+$plate_y-0.1}] [expr {$x+1}] [expr {$y+$pitch_y-$plate_y+0.1}]
+    }
+}
+
+# channel lines: vss up to its bus, the others down to theirs
+set bus_left {}
+for {set i 0} {$i < $columns} {incr i} {
+    foreach net $lines($i) {
+        set lx [line_x $i [lsearch $lines($i) $net]]
+        set low [expr {[tcl::mathfunc::min {*}$tabs($i,$net)] - 0.2}]
+        set high [expr {[tcl::mathfunc::max {*}$tabs($i,$net)] + 0.2}]
+        switch $net {
+            vss { set high $vss_bus_y ; via 3 $lx $vss_bus_y }
+            xc2 { set low $xc2_end_y ; set xc2_x $lx }
+            default {
+                set low $bus_y($net)
+                via 3 $lx $low
+                if {![dict exists $bus_left $net]} { dict set bus_left $net $lx }
+            }
+        }
+        rect m4 [expr {$lx-$line_width/2}] $low [expr {$lx+$line_width/2}] $high
+    }
+}
+
+# top-plate tracks: x down to its bus, in up and over
+set x_left {}
+for {set i 0} {$i < $columns} {incr i} {
+    if {[info exists reach($i,x)]} {
+        set t $track($i,x)
+        if {$x_left eq ""} { set x_left [expr {$t-0.8}] }
+        rect m5 [expr {$t-0.8}] [expr {$x_bus_y-1}] [expr {$t+0.8}] [expr {[tcl::mathfunc::max {*}$reach($i,x)]+0.71}]
+    }
+    if {[info exists reach($i,in)]} {
+        set t $track($i,in) ; set in_x $t
+        rect m5 [expr {$t-0.8}] [expr {[tcl::mathfunc::min {*}$reach($i,in)]-0.71}] [expr {$t+0.8}] [expr {$in_bus_y+0.8}]
+    }
+}
+
+# ---- devices beside the array: trunks and rows relative to the in track and the vss bus ----
+set in_track_x [expr {[unit_x $columns] + $plate_x + 2.75}]
+set vss_trunk_x [expr {$in_track_x + 2.75}]
+set x_track_x [expr {$in_track_x + 5.5}]
+set xs_track_x [expr {$in_track_x + 39.5}]
+set d1_trunk_x [expr {$in_track_x + 48.5}]
+set vdd_trunk_x [expr {$in_track_x + 54.5}]
+set vbp_gb_x [expr {$in_track_x + 31.5}]
+set cc_x [expr {$in_track_x + 32.5}] ; set cc_y [expr {$vss_bus_y - 30.25}]
+set row_a_y [expr {$vss_bus_y - 63.75}]
+set row_b_y [expr {$vss_bus_y - 79.75}]
+set row_c_y [expr {$vss_bus_y - 98.75}]
+set r1_x [expr {$in_track_x + 51.5}] ; set r2_x [expr {$in_track_x + 57.5}]
+# follower resistor group under row C, gain slices from the plate buses up
+set group_y [expr {$row_c_y - 15.0}]
+set slice_pitch 24.0
+set slice_bottom [expr {$bus_y([lindex [dict keys $bus_widths] 0]) + 3.0}]
+# plate risers (m4) from the buses up to their slices, left of the vss trunk
+foreach k {1 2 3 4} { set riser_x($k) [expr {$in_track_x - 2.0 + 0.9*($k-1)}] }
+
+# buses: vss (m3, the ring's top row), x and in (m5), plate buses (m3)
+rect m3 [expr {[unit_x -1]-$plate_x}] [expr {[unit_y $rows]+$plate_y-0.1}] [expr {$vss_trunk_x+0.75}] $vss_bus_top
+rect m5 $x_left [expr {$x_bus_y-1}] [expr {$x_track_x+0.8}] [expr {$x_bus_y+1}]
+rect m5 [expr {$x_track_x-0.8}] [expr {$x_bus_y-1}] [expr {$x_track_x+0.8}] [expr {$group_y-0.45}]
+rect m5 [expr {$in_x-0.8}] [expr {$in_bus_y-0.8}] [expr {$in_track_x+0.8}] [expr {$in_bus_y+0.8}]
+rect m5 [expr {$in_track_x-0.8}] [expr {$row_b_y+4.6}] [expr {$in_track_x+0.8}] [expr {$in_bus_y+0.8}]
+stack $in_track_x [expr {$row_b_y+5.36}] 2 5
+foreach k {1 2 3 4} {
+    set net p$k
+    set width [dict get $bus_widths $net]
+    rect m3 [expr {[dict get $bus_left $net]-0.3}] [expr {$bus_y($net)-$width/2}] [expr {$riser_x($k)+0.25}] [expr {$bus_y($net)+$width/2}]
+    via 3 $riser_x($k) $bus_y($net)
+}
 
 # ---- Cc: top plate g2, bottom plate d1 ----
-place [gen cap_mim_m3_1 w 50 l 50] 169.0 143.5
+place [gen cap_mim_m3_1 w 50 l 50] $cc_x $cc_y
 
 # ---- trunks ----
-rect m3 138.5 71.9 140.0 175.0                       ;# vss
-stack 139.25 173.75 3 4
-rect m3 184.5 90.8 185.5 118.8                       ;# d1, up into Cc's bottom plate
-rect m3 190.5 87.8 191.5 114.5                       ;# vdd
+rect m3 [expr {$vss_trunk_x-0.75}] $slice_bottom [expr {$vss_trunk_x+0.75}] $vss_bus_top
+# d1 up into Cc's bottom plate
+rect m3 [expr {$d1_trunk_x-0.5}] [expr {$row_b_y-3.2}] [expr {$d1_trunk_x+0.5}] [expr {$cc_y-24.7}]
+rect m3 [expr {$vdd_trunk_x-0.5}] $slice_bottom [expr {$vdd_trunk_x+0.5}] [expr {$row_a_y+4.5}]
 
 # ---- row A: M3 (pfet, 8 fingers, sources down to its n-tap ring) + R1 ----
-set cx 163.0 ; set cy 110.0 ; set p 2.29 ; set nf 8
+set m3_x [expr {$in_track_x + 26.5}] ; set y $row_a_y ; set m3_pitch 2.29 ; set m3_fingers 8
 # without bottom gate contacts the generator centres the ring, not the device
-place [gen pfet_01v8 w 10 l 2 nf 8 guard 1 viagb 100 botc 0] $cx [expr {$cy+0.18}]
-strap_fingers $cx $nf $p $cy
-rect m2 [expr {[sx $cx $nf $p 1]-0.2}] [expr {$cy+0.3}] 185.5 [expr {$cy+4.7}]   ;# d1
-stack 185.0 112.5 2 3
-rect m1 [expr {[sx $cx $nf $p 0]+0.165}] [expr {$cy+5.205}] [expr {[sx $cx $nf $p $nf]-0.165}] [expr {$cy+5.605}]
-foreach k {0 2 4 6} { via 1 [expr {[sx $cx $nf $p $k]+1.145}] [expr {$cy+5.405}] }
-rect m2 [expr {[sx $cx $nf $p 0]+0.9}] [expr {$cy+5.225}] [expr {[sx $cx $nf $p 6]+1.4}] [expr {$cy+5.585}]
-pin vbp_gb m2 $cx [expr {$cy+5.405}]
-rect m1 [expr {$cx+9.6}] [expr {$cy-5.59}] 191.3 [expr {$cy-5.36}]   ;# n-tap ring to vdd
-stack 191.0 [expr {$cy-5.475}] 1 3
-set rx 188.0
-place [gen res_high_po_0p35 w 0.35 l 5.3 guard 0] $rx $cy
-rect m1 [expr {$rx-0.125}] [expr {$cy+3.6}] 191.3 [expr {$cy+4.2}]
-stack 191.0 [expr {$cy+3.9}] 1 3
-stack $rx [expr {$cy-3.9}] 1 2
-rect m2 184.6 [expr {$cy-4.2}] [expr {$rx+0.2}] [expr {$cy-3.6}]
-stack 185.0 [expr {$cy-3.9}] 2 3
+place [gen pfet_01v8 w 10 l 2 nf 8 guard 1 viagb 100 botc 0] $m3_x [expr {$y+0.18}]
+strap_fingers $m3_x $m3_fingers $m3_pitch $y
+rect m2 [expr {[strip $m3_x $m3_fingers $m3_pitch 1]-0.2}] [expr {$y+0.3}] [expr {$d1_trunk_x+0.5}] [expr {$y+4.7}]   ;# d1
+stack $d1_trunk_x [expr {$y+2.5}] 2 3
+rect m1 [expr {[strip $m3_x $m3_fingers $m3_pitch 0]+0.165}] [expr {$y+5.205}] [expr {[strip $m3_x $m3_fingers $m3_pitch $m3_fingers]-0.165}] [expr {$y+5.605}]
+foreach k {0 2 4 6} { via 1 [expr {[strip $m3_x $m3_fingers $m3_pitch $k]+1.145}] [expr {$y+5.405}] }
+rect m2 [expr {[strip $m3_x $m3_fingers $m3_pitch 0]+0.9}] [expr {$y+5.225}] [expr {[strip $m3_x $m3_fingers $m3_pitch 6]+1.4}] [expr {$y+5.585}]
+pin vbp_gb m2 $m3_x [expr {$y+5.405}]
+rect m1 [expr {$m3_x+9.6}] [expr {$y-5.59}] [expr {$vdd_trunk_x+0.3}] [expr {$y-5.36}]   ;# n-tap ring to vdd
+stack $vdd_trunk_x [expr {$y-5.475}] 1 3
+set r1_end [load_resistor $r1_x $y 5.3]
+rect m2 [expr {$d1_trunk_x-0.4}] [expr {$r1_end-0.3}] [expr {$r1_x+0.2}] [expr {$r1_end+0.3}]
+stack $d1_trunk_x $r1_end 2 3
 
 # ---- row B: M1 (40 fingers) and its cascode M4 (10 fingers), s1 strap ----
-set cy 94.0
-set c1 160.0 ; set p1 0.79 ; set n1 40
-set c4 180.5 ; set p4 0.48 ; set n4 10
-place [gen nfet_01v8 w 10 l 0.5 nf 40 guard 1 viagb 100 botc 0] $c1 [expr {$cy+0.155}]
-place [gen nfet_01v8 w 10 l 0.15 nf 10 guard 1 viagb 100] $c4 $cy
-strap_fingers $c1 $n1 $p1 $cy
-for {set k 0} {$k <= $n4} {incr k} {
-    set x [sx $c4 $n4 $p4 $k]
+set y $row_b_y
+set m1_x [expr {$in_track_x + 23.5}] ; set m1_pitch 0.79 ; set m1_fingers 40
+set m4_x [expr {$in_track_x + 44}] ; set m4_pitch 0.48 ; set m4_fingers 10
+place [gen nfet_01v8 w 10 l 0.5 nf 40 guard 1 viagb 100 botc 0] $m1_x [expr {$y+0.155}]
+place [gen nfet_01v8 w 10 l 0.15 nf 10 guard 1 viagb 100] $m4_x $y
+strap_fingers $m1_x $m1_fingers $m1_pitch $y
+for {set k 0} {$k <= $m4_fingers} {incr k} {
+    set x [strip $m4_x $m4_fingers $m4_pitch $k]
     if {$k % 2 == 0} {
-        via 1 $x [expr {$cy+2.5}] 4.2
+        via 1 $x [expr {$y+2.5}] 4.2
     } else {
-        via 1 $x [expr {$cy-2.5}] 4.2
+        via 1 $x [expr {$y-2.5}] 4.2
     }
 }
-rect m2 [expr {[sx $c1 $n1 $p1 1]-0.2}] [expr {$cy+0.3}] [expr {[sx $c4 $n4 $p4 $n4]+0.2}] [expr {$cy+4.7}]
-pin s1 m2 $c1 [expr {$cy+2.5}]
-rect m2 [expr {[sx $c4 $n4 $p4 1]-0.2}] [expr {$cy-4.7}] 185.5 [expr {$cy-0.3}]   ;# d1
-stack 185.0 [expr {$cy-2.5}] 2 3
+rect m2 [expr {[strip $m1_x $m1_fingers $m1_pitch 1]-0.2}] [expr {$y+0.3}] [expr {[strip $m4_x $m4_fingers $m4_pitch $m4_fingers]+0.2}] [expr {$y+4.7}]
+pin s1 m2 $m1_x [expr {$y+2.5}]
+rect m2 [expr {[strip $m4_x $m4_fingers $m4_pitch 1]-0.2}] [expr {$y-4.7}] [expr {$d1_trunk_x+0.5}] [expr {$y-0.3}]   ;# d1
+stack $d1_trunk_x [expr {$y-2.5}] 2 3
 # M1 gate (in): top bar
-rect m1 [expr {[sx $c1 $n1 $p1 0]+0.165}] [expr {$cy+5.16}] [expr {[sx $c1 $n1 $p1 $n1]-0.165}] [expr {$cy+5.56}]
-for {set j 0} {$j < $n1} {incr j 5} { via 1 [expr {[sx $c1 $n1 $p1 $j]+0.395}] [expr {$cy+5.36}] }
-rect m2 136.2 [expr {$cy+5.18}] [expr {[sx $c1 $n1 $p1 $n1]}] [expr {$cy+5.54}]
+set m1_left [strip $m1_x $m1_fingers $m1_pitch 0]
+set m1_right [strip $m1_x $m1_fingers $m1_pitch $m1_fingers]
+rect m1 [expr {$m1_left+0.165}] [expr {$y+5.16}] [expr {$m1_right-0.165}] [expr {$y+5.56}]
+for {set j 0} {$j < $m1_fingers} {incr j 5} { via 1 [expr {[strip $m1_x $m1_fingers $m1_pitch $j]+0.395}] [expr {$y+5.36}] }
+rect m2 [expr {$in_track_x-0.3}] [expr {$y+5.18}] $m1_right [expr {$y+5.54}]
 # M4 gate (vbn_cas): contacts alternate top and bottom, joined at the right
-set g0 [expr {[sx $c4 $n4 $p4 0]+0.095}] ; set g1 [expr {[sx $c4 $n4 $p4 $n4]-0.095}]
-rect m1 $g0 [expr {$cy+5.16}] [expr {[sx $c4 $n4 $p4 $n4]+0.6}] [expr {$cy+5.56}]
-rect m1 $g0 [expr {$cy-5.39}] [expr {[sx $c4 $n4 $p4 $n4]+0.6}] [expr {$cy-5.16}]
-rect m1 [expr {[sx $c4 $n4 $p4 $n4]+0.35}] [expr {$cy-5.39}] [expr {[sx $c4 $n4 $p4 $n4]+0.6}] [expr {$cy+5.56}]
-via 1 $c4 [expr {$cy+5.36}]
-rect m2 [expr {$c4-1.5}] [expr {$cy+5.18}] [expr {$c4+1.5}] [expr {$cy+5.54}]
-pin vbn_cas m2 [expr {$c4+1.0}] [expr {$cy+5.36}]
+set m4_left [strip $m4_x $m4_fingers $m4_pitch 0]
+set m4_right [strip $m4_x $m4_fingers $m4_pitch $m4_fingers]
+rect m1 [expr {$m4_left+0.095}] [expr {$y+5.16}] [expr {$m4_right+0.6}] [expr {$y+5.56}]
+rect m1 [expr {$m4_left+0.095}] [expr {$y-5.39}] [expr {$m4_right+0.6}] [expr {$y-5.16}]
+rect m1 [expr {$m4_right+0.35}] [expr {$y-5.39}] [expr {$m4_right+0.6}] [expr {$y+5.56}]
+via 1 $m4_x [expr {$y+5.36}]
+rect m2 [expr {$m4_x-1.5}] [expr {$y+5.18}] [expr {$m4_x+1.5}] [expr {$y+5.54}]
+pin vbn_cas m2 [expr {$m4_x+1.0}] [expr {$y+5.36}]
 # p-tap rings to vss
-rect m1 138.6 [expr {$cy-5.59}] [expr {$c1+16.4}] [expr {$cy-5.36}]
-rect m1 [expr {$c1+16.3}] [expr {$cy-5.9}] [expr {$c4+2.9}] [expr {$cy-5.67}]
-rect m1 [expr {$c1+16.3}] [expr {$cy-5.9}] [expr {$c4-2.9}] [expr {$cy-5.36}]
-stack 139.25 [expr {$cy-5.475}] 1 3
+rect m1 [expr {$vss_trunk_x-0.65}] [expr {$y-5.59}] [expr {$m1_x+16.4}] [expr {$y-5.36}]
+rect m1 [expr {$m1_x+16.3}] [expr {$y-5.9}] [expr {$m4_x+2.9}] [expr {$y-5.67}]
+rect m1 [expr {$m1_x+16.3}] [expr {$y-5.9}] [expr {$m4_x-2.9}] [expr {$y-5.36}]
+stack $vss_trunk_x [expr {$y-5.475}] 1 3
 
 # ---- row C: M5 (L 4), cascode M5c, follower M2 (lvt); R2 ----
-set cy 75.0
-set c5 160.0 ; set c5c 170.0 ; set c2 183.0 ; set cy2 75.5
-place [gen nfet_01v8 w 4 l 4 nf 1 guard 1 viagb 100 botc 0] $c5 [expr {$cy+0.155}]
-place [gen nfet_01v8 w 4 l 0.5 nf 1 guard 1 viagb 100] $c5c $cy
-place [gen nfet_01v8_lvt w 5 l 0.5 nf 4 guard 1 viagb 100] $c2 $cy2
+set y $row_c_y
+set m5_x [expr {$in_track_x + 23.5}] ; set m5c_x [expr {$in_track_x + 33.5}] ; set m2_x [expr {$in_track_x + 46.5}] ; set m2_y [expr {$y+0.5}]
+place [gen nfet_01v8 w 4 l 4 nf 1 guard 1 viagb 100 botc 0] $m5_x [expr {$y+0.155}]
+place [gen nfet_01v8 w 4 l 0.5 nf 1 guard 1 viagb 100] $m5c_x $y
+place [gen nfet_01v8_lvt w 5 l 0.5 nf 4 guard 1 viagb 100] $m2_x $m2_y
 # M5: source down to the ring, drain s5
-set x [sx $c5 1 4.29 0]
-rect m1 [expr {$x-0.115}] [expr {$cy-2.59}] [expr {$x+0.115}] [expr {$cy-2}]
-via 1 [sx $c5 1 4.29 1] [expr {$cy-1}] 1.4
-# M5c: source s5, drain x
-via 1 [sx $c5c 1 0.79 0] [expr {$cy-1}] 1.4
-via 1 [sx $c5c 1 0.79 1] [expr {$cy+1.2}] 0.8
-rect m2 [expr {[sx $c5 1 4.29 1]-0.2}] [expr {$cy-1.7}] [expr {[sx $c5c 1 0.79 0]+0.2}] [expr {$cy-0.3}]
-pin s5 m2 [expr {($c5+$c5c)/2}] [expr {$cy-1}]
-# M2: sources x (upper band), drains out1 (lower band)
-foreach k {0 2 4} { via 1 [sx $c2 4 0.79 $k] [expr {$cy+1.2}] 0.8 }
-foreach k {1 3} { via 1 [sx $c2 4 0.79 $k] [expr {$cy2-1.3}] 1.4 }
-rect m2 [expr {[sx $c5c 1 0.79 1]-0.2}] [expr {$cy+0.8}] [expr {[sx $c2 4 0.79 4]+0.2}] [expr {$cy+1.6}]
-rect m2 [expr {[sx $c2 4 0.79 1]-0.2}] [expr {$cy2-2.0}] 194.3 [expr {$cy2-0.6}]
+set x [strip $m5_x 1 4.29 0]
+rect m1 [expr {$x-0.115}] [expr {$y-2.59}] [expr {$x+0.115}] [expr {$y-2}]
+via 1 [strip $m5_x 1 4.29 1] [expr {$y-1}] 1.4
+# M5c: source s5, drain xs
+via 1 [strip $m5c_x 1 0.79 0] [expr {$y-1}] 1.4
+via 1 [strip $m5c_x 1 0.79 1] [expr {$y+1.2}] 0.8
+rect m2 [expr {[strip $m5_x 1 4.29 1]-0.2}] [expr {$y-1.7}] [expr {[strip $m5c_x 1 0.79 0]+0.2}] [expr {$y-0.3}]
+pin s5 m2 [expr {($m5_x+$m5c_x)/2}] [expr {$y-1}]
+# M2: sources xs (upper band), drains out1 (lower band)
+foreach k {0 2 4} { via 1 [strip $m2_x 4 0.79 $k] [expr {$y+1.2}] 0.8 }
+foreach k {1 3} { via 1 [strip $m2_x 4 0.79 $k] [expr {$m2_y-1.3}] 1.4 }
+rect m2 [expr {[strip $m5c_x 1 0.79 1]-0.2}] [expr {$y+0.8}] [expr {[strip $m2_x 4 0.79 4]+0.2}] [expr {$y+1.6}]
+rect m2 [expr {[strip $m2_x 4 0.79 1]-0.2}] [expr {$m2_y-2.0}] [expr {$r2_x+0.3}] [expr {$m2_y-0.6}]
 # gates: top bars
-rect m1 [expr {$c5-1.98}] [expr {$cy+2.16}] [expr {$c5+1.98}] [expr {$cy+2.56}]
-via 1 $c5 [expr {$cy+2.36}]
-rect m2 [expr {$c5-1.5}] [expr {$cy+2.18}] [expr {$c5+1.5}] [expr {$cy+2.54}]
-pin vbn_x m2 [expr {$c5+1.0}] [expr {$cy+2.36}]
-rect m1 [expr {$c5c-0.25}] [expr {$cy+2.16}] [expr {$c5c+0.25}] [expr {$cy+2.56}]
-via 1 $c5c [expr {$cy+2.36}]
-rect m2 [expr {$c5c-0.6}] [expr {$cy+2.18}] [expr {$c5c+0.6}] [expr {$cy+2.54}]
-pin vbn_xc m2 [expr {$c5c+0.45}] [expr {$cy+2.36}]
-rect m1 [expr {[sx $c2 4 0.79 0]+0.165}] [expr {$cy2+2.66}] [expr {[sx $c2 4 0.79 4]-0.165}] [expr {$cy2+3.06}]
-via 1 $c2 [expr {$cy2+2.86}]
-rect m2 [expr {$c2-0.3}] [expr {$cy2+2.68}] [expr {$c2+0.3}] [expr {$cy2+4.6}]
-stack $c2 [expr {$cy2+4.3}] 2 4
-rect m4 [expr {$c2-0.8}] [expr {$cy2+3.7}] [expr {$c2+0.8}] 119.2       ;# g2, up into Cc's top plate
+rect m1 [expr {$m5_x-1.98}] [expr {$y+2.16}] [expr {$m5_x+1.98}] [expr {$y+2.56}]
+via 1 $m5_x [expr {$y+2.36}]
+rect m2 [expr {$m5_x-1.5}] [expr {$y+2.18}] [expr {$m5_x+1.5}] [expr {$y+2.54}]
+pin vbn_x m2 [expr {$m5_x+1.0}] [expr {$y+2.36}]
+rect m1 [expr {$m5c_x-0.25}] [expr {$y+2.16}] [expr {$m5c_x+0.25}] [expr {$y+2.56}]
+via 1 $m5c_x [expr {$y+2.36}]
+rect m2 [expr {$m5c_x-0.6}] [expr {$y+2.18}] [expr {$m5c_x+0.6}] [expr {$y+2.54}]
+pin vbn_xc m2 [expr {$m5c_x+0.45}] [expr {$y+2.36}]
+rect m1 [expr {[strip $m2_x 4 0.79 0]+0.165}] [expr {$m2_y+2.66}] [expr {[strip $m2_x 4 0.79 4]-0.165}] [expr {$m2_y+3.06}]
+via 1 $m2_x [expr {$m2_y+2.86}]
+rect m2 [expr {$m2_x-0.3}] [expr {$m2_y+2.68}] [expr {$m2_x+0.3}] [expr {$m2_y+4.6}]
+stack $m2_x [expr {$m2_y+4.3}] 2 4
+rect m4 [expr {$m2_x-0.8}] [expr {$m2_y+3.7}] [expr {$m2_x+0.8}] [expr {$cc_y-24.3}]       ;# g2, up into Cc's top plate
 # rings to vss
-rect m1 138.6 [expr {$cy-2.59}] [expr {$c5+3.0}] [expr {$cy-2.36}]
-rect m1 [expr {$c5+2.5}] [expr {$cy-2.9}] [expr {$c2+2.1}] [expr {$cy-2.67}]
-rect m1 [expr {$c5+2.5}] [expr {$cy-2.9}] [expr {$c5+3.0}] [expr {$cy-2.36}]
-stack 139.25 [expr {$cy-2.475}] 1 3
+rect m1 [expr {$vss_trunk_x-0.65}] [expr {$y-2.59}] [expr {$m5_x+3.0}] [expr {$y-2.36}]
+rect m1 [expr {$m5_x+2.5}] [expr {$y-2.9}] [expr {$m2_x+2.1}] [expr {$y-2.67}]
+rect m1 [expr {$m5_x+2.5}] [expr {$y-2.9}] [expr {$m5_x+3.0}] [expr {$y-2.36}]
+stack $vss_trunk_x [expr {$y-2.475}] 1 3
 # R2: vdd on top, out1 below
-set rx 194.0
-place [gen res_high_po_0p35 w 0.35 l 24.3 guard 0] $rx $cy
-rect m1 190.7 [expr {$cy+13.0}] [expr {$rx+0.125}] [expr {$cy+13.6}]
-stack 191.0 [expr {$cy+13.3}] 1 3
-stack $rx [expr {$cy-13.2}] 1 2
-rect m2 [expr {$rx-0.3}] [expr {$cy-13.5}] [expr {$rx+0.3}] [expr {$cy2-0.6}]
+set r2_end [load_resistor $r2_x $y 24.3]
+rect m2 [expr {$r2_x-0.3}] [expr {$r2_end-0.3}] [expr {$r2_x+0.3}] [expr {$m2_y-0.6}]
+
+# ---- gain devices: sizes (W, L, fingers; W of all fingers) ----
+set switch_sizes {1 {8 2} 2 {12 2} 3 {20 4} 4 {40 8}}
+set soft_start {0.42 16} ; set hold {0.42 1}
+set inverter_p {1 0.15} ; set inverter_n {0.5 0.15}
+set ramp_source {0.42 20} ; set ramp_p {0.42 1} ; set ramp_n {0.42 0.15}
+set gate_cap {20 20}
+set rsa_length 6 ; set rsb_length 18
+set bypass_a {120 0.15 24} ; set bypass_b {20 0.15 4}
+
+# kit MOS centred at (x, y) with w per finger; without bottom gate contacts
+# the generator centres the ring, not the device
+proc mos {type x y w l nf args} {
+    set offset [expr {[dict exists $args botc] && [dict get $args botc] == 0 ? 0.155 : 0}]
+    place [gen ${type}fet_01v8 w $w l $l nf $nf guard 1 {*}$args] $x [expr {$y+$offset}]
+}
+proc finger_pitch {l nf} { expr {$l == 0.15 && $nf > 1 ? 0.48 : $l + 0.29} }
+# gate bar and guard bar centres below or above the device centre
+proc gate_offset {type w} { expr {$w/2.0 + ($type eq "n" ? 0.275 : 0.32)} }
+proc guard_offset {type w} { expr {$w/2.0 + ($type eq "n" ? 0.785 : 0.83)} }
+proc hwire {layer x1 x2 y {width 0.32}} {
+    rect $layer [expr {min($x1,$x2)}] [expr {$y-$width/2}] [expr {max($x1,$x2)}] [expr {$y+$width/2}]
+}
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x-$width/2}] [expr {min($y1,$y2)}] [expr {$x+$width/2}] [expr {max($y1,$y2)}]
+}
+# via1 on a narrow S/D strip, its m2 leaving sideways to x2 (close strips
+# leave no room for the kit's via1 pads)
+proc strip_via {x y x2} {
+    box values [expr {$x-0.13}]um [expr {$y-0.13}]um [expr {$x+0.13}]um [expr {$y+0.13}]um
+    paint via1
+    rect m1 [expr {$x-0.13}] [expr {$y-0.18}] [expr {$x+0.13}] [expr {$y+0.18}]
+    hwire m2 [expr {min($x-0.13, $x2)}] [expr {max($x+0.13, $x2)}] $y
+}
+# gate bars of an L 0.15 multi-finger device: contacts alternate top and
+# bottom, so both bars are joined at the right
+proc join_gates {x y w nf} {
+    set left [strip $x $nf 0.48 0] ; set right [strip $x $nf 0.48 $nf]
+    rect m1 [expr {$left+0.095}] [expr {$y+$w/2+0.16}] [expr {$right+1.2}] [expr {$y+$w/2+0.56}]
+    rect m1 [expr {$left+0.095}] [expr {$y-$w/2-0.39}] [expr {$right+0.6}] [expr {$y-$w/2-0.16}]
+    rect m1 [expr {$right+0.35}] [expr {$y-$w/2-0.39}] [expr {$right+0.6}] [expr {$y+$w/2+0.56}]
+}
+# S/D strips of an L 0.15 multi-finger device: even ones to a band in the
+# lower half, odd ones to a band in the upper half
+proc split_strips {x y w nf} {
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [strip $x $nf 0.48 $k]
+        via 1 $sx [expr {$k % 2 ? $y+$w/4 : $y-$w/4}] [expr {$w/2-0.8}]
+    }
+}
+
+# ---- follower series resistor and its bypass, under row C ----
+# x: Rsb, the bypasses' even strips and their wells; xs: Rsa, Mba's odd
+# strips, M2 and M5c; xm: Rsa, Rsb, Mbb's odd strips. Gates come up from
+# the slices.
+set y $group_y
+set rsb_x [expr {$in_track_x + 8.0}]
+set mbb_x [expr {$in_track_x + 11.44}]
+set rsa_x [expr {$in_track_x + 15.5}]
+set mba_x [expr {$in_track_x + 27.72}]
+foreach {x spec} [list $mbb_x $bypass_b $mba_x $bypass_a] {
+    lassign $spec width length fingers
+    set finger [expr {double($width)/$fingers}]
+    mos p $x $y $finger $length $fingers viagb 100
+    split_strips $x $y $finger $fingers
+    join_gates $x $y $finger $fingers
+    set gate_x($x) [expr {[strip $x $fingers 0.48 $fingers]+0.9}]
+    stack $gate_x($x) [expr {$y+$finger/2+0.36}] 1 4
+    set right($x) [strip $x $fingers 0.48 $fingers]
+    # well ring to the x band
+    via 1 $x [expr {$y-[guard_offset p $finger]}]
+    vwire m2 $x [expr {$y-[guard_offset p $finger]}] [expr {$y-$finger/4}] 0.26
+}
+# x band across both, xs band over Mba, xm band over Mbb
+set half [expr {$finger/2}]
+rect m2 [expr {$x_track_x-0.3}] [expr {$y-$half+0.3}] [expr {$right($mba_x)+0.2}] [expr {$y-0.3}]
+stack $x_track_x [expr {$y-$half/2}] 2 5
+rect m2 [expr {$rsa_x-0.3}] [expr {$y+0.3}] [expr {$xs_track_x+0.3}] [expr {$y+$half-0.3}]
+set xm_x [strip $mbb_x 4 0.48 1]
+rect m2 [expr {$xm_x-0.2}] [expr {$y+0.3}] [expr {$right($mbb_x)-0.28}] [expr {$y+$half-0.3}]
+# xs from row C's M2/M5c band
+via 2 $xs_track_x [expr {$y+$half/2}]
+via 2 $xs_track_x [expr {$row_c_y+1.2}]
+vwire m3 $xs_track_x [expr {$y+$half/2}] [expr {$row_c_y+1.2}]
+# resistors: Rsb x (bottom) to xm (top); Rsa xs (bottom) to xm (top), tops level
+place [gen res_high_po_0p35 w 0.35 l $rsb_length guard 0] $rsb_x $y
+set rsb_end [expr {$rsb_length/2.0 + 1.0}]
+set rsa_y [expr {$y + $rsb_end - $rsa_length/2.0 - 1.0}]
+place [gen res_high_po_0p35 w 0.35 l $rsa_length guard 0] $rsa_x $rsa_y
+stack $rsb_x [expr {$y-$rsb_end}] 1 2
+hwire m2 $rsb_x $x_track_x [expr {$y-$rsb_end}]
+stack $x_track_x [expr {$y-$rsb_end}] 2 5
+stack $rsb_x [expr {$y+$rsb_end}] 1 2
+stack $rsa_x [expr {$y+$rsb_end}] 1 2
+hwire m2 $rsb_x $rsa_x [expr {$y+$rsb_end}]
+vwire m2 $xm_x [expr {$y+$half-0.4}] [expr {$y+$rsb_end}] 0.4
+via 1 $rsa_x [expr {$y+$half/2}]
+set gb1_x $gate_x($mbb_x) ; set gb2_x $gate_x($mba_x)
+
+# ---- gain slices, section 4 lowest: switch, soft start, hold, inverter,
+# ramp and gate capacitor; bands gon, gb, gain between the nfet row and the
+# pfet row, vdd band above it, vss band along the bottom ----
+set slice_left [expr {$in_track_x + 4.2}]
+set switch_span 0.0
+dict for {k size} $switch_sizes {
+    lassign $size width fingers
+    set switch_span [expr {max($switch_span, 2*($fingers*0.24 + 0.655))}]
+}
+set jumper_x [expr {$slice_left + $switch_span + 0.8}]
+lassign $soft_start ss_w ss_l
+set ss_x [expr {$jumper_x + 0.8 + $ss_l/2.0 + 0.8}]
+set ss_gate_x [expr {$in_track_x + 17.0}]
+set in_x [expr {$ss_x + $ss_l/2.0 + 0.8 + 1.6 + 0.875}]
+set rn_x [expr {$in_x + 3.35}]
+set hd_x [expr {$in_track_x + 8.0}]
+set ip_x [expr {$jumper_x + 1.7}]
+set rp_x [expr {$in_track_x + 16.0}]
+lassign $ramp_source rs_w rs_l
+set rs_x [expr {$rp_x + 0.645 + 0.6 + $rs_l/2.0 + 0.145}]
+lassign $gate_cap cd_w cd_l
+set cd_x [expr {max($rn_x + 1.5, $rs_x + $rs_l/2.0 + 0.98) + 1.0 + $cd_l/2.0 + 0.8}]
+lassign $hold hd_w hd_l ; lassign $inverter_p ip_w ip_l ; lassign $inverter_n in_w in_l
+lassign $ramp_p rp_w rp_l ; lassign $ramp_n rn_w rn_l
+set hd_s [expr {$hd_l/2.0 + 0.145}] ; set rp_s [expr {$rp_l/2.0 + 0.145}]
+set ss_s [expr {$ss_l/2.0 + 0.145}] ; set rs_s [expr {$rs_l/2.0 + 0.145}] ; set cd_s [expr {$cd_l/2.0 + 0.145}]
+
+foreach k {4 3 2 1} {
+    set base [expr {$slice_bottom + (4-$k)*$slice_pitch}]
+    lassign [dict get $switch_sizes $k] width fingers
+    set h [expr {double($width)/$fingers}]
+
+    # Msw: sources to the vss trunk (lower band), drains to p (upper band)
+    set sw_x [expr {$slice_left + $switch_span - ($fingers*0.24 + 0.655)}]
+    set sw_y [expr {$base + 1.87 + $h/2}]
+    mos n $sw_x $sw_y $h 0.15 $fingers viagb 100
+    split_strips $sw_x $sw_y $h $fingers
+    join_gates $sw_x $sw_y $h $fingers
+    set sw_right [strip $sw_x $fingers 0.48 $fingers]
+    rect m2 [expr {$vss_trunk_x-0.3}] [expr {$sw_y-$h/2+0.3}] [expr {$sw_right+0.2}] [expr {$sw_y-0.3}]
+    via 2 $vss_trunk_x [expr {$sw_y-$h/4}]
+    rect m2 [expr {[strip $sw_x $fingers 0.48 1]-0.2}] [expr {$sw_y+0.3}] [expr {$sw_right+0.2}] [expr {$sw_y+$h/2-0.3}]
+    set row_y [expr {$sw_y + $h/4}]
+    hwire m2 $riser_x($k) [expr {$ss_x-$ss_s}] $row_y
+    stack $riser_x($k) $row_y 2 4
+    vwire m4 $riser_x($k) $bus_y(p$k) $row_y 0.5
+
+    # nfet row: Mss (p, vss), Min (vss, gb), Mrn (vss, gon; gate gb)
+    mos n $ss_x $row_y $ss_w $ss_l 1 viagb 100
+    mos n $in_x $row_y $in_w $in_l 1 viagb 100
+    mos n $rn_x $row_y $rn_w $rn_l 1 viagb 100
+    strip_via [expr {$ss_x-$ss_s}] $row_y [expr {$ss_x-$ss_s}]
+    strip_via [expr {$ss_x+$ss_s}] $row_y [expr {$in_x-0.22}]
+    strip_via [expr {$in_x-0.22}] $row_y [expr {$in_x-0.22}]
+    vwire m2 [expr {$ss_x+$ss_s+0.9}] $row_y [expr {$base+0.45}] 0.26
+    set gb_x [expr {$in_x+1.1}] ; set up_y [expr {$row_y+1.1}]
+    strip_via [expr {$in_x+0.22}] $row_y $gb_x
+    vwire m2 $gb_x $row_y $up_y 0.26
+    hwire m2 $gb_x $rn_x $up_y
+    strip_via [expr {$rn_x-0.22}] $row_y [expr {$rn_x-1.05}]
+    vwire m2 [expr {$rn_x-1.05}] $row_y [expr {$base+0.45}] 0.26
+    strip_via [expr {$rn_x+0.22}] $row_y [expr {$rn_x+1.2}]
+    foreach {x w} [list $ss_gate_x $ss_w $in_x $in_w $rn_x $rn_w] {
+        via 1 $x [expr {$row_y+[gate_offset n $w]}]
+        vwire m2 $x [expr {$row_y+[gate_offset n $w]}] $up_y 0.26
+        via 2 $x $up_y
+    }
+    # the unused gate contacts of the short devices: m1 up to minimum area
+    foreach x [list $in_x $rn_x] w [list $in_w $rn_w] {
+        rect m1 [expr {$x-0.18}] [expr {$row_y-[gate_offset n $w]-0.13}] [expr {$x+0.18}] [expr {$row_y-[gate_offset n $w]+0.13}]
+    }
+    # nfet rings and Mcd's plates to the vss band
+    rect m2 [expr {$vss_trunk_x-0.3}] [expr {$base+0.2}] [expr {$cd_x+0.3}] [expr {$base+0.7}]
+    via 2 $vss_trunk_x [expr {$base+0.45}]
+    foreach {x y} [list $sw_x [expr {$sw_y-[guard_offset n $h]}] \
+                        [expr {$ss_x-6}] [expr {$row_y-[guard_offset n $ss_w]}] \
+                        $in_x [expr {$row_y-[guard_offset n $in_w]}] \
+                        $rn_x [expr {$row_y-[guard_offset n $rn_w]}]] {
+        via 1 $x $y
+        vwire m2 $x $y [expr {$base+0.45}] 0.26
+    }
+
+    # bands
+    set gon_y [expr {max($sw_y+$h/2+0.9, $row_y+1.9)}]
+    set gb_y [expr {$gon_y+1.0}] ; set gain_y [expr {$gon_y+2.0}]
+    hwire m2 [expr {$sw_x-0.3}] [expr {$cd_x+0.3}] $gon_y 0.4
+    hwire m2 [expr {$gb1_x-0.3}] [expr {$rn_x+0.3}] $gb_y 0.4
+    hwire m2 [expr {$hd_x-0.3}] [expr {$in_x+0.3}] $gain_y 0.4
+    pin gain$k m2 [expr {$hd_x+1.0}] $gain_y
+    # switch gate and Mrn's gon strip up to gon
+    via 1 $sw_x [expr {$sw_y+$h/2+0.36}]
+    vwire m2 $sw_x [expr {$sw_y+$h/2+0.36}] $gon_y 0.26
+    vwire m2 [expr {$rn_x+1.2}] $row_y $gon_y 0.26
+    # m3 up from the nfet row: gain (Mss, Min), gb (Mrn's gate and strips)
+    foreach {x band} [list $ss_gate_x $gain_y $in_x $gain_y $rn_x $gb_y] {
+        vwire m3 $x $up_y $band
+        via 2 $x $band
+    }
+
+    # pfet row: Mhd (x, p), Mip (vdd, gb), Mrp (gon, rs)
+    set pfet_y [expr {$gain_y + 1.6}]
+    mos p $hd_x $pfet_y $hd_w $hd_l 1 viagt 100
+    mos p $ip_x $pfet_y $ip_w $ip_l 1 viagt 100
+    mos p $rp_x $pfet_y $rp_w $rp_l 1 viagt 100
+    strip_via [expr {$hd_x-$hd_s}] $pfet_y $x_track_x
+    stack $x_track_x $pfet_y 2 5
+    strip_via [expr {$hd_x+$hd_s}] $pfet_y $jumper_x
+    via 2 $jumper_x $pfet_y
+    vwire m3 $jumper_x $row_y $pfet_y
+    via 2 $jumper_x $row_y
+    foreach x [list $hd_x $ip_x] w [list $hd_w $ip_w] {
+        via 1 $x [expr {$pfet_y-[gate_offset p $w]}]
+        vwire m2 $x [expr {$pfet_y-[gate_offset p $w]}] $gain_y 0.26
+    }
+    rect m1 [expr {$ip_x-0.18}] [expr {$pfet_y+[gate_offset p $ip_w]-0.13}] [expr {$ip_x+0.18}] [expr {$pfet_y+[gate_offset p $ip_w]+0.13}]
+    set vdd_y [expr {$pfet_y + 2.1}]
+    strip_via [expr {$ip_x-0.22}] $pfet_y [expr {$ip_x-0.7}]
+    vwire m2 [expr {$ip_x-0.7}] $pfet_y $vdd_y 0.26
+    strip_via [expr {$ip_x+0.22}] $pfet_y $gb1_x
+    via 2 $gb1_x $pfet_y
+    vwire m3 $gb1_x $gb_y $pfet_y
+    via 2 $gb1_x $gb_y
+    via 1 $rp_x [expr {$pfet_y-[gate_offset p $rp_w]}]
+    via 2 $rp_x [expr {$pfet_y-[gate_offset p $rp_w]}]
+    vwire m3 $rp_x $gb_y [expr {$pfet_y-[gate_offset p $rp_w]}]
+    via 2 $rp_x $gb_y
+    set gon_drop [expr {$rp_x-$rp_s-1.05}]
+    strip_via [expr {$rp_x-$rp_s}] $pfet_y $gon_drop
+    via 2 $gon_drop $pfet_y
+    vwire m3 $gon_drop $gon_y $pfet_y
+    via 2 $gon_drop $gon_y
+    foreach {x w} [list $hd_x $hd_w $ip_x $ip_w $rp_x $rp_w] {
+        via 1 $x [expr {$pfet_y+[guard_offset p $w]}]
+        vwire m2 $x [expr {$pfet_y+[guard_offset p $w]}] $vdd_y 0.26
+    }
+    hwire m2 [expr {$hd_x-0.3}] $vdd_trunk_x $vdd_y 0.4
+    via 2 $vdd_trunk_x $vdd_y
+
+    # Mrs above the vdd band: rs down to Mrp, vdd, gate on the vbp_gb line
+    set rs_y [expr {$vdd_y + 1.8}]
+    mos p $rs_x $rs_y $rs_w $rs_l 1 viagb 100
+    set rs_left [expr {$rs_x-$rs_s}]
+    strip_via [expr {$rp_x+$rp_s}] $pfet_y $rs_left
+    via 2 $rs_left $pfet_y
+    vwire m3 $rs_left $pfet_y $rs_y
+    strip_via $rs_left $rs_y $rs_left
+    via 2 $rs_left $rs_y
+    strip_via [expr {$rs_x+$rs_s}] $rs_y [expr {$rs_x+$rs_s+0.8}]
+    vwire m2 [expr {$rs_x+$rs_s+0.8}] $rs_y $vdd_y 0.26
+    via 1 [expr {$rs_x-5}] [expr {$rs_y-[guard_offset p $rs_w]}]
+    vwire m2 [expr {$rs_x-5}] [expr {$rs_y-[guard_offset p $rs_w]}] $vdd_y 0.26
+    stack $vbp_gb_x [expr {$rs_y+[gate_offset p $rs_w]}] 1 4
+    if {$k == 4} { set vbp_gb_low [expr {$rs_y+[gate_offset p $rs_w]}] }
+
+    # Mcd: gate on gon, plates and ring on vss
+    set cd_y [expr {$base + 1.0 + $cd_w/2.0 + 0.715 - 0.155}]
+    mos n $cd_x $cd_y $cd_w $cd_l 1 viagb 100 botc 0
+    foreach side {-1 1} {
+        set x [expr {$cd_x + $side*$cd_s}]
+        rect m1 [expr {$x-0.115}] [expr {$cd_y-$cd_w/2.0-0.59}] [expr {$x+0.115}] [expr {$cd_y-$cd_w/2.0+0.1}]
+    }
+    via 1 $cd_x [expr {$cd_y-$cd_w/2.0-0.475}]
+    vwire m2 $cd_x [expr {$cd_y-$cd_w/2.0-0.475}] [expr {$base+0.45}] 0.26
+    stack $cd_x [expr {$cd_y+$cd_w/2.0+0.275}] 1 3
+    vwire m3 $cd_x $gon_y [expr {$cd_y+$cd_w/2.0+0.275}]
+    via 2 $cd_x $gon_y
+
+    # gates of the bypass: gb1 from slice 1, gb2 from slice 2
+    if {$k == 1} {
+        stack $gb1_x $gb_y 2 4
+        vwire m4 $gb1_x $gb_y [expr {$group_y+2.86}] 0.5
+    }
+    if {$k == 2} {
+        stack $gb2_x $gb_y 2 4
+        vwire m4 $gb2_x $gb_y [expr {$group_y+2.86}] 0.5
+    }
+}
+vwire m4 $vbp_gb_x $vbp_gb_low [expr {$row_a_y+5.405}] 0.5
+stack $vbp_gb_x [expr {$row_a_y+5.405}] 2 4
 
 # ---- ports (on metal, top cell) ----
-pin vdd m3 191.0 100.0
-pin vss m3 139.25 150.0
-pin in m5 136.5 150.0
-pin d1 m3 185.0 100.0
-pin g2 m4 $c2 85.0
-pin x m5 150.0 9.5
-pin xc2 m4 [expr {$c2x+8.495}] 4.0
-pin out1 m2 $rx 70.0
+set label_y [expr {($row_a_y + $vss_bus_y)/2}]
+pin vdd m3 $vdd_trunk_x [expr {$row_b_y+6}]
+pin vss m3 $vss_trunk_x $label_y
+pin in m5 $in_track_x $label_y
+pin d1 m3 $d1_trunk_x [expr {$row_b_y+6}]
+pin g2 m4 $m2_x [expr {$row_c_y+10}]
+pin x m5 [expr {($x_left+$x_track_x)/2}] $x_bus_y
+pin xc2 m4 $xc2_x [expr {$xc2_end_y+1}]
+pin out1 m2 $r2_x [expr {$row_c_y-5}]
 
 select top cell
-puts "tia_core bbox (um): [lmap v [box values] {expr {$v*0.005}}]"
+puts "tia_core bbox (um): [lmap v [box values] {format %.3f [expr {$v*0.005}]}]"
 gds write build/layout/tia_core.gds
 quit -noprompt
