@@ -5,8 +5,11 @@ import sys
 
 from schematic import C, N, NL, P, Table
 
-# C1 units per section: S0 always on, S1-S4 switched by gain1-gain4
-SECTIONS = {0: 2, 1: 8, 2: 18, 3: 36, 4: 106}
+# C1 units per section: S0 always on, S1-S4 switched by gain1-gain4. At 25 kOhm C1 is
+# the off plates' capacitance to substrate and the switches' junctions alone (~1.1 pF
+# extracted, G2), so S0 is empty; S4 carries a few units more for the 500 kOhm
+# setting's roll-off at 1 MHz.
+SECTIONS = {0: 0, 1: 10, 2: 18, 3: 36, 4: 110}
 C2_UNITS = 7
 # main switch of each section: W (um) and fingers, R_on C_section <= 1/(2 pi 10 f_c)
 SWITCH = {1: (8, 2), 2: (12, 2), 3: (20, 4), 4: (40, 8)}
@@ -51,7 +54,7 @@ t.m(P, 'Mba', 'x', 'gb2', 'xs', 'x', 120, 0.15, 24,
 t.m(P, 'Mbb', 'x', 'gb1', 'xm', 'x', 20, 0.15, 4, "Mbb: shorts Rsb at 50 kOhm, its well on x as Mba's")
 
 t.group("C1 and C2: one array of 0.5 pF units")
-notes = {0: f"C1 S0: {SECTIONS[0]} units always on; with the off plates' and switches' capacitance they set 25 kOhm",
+notes = {0: f"C1 S0: {SECTIONS[0]} units always on",
          1: f"C1 S1: {SECTIONS[1]} units, on from 50 kOhm",
          2: f"C1 S2: {SECTIONS[2]} units, on from 100 kOhm (C1 = 14 pF, G = 5 with S0 and S1)",
          3: f"C1 S3: {SECTIONS[3]} units, on from 200 kOhm",
