@@ -76,7 +76,7 @@ proc strap_fingers {center fingers pitch y} {
 
 # ---- C1/C2 array: units and plates ----
 # Units of each section. S1..S4 switch at their bottom plates p1..p4.
-set unit_counts {c2 7 s0 2 s1 8 s2 18 s3 36 s4 106}
+set unit_counts {c2 7 s0 0 s1 10 s2 18 s3 36 s4 110}
 set plates {c2 {in xc2} s0 {x vss} s1 {x p1} s2 {x p2} s3 {x p3} s4 {x p4} dummy {vss vss}}
 # bottom-plate lines in a channel, in this order from the unit outwards
 set channel_order {vss xc2 p1 p2 p3 p4}
@@ -330,7 +330,6 @@ set x_track_x [expr {$in_track_x + 5.5}]
 set xs_track_x [expr {$in_track_x + 39.5}]
 set d1_trunk_x [expr {$in_track_x + 48.5}]
 set vdd_trunk_x [expr {$in_track_x + 54.5}]
-set vbp_gb_x [expr {$in_track_x + 31.5}]
 set cc_x [expr {$in_track_x + 32.5}] ; set cc_y [expr {$vss_bus_y - 30.25}]
 set row_a_y [expr {$vss_bus_y - 63.75}]
 set row_b_y [expr {$vss_bus_y - 79.75}]
@@ -468,17 +467,20 @@ rect m2 [expr {$r2_x-0.3}] [expr {$r2_end-0.3}] [expr {$r2_x+0.3}] [expr {$m2_y-
 
 # ---- gain devices: sizes (W, L, fingers; W of all fingers) ----
 set switch_sizes {1 {8 2} 2 {12 2} 3 {20 4} 4 {40 8}}
-set soft_start {0.42 16} ; set hold {0.42 1}
+set soft_start {1 {0.42 16} 2 {0.42 10} 3 {0.42 5} 4 {1 4}}
+set hold {1 1} ; set soft_pass {0.42 0.15} ; set soft_pull {0.42 0.15}
 set inverter_p {1 0.15} ; set inverter_n {0.5 0.15}
 set ramp_source {0.42 20} ; set ramp_p {0.42 1} ; set ramp_n {0.42 0.15}
-set gate_cap {20 20}
+set gate_cap {14 14}
+set ramp_sink {0.42 4} ; set ramp_diode {2 1}
 set rsa_length 6 ; set rsb_length 18
 set bypass_a {120 0.15 24} ; set bypass_b {20 0.15 4}
 
 # kit MOS centred at (x, y) with w per finger; without bottom gate contacts
 # the generator centres the ring, not the device
 proc mos {type x y w l nf args} {
-    set offset [expr {[dict exists $args botc] && [dict get $args botc] == 0 ? 0.155 : 0}]
+    set shift [expr {$type eq "n" ? 0.155 : 0.18}]
+    set offset [expr {[dict exists $args botc] && [dict get $args botc] == 0 ? $shift : 0}]
     place [gen ${type}fet_01v8 w $w l $l nf $nf guard 1 {*}$args] $x [expr {$y+$offset}]
 }
 proc finger_pitch {l nf} { expr {$l == 0.15 && $nf > 1 ? 0.48 : $l + 0.29} }
@@ -564,9 +566,11 @@ vwire m2 $xm_x [expr {$y+$half-0.4}] [expr {$y+$rsb_end}] 0.4
 via 1 $rsa_x [expr {$y+$half/2}]
 set gb1_x $gate_x($mbb_x) ; set gb2_x $gate_x($mba_x)
 
-# ---- gain slices, section 4 lowest: switch, soft start, hold, inverter,
-# ramp and gate capacitor; bands gon, gb, gain between the nfet row and the
-# pfet row, vdd band above it, vss band along the bottom ----
+# ---- gain slices, section 4 lowest: switch, soft start and its gate pair,
+# hold, inverter, ramp and gate capacitor; bands gon, gb, gain between the
+# nfet row and the pfet row, vdd band above it, vss band along the bottom.
+# vbn_x comes down on m4 to each soft start's gate pair, rd on m4 to each
+# ramp source ----
 set slice_left [expr {$in_track_x + 4.2}]
 set switch_span 0.0
 dict for {k size} $switch_sizes {
@@ -574,27 +578,35 @@ dict for {k size} $switch_sizes {
     set switch_span [expr {max($switch_span, 2*($fingers*0.24 + 0.655))}]
 }
 set jumper_x [expr {$slice_left + $switch_span + 0.8}]
-lassign $soft_start ss_w ss_l
-set ss_x [expr {$jumper_x + 0.8 + $ss_l/2.0 + 0.8}]
-set ss_gate_x [expr {$in_track_x + 17.0}]
-set in_x [expr {$ss_x + $ss_l/2.0 + 0.8 + 1.6 + 0.875}]
+# soft starts left-aligned on their p strip; the row after them is set by the longest
+set ss_left [expr {$jumper_x + 1.455}]
+set ss_longest [tcl::mathfunc::max {*}[lmap {k size} $soft_start {lindex $size 1}]]
+set in_x [expr {$ss_left + $ss_longest + 0.145 + 0.8 + 1.6 + 0.875}]
 set rn_x [expr {$in_x + 3.35}]
+set pd_x [expr {$rn_x + 3.35}]
+set pa_x [expr {$pd_x + 3.35}]
+set vbn_x_line [expr {$pa_x + 1.2}]
 set hd_x [expr {$in_track_x + 8.0}]
 set ip_x [expr {$jumper_x + 1.7}]
 set rp_x [expr {$in_track_x + 16.0}]
+set rd_x [expr {$in_track_x + 31.5}]
 lassign $ramp_source rs_w rs_l
 set rs_x [expr {$rp_x + 0.645 + 0.6 + $rs_l/2.0 + 0.145}]
 lassign $gate_cap cd_w cd_l
-set cd_x [expr {max($rn_x + 1.5, $rs_x + $rs_l/2.0 + 0.98) + 1.0 + $cd_l/2.0 + 0.8}]
+set cd_x [expr {max($vbn_x_line + 1.0, $rs_x + $rs_l/2.0 + 0.98) + 1.0 + $cd_l/2.0 + 0.8}]
 lassign $hold hd_w hd_l ; lassign $inverter_p ip_w ip_l ; lassign $inverter_n in_w in_l
 lassign $ramp_p rp_w rp_l ; lassign $ramp_n rn_w rn_l
+lassign $soft_pass pa_w pa_l ; lassign $soft_pull pd_w pd_l
 set hd_s [expr {$hd_l/2.0 + 0.145}] ; set rp_s [expr {$rp_l/2.0 + 0.145}]
-set ss_s [expr {$ss_l/2.0 + 0.145}] ; set rs_s [expr {$rs_l/2.0 + 0.145}] ; set cd_s [expr {$cd_l/2.0 + 0.145}]
+set rs_s [expr {$rs_l/2.0 + 0.145}] ; set cd_s [expr {$cd_l/2.0 + 0.145}]
 
 foreach k {4 3 2 1} {
     set base [expr {$slice_bottom + (4-$k)*$slice_pitch}]
     lassign [dict get $switch_sizes $k] width fingers
     set h [expr {double($width)/$fingers}]
+    lassign [dict get $soft_start $k] ss_w ss_l
+    set ss_s [expr {$ss_l/2.0 + 0.145}]
+    set ss_x [expr {$ss_left + $ss_s}]
 
     # Msw: sources to the vss trunk (lower band), drains to p (upper band)
     set sw_x [expr {$slice_left + $switch_span - ($fingers*0.24 + 0.655)}]
@@ -607,15 +619,18 @@ foreach k {4 3 2 1} {
     via 2 $vss_trunk_x [expr {$sw_y-$h/4}]
     rect m2 [expr {[strip $sw_x $fingers 0.48 1]-0.2}] [expr {$sw_y+0.3}] [expr {$sw_right+0.2}] [expr {$sw_y+$h/2-0.3}]
     set row_y [expr {$sw_y + $h/4}]
-    hwire m2 $riser_x($k) [expr {$ss_x-$ss_s}] $row_y
+    hwire m2 $riser_x($k) $ss_left $row_y
     stack $riser_x($k) $row_y 2 4
     vwire m4 $riser_x($k) $bus_y(p$k) $row_y 0.5
 
-    # nfet row: Mss (p, vss), Min (vss, gb), Mrn (vss, gon; gate gb)
+    # nfet row: Mss (p, vss; gate sg), Min (vss, gb), Mrn (vss, gon; gate
+    # gb), Mpd (vss, sg; gate gb), Mpa (sg, vbn_x; gate gain)
     mos n $ss_x $row_y $ss_w $ss_l 1 viagb 100
     mos n $in_x $row_y $in_w $in_l 1 viagb 100
     mos n $rn_x $row_y $rn_w $rn_l 1 viagb 100
-    strip_via [expr {$ss_x-$ss_s}] $row_y [expr {$ss_x-$ss_s}]
+    mos n $pd_x $row_y $pd_w $pd_l 1 viagb 100
+    mos n $pa_x $row_y $pa_w $pa_l 1 viagb 100
+    strip_via $ss_left $row_y $ss_left
     strip_via [expr {$ss_x+$ss_s}] $row_y [expr {$in_x-0.22}]
     strip_via [expr {$in_x-0.22}] $row_y [expr {$in_x-0.22}]
     vwire m2 [expr {$ss_x+$ss_s+0.9}] $row_y [expr {$base+0.45}] 0.26
@@ -626,22 +641,42 @@ foreach k {4 3 2 1} {
     strip_via [expr {$rn_x-0.22}] $row_y [expr {$rn_x-1.05}]
     vwire m2 [expr {$rn_x-1.05}] $row_y [expr {$base+0.45}] 0.26
     strip_via [expr {$rn_x+0.22}] $row_y [expr {$rn_x+1.2}]
-    foreach {x w} [list $ss_gate_x $ss_w $in_x $in_w $rn_x $rn_w] {
+    strip_via [expr {$pd_x-0.22}] $row_y [expr {$pd_x-1.05}]
+    vwire m2 [expr {$pd_x-1.05}] $row_y [expr {$base+0.45}] 0.26
+    # sg: Mpd and Mpa joined, then on m3 under the row to Mss's bottom gate
+    set sg_x [expr {($pd_x+$pa_x)/2}]
+    set sg_gate_y [expr {$row_y-[gate_offset n $ss_w]}]
+    set sg_y [expr {$row_y-1.1}]
+    set sg_tap [expr {$ss_x+$ss_l/4.0}]
+    strip_via [expr {$pd_x+0.22}] $row_y [expr {$pa_x-0.22}]
+    strip_via [expr {$pa_x-0.22}] $row_y [expr {$pa_x-0.22}]
+    via 2 $sg_x $row_y
+    vwire m3 $sg_x [expr {$sg_y-0.15}] $row_y
+    hwire m3 [expr {$sg_tap-0.2}] [expr {$sg_x+0.15}] $sg_y 0.3
+    rect m3 [expr {$sg_tap-0.2}] [expr {$sg_y-0.15}] [expr {$sg_tap+0.2}] [expr {$sg_gate_y+0.2}]
+    via 1 $sg_tap $sg_gate_y
+    via 2 $sg_tap $sg_gate_y
+    strip_via [expr {$pa_x+0.22}] $row_y $vbn_x_line
+    stack $vbn_x_line $row_y 2 4
+    if {$k == 4} { set vbn_x_low $row_y }
+    foreach {x w} [list $in_x $in_w $rn_x $rn_w $pd_x $pd_w $pa_x $pa_w] {
         via 1 $x [expr {$row_y+[gate_offset n $w]}]
         vwire m2 $x [expr {$row_y+[gate_offset n $w]}] $up_y 0.26
         via 2 $x $up_y
     }
     # the unused gate contacts of the short devices: m1 up to minimum area
-    foreach x [list $in_x $rn_x] w [list $in_w $rn_w] {
+    foreach x [list $in_x $rn_x $pd_x $pa_x] w [list $in_w $rn_w $pd_w $pa_w] {
         rect m1 [expr {$x-0.18}] [expr {$row_y-[gate_offset n $w]-0.13}] [expr {$x+0.18}] [expr {$row_y-[gate_offset n $w]+0.13}]
     }
-    # nfet rings and Mcd's plates to the vss band
-    rect m2 [expr {$vss_trunk_x-0.3}] [expr {$base+0.2}] [expr {$cd_x+0.3}] [expr {$base+0.7}]
+    # nfet rings to the vss band
+    rect m2 [expr {$vss_trunk_x-0.3}] [expr {$base+0.2}] [expr {$pa_x+0.3}] [expr {$base+0.7}]
     via 2 $vss_trunk_x [expr {$base+0.45}]
     foreach {x y} [list $sw_x [expr {$sw_y-[guard_offset n $h]}] \
-                        [expr {$ss_x-6}] [expr {$row_y-[guard_offset n $ss_w]}] \
+                        [expr {$ss_x-$ss_l/4.0}] [expr {$row_y-[guard_offset n $ss_w]}] \
                         $in_x [expr {$row_y-[guard_offset n $in_w]}] \
-                        $rn_x [expr {$row_y-[guard_offset n $rn_w]}]] {
+                        $rn_x [expr {$row_y-[guard_offset n $rn_w]}] \
+                        $pd_x [expr {$row_y-[guard_offset n $pd_w]}] \
+                        $pa_x [expr {$row_y-[guard_offset n $pa_w]}]] {
         via 1 $x $y
         vwire m2 $x $y [expr {$base+0.45}] 0.26
     }
@@ -650,26 +685,30 @@ foreach k {4 3 2 1} {
     set gon_y [expr {max($sw_y+$h/2+0.9, $row_y+1.9)}]
     set gb_y [expr {$gon_y+1.0}] ; set gain_y [expr {$gon_y+2.0}]
     hwire m2 [expr {$sw_x-0.3}] [expr {$cd_x+0.3}] $gon_y 0.4
-    hwire m2 [expr {$gb1_x-0.3}] [expr {$rn_x+0.3}] $gb_y 0.4
-    hwire m2 [expr {$hd_x-0.3}] [expr {$in_x+0.3}] $gain_y 0.4
+    hwire m2 [expr {$gb1_x-0.3}] [expr {$pd_x+0.3}] $gb_y 0.4
+    hwire m2 [expr {$hd_x-0.3}] [expr {$pa_x+0.3}] $gain_y 0.4
     pin gain$k m2 [expr {$hd_x+1.0}] $gain_y
     # switch gate and Mrn's gon strip up to gon
     via 1 $sw_x [expr {$sw_y+$h/2+0.36}]
     vwire m2 $sw_x [expr {$sw_y+$h/2+0.36}] $gon_y 0.26
     vwire m2 [expr {$rn_x+1.2}] $row_y $gon_y 0.26
-    # m3 up from the nfet row: gain (Mss, Min), gb (Mrn's gate and strips)
-    foreach {x band} [list $ss_gate_x $gain_y $in_x $gain_y $rn_x $gb_y] {
+    # m3 up from the nfet row: gain (Min, Mpa), gb (Mrn, Mpd)
+    foreach {x band} [list $in_x $gain_y $rn_x $gb_y $pd_x $gb_y $pa_x $gain_y] {
         vwire m3 $x $up_y $band
         via 2 $x $band
     }
 
-    # pfet row: Mhd (x, p), Mip (vdd, gb), Mrp (gon, rs)
+    # pfet row: Mhd (x, p; well on x), Mip (vdd, gb), Mrp (gon, rs)
     set pfet_y [expr {$gain_y + 1.6}]
     mos p $hd_x $pfet_y $hd_w $hd_l 1 viagt 100
     mos p $ip_x $pfet_y $ip_w $ip_l 1 viagt 100
     mos p $rp_x $pfet_y $rp_w $rp_l 1 viagt 100
     strip_via [expr {$hd_x-$hd_s}] $pfet_y $x_track_x
     stack $x_track_x $pfet_y 2 5
+    set hd_ring [expr {$pfet_y+[guard_offset p $hd_w]}]
+    via 1 $hd_x $hd_ring
+    hwire m2 $x_track_x $hd_x $hd_ring
+    vwire m2 $x_track_x $pfet_y $hd_ring
     strip_via [expr {$hd_x+$hd_s}] $pfet_y $jumper_x
     via 2 $jumper_x $pfet_y
     vwire m3 $jumper_x $row_y $pfet_y
@@ -695,14 +734,14 @@ foreach k {4 3 2 1} {
     via 2 $gon_drop $pfet_y
     vwire m3 $gon_drop $gon_y $pfet_y
     via 2 $gon_drop $gon_y
-    foreach {x w} [list $hd_x $hd_w $ip_x $ip_w $rp_x $rp_w] {
+    foreach {x w} [list $ip_x $ip_w $rp_x $rp_w] {
         via 1 $x [expr {$pfet_y+[guard_offset p $w]}]
         vwire m2 $x [expr {$pfet_y+[guard_offset p $w]}] $vdd_y 0.26
     }
-    hwire m2 [expr {$hd_x-0.3}] $vdd_trunk_x $vdd_y 0.4
+    hwire m2 [expr {$ip_x-0.9}] [expr {$cd_x+$cd_s+0.2}] $vdd_y 0.4
     via 2 $vdd_trunk_x $vdd_y
 
-    # Mrs above the vdd band: rs down to Mrp, vdd, gate on the vbp_gb line
+    # Mrs above the vdd band: rs down to Mrp, vdd, gate on the rd line
     set rs_y [expr {$vdd_y + 1.8}]
     mos p $rs_x $rs_y $rs_w $rs_l 1 viagb 100
     set rs_left [expr {$rs_x-$rs_s}]
@@ -715,34 +754,77 @@ foreach k {4 3 2 1} {
     vwire m2 [expr {$rs_x+$rs_s+0.8}] $rs_y $vdd_y 0.26
     via 1 [expr {$rs_x-5}] [expr {$rs_y-[guard_offset p $rs_w]}]
     vwire m2 [expr {$rs_x-5}] [expr {$rs_y-[guard_offset p $rs_w]}] $vdd_y 0.26
-    stack $vbp_gb_x [expr {$rs_y+[gate_offset p $rs_w]}] 1 4
-    if {$k == 4} { set vbp_gb_low [expr {$rs_y+[gate_offset p $rs_w]}] }
+    stack $rd_x [expr {$rs_y+[gate_offset p $rs_w]}] 1 4
+    if {$k == 4} { set rd_low [expr {$rs_y+[gate_offset p $rs_w]}] }
 
-    # Mcd: gate on gon, plates and ring on vss
-    set cd_y [expr {$base + 1.0 + $cd_w/2.0 + 0.715 - 0.155}]
-    mos n $cd_x $cd_y $cd_w $cd_l 1 viagb 100 botc 0
+    # Mcd: gate on gon; strips and ring on vdd (strips strapped down to the
+    # ring, up to the vdd band)
+    set cd_y [expr {$base + 1.5 + $cd_w/2.0}]
+    mos p $cd_x $cd_y $cd_w $cd_l 1 viagb 100 botc 0
     foreach side {-1 1} {
         set x [expr {$cd_x + $side*$cd_s}]
         rect m1 [expr {$x-0.115}] [expr {$cd_y-$cd_w/2.0-0.59}] [expr {$x+0.115}] [expr {$cd_y-$cd_w/2.0+0.1}]
+        via 1 $x $vdd_y
     }
-    via 1 $cd_x [expr {$cd_y-$cd_w/2.0-0.475}]
-    vwire m2 $cd_x [expr {$cd_y-$cd_w/2.0-0.475}] [expr {$base+0.45}] 0.26
-    stack $cd_x [expr {$cd_y+$cd_w/2.0+0.275}] 1 3
-    vwire m3 $cd_x $gon_y [expr {$cd_y+$cd_w/2.0+0.275}]
+    stack $cd_x [expr {$cd_y+[gate_offset p $cd_w]}] 1 3
+    vwire m3 $cd_x $gon_y [expr {$cd_y+[gate_offset p $cd_w]}]
     via 2 $cd_x $gon_y
 
     # gates of the bypass: gb1 from slice 1, gb2 from slice 2
     if {$k == 1} {
         stack $gb1_x $gb_y 2 4
         vwire m4 $gb1_x $gb_y [expr {$group_y+2.86}] 0.5
+        set slices_top [expr {$base + $slice_pitch}]
     }
     if {$k == 2} {
         stack $gb2_x $gb_y 2 4
         vwire m4 $gb2_x $gb_y [expr {$group_y+2.86}] 0.5
     }
 }
-vwire m4 $vbp_gb_x $vbp_gb_low [expr {$row_a_y+5.405}] 0.5
-stack $vbp_gb_x [expr {$row_a_y+5.405}] 2 4
+
+# ---- ramp bias above the slices: Mrb (rd, vss; gate vbn_x), Mrd diode (rd, vdd) ----
+set y [expr {$slices_top + 1.0}]
+lassign $ramp_sink rb_w rb_l ; lassign $ramp_diode rd_w rd_l
+set rb_s [expr {$rb_l/2.0 + 0.145}] ; set rd_s [expr {$rd_l/2.0 + 0.145}]
+set mrd_x [expr {$rd_x + 1.2}]
+set mrb_x [expr {$rd_x - $rb_s - 2.5}]
+mos n $mrb_x $y $rb_w $rb_l 1 viagb 100
+mos p $mrd_x $y $rd_w $rd_l 1 viagt 100
+# vss: source and ring to the vss trunk
+strip_via [expr {$mrb_x-$rb_s}] $y $vss_trunk_x
+via 2 $vss_trunk_x $y
+set ring_y [expr {$y-[guard_offset n $rb_w]}]
+via 1 $mrb_x $ring_y
+hwire m2 $vss_trunk_x $mrb_x $ring_y
+via 2 $vss_trunk_x $ring_y
+# rd: Mrb drain, Mrd drain and gate, the rd line
+strip_via [expr {$mrb_x+$rb_s}] $y [expr {$mrd_x-$rd_s}]
+strip_via [expr {$mrd_x-$rd_s}] $y [expr {$mrd_x-$rd_s}]
+set gate_y [expr {$y-[gate_offset p $rd_w]}]
+via 1 $mrd_x $gate_y
+hwire m2 $rd_x $mrd_x $gate_y
+vwire m2 $rd_x $gate_y $y
+stack $rd_x $y 2 4
+vwire m4 $rd_x $rd_low $y 0.5
+# vdd: Mrd source and ring to the vdd trunk
+strip_via [expr {$mrd_x+$rd_s}] $y $vdd_trunk_x
+via 2 $vdd_trunk_x $y
+set ring_y [expr {$y+[guard_offset p $rd_w]}]
+via 1 $mrd_x $ring_y
+hwire m2 $mrd_x $vdd_trunk_x $ring_y
+via 2 $vdd_trunk_x $ring_y
+# Mrb's gate to the vbn_x line (m3 over Mrd), the line up to M5's gate
+set gate_y [expr {$y+[gate_offset n $rb_w]}]
+set vbn_x_y [expr {$y + 2.4}]
+via 1 $mrb_x $gate_y
+vwire m2 $mrb_x $gate_y $vbn_x_y 0.26
+stack $mrb_x $vbn_x_y 2 3
+hwire m3 $mrb_x $vbn_x_line $vbn_x_y 0.3
+stack $vbn_x_line $vbn_x_y 3 4
+set m5_gate_y [expr {$row_c_y+2.36}]
+vwire m4 $vbn_x_line $vbn_x_low $m5_gate_y 0.5
+hwire m4 $m5_x $vbn_x_line $m5_gate_y 0.5
+stack $m5_x $m5_gate_y 2 4
 
 # ---- ports (on metal, top cell) ----
 set label_y [expr {($row_a_y + $vss_bus_y)/2}]
