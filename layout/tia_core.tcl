@@ -5,10 +5,11 @@
 # Floorplan: the C1/C2 array of equal MIM units in its dummy ring on the
 # left, with the plate buses and the x bus below it; Cc at top right, below
 # it M3 + R1, M1 + M4, then M5 M5c M2 + R2, the follower resistor with its
-# bypass, and the four gain slices down to the plate buses.
+# bypass, the ramp bias (Mrb, Mrd), and the four gain slices down to the
+# plate buses.
 # Layers: m1/m2 device wiring, m3 cap bottom plates and their tabs, plate and
-# vss buses, trunks; m4 channel lines, risers, gate lines and g2; m5 cap top
-# plates (x, in).
+# vss buses, trunks, sg; m4 channel lines, risers, gate lines, vbn_x, rd and
+# g2; m5 cap top plates (x, in).
 
 file mkdir build/layout
 cellname create tia_core

@@ -454,3 +454,13 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
        wire ended at the middle of a vertical one. Fix: Mip 0.3 um further,
        m1 patches on the unused contacts, the strip via's m2 always around
        the cut, the wire drawn to the far edge.
+56. **The soft-start gate line sg (layout/tia_core.tcl).** Symptom: `signoff
+    run signoff/tia_core.toml --only drc,lvs` after the slices gained Mpa/Mpd:
+    KLayout 8 m3.1 and 3 m3.2, Magic 8 met3.1 and 18 met3.2 in slices 1-3;
+    once fixed there, 1 KLayout m3.2 and 4 Magic met3.2 in slice 4. Cause: the
+    m3 line from Mpd/Mpa to Mss's bottom gate ran at the gate's height, so
+    its corner left a quarter-width notch and the via2 pad above it sat
+    0.14 um off the line; with Mss W 1 the tap's pad and the line overlapped
+    by 0.01 um. Fix: the line 1.1 um under the row, the corner drawn to the
+    far edges, the tap a solid m3 block from the line over its pad. LVS
+    matched from the first build.
