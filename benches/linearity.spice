@@ -1,12 +1,14 @@
 * linearity: pulse transimpedance against pulse amplitude, zero ambient.
 * One 1 us pulse (10 ns edges) a run, from 0.1 uA (the small-signal
 * reference) up to 6 uA; meas.linearity gives each transimpedance and the
-* 1 dB compression point.
+* 1 dB compression point. The gain setting, the pulse width and a scale on
+* every amplitude are parameters (setting, width_us, amp_scale), so the same
+* sweep serves each setting.
 .include benches/common.inc
-.param amp_ua=0.1
+.param amp_ua=0.1 amp_scale=1 width_us=1
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
-Iph vdd pdj pulse(0 {amp_ua*1e-6} 5u 10n 10n 0.99u 1)
+Iph vdd pdj pulse(0 {amp_ua*amp_scale*1e-6} 5u 10n 10n {width_us*1e-6 - 10n} 1)
 .save v(out)
 .control
 set wr_singlescale

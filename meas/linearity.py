@@ -1,8 +1,10 @@
 """linearity bench: pulse transimpedance against pulse amplitude. Arguments
 --amps A1,A2,... (uA, ascending; the first is the small-signal reference) --t0 T0
---width W; one file lin_<A>.txt a pulse, columns time, vout, <A> written as listed.
+--width W [--scale S]; one file lin_<A>.txt a pulse, columns time, vout, <A> written as
+listed. The pulses are S times the listed amplitudes (the deck's amp_scale).
 
-Prints zt_<A>ua_dbohm for each pulse (as in meas.pulse, '.' in <A> written 'p') and
+Prints zt_<A>ua_dbohm for each pulse (as in meas.pulse, '.' in <A> written 'p', A the
+listed amplitude) and
 lin_1db_ua, the amplitude at which the transimpedance has fallen 1 dB below the
 reference's, interpolated linearly in amplitude between the two pulses around it.
 Where no pulse of the sweep falls 1 dB, lin_1db_ua is not printed and
@@ -48,8 +50,11 @@ def compute(argv):
     args.add_argument("--amps", required=True)
     args.add_argument("--t0", type=float, required=True)
     args.add_argument("--width", type=float, required=True)
+    args.add_argument("--scale", type=float, default=1.0)
     a = args.parse_args(argv)
-    sweep = amplitudes(a.amps)
+    if not a.scale > 0:
+        raise MeasError(f"--scale {a.scale:g} is not positive")
+    sweep = [(text, value * a.scale) for text, value in amplitudes(a.amps)]
     zt = []
     for text, value in sweep:
         path = os.path.join(run_dir(), f"lin_{text}.txt")

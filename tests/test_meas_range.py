@@ -40,6 +40,17 @@ def test_linearity_first_crossing(tmp_path):
     assert figures(lin_post(tmp_path))["lin_1db_ua"] == pytest.approx(0.5 + 0.8 / 1.0 * 0.5, abs=0.01)
 
 
+def test_linearity_scale(tmp_path):
+    # pulses twice the listed amplitudes: the same records read 6.02 dB lower and the
+    # compression point lies at twice the listed amplitude
+    zt = [100.0, 100.0, 99.5, 98.5, 95.0]
+    lin_files(tmp_path, zt)
+    figs = figures(post("linearity", tmp_path, "--amps", ",".join(AMPS), "--t0", "2e-6", "--width", "1e-6",
+                        "--scale", "2"))
+    assert figs["lin_1db_ua"] == pytest.approx(3.0, abs=0.02)
+    assert figs["zt_0p1ua_dbohm"] == pytest.approx(100.0 - 20 * math.log10(2), abs=0.01)
+
+
 def test_linearity_not_reached(tmp_path):
     lin_files(tmp_path, [100.0, 100.1, 100.0, 99.6, 99.2])
     figs = figures(lin_post(tmp_path))
