@@ -12,7 +12,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
-let room_m2  = v(xdut.out1) - v(xdut.x) - @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let room_m2  = v(xdut.out1) - v(xdut.xcore.xs) - @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let room_buf = @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let room_snk = v(out) - @m.xdut.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat] - @m.xdut.xbuf.xmb.msky130_fd_pr__nfet_01v8[vdsat]
 let room_m2_mv = 1000*room_m2

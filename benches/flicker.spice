@@ -14,7 +14,7 @@
 .include benches/flicker_stimulus.inc
 Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
-.save v(out) v(vdd) v(xdut.d1) v(xdut.x) v(xdut.out1) v(xdut.xcore.s1) v(xdut.xcore.s5)
+.save v(out) v(vdd) v(xdut.d1) v(xdut.x) v(xdut.xcore.xs) v(xdut.out1) v(xdut.xcore.s1) v(xdut.xcore.s5)
 .save @m.xr1.msky130_fd_pr__nfet_01v8[vdsat] @m.xr4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xr3.msky130_fd_pr__pfet_01v8[vdsat] @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 .save @m.xr5.msky130_fd_pr__nfet_01v8[vdsat] @m.xr5c.msky130_fd_pr__nfet_01v8[vdsat]
@@ -34,9 +34,9 @@ let x = v(xdut.x)
 let r_m1 = v(xdut.xcore.s1) - @m.xr1.msky130_fd_pr__nfet_01v8[vdsat]
 let r_m4 = v(xdut.d1) - v(xdut.xcore.s1) - @m.xr4.msky130_fd_pr__nfet_01v8[vdsat]
 let r_m3 = v(vdd) - v(xdut.d1) - @m.xr3.msky130_fd_pr__pfet_01v8[vdsat]
-let r_m2 = v(xdut.out1) - v(xdut.x) - @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let r_m2 = v(xdut.out1) - v(xdut.xcore.xs) - @m.xr2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let r_m5 = v(xdut.xcore.s5) - @m.xr5.msky130_fd_pr__nfet_01v8[vdsat]
-let r_m5c = v(xdut.x) - v(xdut.xcore.s5) - @m.xr5c.msky130_fd_pr__nfet_01v8[vdsat]
+let r_m5c = v(xdut.xcore.xs) - v(xdut.xcore.s5) - @m.xr5c.msky130_fd_pr__nfet_01v8[vdsat]
 wrdata flicker.txt vout d1 x r_m1 r_m4 r_m3 r_m2 r_m5 r_m5c
 .endc
 .end

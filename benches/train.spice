@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Ven en_s 0 {vdd}
 Iph vdd pdj pwl(0 10u 5u 10u 5.01u 10.1u 5.99u 10.1u 6u 10u 25u 10u 25.01u 10.3u 25.99u 10.3u 26u 10u 45u 10u 45.01u 11u 45.99u 11u 46u 10u)
 .save v(out)
-.save v(xdut.xcore.s1) v(xdut.d1) v(xdut.x) v(xdut.xcore.s5)
+.save v(xdut.xcore.s1) v(xdut.d1) v(xdut.xcore.xs) v(xdut.xcore.s5)
 .save @m.xr1.msky130_fd_pr__nfet_01v8[vdsat] @m.xr4.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xr5.msky130_fd_pr__nfet_01v8[vdsat] @m.xr5c.msky130_fd_pr__nfet_01v8[vdsat]
 .control
@@ -22,7 +22,7 @@ wrdata train.txt vout
 let r1 = v(xdut.xcore.s1) - @m.xr1.msky130_fd_pr__nfet_01v8[vdsat]
 let r4 = v(xdut.d1) - v(xdut.xcore.s1) - @m.xr4.msky130_fd_pr__nfet_01v8[vdsat]
 let r5 = v(xdut.xcore.s5) - @m.xr5.msky130_fd_pr__nfet_01v8[vdsat]
-let r5c = v(xdut.x) - v(xdut.xcore.s5) - @m.xr5c.msky130_fd_pr__nfet_01v8[vdsat]
+let r5c = v(xdut.xcore.xs) - v(xdut.xcore.s5) - @m.xr5c.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran m1r min r1
 meas tran m4r min r4
 meas tran m5r min r5
