@@ -83,7 +83,7 @@ define outside
 	@! grep '^row .*, \(missed\|not measured\)' build/outside/$(1).log | grep -qv '^row \($(STRETCH)\), missed' || { echo "$(1): a row missed or not measured (build/outside/$(1).log)" >&2; exit 1; }
 endef
 
-.PHONY: overload crossings mc mc-ac mc-servo mc-flicker records
+.PHONY: overload crossings mc mc-ac mc-servo mc-flicker records gain-records flicker-depth
 overload: netlist
 	$(call outside,overload,overload --corner $(OVERLOAD_CORNERS))
 
@@ -103,3 +103,20 @@ mc-servo: netlist
 	$(call outside,mc_servo,servo --corner tt --samples 30)
 mc-flicker: netlist
 	$(call outside,mc_flicker,flicker --corner tt --samples 30)
+
+# the gain settings outside CI, at tt: linearity (1 us pulses at every setting,
+# 0.5 us at 25 and 50 kOhm) and the flicker bench at 25 and 500 kOhm
+gain-records: netlist layout
+	$(call outside,gain_linearity_low,linearity --corner tt --samples 0 --at setting=25,50)
+	$(call outside,gain_linearity_short,linearity_short --corner tt --samples 0 --at setting=25,50 --at width_us=0.5 --at amp_scale=2)
+	$(call outside,gain_linearity_200k,linearity_half --corner tt --samples 0 --at setting=200 --at amp_scale=0.5)
+	$(call outside,gain_linearity_500k,linearity_fifth --corner tt --samples 0 --at setting=500 --at amp_scale=0.2)
+	$(call outside,gain_flicker_25k,flicker --corner tt --samples 0 --at setting=25)
+	$(call outside,gain_flicker_500k,flicker_fifth --corner tt --samples 0 --at setting=500 --at pulse_scale=0.2)
+
+# the deepest 120 Hz flicker on 10 uA at which every pulse still reads within 1 dB:
+# the flicker bench at rising peaks, tt and ss_cold. The flicker rows' misses at the
+# deeper peaks are what is looked for, so they are not checked here.
+flicker-depth: netlist layout
+	@mkdir -p build/outside
+	set -o pipefail; signoff sim -j 2 --out build/outside/flicker_depth $(OUTSIDE) flicker --corner tt,ss_cold --samples 0 --at fl=0,2u,4u,6u,8u,10u 2>&1 | tee build/outside/flicker_depth.log
