@@ -138,27 +138,36 @@ def positive(params, names):
 
 
 def stage_fit(f, h, g_in, guess):
-    """Fit h(f) = g_in / (1 + s / w_a) * Z(f), Z = 1 / (g_o + s C_n + 1 / (R_z + 1 / (s C_z))).
+    """Fit h(f) = g_in (1 + s t_z) / (1 + s / w_a) * Z(f),
+    Z = 1 / (g_o + s C_n + 1 / (R_z + 1 / (s C_z))).
 
-    A transconductance g_in, rolling off at its mirror's pole f_a, into an
-    integrating node: output conductance g_o, node capacitance C_n, series R_z C_z
-    (the zero). Least squares on the log of the complex ratio over the sweep;
-    returns (g_o, C_n, R_z, C_z, f_a) and the worst misfit in dB. A pole that the
-    data does not need runs off to high frequency: it is held at F_A_MAX."""
+    A transconductance g_in (signed), rolling off at its mirror's pole f_a, with
+    the zero t_z of the feed-through of its output device's gate-drain
+    capacitance (t_z < 0: in the right half-plane), into an integrating node:
+    output conductance g_o, node capacitance C_n, series R_z C_z (the zero). Least
+    squares on the log of the complex ratio over the sweep, from two starts of f_a
+    (the better kept); returns (g_o, C_n, R_z, C_z, f_a, t_z) and the worst misfit
+    in dB. A pole that the data does not need runs off to high frequency: it is
+    held at F_A_MAX."""
     s = 1j * TWO_PI * np.asarray(f, float)
 
     def model(p):
-        g_o, c_n, r_z, c_z, f_a = np.exp(p)
-        return g_in / (1 + s / (TWO_PI * f_a)) / (g_o + s * c_n + 1 / (r_z + 1 / (s * c_z)))
+        # logs held within +-250: no overflow wherever the solver's steps go
+        g_o, c_n, r_z, c_z, tau_a = np.exp(np.clip(p[:5], -250, 250))
+        return (g_in * (1 + s * p[5] * 1e-6) / (1 + s * tau_a)
+                / (g_o + s * c_n + 1 / (r_z + 1 / (s * c_z))))
 
     def resid(p):
         d = np.log(model(p) / h)
         return np.concatenate([d.real, d.imag])
 
-    fit = least_squares(resid, np.log(guess), method="lm", xtol=1e-12, ftol=1e-12)
-    p = np.exp(fit.x)
+    fits = [least_squares(resid, np.append(np.log(guess[:4] + (1 / (TWO_PI * f_a),)), 0.0),
+                          method="lm", xtol=1e-12, ftol=1e-12)
+            for f_a in (guess[4], 100 * guess[4])]
+    fit = min(fits, key=lambda r: r.cost)
+    p = np.exp(np.clip(fit.x[:5], -250, 250))
     err_db = float(np.max(np.abs(20 * np.log10(np.abs(model(fit.x) / h)))))
-    return tuple(p[:4]) + (min(p[4], F_A_MAX),), err_db
+    return tuple(p[:4]) + (min(1 / (TWO_PI * p[4]), F_A_MAX), fit.x[5] * 1e-6), err_db
 
 
 # ---- parameters -------------------------------------------------------------------
@@ -202,33 +211,94 @@ def buf_bias_params(run_dir, p):
     positive(p, ["a_buf", "f_buf", "g_ps"])
 
 
-def servo_params(run_dir, svo, p):
-    f, (h_p, h_v1, h_t2, h_v2, g_s, y_b) = read_ac(
-        os.path.join(run_dir, "amb_ac.txt"), ["h_p", "h_v1", "h_t2", "h_v2", "g_s", "y_b"])
+# each servo stage's sign: its phase at F_SIGN, where both integrators integrate
+# (their leaks sit near 10 Hz: -90 deg less up to 75); a stage reading the
+# opposite phase is inverted, anything between is no stage of this servo
+F_SIGN = 10.0
+FIT_MAX_DB = 1.0               # a stage fit that misses by more is an error
+# (name, what the design's sign means, expected phase at F_SIGN, tolerance), deg
+STAGES = {
+    "div1": ("OTA1's error divider", "p - vt rises with d1", 0, 30),
+    "ota1": ("OTA1", "v1 rises when d1 is above target", -90, 75),
+    "div2": ("the follower and divider into OTA2", "t2 - r2 rises with v1", 0, 30),
+    "ota2": ("OTA2", "v2 rises with v1", -90, 75),
+    "vi": ("the V->I", "v2 up: less sink", 0, 60),
+}
+
+
+def stage_sign(f, h, key):
+    """+1 where h's phase at F_SIGN lies within the tolerance of the stage's
+    expected phase (STAGES), -1 where it lies within it of the opposite phase
+    (the stage is inverted); any other phase is a MeasError. Returns (sign, deg)."""
+    name, _, expect, tol = STAGES[key]
+    deg = math.degrees(np.angle(sample(f, h, F_SIGN)))
+    off = (deg - expect + 180) % 360 - 180
+    if abs(off) <= tol:
+        return 1, deg
+    if abs(off) >= 180 - tol:
+        return -1, deg
+    raise MeasError(f"{name} reads {deg:.0f} deg at {F_SIGN:g} Hz: neither {expect} deg "
+                    f"nor its opposite (within {tol} deg)")
+
+
+def servo_signs(p):
+    """Every stage of the servo must have the design's sign: a negative feedback
+    loop needs each as STAGES says. An inverted stage is an error, not a model."""
+    for key, (name, means, expect, _) in STAGES.items():
+        if p[f"sign_{key}"] != 1:
+            raise MeasError(f"servo sign: {name} reads {p[f'ph_{key}_deg']:.0f} deg at "
+                            f"{F_SIGN:g} Hz, not {expect} deg ({means}): the stage is inverted")
+
+
+def fitted_stage(f, h, g_in, guess, name):
+    """stage_fit, with a misfit over FIT_MAX_DB an error."""
+    params, err_db = stage_fit(f, h, g_in, guess)
+    if not err_db <= FIT_MAX_DB:
+        raise MeasError(f"{name}'s stage fit misses by {err_db:.2f} dB (at most {FIT_MAX_DB:g} dB)")
+    return params, err_db
+
+
+def servo_stages(run_dir, svo, p):
+    """The servo's small-signal stages from amb_sink alone (d1s driven): each
+    OTA from its own differential input, with its sign kept (the transconductance
+    is the operating point's gm times the stage's sign at F_SIGN), the divider in
+    front of it, and the V->I."""
+    f, (h_p, h_vt, h_v1, h_t2, h_v2, g_s, y_b) = read_ac(
+        os.path.join(run_dir, "amb_ac.txt"), ["h_p", "h_vt", "h_v1", "h_t2", "h_v2", "g_s", "y_b"])
     keep = f <= 1e5                                   # the servo's band; above it wiring
     p["g_b"] = conductance(f, y_b)                    # R_B and the sink's output
     p["c_in"] += capacitance(f, y_b)
-    # OTA1: p - vt = (d1s - vt) * Rb1 / (Ra1 + Rb1), read as v(p) per volt at d1s
-    # (vt is quiet), times the pair's operating-point gm; its tail is twice a side
-    p["ga"] = svo["sv_gm1"] * abs(sample(f, h_p, 10.0))
-    p["it1"] = 2 * svo["sv_id1"]
-    (p["go1"], p["c_v1"], p["r_z1"], p["c_z1"], p["fa1"]), p["fit1_db"] = stage_fit(
-        f[keep], h_v1[keep], p["ga"], (1e-11, 1e-13, 1e6, 50e-12, 1e6))
-    h2 = h_v2[keep] / h_v1[keep]
-    # OTA2: a tenth of v1 through the follower and divider, times the pair's gm
-    p["gb"] = svo["sv_gm2"] * abs(sample(f, h_t2 / h_v1, 10.0))
-    p["it2"] = 2 * svo["sv_id2"]
-    (p["go2"], p["c_p"], p["r_z2"], p["c_z2"], p["fa2"]), p["fit2_db"] = stage_fit(
-        f[keep], h2, p["gb"], (1e-11, 1e-12, 2e6, 100e-12, 1e6))
+    # OTA1 sees p - vt: d1s through Ra1 on Rb1, with vt itself moving through Rt
+    e1 = h_p - h_vt
+    h1 = h_v1 / e1
+    h2 = h_v2 / h_t2
     h3 = -g_s / h_v2                                  # v2 up: less sink
-    p["g_vi"] = sample(f, h3, 10.0).real
+    for key, h in (("div1", e1), ("ota1", h1), ("div2", h_t2 / h_v1), ("ota2", h2), ("vi", h3)):
+        p[f"sign_{key}"], p[f"ph_{key}_deg"] = stage_sign(f, h, key)
+    servo_signs(p)
+    # the OTA pair's gm with its stage's sign; its tail is twice a side
+    p["it1"] = 2 * svo["sv_id1"]
+    g1 = p["sign_ota1"] * svo["sv_gm1"]
+    (p["go1"], p["c_v1"], p["r_z1"], p["c_z1"], p["fa1"], p["tz1"]), p["fit1_db"] = fitted_stage(
+        f[keep], h1[keep], g1, (1e-11, 1e-13, 1e6, 50e-12, 1e6), "OTA1")
+    p["ga"] = g1 * sample(f, e1, F_SIGN).real         # per volt at d1
+    p["it2"] = 2 * svo["sv_id2"]
+    g2 = p["sign_ota2"] * svo["sv_gm2"]
+    (p["go2"], p["c_p"], p["r_z2"], p["c_z2"], p["fa2"], p["tz2"]), p["fit2_db"] = fitted_stage(
+        f[keep], h2[keep], g2, (1e-11, 1e-12, 2e6, 100e-12, 1e6), "OTA2")
+    p["gb"] = g2 * sample(f, h_t2 / h_v1, F_SIGN).real  # per volt at v1
+    p["g_vi"] = sample(f, h3, F_SIGN).real
     # the V->I's pole (C_q on the mirror's gate), from its phase at F_LO
     lag_deg = -math.degrees(np.angle(sample(f, h3, F_LO)))
     if not 0.5 < lag_deg < 60:
         raise MeasError(f"the V->I's phase at {F_LO:g} Hz is {-lag_deg:.3g} deg: no single pole")
     p["f_vi"] = F_LO / math.tan(math.radians(lag_deg))
     p["is0"] = svo["sv_is"]
-    positive(p, ["ga", "it1", "gb", "it2", "g_vi", "g_b"])
+    positive(p, ["it1", "it2", "g_b"])
+
+
+def servo_params(run_dir, svo, p):
+    servo_stages(run_dir, svo, p)
     # windows: each diode's current against d1 (DC sweep), fitted by the model's shape
     wdc = read(os.path.join(run_dir, "amb_win_dc.txt"), ["v-sweep", "iwh", "iwl"])
     for side, sign, col, guess in (("h", 1, "iwh", svo["sv_vth"] - svo["sv_vt"]),
@@ -237,34 +307,63 @@ def servo_params(run_dir, svo, p):
             sign * wdc["v-sweep"], np.abs(wdc[col]), sign * guess)
         p[f"u_{side}"] *= sign
     p["v_k"] = clamp_room(svo)
-    # the window's drive: the sink's ramp once d1 is 0.25 V out, over C_z2 + C_p
-    w = read(os.path.join(run_dir, "amb_win.txt"), ["time", "is_w", "v2_w"])
-    t, i_s = w["time"], w["is_w"]
-    ramp_dn = slope(t, i_s, 60e-6, 200e-6)            # d1 low: more sink
-    # d1 high: less sink, from 525 us until the sink has fallen to 30 % (at most 600 us)
-    i520 = float(np.interp(520e-6, t, i_s))
-    low = np.nonzero((t > 525e-6) & (i_s < 0.3 * i520))[0]
-    t_end = min(600e-6, float(t[low[0]])) if len(low) else 600e-6
-    if not i520 > 0 or float(np.interp(t_end, t, i_s)) >= i520:
-        raise MeasError("amb_win.txt: the sink did not ramp down after d1 stepped high")
-    ramp_up = slope(t, i_s, 525e-6, t_end)
-    # the V->I's square law: sink against v2 over the ramp (20 us: the level held)
-    sel = (t >= 60e-6) & (t <= 520e-6)
-    dv = np.interp(20e-6, t, w["v2_w"]) - w["v2_w"][sel]
-    di = i_s[sel] - np.interp(20e-6, t, i_s) - p["g_vi"] * dv
-    p["k_vi"] = max(float(np.sum(di * dv ** 2) / np.sum(dv ** 4)), 0.0)
-    # each window's drive: its ramp over C_z2 + C_p, at the V->I's mean conductance
-    g_mean = p["g_vi"] + p["k_vi"] * float(np.max(dv))
-    p["i_wl"] = abs(ramp_dn) * (p["c_z2"] + p["c_p"]) / g_mean
-    p["i_wh"] = abs(ramp_up) * (p["c_z2"] + p["c_p"]) / g_mean
-    # each window's lag (its mirrors run on nA), from the sink's first response
-    p["tau_wl"] = lag(t, i_s, 21e-6)
-    p["tau_wh"] = lag(t, i_s, 521e-6)
-    p["ramp_dn_ua_ms"] = ramp_dn * 1e3
-    p["ramp_up_ua_ms"] = ramp_up * 1e3
+    window_drive(run_dir, p)
     positive(p, ["i_wh", "i_wl", "u_h", "u_wh", "u_wl", "v_k", "tau_wl", "tau_wh"])
     if not p["u_l"] < 0:
         raise MeasError(f"the lower window threshold {p['u_l']:.3g} V is not below the target")
+
+
+# the window run (benches/model/window.spice): d1 steps low by D_LOW at 20 us and
+# high by D_HIGH at T_HIGH; each window is read over its span, once its lag is
+# past. The lower window gets the deeper step: d1 has room for it (M4 leaves
+# saturation ~0.8 V below d1's level, M3 ~0.27 V above) and the lower threshold
+# lies near 0.25 V at ss_hot, where a 0.25 V step leaves it barely open.
+D_LOW, D_HIGH = 0.35, 0.25
+T_LOW, T_HIGH, T_END = 20e-6, 220e-6, 320e-6
+LOW_OPEN, HIGH_OPEN = (60e-6, 210e-6), (225e-6, 300e-6)
+I_RATED = 20e-6                # the V->I's law is fitted up to the rated sink
+WINDOW_RUN = {"DLOW": f"{D_LOW:g}", "DHIGH": f"{D_HIGH:g}", "THIGH": f"{T_HIGH:g}",
+              "TEND": f"{T_END:g}"}
+
+
+def window_drive(run_dir, p):
+    """Each window's drive from amb_sink alone with d1 held STEP_V out: its
+    mirror's two outputs (into c2 and, a tenth, into v2) give the drive at that
+    excursion, over the fitted share there the drive when fully open (i_wh,
+    i_wl), and the part into v2 (k_wh, k_wl); the sink's ramps give the V->I's
+    square law and the lags the windows' time constants."""
+    w = read(os.path.join(run_dir, "amb_win.txt"),
+             ["time", "is_w", "v2_w", "iwh_c2", "iwh_v2", "iwl_c2", "iwl_v2"])
+    t, i_s = w["time"], w["is_w"]
+    for side, span, step in (("h", HIGH_OPEN, D_HIGH), ("l", LOW_OPEN, D_LOW)):
+        sel = (t >= span[0]) & (t <= span[1])
+        to_c2, to_v2 = (float(np.mean(np.abs(w[f"iw{side}_{n}"][sel]))) for n in ("c2", "v2"))
+        if not to_c2 + to_v2 > 0:
+            raise MeasError(f"amb_win.txt: the {side} window gives no current {step:g} V out")
+        p[f"k_w{side}"] = to_v2 / (to_c2 + to_v2)
+        outward = abs(p[f"u_{side}"])
+        share = float(window_share(step, outward, p[f"u_w{side}"], p[f"b_w{side}"]))
+        if not share > 0.2:
+            raise MeasError(f"the {side} window's fitted share {step:g} V out is {share:.3g}: "
+                            "it barely opens in the run")
+        p[f"i_w{side}"] = (to_c2 + to_v2) / share
+    p["ramp_dn_ua_ms"] = 1e3 * slope(t, i_s, *LOW_OPEN)   # d1 low: more sink
+    # d1 high: less sink, until the sink has fallen to 30 % (at most the span's end)
+    i_top = float(np.interp(T_HIGH, t, i_s))
+    low = np.nonzero((t > HIGH_OPEN[0]) & (i_s < 0.3 * i_top))[0]
+    t_end = min(HIGH_OPEN[1], float(t[low[0]])) if len(low) else HIGH_OPEN[1]
+    if not i_top > 0 or float(np.interp(t_end, t, i_s)) >= i_top:
+        raise MeasError("amb_win.txt: the sink did not ramp down after d1 stepped high")
+    p["ramp_up_ua_ms"] = 1e3 * slope(t, i_s, HIGH_OPEN[0], t_end)
+    # the V->I's square law: sink against v2 over the ramp up to the rated sink
+    i_0 = float(np.interp(T_LOW, t, i_s))             # the level held before the step
+    sel = (t >= LOW_OPEN[0]) & (t <= T_HIGH) & (i_s - i_0 <= I_RATED)
+    dv = np.interp(T_LOW, t, w["v2_w"]) - w["v2_w"][sel]
+    di = i_s[sel] - i_0 - p["g_vi"] * dv
+    p["k_vi"] = max(float(np.sum(di * dv ** 2) / np.sum(dv ** 4)), 0.0)
+    # each window's lag (its mirrors run on nA), from the sink's first response
+    p["tau_wl"] = lag(t, i_s, T_LOW + 1e-6)
+    p["tau_wh"] = lag(t, i_s, T_HIGH + 1e-6)
 
 
 def clamp_room(svo):
@@ -367,9 +466,9 @@ SERVO = ["sv_vt", "sv_vth", "sv_vtl", "sv_vtq", "sv_c1", "sv_v1", "sv_v2", "sv_i
 # the module's parameters, written on its .model line
 MODEL = ["in0", "d10", "x0", "out0", "i20", "is0", "gm1", "g_d1", "c_d1", "c_in",
          "c2f", "c1f", "cc", "c_g2", "g_ps", "gm2", "gms2", "gds2", "g_x", "g_r2", "c_o1", "a_buf",
-         "f_buf", "g_b", "d1_lo", "d1_hi", "x_lo", "ga", "it1", "fa1", "go1", "c_v1", "r_z1",
-         "c_z1", "v_k", "gb", "it2", "fa2", "go2", "r_z2", "c_z2", "c_p", "g_vi", "k_vi", "f_vi", "u_h", "u_l",
-         "u_wh", "u_wl", "b_wh", "b_wl", "i_wh", "i_wl", "tau_wh", "tau_wl"]
+         "f_buf", "g_b", "d1_lo", "d1_hi", "x_lo", "ga", "it1", "fa1", "tz1", "go1", "c_v1", "r_z1",
+         "c_z1", "v_k", "gb", "it2", "fa2", "tz2", "go2", "r_z2", "c_z2", "c_p", "g_vi", "k_vi", "f_vi", "u_h", "u_l",
+         "u_wh", "u_wl", "b_wh", "b_wl", "i_wh", "i_wl", "k_wh", "k_wl", "tau_wh", "tau_wl"]
 
 
 def environment():
@@ -402,6 +501,27 @@ def parameters(run_dir, ops, svo):
     return p
 
 
+# the estimated wire loads of spice/tia.spice on the core's ports, as the held
+# core of blocks.spice names them (d1s is d1 through the servo's probe)
+TOP = "spice/tia.spice"
+WIRES = {"Cw_in": "in", "Cw_d1s": "d1", "Cw_out1": "o1", "Cw_g2": "g2"}
+
+
+def wire_loads(path=os.path.join(ROOT, TOP)):
+    """The lines of blocks.spice's @WIRES@: each wire load of WIRES, with its value
+    as the top level has it. A load that is not there is an error."""
+    try:
+        with open(path) as fh:
+            found = {m.group(1): m.group(2) for m in
+                     (re.match(r"\s*(Cw_\w+)\s+\S+\s+\S+\s+(\S+)\s*$", ln) for ln in fh) if m}
+    except OSError as err:
+        raise MeasError(f"{path}: cannot read ({err.strerror})") from None
+    missing = [name for name in WIRES if name not in found]
+    if missing:
+        raise MeasError(f"{path}: no wire load {' '.join(missing)}")
+    return "\n".join(f"{name} {port} 0 {found[name]}" for name, port in WIRES.items())
+
+
 def build_model(env):
     """Block simulations at the corner of env, the parameters, the compiled model.
 
@@ -417,7 +537,8 @@ def build_model(env):
         fh.write("* operating point of the whole receiver (rx.spice), for blocks.spice\n")
         fh.writelines(f".param {k}={v:.9g}\n" for k, v in ops.items() if k.startswith("op_"))
     for deck in ("blocks", "window"):
-        ngspice(run_dir, deck, fill(f"benches/model/{deck}.spice", dict(tokens, OPS=ops_inc)))
+        ngspice(run_dir, deck, fill(f"benches/model/{deck}.spice",
+                                    dict(tokens, OPS=ops_inc, WIRES=wire_loads(), **WINDOW_RUN)))
     svo = read_figures(os.path.join(run_dir, "blocks_op.txt"), SERVO)
     p = parameters(run_dir, ops, svo)
 

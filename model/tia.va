@@ -19,13 +19,15 @@
 //   out: buffer gain a_buf with one pole f_buf
 // so that mid-band Zt = (1 + C1/C2) * R2 * eta * a_buf, eta = T0 / (1 + T0).
 //
-// Servo (architecture §3): the error u = d1 - target, divided by 4, drives
-// OTA1 (transconductance ga with a pole fa1, tail It1) into R_z1 + C_z1 (first zero) and
-// C_v1; a tenth
-// of v1 drives OTA2 (gb, fa2, It2) into R_z2 + C_z2 (second zero) and C_p; the
-// V->I turns v2 into the sink current (g_vi, square law k_vi, a pole f_vi). Outside the window
-// [u_l, u_h] the window pairs drive C_z2 with i_wh, i_wl (a tenth into v2) and
-// hold OTA1, each after a lag tau_wh, tau_wl (their mirrors run on nA). A clamp keeps c1 within v_k of its operating point.
+// Servo (architecture §3): the error u = d1 - target, through OTA1's divider
+// (ga is the pair's gm times the divider's share, with the stage's sign),
+// drives OTA1 (pole fa1, feed-through zero tz1, tail it1) into R_z1 + C_z1
+// (first zero) and C_v1; a tenth of v1 drives OTA2 (gb, fa2, tz2, it2) into
+// R_z2 + C_z2 (second zero) and C_p; the V->I turns v2 into the sink current
+// (g_vi, square law k_vi, a pole f_vi). Outside the window [u_l, u_h] the
+// window pairs drive C_z2 with i_wh, i_wl (k_wh, k_wl of it into v2) and hold
+// OTA1, each after a lag tau_wh, tau_wl (their mirrors run on nA). A clamp
+// keeps c1 within v_k of its operating point.
 //
 // Soft limits make a record that overloads the transistors overload the
 // model: d1 between d1_lo and d1_hi (M4 and M3 leave saturation), x above
@@ -73,17 +75,19 @@ module tia_rx(vdd, vss, in, out);
     parameter real v_soft = 10e-3 from (0:inf);
     parameter real g_clamp = 1e-2 from (0:inf);
     // servo
-    parameter real ga = 1e-8 from (0:inf);
+    parameter real ga = 1e-8;                       // signed, as the block reads it
     parameter real it1 = 20e-9 from (0:inf);
     parameter real fa1 = 1e6 from (0:inf);
+    parameter real tz1 = 0;                         // feed-through zero, s (< 0: right half-plane)
     parameter real go1 = 1e-11 from [0:inf);
     parameter real c_v1 = 30e-15 from [0:inf);
     parameter real r_z1 = 1.1e6 from (0:inf);
     parameter real c_z1 = 60e-12 from (0:inf);
     parameter real v_k = 0.3 from (0:inf);
-    parameter real gb = 1e-8 from (0:inf);
+    parameter real gb = 1e-8;                       // signed
     parameter real it2 = 20e-9 from (0:inf);
     parameter real fa2 = 1e6 from (0:inf);
+    parameter real tz2 = 0;
     parameter real go2 = 1e-11 from [0:inf);
     parameter real r_z2 = 1.75e6 from (0:inf);
     parameter real c_z2 = 100e-12 from (0:inf);
@@ -99,11 +103,12 @@ module tia_rx(vdd, vss, in, out);
     parameter real b_wl = 0.2 from (0:1);
     parameter real i_wh = 2e-6 from [0:inf);
     parameter real i_wl = 2e-6 from [0:inf);
-    parameter real k_win = 0.1 from [0:1];
+    parameter real k_wh = 0.1 from [0:1];           // each window's share into v2
+    parameter real k_wl = 0.1 from [0:1];
     parameter real tau_wh = 10e-6 from (0:inf);
     parameter real tau_wl = 10e-6 from (0:inf);
 
-    real vi, isf, qn, g_eff, u, s_hi, s_lo, open, i1, i2s, iw, i2, ist;
+    real vi, isf, qn, g_eff, u, s_hi, s_lo, open, i1, i2s, iw, iwv, i2, ist;
 
     // softplus: smooth max(z, 0) on the scale w
     analog function real splus;
@@ -192,14 +197,15 @@ module tia_rx(vdd, vss, in, out);
         // each OTA's gm rolls off at its mirror's pole (nA currents): its input lags
         I(a1) <+ V(a1) - u + ddt(V(a1)) / (2 * `M_PI * fa1);
         I(a2) <+ V(a2) - V(v1) + ddt(V(a2)) / (2 * `M_PI * fa2);
-        i1 = (1 - open) * it1 * tanh(ga * V(a1) / it1);
+        i1 = (1 - open) * (it1 * tanh(ga * V(a1) / it1) + ga * tz1 * ddt(V(a1)));
         I(v1) <+ -i1 + go1 * V(v1) + c_v1 * ddt(V(v1)) + V(v1, c1) / r_z1;
         I(c1) <+ V(c1, v1) / r_z1 + c_z1 * ddt(V(c1));
         I(c1) <+ g_clamp * (splus(V(c1) - v_k, v_soft) - splus(-v_k - V(c1), v_soft));
-        i2s = it2 * tanh(gb * V(a2) / it2);
+        i2s = it2 * tanh(gb * V(a2) / it2) + gb * tz2 * ddt(V(a2));
         iw = i_wh * V(wh) - i_wl * V(wl);
-        I(v2) <+ -i2s - k_win * iw + go2 * V(v2) + V(v2, c2) / r_z2 + c_p * ddt(V(v2));
-        I(c2) <+ V(c2, v2) / r_z2 + c_z2 * ddt(V(c2)) - (1 - k_win) * iw;
+        iwv = k_wh * i_wh * V(wh) - k_wl * i_wl * V(wl);
+        I(v2) <+ -i2s - iwv + go2 * V(v2) + V(v2, c2) / r_z2 + c_p * ddt(V(v2));
+        I(c2) <+ V(c2, v2) / r_z2 + c_z2 * ddt(V(c2)) - (iw - iwv);
         // the V->I and its mirror: one pole (C_q on the mirror's gate) at f_vi,
         // rising with the V->I's conductance as the sink current grows
         g_eff = g_vi - 2 * k_vi * qn;

@@ -1,9 +1,11 @@
 """Tests of the model's parameter extraction (model/extract.py) as product code:
 synthetic block records with known answers (an RC and gm network, an integrator
-stage, a window's transfer), both orders wherever it picks the nearer of two, and
+stage, a whole amb_sink record with its stages in both signs and both windows,
+the closed form's terms), both orders wherever it picks the nearer of two, and
 its refusal of missing, garbled and failed inputs."""
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -88,6 +90,31 @@ def test_closed_form_tends_to_eq_2_with_a_large_loop_gain():
     assert abs(t[0]) > 1e3
 
 
+def test_closed_form_poles_have_known_values():
+    """Each term of the closed form for CORE, worked by hand: beta = C2/(C2 + C_in +
+    2 pF), k_cc = Cc/(Cc + C_g2), T0 = gm1/g_d1 k_cc gm2/(gms2 + g_x) beta,
+    f_d1 = g_d1/(2 pi (C_d1 + k_cc C_g2)), f_x = (gms2 + g_x)/(2 pi (C1 + C2 (1 -
+    beta))), f_o1 = g_r2/(2 pi C_o1). Within 0.1 %: a factor of 2 or a lost 2 pi
+    is far outside."""
+    q = extract.loop_poles(CORE)
+    assert q["g"] == pytest.approx(5.04372, rel=1e-4)
+    assert q["beta"] == pytest.approx(0.518414, rel=1e-4)
+    assert q["k_cc"] == pytest.approx(0.985782, rel=1e-4)
+    assert q["t0"] == pytest.approx(16.0315, rel=1e-3)
+    assert q["f_d1"] == pytest.approx(110.917e6, rel=1e-3)
+    assert q["f_x"] == pytest.approx(2.59470e6, rel=1e-3)
+    assert q["f_o1"] == pytest.approx(10.6103e6, rel=1e-3)
+
+
+def test_closed_form_eta_is_one_half_at_unit_loop_gain():
+    """gm1 set for T0 = 1 (0.374263 mS): well below the poles, Zt = G R2 a_buf / 2."""
+    p = dict(CORE, gm1=0.374263e-3, a_buf=0.9, f_buf=1e12)
+    assert extract.loop_poles(p)["t0"] == pytest.approx(1.0, rel=1e-5)
+    zt, g, t = extract.closed_form(p, np.array([1e3]))
+    assert abs(t[0]) == pytest.approx(1.0, rel=1e-4)
+    assert abs(zt[0]) == pytest.approx(5.04372 / 4e-5 * 0.9 * 0.5, rel=1e-3)
+
+
 def test_closed_form_loses_the_loop_share_with_a_small_gain():
     """With T0 near 1 the mid-band Zt falls towards half of G R2 a_buf."""
     p = dict(CORE, a_buf=1.0, f_buf=1e12, c_o1=1e-18)
@@ -98,20 +125,23 @@ def test_closed_form_loses_the_loop_share_with_a_small_gain():
 
 # ---- the servo's stages --------------------------------------------------------------
 
-def stage(f, g_in, g_o, c_n, r_z, c_z, f_a):
+def stage(f, g_in, g_o, c_n, r_z, c_z, f_a, t_z=0.0):
     s = 1j * TWO_PI * f
-    return g_in / (1 + s / (TWO_PI * f_a)) / (g_o + s * c_n + 1 / (r_z + 1 / (s * c_z)))
+    return (g_in * (1 + s * t_z) / (1 + s / (TWO_PI * f_a))
+            / (g_o + s * c_n + 1 / (r_z + 1 / (s * c_z))))
 
 
-@pytest.mark.parametrize("f_a", [1.3e5, 1e12])
-def test_stage_fit_recovers_an_integrator(f_a):
+@pytest.mark.parametrize("f_a, t_z", [(1.3e5, 0.0), (1e12, 0.0), (1e12, -4e-7), (3e5, -5e-7)])
+def test_stage_fit_recovers_an_integrator(f_a, t_z):
     f = 10 ** (np.arange(-20, 51) / 10)              # 0.01 Hz to 100 kHz
     known = (5e-9, 1.5e-12, 5.2e5, 1.28e-10)
-    h = stage(f, 2e-7, *known, f_a)
+    h = stage(f, 2e-7, *known, f_a, t_z)
     fitted, err_db = extract.stage_fit(f, h, 2e-7, (1e-11, 1e-13, 1e6, 50e-12, 1e6))
     for got, want in zip(fitted[:4], known):
         assert got == pytest.approx(want, rel=1e-2)
-    assert fitted[4] == pytest.approx(min(f_a, extract.F_A_MAX), rel=5e-2)
+    # a pole near the band's edge trades with the zero: only then are they free
+    if f_a > 1e9:
+        assert fitted[4] == extract.F_A_MAX and fitted[5] == pytest.approx(t_z, abs=2e-8)
     assert err_db < 0.01
 
 
@@ -120,9 +150,170 @@ def test_stage_fit_scale_follows_the_transconductance():
     the stage's impedance scale follows the operating-point gm it is given."""
     f = 10 ** (np.arange(-20, 51) / 10)
     h = stage(f, 2e-7, 5e-9, 1.5e-12, 5.2e5, 1.28e-10, 1e12)
-    (g_o, c_n, r_z, c_z, _), _ = extract.stage_fit(f, h, 4e-7, (1e-11, 1e-13, 1e6, 50e-12, 1e6))
+    (g_o, c_n, r_z, c_z, _, _), _ = extract.stage_fit(f, h, 4e-7, (1e-11, 1e-13, 1e6, 50e-12, 1e6))
     assert r_z == pytest.approx(5.2e5 / 2, rel=1e-2)
     assert c_z == pytest.approx(2 * 1.28e-10, rel=1e-2)
+
+
+def test_stage_fit_keeps_the_sign():
+    """An inverted stage read with a negative transconductance fits as well as the
+    upright one: the sign is the data's, not dropped."""
+    f = 10 ** (np.arange(-20, 51) / 10)
+    h = -stage(f, 2e-7, 5e-9, 1.5e-12, 5.2e5, 1.28e-10, 1e12)
+    fitted, err_db = extract.stage_fit(f, h, -2e-7, (1e-11, 1e-13, 1e6, 50e-12, 1e6))
+    assert fitted[2] == pytest.approx(5.2e5, rel=1e-2) and err_db < 0.01
+    _, err_db = extract.stage_fit(f, h, 2e-7, (1e-11, 1e-13, 1e6, 50e-12, 1e6))
+    assert err_db > 1
+
+
+# ---- a synthetic amb_sink record: the servo's stages and both windows -----------------
+
+F_AMB = 10 ** (np.arange(-20, 91) / 10)             # 0.01 Hz to 1 GHz, as blocks.spice
+SVO = dict(sv_gm1=5e-7, sv_id1=2e-8, sv_gm2=5.1e-7, sv_id2=1.96e-8, sv_is=3e-12,
+           sv_vt=1.193, sv_vth=1.329, sv_vtl=1.012, sv_vtq=1.195, sv_c1=1.329,
+           sv_vthk1=0.64, sv_vthk2=0.78)
+# the stages: OTA1's divider (p, vt per volt at d1s), OTA1, the follower's divider,
+# OTA2 (g_o, C_n, R_z, C_z, f_a, t_z), the V->I (g_vi, f_vi), R_B and the sink
+DIV1 = (0.42, 0.229)
+OTA1 = (3e-9, 0.3e-12, 1.1e6, 60e-12, 1e12, -3.7e-7)
+DIV2 = 0.081
+OTA2 = (3.8e-9, 1.2e-12, 1.73e6, 101e-12, 1e12, -5.4e-7)
+VI = (1.69e-5, 7.4e4)
+G_B, C_B = 1.58e-6, 40e-15
+
+
+def amb_ac(negate=(), resonance_hz=None):
+    """The columns of amb_ac.txt for the known stages; each stage named in `negate`
+    is inverted, and a resonance (which no stage has) may be put into OTA1."""
+    f, s = F_AMB, 1j * TWO_PI * F_AMB
+    sign = {k: -1 if k in negate else 1 for k in ("ota1", "ota2", "vi")}
+    h_p, h_vt = DIV1[0] + 0 * s, DIV1[1] + 0 * s
+    h_v1 = (h_p - h_vt) * stage(f, sign["ota1"] * SVO["sv_gm1"], *OTA1)
+    if resonance_hz:
+        w0 = TWO_PI * resonance_hz
+        h_v1 = h_v1 / (1 + s / (3 * w0) + (s / w0) ** 2)
+    h_t2 = DIV2 * h_v1
+    h_v2 = h_t2 * stage(f, sign["ota2"] * SVO["sv_gm2"], *OTA2)
+    g_s = -h_v2 * sign["vi"] * VI[0] / (1 + s / (TWO_PI * VI[1]))
+    return {"h_p": h_p, "h_vt": h_vt, "h_v1": h_v1, "h_t2": h_t2, "h_v2": h_v2, "g_s": g_s,
+            "y_b": G_B + s * C_B}
+
+
+# the windows: (threshold outwards, scale, bleed, drive when open, share into v2, lag)
+WIN = {"h": (0.165, 0.041, 0.60, 2.7e-7, 0.21, 3e-6), "l": (0.212, 0.038, 0.62, 2.5e-7, 0.12, 5e-6)}
+C_V2, G_VI, K_VI = 102e-12, 1.69e-5, 3.5e-5
+
+
+def write_windows(path, swap=False):
+    """amb_win_dc.txt (each window diode's current against d1) and amb_win.txt
+    (d1 stepped low, then high, as benches/model/window.spice with the steps
+    model/extract.py gives): each window opens on its own side, after its lag, and
+    drives v2 (through C_z2), whose fall the V->I's square law turns into sink.
+    With swap, each window conducts on the other side."""
+    v = np.arange(-0.45, 0.4501, 0.005)
+    cols = {}
+    for side, out in (("h", v), ("l", -v)):
+        u_t, w, b = WIN[side][:3]
+        cols[side] = 55e-9 * extract.window_share(-out if swap else out, u_t, w, b)
+    text = "v-sweep iwh iwl\n" + "".join(f"{a:.9e} {b:.9e} {c:.9e}\n"
+                                           for a, b, c in zip(v, cols["h"], cols["l"]))
+    (path / "amb_win_dc.txt").write_text(text)
+    t = np.arange(0, extract.T_END + 1e-9, 0.2e-6)
+    drive = {}
+    for side, t_on, t_off, step in (("l", extract.T_LOW, extract.T_HIGH, extract.D_LOW),
+                                    ("h", extract.T_HIGH, extract.T_END, extract.D_HIGH)):
+        u_t, w, b, i_w, _, tau = WIN[side]
+        on = (t > t_on) & (t <= t_off)
+        drive[side] = np.where(on, 1 - np.exp(-(t - t_on) / tau), 0.0) * i_w * float(
+            extract.window_share(step, u_t, w, b))
+    dv2 = np.cumsum(drive["h"] - drive["l"]) * (t[1] - t[0]) / C_V2
+    fall = np.maximum(-dv2, 0)
+    i_s = 3e-12 + G_VI * -dv2 + K_VI * fall ** 2
+    rows = [t, i_s, 1.2 + dv2]
+    for side in ("h", "l"):
+        k = WIN[side][4]
+        rows += [(1 - k) * drive[side], k * drive[side]]
+    (path / "amb_win.txt").write_text(
+        "time is_w v2_w iwh_c2 iwh_v2 iwl_c2 iwl_v2\n"
+        + "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in zip(*rows)))
+
+
+def servo_record(tmp_path, **kw):
+    write_ac(tmp_path / "amb_ac.txt", F_AMB, amb_ac(**kw))
+    write_windows(tmp_path)
+    p = {"c_in": 1.4e-12}
+    extract.servo_params(str(tmp_path), SVO, p)
+    return p
+
+
+def test_servo_stages_from_a_known_record(tmp_path):
+    p = servo_record(tmp_path)
+    e1 = DIV1[0] - DIV1[1]
+    assert p["ga"] == pytest.approx(SVO["sv_gm1"] * e1, rel=1e-3)
+    assert p["gb"] == pytest.approx(SVO["sv_gm2"] * DIV2, rel=1e-3)
+    for key, known in (("1", OTA1), ("2", OTA2)):
+        c_n = "c_v1" if key == "1" else "c_p"
+        for name, want in zip((f"go{key}", c_n, f"r_z{key}", f"c_z{key}"), known):
+            assert p[name] == pytest.approx(want, rel=1e-2), name
+        assert p[f"tz{key}"] == pytest.approx(known[5], rel=2e-2)
+        assert p[f"fit{key}_db"] < 0.01
+    assert p["g_vi"] == pytest.approx(VI[0], rel=1e-3)
+    assert p["f_vi"] == pytest.approx(VI[1], rel=1e-2)
+    assert p["g_b"] == pytest.approx(G_B, rel=1e-3)
+    assert p["c_in"] == pytest.approx(1.4e-12 + C_B, rel=1e-3)
+    assert all(p[f"sign_{k}"] == 1 for k in extract.STAGES)
+
+
+@pytest.mark.parametrize("stage_key, name", [("ota1", "OTA1"), ("ota2", "OTA2"), ("vi", "V->I")])
+def test_servo_sign_error_is_an_error(tmp_path, stage_key, name):
+    """Each stage inverted in turn (the rest as built): the extraction stops and
+    names the stage; the model is never built with a servo of the wrong sign."""
+    with pytest.raises(MeasError, match=f"servo sign: .*{re.escape(name)}.*inverted"):
+        servo_record(tmp_path, negate=(stage_key,))
+
+
+def test_servo_sign_reads_the_phase_at_10_hz():
+    """An integrator that leaks at 5 Hz still reads as upright; its inverse as
+    inverted; a stage at -10 deg (no integrator) is neither."""
+    f = F_AMB
+    up = stage(f, 5e-7, TWO_PI * 5 * 60e-12, 0.3e-12, 1.1e6, 60e-12, 1e12)
+    assert extract.stage_sign(f, up, "ota1")[0] == 1
+    assert extract.stage_sign(f, -up, "ota1")[0] == -1
+    flat = 1 / (1 + 1j * f / 57.0)
+    with pytest.raises(MeasError, match="neither"):
+        extract.stage_sign(f, flat, "ota1")
+
+
+def test_servo_misfit_over_1_db_is_an_error(tmp_path):
+    """A resonance that no stage has (Q = 3 at 2 kHz in OTA1, a peak of 9.5 dB)
+    misses the stage's shape by dBs: an error, and the bench exits non-zero with
+    nothing printed."""
+    with pytest.raises(MeasError, match="OTA1's stage fit misses by"):
+        servo_record(tmp_path, resonance_hz=2e3)
+    with pytest.raises(SystemExit) as stop:
+        extract.main(lambda: servo_record(tmp_path, resonance_hz=2e3), "model.extract")
+    assert stop.value.code not in (0, None)
+
+
+def test_windows_each_from_its_own_side(tmp_path):
+    """Both windows differ in every figure: each lands in its own parameters."""
+    p = servo_record(tmp_path)
+    assert p["u_h"] == pytest.approx(WIN["h"][0], rel=2e-2)
+    assert p["u_l"] == pytest.approx(-WIN["l"][0], rel=2e-2)
+    for side in ("h", "l"):
+        assert p[f"u_w{side}"] == pytest.approx(WIN[side][1], rel=2e-2)
+        assert p[f"b_w{side}"] == pytest.approx(WIN[side][2], rel=2e-2)
+        assert p[f"i_w{side}"] == pytest.approx(WIN[side][3], rel=2e-2)
+        assert p[f"k_w{side}"] == pytest.approx(WIN[side][4], rel=1e-3)
+    assert p["k_vi"] == pytest.approx(K_VI, rel=1e-2)
+    assert p["ramp_dn_ua_ms"] > 0 > p["ramp_up_ua_ms"]
+
+
+def test_windows_swapped_are_an_error(tmp_path):
+    write_ac(tmp_path / "amb_ac.txt", F_AMB, amb_ac())
+    write_windows(tmp_path, swap=True)
+    with pytest.raises(MeasError, match="no current at its far end"):
+        extract.servo_params(str(tmp_path), SVO, {"c_in": 1.4e-12})
 
 
 # ---- the windows, the clamp and the lag ----------------------------------------------
@@ -159,6 +350,21 @@ def test_lag_of_a_first_order_response():
     tau = 4e-6
     y = np.where(t > 20e-6, 1 - np.exp(-(t - 20e-6) / tau), 0.0)
     assert extract.lag(t, y, 20e-6, span=40e-6) == pytest.approx(tau, rel=2e-2)
+
+
+# ---- the wire loads of the block decks ------------------------------------------------
+
+def test_wire_loads_from_the_top_level():
+    """The four estimated wire loads of spice/tia.spice, on the held core's ports."""
+    lines = extract.wire_loads().splitlines()
+    assert lines == ["Cw_in in 0 40f", "Cw_d1s d1 0 20f", "Cw_out1 o1 0 20f", "Cw_g2 g2 0 10f"]
+
+
+def test_wire_loads_missing_is_an_error(tmp_path):
+    top = tmp_path / "tia.spice"
+    top.write_text("Cw_in in vss 40f\nCw_d1s d1s vss 20f\nCw_out1 out1 vss 20f\n")
+    with pytest.raises(MeasError, match="no wire load Cw_g2"):
+        extract.wire_loads(str(top))
 
 
 # ---- refusals ------------------------------------------------------------------------

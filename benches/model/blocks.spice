@@ -4,7 +4,8 @@
 * an AC volt; the currents into the held ports and the voltages of the free
 * nets give the model's small-signal parameters (operating-point gm, R and C;
 * the servo's stages). Filled in and run by model/extract.py from the
-* project's root (@HEADER@, @NETLIST@, @DIR@ as in rx.spice).
+* project's root (@HEADER@, @NETLIST@, @DIR@ as in rx.spice). Each held core
+* carries the estimated wire loads of spice/tia.spice on its ports.
 .include @HEADER@
 .include @NETLIST@
 .include @OPS@
@@ -17,6 +18,7 @@ Vg2  g2  0 dc {op_g2}   ac {e_g2}
 Vx   x   0 dc {op_x}    ac {e_x}
 Vo1  o1  0 dc {op_out1} ac {e_o1}
 Xc vdd 0 in d1 g2 x x o1 gb cas vx vxc tia_core
+@WIRES@
 .ends core_held
 Vdd vdd 0 {vdd}
 Vgb gb 0 {op_gb}
@@ -93,11 +95,12 @@ let y_ps = -i(vbg2)
 wrdata @DIR@/buf_bias.txt h_buf y_buf y_ps
 * amb_sink: stage voltages per volt at d1s, sink current, input admittance
 let h_p = v(xa.p)
+let h_vt = v(xa.vt)
 let h_v1 = v(xa.v1)
 let h_t2 = v(xa.t2) - v(xa.r2)
 let h_v2 = v(xa.v2)
 let g_s = -i(vain)
 let y_b = -i(vbin)
-wrdata @DIR@/amb_ac.txt h_p h_v1 h_t2 h_v2 g_s y_b
+wrdata @DIR@/amb_ac.txt h_p h_vt h_v1 h_t2 h_v2 g_s y_b
 .endc
 .end
