@@ -297,8 +297,32 @@ def servo_stages(run_dir, svo, p):
     positive(p, ["it1", "it2", "g_b"])
 
 
+I_AMB = 10e-6                  # blocks.spice's copy c: amb_sink at 10 uA of ambient
+
+
+def vi_law(run_dir, p):
+    """The V->I's square law, sink = is0 - g_vi q + k_vi q^2 for q = v2's fall,
+    through its conductance at 10 uA of ambient (copy c of blocks.spice): with
+    the conductance g0 at zero and g10 there, after a sink rise s = 10 uA,
+    s = g0 a + k a^2 and g10 = g0 + 2 k a give k_vi = (g10^2 - g0^2) / (4 s)."""
+    f, (h_v2, g_s) = read_ac(os.path.join(run_dir, "amb_ac10.txt"), ["h_v2_10", "g_s_10"])
+    s10 = read_figures(os.path.join(run_dir, "blocks_op10.txt"), ["sv_in10"])["sv_in10"]
+    # its leaky integrators settle a little short (at 9.9 uA at ss): the law takes s10 as found
+    if not abs(s10 / I_AMB - 1) < 0.05:
+        raise MeasError(f"amb_sink at 10 uA took {s10 * 1e6:.3g} uA at in: its servo did not settle")
+    h = -g_s / h_v2
+    if stage_sign(f, h, "vi")[0] != 1:
+        raise MeasError("servo sign: the V->I at 10 uA is inverted")
+    p["g_vi10"] = sample(f, h, F_SIGN).real
+    p["k_vi"] = (p["g_vi10"] ** 2 - p["g_vi"] ** 2) / (4 * s10)
+    if not p["k_vi"] >= 0:
+        raise MeasError(f"the V->I's conductance falls from {p['g_vi'] * 1e6:.3g} uS at zero "
+                        f"to {p['g_vi10'] * 1e6:.3g} uS at 10 uA: no square law holds it")
+
+
 def servo_params(run_dir, svo, p):
     servo_stages(run_dir, svo, p)
+    vi_law(run_dir, p)
     # windows: each diode's current against d1 (DC sweep), fitted by the model's shape
     wdc = read(os.path.join(run_dir, "amb_win_dc.txt"), ["v-sweep", "iwh", "iwl"])
     for side, sign, col, guess in (("h", 1, "iwh", svo["sv_vth"] - svo["sv_vt"]),
@@ -313,57 +337,56 @@ def servo_params(run_dir, svo, p):
         raise MeasError(f"the lower window threshold {p['u_l']:.3g} V is not below the target")
 
 
-# the window run (benches/model/window.spice): d1 steps low by D_LOW at 20 us and
-# high by D_HIGH at T_HIGH; each window is read over its span, once its lag is
-# past. The lower window gets the deeper step: d1 has room for it (M4 leaves
-# saturation ~0.8 V below d1's level, M3 ~0.27 V above) and the lower threshold
-# lies near 0.25 V at ss_hot, where a 0.25 V step leaves it barely open.
-D_LOW, D_HIGH = 0.35, 0.25
-T_LOW, T_HIGH, T_END = 20e-6, 220e-6, 320e-6
-LOW_OPEN, HIGH_OPEN = (60e-6, 210e-6), (225e-6, 300e-6)
-I_RATED = 20e-6                # the V->I's law is fitted up to the rated sink
-WINDOW_RUN = {"DLOW": f"{D_LOW:g}", "DHIGH": f"{D_HIGH:g}", "THIGH": f"{T_HIGH:g}",
-              "TEND": f"{T_END:g}"}
+# the window run (benches/model/window.spice): d1 steps D_STEP low at T_LOW and
+# D_STEP high at T_HIGH; each window is read over its span, its lag from the end
+# of its edge (T_EDGE, short against the lag)
+D_STEP = 0.25
+T_LOW, T_HIGH, T_END, T_EDGE = 20e-6, 520e-6, 620e-6, 10e-9
+LOW_OPEN, HIGH_OPEN = (60e-6, 200e-6), (525e-6, 600e-6)
+WINDOW_RUN = {"DLOW": f"{D_STEP:g}", "DHIGH": f"{D_STEP:g}", "TLOW": f"{T_LOW:g}",
+              "THIGH": f"{T_HIGH:g}", "TEND": f"{T_END:g}", "EDGE": f"{T_EDGE:g}"}
 
 
 def window_drive(run_dir, p):
-    """Each window's drive from amb_sink alone with d1 held STEP_V out: its
-    mirror's two outputs (into c2 and, a tenth, into v2) give the drive at that
-    excursion, over the fitted share there the drive when fully open (i_wh,
-    i_wl), and the part into v2 (k_wh, k_wl); the sink's ramps give the V->I's
-    square law and the lags the windows' time constants."""
+    """Each window's drive from amb_sink alone with d1 held D_STEP out: the
+    sink's ramp over C_z2 + C_p at the V->I's mean conductance (i_wl, i_wh),
+    the part of its mirror's output that goes into v2 (k_wl, k_wh: the smaller
+    of its two outputs over both), and each window's lag from its mirror's
+    first response (the sink's own lags, the V->I's pole and v2's, are the
+    model's already).
+
+    The drive is the sink's at D_STEP, as the model was first tuned with: the
+    drive of a fully open window (its mirror's output over the fitted share at
+    D_STEP, 3.5x larger for the lower window at tt) makes the model's
+    flicker-bench record swing between its windows after the 1 uA pulses, while
+    the transistors' does not (doc/failures.md, 55)."""
     w = read(os.path.join(run_dir, "amb_win.txt"),
              ["time", "is_w", "v2_w", "iwh_c2", "iwh_v2", "iwl_c2", "iwl_v2"])
     t, i_s = w["time"], w["is_w"]
-    for side, span, step in (("h", HIGH_OPEN, D_HIGH), ("l", LOW_OPEN, D_LOW)):
-        sel = (t >= span[0]) & (t <= span[1])
-        to_c2, to_v2 = (float(np.mean(np.abs(w[f"iw{side}_{n}"][sel]))) for n in ("c2", "v2"))
+    for side, (t1, t2) in (("h", HIGH_OPEN), ("l", LOW_OPEN)):
+        sel = (t >= t1) & (t <= t2)
+        to_c2, to_v2 = (float(np.sum(np.abs(w[f"iw{side}_{n}"][sel]))) for n in ("c2", "v2"))
         if not to_c2 + to_v2 > 0:
-            raise MeasError(f"amb_win.txt: the {side} window gives no current {step:g} V out")
+            raise MeasError(f"amb_win.txt: the {side} window gives no current {D_STEP:g} V out")
         p[f"k_w{side}"] = to_v2 / (to_c2 + to_v2)
-        outward = abs(p[f"u_{side}"])
-        share = float(window_share(step, outward, p[f"u_w{side}"], p[f"b_w{side}"]))
-        if not share > 0.2:
-            raise MeasError(f"the {side} window's fitted share {step:g} V out is {share:.3g}: "
-                            "it barely opens in the run")
-        p[f"i_w{side}"] = (to_c2 + to_v2) / share
-    p["ramp_dn_ua_ms"] = 1e3 * slope(t, i_s, *LOW_OPEN)   # d1 low: more sink
+    ramp_dn = slope(t, i_s, *LOW_OPEN)                # d1 low: more sink
     # d1 high: less sink, until the sink has fallen to 30 % (at most the span's end)
     i_top = float(np.interp(T_HIGH, t, i_s))
     low = np.nonzero((t > HIGH_OPEN[0]) & (i_s < 0.3 * i_top))[0]
     t_end = min(HIGH_OPEN[1], float(t[low[0]])) if len(low) else HIGH_OPEN[1]
     if not i_top > 0 or float(np.interp(t_end, t, i_s)) >= i_top:
         raise MeasError("amb_win.txt: the sink did not ramp down after d1 stepped high")
-    p["ramp_up_ua_ms"] = 1e3 * slope(t, i_s, HIGH_OPEN[0], t_end)
-    # the V->I's square law: sink against v2 over the ramp up to the rated sink
-    i_0 = float(np.interp(T_LOW, t, i_s))             # the level held before the step
-    sel = (t >= LOW_OPEN[0]) & (t <= T_HIGH) & (i_s - i_0 <= I_RATED)
+    ramp_up = slope(t, i_s, HIGH_OPEN[0], t_end)
+    # each window's drive: its ramp over C_z2 + C_p, at the V->I's mean conductance
+    sel = (t >= LOW_OPEN[0]) & (t <= T_HIGH)
     dv = np.interp(T_LOW, t, w["v2_w"]) - w["v2_w"][sel]
-    di = i_s[sel] - i_0 - p["g_vi"] * dv
-    p["k_vi"] = max(float(np.sum(di * dv ** 2) / np.sum(dv ** 4)), 0.0)
-    # each window's lag (its mirrors run on nA), from the sink's first response
-    p["tau_wl"] = lag(t, i_s, T_LOW + 1e-6)
-    p["tau_wh"] = lag(t, i_s, T_HIGH + 1e-6)
+    g_mean = p["g_vi"] + p["k_vi"] * float(np.max(dv))
+    p["i_wl"] = abs(ramp_dn) * (p["c_z2"] + p["c_p"]) / g_mean
+    p["i_wh"] = abs(ramp_up) * (p["c_z2"] + p["c_p"]) / g_mean
+    p["ramp_dn_ua_ms"], p["ramp_up_ua_ms"] = 1e3 * ramp_dn, 1e3 * ramp_up
+    for side, t_step in (("l", T_LOW), ("h", T_HIGH)):
+        drive = np.abs(w[f"iw{side}_c2"]) + np.abs(w[f"iw{side}_v2"])
+        p[f"tau_w{side}"] = lag(t, drive, t_step + T_EDGE, span=5e-6)
 
 
 def clamp_room(svo):
@@ -586,7 +609,8 @@ def bench():
     out += [(f"p_{k}", p[k]) for k in MODEL]
     out += [("fit_servo1_db", p["fit1_db"]), ("fit_servo2_db", p["fit2_db"]),
             ("fit_window_hi", p["fitwh"]), ("fit_window_lo", p["fitwl"]),
-            ("win_ramp_dn_ua_ms", p["ramp_dn_ua_ms"]), ("win_ramp_up_ua_ms", p["ramp_up_ua_ms"])]
+            ("win_ramp_dn_ua_ms", p["ramp_dn_ua_ms"]), ("win_ramp_up_ua_ms", p["ramp_up_ua_ms"]),
+            ("vi_g10_us", 1e6 * p["g_vi10"])]
     return out
 
 

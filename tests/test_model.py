@@ -16,7 +16,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from meas.lib import MeasError  # noqa: E402
-from model import extract  # noqa: E402
+from model import extract, records  # noqa: E402
 
 TWO_PI = 2 * math.pi
 F = 10 ** (np.arange(30, 71) / 10)          # 1 kHz to 10 MHz, 10 a decade (F_LO, F_MID on it)
@@ -200,8 +200,8 @@ def amb_ac(negate=(), resonance_hz=None):
 
 
 # the windows: (threshold outwards, scale, bleed, drive when open, share into v2, lag)
-WIN = {"h": (0.165, 0.041, 0.60, 2.7e-7, 0.21, 3e-6), "l": (0.212, 0.038, 0.62, 2.5e-7, 0.12, 5e-6)}
-C_V2, G_VI, K_VI = 102e-12, 1.69e-5, 3.5e-5
+WIN = {"h": (0.165, 0.041, 0.60, 2.7e-7, 0.21, 0.6e-6), "l": (0.212, 0.038, 0.62, 2.5e-7, 0.12, 1.0e-6)}
+C_V2, G_VI, K_VI = 102e-12, 1.69e-5, 2.6e-5
 
 
 def write_windows(path, swap=False):
@@ -218,13 +218,13 @@ def write_windows(path, swap=False):
     text = "v-sweep iwh iwl\n" + "".join(f"{a:.9e} {b:.9e} {c:.9e}\n"
                                            for a, b, c in zip(v, cols["h"], cols["l"]))
     (path / "amb_win_dc.txt").write_text(text)
-    t = np.arange(0, extract.T_END + 1e-9, 0.2e-6)
+    t = np.arange(0, extract.T_END + 1e-9, 0.02e-6)
     drive = {}
-    for side, t_on, t_off, step in (("l", extract.T_LOW, extract.T_HIGH, extract.D_LOW),
-                                    ("h", extract.T_HIGH, extract.T_END, extract.D_HIGH)):
+    for side, t_on, t_off, step in (("l", extract.T_LOW, extract.T_HIGH, extract.D_STEP),
+                                    ("h", extract.T_HIGH, extract.T_END, extract.D_STEP)):
         u_t, w, b, i_w, _, tau = WIN[side]
         on = (t > t_on) & (t <= t_off)
-        drive[side] = np.where(on, 1 - np.exp(-(t - t_on) / tau), 0.0) * i_w * float(
+        drive[side] = np.where(on, 1 - np.exp(-np.maximum(t - t_on, 0) / tau), 0.0) * i_w * float(
             extract.window_share(step, u_t, w, b))
     dv2 = np.cumsum(drive["h"] - drive["l"]) * (t[1] - t[0]) / C_V2
     fall = np.maximum(-dv2, 0)
@@ -238,9 +238,23 @@ def write_windows(path, swap=False):
         + "".join(" ".join(f"{x:.9e}" for x in r) + "\n" for r in zip(*rows)))
 
 
+G_VI10 = 3.65e-5                                    # the V->I's conductance at 10 uA
+
+
+def write_vi10(path, g10=G_VI10, taken=10e-6):
+    """amb_ac10.txt and blocks_op10.txt: amb_sink at `taken` of ambient, its V->I
+    of conductance g10 with the pole of VI."""
+    s = 1j * TWO_PI * F_AMB
+    h_v2 = 0.05 / (1 + s / (TWO_PI * 3.0)) + 0 * s
+    write_ac(path / "amb_ac10.txt", F_AMB,
+             {"h_v2_10": h_v2, "g_s_10": -h_v2 * g10 / (1 + s / (TWO_PI * VI[1]))})
+    (path / "blocks_op10.txt").write_text(f"sv_in10 = {taken:.9e}\n")
+
+
 def servo_record(tmp_path, **kw):
     write_ac(tmp_path / "amb_ac.txt", F_AMB, amb_ac(**kw))
     write_windows(tmp_path)
+    write_vi10(tmp_path)
     p = {"c_in": 1.4e-12}
     extract.servo_params(str(tmp_path), SVO, p)
     return p
@@ -296,22 +310,47 @@ def test_servo_misfit_over_1_db_is_an_error(tmp_path):
 
 
 def test_windows_each_from_its_own_side(tmp_path):
-    """Both windows differ in every figure: each lands in its own parameters."""
+    """Both windows differ in every figure: each lands in its own parameters. The
+    drive is the one D_STEP out (the sink's ramp over C_z2 + C_p, read at the
+    V->I's mean conductance, so within 25 %; the two differ 3x), the lag its
+    mirror's."""
     p = servo_record(tmp_path)
     assert p["u_h"] == pytest.approx(WIN["h"][0], rel=2e-2)
     assert p["u_l"] == pytest.approx(-WIN["l"][0], rel=2e-2)
     for side in ("h", "l"):
-        assert p[f"u_w{side}"] == pytest.approx(WIN[side][1], rel=2e-2)
-        assert p[f"b_w{side}"] == pytest.approx(WIN[side][2], rel=2e-2)
-        assert p[f"i_w{side}"] == pytest.approx(WIN[side][3], rel=2e-2)
-        assert p[f"k_w{side}"] == pytest.approx(WIN[side][4], rel=1e-3)
-    assert p["k_vi"] == pytest.approx(K_VI, rel=1e-2)
+        u_t, w, b, i_w, k_w, tau = WIN[side]
+        assert p[f"u_w{side}"] == pytest.approx(w, rel=2e-2)
+        assert p[f"b_w{side}"] == pytest.approx(b, rel=2e-2)
+        at_step = i_w * float(extract.window_share(extract.D_STEP, u_t, w, b))
+        assert p[f"i_w{side}"] == pytest.approx(at_step, rel=0.25)
+        assert p[f"k_w{side}"] == pytest.approx(k_w, rel=1e-3)
+        assert p[f"tau_w{side}"] == pytest.approx(tau, abs=0.03e-6)   # the record's 20 ns grid
     assert p["ramp_dn_ua_ms"] > 0 > p["ramp_up_ua_ms"]
+
+
+def test_vi_law_through_its_conductance_at_10_ua(tmp_path):
+    """k_vi = (g10^2 - g0^2) / (4 s): the law's conductance at the 10 uA point is
+    g10, and the sink there is 10 uA."""
+    p = servo_record(tmp_path)
+    k = (G_VI10 ** 2 - VI[0] ** 2) / (4 * 10e-6)
+    assert p["g_vi10"] == pytest.approx(G_VI10, rel=1e-3)
+    assert p["k_vi"] == pytest.approx(k, rel=2e-3)
+    a = (-VI[0] + math.sqrt(VI[0] ** 2 + 4 * k * 10e-6)) / (2 * k)
+    assert VI[0] + 2 * k * a == pytest.approx(G_VI10, rel=2e-3)
+
+
+@pytest.mark.parametrize("g10, taken, match", [(1.2e-5, 10e-6, "conductance falls"),
+                                                (G_VI10, 8e-6, "did not settle")])
+def test_vi_law_refuses_a_falling_conductance_or_an_unsettled_point(tmp_path, g10, taken, match):
+    write_vi10(tmp_path, g10, taken)
+    with pytest.raises(MeasError, match=match):
+        extract.vi_law(str(tmp_path), {"g_vi": VI[0]})
 
 
 def test_windows_swapped_are_an_error(tmp_path):
     write_ac(tmp_path / "amb_ac.txt", F_AMB, amb_ac())
     write_windows(tmp_path, swap=True)
+    write_vi10(tmp_path)
     with pytest.raises(MeasError, match="no current at its far end"):
         extract.servo_params(str(tmp_path), SVO, {"c_in": 1.4e-12})
 
@@ -350,6 +389,50 @@ def test_lag_of_a_first_order_response():
     tau = 4e-6
     y = np.where(t > 20e-6, 1 - np.exp(-(t - 20e-6) / tau), 0.0)
     assert extract.lag(t, y, 20e-6, span=40e-6) == pytest.approx(tau, rel=2e-2)
+
+
+# ---- the records' comparison of the flicker case (model/records.py) -------------------
+
+BENCH_PULSES = "0.5e-6@2.05e-3,0.1e-6@2.07e-3,0.3e-6@2.09e-3,1e-6@2.11e-3"
+
+
+def flicker_case(d1_amp, d1_deg, zt_ohm, odd=None):
+    """A record of the flicker bench's case: out steps by zt_ohm times each pulse
+    (pulse `odd` by 0.03 dB more), d1 carries a 120 Hz sine of d1_amp."""
+    t = np.arange(0, 18.7e-3, 0.1e-6)
+    pulses = records.pulse_times(records.parse_pulses(BENCH_PULSES), 500e-6, 34)
+    vout = np.full_like(t, 0.87)
+    for k, (amp, t0) in enumerate(pulses):
+        z = zt_ohm * (10 ** (0.03 / 20) if k == odd else 1)
+        vout[(t >= t0) & (t < t0 + records.WIDTH)] += amp * z
+    d1 = 1.19 + d1_amp * np.sin(TWO_PI * 120 * t + math.radians(d1_deg))
+    return {"time": t, "vout": vout, "d1": d1, "x": 0 * t}
+
+
+def test_flicker_comparison_pulse_by_pulse_and_d1_at_120_hz():
+    """The model's record with one pulse 0.03 dB high and d1's flicker 20 % low and
+    10 deg late against the transistors': the greatest difference is that pulse's,
+    the mean 0.03 dB over the 136 pulses, and d1's component -20 %, -10 deg."""
+    tr = flicker_case(27.4e-3, 30, 1e5)
+    m = flicker_case(21.92e-3, 20, 1e5, odd=41)
+    fig = dict(records.compare_flicker(m, tr, BENCH_PULSES, 500e-6, 34))
+    assert fig["rx_flicker_d1_fl_mv"] == pytest.approx(27.4, rel=1e-3)
+    assert fig["flicker_bench_d1_fl_mv"] == pytest.approx(21.92, rel=1e-3)
+    assert fig["flicker_bench_d1_fl_err_pct"] == pytest.approx(-20, abs=0.1)
+    assert fig["flicker_bench_d1_fl_dph_deg"] == pytest.approx(-10, abs=0.1)
+    assert fig["flicker_bench_dzt_max_db"] == pytest.approx(0.03, abs=1e-3)
+    assert fig["flicker_bench_dzt_max_at_ms"] == pytest.approx(2.05 + 0.5 * 10 + 0.02, abs=1e-6)
+    assert fig["flicker_bench_dzt_mean_db"] == pytest.approx(0.03 / 136, abs=1e-4)
+    assert fig["rx_flicker_zt_min_dbohm"] == pytest.approx(100, abs=1e-3)
+
+
+def test_flicker_component_refuses_pulses_locked_to_the_flicker():
+    """Pulses every 10 ms meet one phase of a 100 Hz flicker: no component is read."""
+    t = np.arange(0, 0.2, 1e-6)
+    w = {"time": t, "d1": np.sin(TWO_PI * 100 * t)}
+    pulses = [(0.5e-6, 0.05 + 0.01 * k) for k in range(10)]
+    with pytest.raises(MeasError, match="too few phases"):
+        records.flicker_component(w, pulses, 100.0)
 
 
 # ---- the wire loads of the block decks ------------------------------------------------

@@ -45,7 +45,8 @@ Vbg2 bg2 0 dc {op_g2} ac 1
 Vdd1 bd1d 0 {op_d1}
 Xd vdd 0 en ibn ibp dgb dcas dvx dvxc dbuf dsrv dvg2 bg2 bd1d bias_dist
 
-* ---- amb_sink: copy a (d1s driven: the servo), copy b (in driven: R_B)
+* ---- amb_sink: copy a (d1s driven: the servo), copy b (in driven: R_B), copy c
+* (the servo at 10 uA: the V->I's conductance there)
 Vsrv srv 0 {op_srv}
 Vain ain 0 dc {op_in}
 Vad1 ad1 0 dc {op_d1} ac 1
@@ -53,6 +54,15 @@ Xa vdd 0 en ain ad1 srv amb_sink
 Vbin bin 0 dc {op_in} ac 1
 Vbd1 bd1 0 dc {op_d1}
 Xbb vdd 0 en bin bd1 srv amb_sink
+* copy c at 10 uA of ambient: at DC its d1s follows what it sinks at in as the
+* receiver's d1 would (10 mV per uA short of 10 uA), so its own servo settles
+* there; for AC d1s is driven through 1 F and that path is open (1 GH)
+Vcin cin 0 dc {op_in}
+Bcdc cdc 0 v = {op_d1} - 1e4 * (i(Vcin) + 10u)
+Lcdc cdc cd1 1e9
+Ccac cd1 cac 1
+Vcac cac 0 dc 0 ac 1
+Xcc vdd 0 en cin cd1 srv amb_sink
 .control
 set wr_singlescale
 set wr_vecnames
@@ -73,6 +83,8 @@ let sv_gm2 = @m.xa.xmi2b.msky130_fd_pr__nfet_01v8_lvt[gm]
 let sv_id2 = @m.xa.xmi2b.msky130_fd_pr__nfet_01v8_lvt[id]
 let sv_vthk1 = @m.xa.xmk1.msky130_fd_pr__nfet_01v8_lvt[vth]
 let sv_vthk2 = @m.xa.xmk2.msky130_fd_pr__nfet_01v8[vth]
+let sv_in10 = -i(vcin)
+print sv_in10 > @DIR@/blocks_op10.txt
 print sv_vt sv_vth sv_vtl sv_vtq sv_c1 sv_v1 sv_v2 sv_is sv_gm1 sv_id1 sv_gm2 sv_id2 sv_vthk1 sv_vthk2 > @DIR@/blocks_op.txt
 ac dec 10 0.01 1e9
 * tia_core: currents into each held port (minus the source's branch current)
@@ -102,5 +114,9 @@ let h_v2 = v(xa.v2)
 let g_s = -i(vain)
 let y_b = -i(vbin)
 wrdata @DIR@/amb_ac.txt h_p h_vt h_v1 h_t2 h_v2 g_s y_b
+* amb_sink at 10 uA: the V->I's v2 and the sink per volt at d1s
+let h_v2_10 = v(xcc.v2)
+let g_s_10 = -i(vcin)
+wrdata @DIR@/amb_ac10.txt h_v2_10 g_s_10
 .endc
 .end

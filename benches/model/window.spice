@@ -1,7 +1,7 @@
 * model bench, part 2b: the ambient servo's large-signal path, amb_sink alone
 * with its ports held at the whole receiver's operating point (@OPS@), as in
 * blocks.spice. Filled in and run by model/extract.py from the project's root.
-*   copy w: d1s stepped low from 20 us (the sink ramps up), high from the
+*   copy w: d1s stepped low from the first step (the sink ramps up), high from the
 *           second step (it ramps down), by the steps and times model/extract.py
 *           gives (WINDOW_RUN): the windows' drive, lag and the V->I's law, and
 *           each window's share into v2 (its mirror's two outputs)
@@ -13,8 +13,8 @@ Vdd vdd 0 {vdd}
 Ven en 0 {op_en}
 Vsrv srv 0 {op_srv}
 Vwin win 0 dc {op_in}
-Vwd1 wd1 0 dc {op_d1} pwl(0 {op_d1} 20u {op_d1} 21u {op_d1-@DLOW@} @THIGH@ {op_d1-@DLOW@}
-+ {@THIGH@+1u} {op_d1+@DHIGH@})
+Vwd1 wd1 0 dc {op_d1} pwl(0 {op_d1} @TLOW@ {op_d1} {@TLOW@+@EDGE@} {op_d1-@DLOW@}
++ @THIGH@ {op_d1-@DLOW@} {@THIGH@+@EDGE@} {op_d1+@DHIGH@})
 Xw vdd 0 en win wd1 srv amb_sink
 
 Vsd1a sd1m 0 {op_d1}
@@ -33,7 +33,8 @@ dc Vsd1 -0.45 0.45 0.005
 let iwh = @m.xs.xmwhd.msky130_fd_pr__pfet_01v8[id]
 let iwl = @m.xs.xmwld.msky130_fd_pr__pfet_01v8[id]
 wrdata @DIR@/amb_win_dc.txt iwh iwl
-tran 1u @TEND@
+* 0.1 us steps: the windows' mirrors answer within about a microsecond
+tran 0.1u @TEND@
 let is_w = -i(vwin)
 let v2_w = v(xw.v2)
 * upper window: Mwhm into c2, Mwhp into v2; lower: Mwlo, Mwlp
