@@ -404,7 +404,7 @@ def flicker_case(d1_amp, d1_deg, zt_ohm, odd=None):
     vout = np.full_like(t, 0.87)
     for k, (amp, t0) in enumerate(pulses):
         z = zt_ohm * (10 ** (0.03 / 20) if k == odd else 1)
-        vout[(t >= t0) & (t < t0 + 1.2 * records.WIDTH)] += amp * z   # out settles late
+        vout[(t > t0 + 0.1e-6) & (t < t0 + 1.2 * records.WIDTH)] += amp * z   # out lags the pulse
     d1 = 1.19 + d1_amp * np.sin(TWO_PI * 120 * t + math.radians(d1_deg))
     return {"time": t, "vout": vout, "d1": d1, "x": 0 * t}
 
