@@ -433,3 +433,44 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     Kit facts met in the same work: pfet_01v8 has no model bin at L = 40
     (two L = 20 devices in series instead), and pfet_01v8_lvt none under
     L = 0.35.
+55. **The model could not see a servo sign error.** Symptom: the tt amb_sink
+    record with OTA2 negated passed the model bench; the fit's 28.5 dB misfit
+    was printed and judged by nothing. Cause: both OTA gains were taken as
+    abs(), so the model carried the servo's right sign whatever the circuit's.
+    Besides, OTA1's input was read as p alone, while vt moves with d1 through
+    Rt (p - vt is 0.19 of d1, p 0.42): the fit put the factor into R_z1 and
+    C_z1 (128 pF for the 60 pF drawn), and its stage shape lacked the output
+    device's gate-drain feed-through, so it missed by 0.9-1.3 dB at 100 kHz.
+    Fix: each stage's sign read from its phase at 10 Hz (an inverted stage is
+    an error), OTA1 read from p - vt, a feed-through zero in each stage (the
+    worst misfit is now 0.17 dB), a misfit over 1 dB an error. Run: `signoff
+    sim signoff/tia.toml model` at the five corners; tests/test_model.py.
+56. **The model's windows ring at their full drive (cause not traced).**
+    Symptom: with each window's drive read from its mirror when fully open
+    (3.5x the value read from the sink's ramp for the lower window at tt), or
+    with the lags read from the sink's first response (3-6 us) beside each
+    window's measured share into v2 (0.21 upper, 0.13 lower, not the tenth
+    assumed before), the model's record of the flicker bench's case swings
+    from window to window after the 1 uA pulses (d1 -1.0 to +0.5 V), while the
+    transistors' d1 stays within -0.33 to +0.19 V. The model's d1 also returns
+    more slowly after a 1 uA pulse (-0.16 V 5 us after it, transistors -0.08 V),
+    so its lower window stays open longer. Kept: the lag read from each mirror's
+    own first response (0.6-2.6 us over the corners) and the drive as first
+    tuned (the sink's ramp with d1 0.25 V out); twice that drive rings again.
+    Run: the records bench at tt and edited parameter cards (build/, not kept).
+57. **d1's flicker 20 % low in the model's records.** Symptom: d1's 120 Hz
+    component before each pulse was 21.8 mV in the model and 27.4 mV on the
+    transistors, while the records said "within 0.04 dB on every pulse" from
+    the least and greatest pulses of two runs, which are different pulses.
+    Cause: the V->I's square law, fitted to a step of d1, gave 42.5 uS at
+    10 uA; amb_sink settled at 10 uA reads 36.5 uS (tt). Fix: the law through
+    the conductance at 10 uA (blocks.spice, copy c), and the records compare
+    pulse by pulse and d1's component: 28.2 against 27.4 mV (+2.6 %), pulses
+    within 0.07 dB. Run: `make records`, 2026-12-22.
+58. **The model's block decks left out the wire loads.** Symptom: the model's
+    upper corner 2-4 % above the transistors', the closed form's 6-9 %. Cause:
+    blocks.spice held the core without the estimated wire loads that
+    spice/tia.spice puts on in, d1s, out1 and g2. Fix: the block decks take
+    them from spice/tia.spice: the model now reads -0.4 to -1.3 %, the closed
+    form +2.2 to +3.9 %. Run: `signoff sim signoff/tia.toml model` at the five
+    corners.
