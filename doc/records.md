@@ -61,8 +61,8 @@ rise by 0.07 dB from 0.1 to 2 uA and the model is flat; across the flicker's
 phases each size varies by 0.03 dB in the model and 0.01-0.02 dB in the
 transistors. The servo's hold on d1 at 120 Hz agrees within 3 %. It agrees
 since the V->I's conductance is read at 10 uA (36.5 uS at tt, 2.2x the 16.9 uS
-at zero ambient): with the square law fitted to a step of d1 instead, the model
-had 42.5 uS there and d1's component was 21.8 mV, 20 % low. The model's least
+at zero ambient): the model as first tuned fitted the square law to a step of
+d1, had 42.5 uS there, and read d1's component at 21.8 mV, 20 % low. The model's least
 room at d1 (83 mV) is not the transistors' figure (80 mV at M3): the model's
 limits are fixed at the zero-ambient operating point's V_DSAT, while the flicker
 bench reads each device's V_DSAT as it moves.
