@@ -3,23 +3,32 @@ corner, the model against the transistors, and the closed-form figures.
 
 Runs as a signoff command bench (`python3 -m model.extract`, from the
 project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD set). Four ngspice runs:
+SIGNOFF_VDD set). Five ngspice runs:
 
-1. benches/model/rx.spice: the whole receiver (transistors): operating point,
-   soft limits, Zt from 1 kHz to 1 GHz.
-2. benches/model/blocks.spice: each block alone, its ports held at that
-   operating point; admittances and stage gains give the parameters;
+1. benches/model/rx.spice: the whole receiver (transistors) at the nominal gain
+   setting: operating point, soft limits, Zt from 1 kHz to 1 GHz; then Zt near
+   1 MHz at the settings compared (COMPARED).
+2. benches/model/core.spice: the core alone at each gain setting, its ports held
+   at the operating point: its admittances give the core's parameters at that
+   setting (C1 with its switched sections, the follower with its switched
+   series resistor);
+   benches/model/blocks.spice: the other blocks alone, their ports held at the
+   nominal operating point: admittances and stage gains;
    benches/model/window.spice: the servo's large-signal path (DC sweep and
    steps of d1 on amb_sink alone).
 3. benches/model/model.spice: model/tia.va (compiled by OpenVAF into the run
-   folder) with those parameters, the same photodiode and load: Zt.
+   folder) with those parameters, one receiver at each setting on the same
+   photodiode and load: Zt.
 
-Prints zt_1meg_dbohm (the model at 1 MHz) and zt_err_db (model minus
-transistors), the transistors' own figures (tr_zt_1meg_dbohm, tr_bw_mhz), the
-closed-form ones (cf_*: eq. 1 and 2 of "A design methodology for
-programmable-gain low-noise TIA in CMOS" with the loop's poles, from the same
-operating-point gm, R and C) and the parameters (p_*). Any failed simulation,
-missing file or figure is an error: nothing is printed and the exit is non-zero.
+Prints zt_1meg_dbohm (the model at 1 MHz, nominal setting) and zt_err_db (model
+minus transistors), the transistors' own figures (tr_zt_1meg_dbohm, tr_bw_mhz),
+the model's Zt at each other setting (zt_<s>k_dbohm) and, at those compared,
+its error (zt_err_<s>k_db) beside the transistors' (tr_zt_<s>k_dbohm), C1 at
+each setting (c1_<s>k_pf), the closed-form figures (cf_*: eq. 1 and 2 of "A
+design methodology for programmable-gain low-noise TIA in CMOS" with the loop's
+poles, from the same operating-point gm, R and C) and the nominal parameters
+(p_*). Any failed simulation, missing file or figure is an error: nothing is
+printed and the exit is non-zero.
 """
 import math
 import os
@@ -172,11 +181,84 @@ def stage_fit(f, h, g_in, guess):
 
 # ---- parameters -------------------------------------------------------------------
 
-def core_params(run_dir, ops):
-    f, ys = read_ac(os.path.join(run_dir, "core_y.txt"),
-                         ["y_d1_in", "y_in_in", "y_d1_d1", "y_d1_g2", "y_g2_g2",
-                          "y_o1_g2", "y_in_x", "y_x_x", "y_o1_x", "y_o1_o1", "y_x_o1"])
-    (d1_in, in_in, d1_d1, d1_g2, g2_g2, o1_g2, in_x, x_x, o1_x, o1_o1, x_o1) = ys
+# the gain settings (kOhm): thermometer pins gain1-gain4, none high 25 kOhm, all
+# four 500; 100 kOhm is the locked rows' setting
+SETTINGS = (25, 50, 100, 200, 500)
+NOMINAL = 100
+# the settings whose Zt the model bench compares with the transistors' (rx.spice
+# runs an AC of each), beside the nominal one
+COMPARED = (25, 500)
+# the core's admittances at each setting: (name, port driven, held port whose
+# source current is read), core.spice's copies Xk_<port>_<setting>k
+CORE_Y = [("y_d1_in", "in", "vd1"), ("y_in_in", "in", "vin"), ("y_d1_d1", "d1", "vd1"),
+          ("y_d1_g2", "g2", "vd1"), ("y_g2_g2", "g2", "vg2"), ("y_o1_g2", "g2", "vo1"),
+          ("y_in_x", "x", "vin"), ("y_x_x", "x", "vx"), ("y_o1_x", "x", "vo1"),
+          ("y_o1_o1", "o1", "vo1"), ("y_x_o1", "o1", "vx")]
+CORE_PORTS = {"in": "op_in", "d1": "op_d1", "g2": "op_g2", "x": "op_x", "o1": "op_out1"}
+
+
+# the core's ports where a gain pin switches something (C1's sections and their
+# holds at x, the follower's series resistor between x and M2): driven at every
+# setting; the others (in, d1) at the nominal one only, which saves twelve
+# copies of the core
+SWITCHED_PORTS = ("g2", "x")
+
+
+def core_ports(setting):
+    return CORE_PORTS if setting == NOMINAL else {q: CORE_PORTS[q] for q in SWITCHED_PORTS}
+
+
+# the thermometer code: gain pin n is high from the setting GAIN_PINS[n] up
+# (benches/common.inc drives the pins so, through Vgain1-Vgain4)
+GAIN_PINS = {1: 50, 2: 100, 3: 200, 4: 500}
+
+
+def setting_runs(run_dir, vdd):
+    """rx.spice's runs of the settings compared: the gain pins' sources altered
+    (no reset, so the deck is not read again) and Zt near 1 MHz."""
+    lines = []
+    for k in COMPARED:
+        lines += [f"alter vgain{n} dc = {vdd if k >= at else 0}" for n, at in GAIN_PINS.items()]
+        lines += ["ac dec 20 1e5 1e7", "let zt_re = real(v(out))", "let zt_im = imag(v(out))",
+                  f"wrdata {run_dir}/rx_ac_{k}k.txt zt_re zt_im"]
+    return "\n".join(lines)
+
+
+def core_copies(run_dir):
+    """core.spice's held cores at each setting, and the lines that write their
+    admittances to core_y_<setting>k.txt. Every switched element of the core
+    (C1's sections, the follower's series resistor) is read at its setting. The
+    ports are held at the nominal setting's operating point: no DC crosses a
+    switched element, and the receiver's operating point moves by 1.3 uV at x
+    and 1 uV at out1 from 25 to 500 kOhm (tt, schematic core)."""
+    inst, data = [], []
+    held = " ".join(f"v_{port}={{{op}}}" for port, op in CORE_PORTS.items())
+    for k in SETTINGS:
+        ports = core_ports(k)
+        inst += [f"Xk_{port}_{k}k vdd gb cas vx vxc core_held e_{port}=1 setting={k} {held}"
+                 for port in ports]
+        names = []
+        for name, port, src in CORE_Y:
+            if port in ports:
+                data.append(f"let {name}_{k}k = -i(v.xk_{port}_{k}k.{src})")
+                names.append(f"{name}_{k}k")
+        data.append(f"wrdata {run_dir}/core_y_{k}k.txt " + " ".join(names))
+    return "\n".join(inst), "\n".join(data)
+
+
+def core_params(run_dir, ops, setting=NOMINAL):
+    """The core's parameters at one gain setting, from its admittances there
+    (core_y_<setting>k.txt; those driven from a port that nothing switches, the
+    nominal setting's) and the operating point."""
+    ys = {}
+    for k, ports in ((NOMINAL, [q for q in CORE_PORTS if q not in core_ports(setting)]),
+                     (setting, list(core_ports(setting)))):
+        names = [name for name, port, _ in CORE_Y if port in ports]
+        if names:
+            f, got = read_ac(os.path.join(run_dir, f"core_y_{k}k.txt"), [f"{n}_{k}k" for n in names])
+            ys.update(zip(names, got))
+    (d1_in, in_in, d1_d1, d1_g2, g2_g2, o1_g2, in_x, x_x, o1_x, o1_o1, x_o1) = (
+        ys[name] for name, _, _ in CORE_Y)
     p = {}
     p["c2f"] = -capacitance(f, in_x)                  # in <-> x coupling: C2
     p["cc"] = -capacitance(f, d1_g2)                  # d1 <-> g2 coupling: Cc
@@ -205,9 +287,9 @@ def buf_bias_params(run_dir, p):
                                       ["h_buf", "y_buf", "y_ps"])
     p["a_buf"] = abs(sample(f, h_buf, F_LO))
     p["f_buf"] = corner(f, h_buf, F_LO, "high")
-    p["c_o1"] += capacitance(f, y_buf)                # the buffer's input, its band limit too
+    p["c_buf"] = capacitance(f, y_buf)                # the buffer's input, its band limit too
     p["g_ps"] = conductance(f, y_ps, F_PS)
-    p["c_g2"] += capacitance(f, y_ps)
+    p["c_ps"] = capacitance(f, y_ps)
     positive(p, ["a_buf", "f_buf", "g_ps"])
 
 
@@ -267,7 +349,7 @@ def servo_stages(run_dir, svo, p):
         os.path.join(run_dir, "amb_ac.txt"), ["h_p", "h_vt", "h_v1", "h_t2", "h_v2", "g_s", "y_b"])
     keep = f <= 1e5                                   # the servo's band; above it wiring
     p["g_b"] = conductance(f, y_b)                    # R_B and the sink's output
-    p["c_in"] += capacitance(f, y_b)
+    p["c_b"] = capacitance(f, y_b)
     # OTA1 sees p - vt: d1s through Ra1 on Rb1, with vt itself moving through Rt
     e1 = h_p - h_vt
     h1 = h_v1 / e1
@@ -343,8 +425,10 @@ def servo_params(run_dir, svo, p):
 D_STEP = 0.25
 T_LOW, T_HIGH, T_END, T_EDGE = 20e-6, 520e-6, 620e-6, 10e-9
 LOW_OPEN, HIGH_OPEN = (60e-6, 200e-6), (525e-6, 600e-6)
+TICKS = [t + T_EDGE + 50e-9 * n for t in (T_LOW, T_HIGH) for n in range(61)]
 WINDOW_RUN = {"DLOW": f"{D_STEP:g}", "DHIGH": f"{D_STEP:g}", "TLOW": f"{T_LOW:g}",
-              "THIGH": f"{T_HIGH:g}", "TEND": f"{T_END:g}", "EDGE": f"{T_EDGE:g}"}
+              "THIGH": f"{T_HIGH:g}", "TEND": f"{T_END:g}", "EDGE": f"{T_EDGE:g}",
+              "TICKS": " ".join(f"{t:.9g} {n % 2}" for n, t in enumerate([0.0] + TICKS))}
 
 
 def window_drive(run_dir, p):
@@ -506,32 +590,43 @@ def environment():
     return env
 
 
-def model_card(p):
+def model_card(p, name="rx"):
     """The .model line of tia_rx with every parameter of MODEL."""
-    lines = [".model rx tia_rx"] + [f"+ {k}={p[k]:.9g}" for k in MODEL]
+    lines = [f".model {name} tia_rx"] + [f"+ {k}={p[k]:.9g}" for k in MODEL]
     return "\n".join(lines) + "\n"
 
 
 def parameters(run_dir, ops, svo):
-    p = core_params(run_dir, ops)
-    buf_bias_params(run_dir, p)
-    servo_params(run_dir, svo, p)
-    p.update(in0=ops["op_in"], d10=ops["op_d1"], x0=ops["op_x"], out0=ops["op_out"],
-             d1_lo=ops["lim_d1_lo"], d1_hi=ops["lim_d1_hi"], x_lo=ops["lim_x_lo"])
-    if not p["d1_lo"] < p["d10"] < p["d1_hi"]:
-        raise MeasError(f"d1 {p['d10']:.3f} V is outside its room "
-                        f"{p['d1_lo']:.3f}-{p['d1_hi']:.3f} V at the operating point")
-    return p
+    """The model's parameters at each gain setting, {setting: parameters}: the
+    buffer, the bias line at g2 and the servo once (none of their pins
+    switches), the core at each setting; the operating point and the soft
+    limits are the nominal setting's (see core_copies)."""
+    shared = {}
+    buf_bias_params(run_dir, shared)
+    servo_params(run_dir, svo, shared)
+    shared.update(in0=ops["op_in"], d10=ops["op_d1"], x0=ops["op_x"], out0=ops["op_out"],
+                  d1_lo=ops["lim_d1_lo"], d1_hi=ops["lim_d1_hi"], x_lo=ops["lim_x_lo"])
+    if not shared["d1_lo"] < shared["d10"] < shared["d1_hi"]:
+        raise MeasError(f"d1 {shared['d10']:.3f} V is outside its room "
+                        f"{shared['d1_lo']:.3f}-{shared['d1_hi']:.3f} V at the operating point")
+    out = {}
+    for k in SETTINGS:
+        p = dict(shared, **core_params(run_dir, ops, k))
+        p["c_o1"] += p["c_buf"]
+        p["c_g2"] += p["c_ps"]
+        p["c_in"] += p["c_b"]
+        out[k] = p
+    return out
 
 
 # the estimated wire loads of spice/tia.spice on the core's ports, as the held
-# core of blocks.spice names them (d1s is d1 through the servo's probe)
+# core of core.spice names them (d1s is d1 through the servo's probe)
 TOP = "spice/tia.spice"
 WIRES = {"Cw_in": "in", "Cw_d1s": "d1", "Cw_out1": "o1", "Cw_g2": "g2"}
 
 
 def wire_loads(path=os.path.join(ROOT, TOP)):
-    """The lines of blocks.spice's @WIRES@: each wire load of WIRES, with its value
+    """The wire loads of core.spice's held core: each of WIRES, with its value
     as the top level has it. A load that is not there is an error."""
     try:
         with open(path) as fh:
@@ -548,22 +643,26 @@ def wire_loads(path=os.path.join(ROOT, TOP)):
 def build_model(env):
     """Block simulations at the corner of env, the parameters, the compiled model.
 
-    Returns (parameters, tokens for the deck templates with PARAMS and OSDI)."""
+    Returns ({setting: parameters}, tokens for the deck templates with PARAMS and
+    OSDI); PARAMS holds the .model card of each setting, `rx` the nominal one."""
     run_dir = env["SIGNOFF_DIR"]
     tokens = {"HEADER": env["SIGNOFF_HEADER"], "NETLIST": env["SIGNOFF_NETLIST"],
               "DIR": run_dir}
-    ngspice(run_dir, "rx", fill("benches/model/rx.spice", tokens))
+    ngspice(run_dir, "rx", fill("benches/model/rx.spice",
+                                dict(tokens, SETTINGRUNS=setting_runs(run_dir, env["SIGNOFF_VDD"]))))
     ops = read_figures(os.path.join(run_dir, "rx_op.txt"), OPS)
     ops["vdd"] = float(env["SIGNOFF_VDD"])
     ops_inc = os.path.join(run_dir, "ops.inc")
     with open(ops_inc, "w") as fh:
-        fh.write("* operating point of the whole receiver (rx.spice), for blocks.spice\n")
+        fh.write("* operating point of the whole receiver (rx.spice), for the block decks\n")
         fh.writelines(f".param {k}={v:.9g}\n" for k, v in ops.items() if k.startswith("op_"))
-    for deck in ("blocks", "window"):
+    cores, core_data = core_copies(run_dir)
+    for deck in ("core", "blocks", "window"):
         ngspice(run_dir, deck, fill(f"benches/model/{deck}.spice",
-                                    dict(tokens, OPS=ops_inc, WIRES=wire_loads(), **WINDOW_RUN)))
+                                    dict(tokens, OPS=ops_inc, WIRES=wire_loads(), CORES=cores,
+                                         COREDATA=core_data, **WINDOW_RUN)))
     svo = read_figures(os.path.join(run_dir, "blocks_op.txt"), SERVO)
-    p = parameters(run_dir, ops, svo)
+    ps = parameters(run_dir, ops, svo)
 
     osdi = os.path.join(run_dir, "tia.osdi")
     va = subprocess.run(["openvaf", os.path.join(ROOT, "model", "tia.va"), "-o", osdi],
@@ -572,27 +671,48 @@ def build_model(env):
         raise MeasError(f"openvaf failed (exit {va.returncode}): {va.stderr.strip()[-300:]}")
     card = os.path.join(run_dir, "model_params.inc")
     with open(card, "w") as fh:
-        fh.write("* tia_rx parameters from the block simulations of this corner\n")
-        fh.write(f".param in0={p['in0']:.9g}\n")
-        fh.write(model_card(p))
-    return p, dict(tokens, PARAMS=card, OSDI=osdi)
+        fh.write("* tia_rx parameters from the block simulations of this corner: rx at the\n"
+                 "* nominal setting, rx_<setting>k at each\n")
+        fh.write(f".param in0={ps[NOMINAL]['in0']:.9g}\n")
+        fh.write(model_card(ps[NOMINAL]))
+        for k in SETTINGS:
+            fh.write(f".param in0_{k}k={ps[k]['in0']:.9g}\n")
+            fh.write(model_card(ps[k], f"rx_{k}k"))
+    return ps, dict(tokens, PARAMS=card, OSDI=osdi)
+
+
+def receivers(run_dir):
+    """model.spice's receivers, one at each setting (its own photodiode, AC
+    photocurrent and ADC load), and the lines that write each one's Zt."""
+    inst, data = [], []
+    for k in SETTINGS:
+        inst += [f"Iph_{k}k vdd pdj_{k}k dc 0 ac 1", f"Xpd_{k}k vdd in_{k}k pdj_{k}k photodiode",
+                 f"N{k}k vdd 0 in_{k}k out_{k}k rx_{k}k", f"Cadc_{k}k out_{k}k 0 2p",
+                 f".nodeset v(in_{k}k)={{in0_{k}k}} v(pdj_{k}k)={{in0_{k}k}}"]
+        data += [f"let zt_{k}k_re = real(v(out_{k}k))", f"let zt_{k}k_im = imag(v(out_{k}k))"]
+    data.append(f"wrdata {run_dir}/model_ac.txt " + " ".join(f"zt_{k}k_re zt_{k}k_im" for k in SETTINGS))
+    return "\n".join(inst), "\n".join(data)
 
 
 def bench():
     env = environment()
     run_dir = env["SIGNOFF_DIR"]
-    p, tokens = build_model(env)
-    ngspice(run_dir, "model", fill("benches/model/model.spice", tokens))
+    ps, tokens = build_model(env)
+    p = ps[NOMINAL]
+    rx, rx_data = receivers(run_dir)
+    ngspice(run_dir, "model", fill("benches/model/model.spice",
+                                   dict(tokens, RECEIVERS=rx, ZTDATA=rx_data)))
 
     out = []
     path_tr = os.path.join(run_dir, "rx_ac.txt")
     path_m = os.path.join(run_dir, "model_ac.txt")
     f_tr, (zt_tr,) = read_complex(path_tr, "frequency", ["zt"])
-    f_m, (zt_m,) = read_complex(path_m, "frequency", ["zt"])
+    f_m, zt_ms = read_complex(path_m, "frequency", [f"zt_{k}k" for k in SETTINGS])
+    zt_m = dict(zip(SETTINGS, zt_ms))
     with about(path_tr):
         tr_zt, tr_bw = db_at(f_tr, zt_tr, 1e6), corner(f_tr, zt_tr, 1e6, "high")
     with about(path_m):
-        m_zt, m_bw = db_at(f_m, zt_m, 1e6), corner(f_m, zt_m, 1e6, "high")
+        m_zt, m_bw = db_at(f_m, zt_m[NOMINAL], 1e6), corner(f_m, zt_m[NOMINAL], 1e6, "high")
     zt_cf, g, t = closed_form(p, f_tr)
     with about("closed form"):
         cf_zt, cf_bw = db_at(f_tr, zt_cf, 1e6), corner(f_tr, zt_cf, 1e6, "high")
@@ -602,6 +722,20 @@ def bench():
             ("cf_zt_1meg_dbohm", cf_zt), ("cf_zt_err_db", cf_zt - tr_zt),
             ("cf_bw_mhz", cf_bw / 1e6), ("cf_bw_err_pct", 100 * (cf_bw / tr_bw - 1)),
             ("cf_gain", g), ("cf_t1meg", abs(sample(f_tr, t, 1e6)))]
+    # the other settings: the model's Zt at 1 MHz, against the transistors' where compared
+    for k in SETTINGS:
+        if k == NOMINAL:
+            continue
+        with about(path_m):
+            zk = db_at(f_m, zt_m[k], 1e6)
+        out.append((f"zt_{k}k_dbohm", zk))
+        if k in COMPARED:
+            path = os.path.join(run_dir, f"rx_ac_{k}k.txt")
+            f_k, (zt_k,) = read_complex(path, "frequency", ["zt"])
+            with about(path):
+                tk = db_at(f_k, zt_k, 1e6)
+            out += [(f"tr_zt_{k}k_dbohm", tk), (f"zt_err_{k}k_db", zk - tk)]
+    out += [(f"c1_{k}k_pf", 1e12 * ps[k]["c1f"]) for k in SETTINGS]
     q = loop_poles(p)
     out += [("cf_t0", q["t0"]), ("cf_beta", q["beta"]), ("cf_f_d1_mhz", q["f_d1"] / 1e6),
             ("cf_f_x_mhz", q["f_x"] / 1e6), ("cf_f_o1_mhz", q["f_o1"] / 1e6),

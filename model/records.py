@@ -32,7 +32,7 @@ from meas.flicker import span
 from meas.lib import MeasError, about, least, mean_over, parse_pulses, peak_to_peak, \
     post_option, pulse_step, pulse_step_sloped, pulse_times, read, zt_dbohm, zt_signed_dbohm
 from meas.linearity import compression_point
-from model.extract import ROOT, build_model, environment, fill, main, ngspice
+from model.extract import NOMINAL, ROOT, build_model, environment, fill, main, ngspice
 
 WIDTH = 1e-6
 # record: (stimulus, flicker Hz, transient, pulses as amplitude@first, period, count,
@@ -155,7 +155,8 @@ def compare_flicker(w_m, w_tr, pulses_text, period, count):
 def records():
     env = environment()
     run_dir = env["SIGNOFF_DIR"]
-    p, tokens = build_model(env)
+    ps, tokens = build_model(env)
+    p = ps[NOMINAL]                   # the records run at the nominal gain setting
     out = []
     bench_case = flicker_bench_record()
     for name, (stim, fl_hz, tran, pulses, period, count, window) in dict(

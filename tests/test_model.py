@@ -42,6 +42,14 @@ def core_admittances(p, f):
             "y_x_o1": -p["gds2"] + 0 * jw}
 
 
+def write_core(path, p, setting=100, ports=None):
+    """core_y_<setting>k.txt for the core p: the admittances driven from `ports`
+    (all five unless given), named as core.spice writes them."""
+    cols = core_admittances(p, F)
+    keep = [name for name, port, _ in extract.CORE_Y if ports is None or port in ports]
+    write_ac(path / f"core_y_{setting}k.txt", F, {f"{n}_{setting}k": cols[n] for n in keep})
+
+
 def write_ac(path, f, cols):
     """An ngspice wrdata file of complex vectors: each name twice (real, imaginary)."""
     names = list(cols)
@@ -55,7 +63,7 @@ def write_ac(path, f, cols):
 # ---- the core's parameters --------------------------------------------------------
 
 def test_core_parameters_from_known_network(tmp_path):
-    write_ac(tmp_path / "core_y.txt", F, core_admittances(CORE, F))
+    write_core(tmp_path, CORE)
     p = extract.core_params(str(tmp_path), {"vdd": 1.8, "op_out1": 1.5})
     for name, value in CORE.items():
         assert p[name] == pytest.approx(value, rel=1e-3), name
@@ -65,7 +73,7 @@ def test_core_parameters_from_known_network(tmp_path):
 def test_core_parameters_see_twice_c1(tmp_path):
     """A C1 of twice the units reads as twice C1, and the closed form's gain follows."""
     doubled = dict(CORE, c1f=2 * CORE["c1f"])
-    write_ac(tmp_path / "core_y.txt", F, core_admittances(doubled, F))
+    write_core(tmp_path, doubled)
     p = extract.core_params(str(tmp_path), {"vdd": 1.8, "op_out1": 1.5})
     assert p["c1f"] == pytest.approx(2 * CORE["c1f"], rel=1e-3)
     assert 1 + p["c1f"] / p["c2f"] == pytest.approx(1 + 2 * CORE["c1f"] / CORE["c2f"], rel=1e-3)
@@ -75,9 +83,56 @@ def test_core_parameters_refuse_a_sign_slip(tmp_path):
     """A follower whose gate lowers its drain current (a swapped port) is an error."""
     cols = core_admittances(CORE, F)
     cols["y_o1_g2"] = -cols["y_o1_g2"]
-    write_ac(tmp_path / "core_y.txt", F, cols)
+    write_ac(tmp_path / "core_y_100k.txt", F, {f"{n}_100k": v for n, v in cols.items()})
     with pytest.raises(MeasError, match="gm2"):
         extract.core_params(str(tmp_path), {"vdd": 1.8, "op_out1": 1.5})
+
+
+# ---- the gain settings ----------------------------------------------------------------
+
+def test_each_setting_reads_its_own_c1_and_follower(tmp_path):
+    """At 25 kOhm the core has 1.2 pF of C1 and a follower degenerated 7x (its
+    series resistor): read from that setting's copies, while its input stage
+    (driven from in and d1, which nothing switches) comes from the nominal one."""
+    write_core(tmp_path, CORE)
+    low = dict(CORE, c1f=1.2e-12, gm2=CORE["gm2"] / 7, gms2=CORE["gms2"] / 7, gm1=1.0)
+    write_core(tmp_path, low, 25, extract.SWITCHED_PORTS)
+    p = extract.core_params(str(tmp_path), {"vdd": 1.8, "op_out1": 1.5}, 25)
+    assert p["c1f"] == pytest.approx(1.2e-12, rel=1e-3)
+    assert p["gm2"] == pytest.approx(CORE["gm2"] / 7, rel=1e-3)
+    assert p["gms2"] == pytest.approx(CORE["gms2"] / 7, rel=1e-3)
+    assert p["gm1"] == pytest.approx(CORE["gm1"], rel=1e-3)
+    assert extract.core_params(str(tmp_path), {"vdd": 1.8, "op_out1": 1.5})["c1f"] == \
+        pytest.approx(CORE["c1f"], rel=1e-3)
+
+
+def test_core_copies_hold_every_setting():
+    """Five copies at 100 kOhm, the switched ports' at each other setting, and
+    each setting's file of admittances."""
+    inst, data = extract.core_copies("/run")
+    lines = inst.splitlines()
+    assert len(lines) == 5 + 4 * len(extract.SWITCHED_PORTS)
+    for k in extract.SETTINGS:
+        assert f"wrdata /run/core_y_{k}k.txt" in data
+        ports = extract.CORE_PORTS if k == 100 else extract.SWITCHED_PORTS
+        assert sum(f" setting={k} " in ln for ln in lines) == len(ports)
+
+
+@pytest.mark.parametrize("setting, code", [(25, "0000"), (500, "1111")])
+def test_setting_runs_set_the_thermometer_code(setting, code):
+    """The gain pins at each compared setting as benches/common.inc sets them."""
+    runs = extract.setting_runs("/run", "1.8").split("wrdata")
+    k = extract.COMPARED.index(setting)
+    levels = [runs[k].split(f"alter vgain{n} dc = ")[1].split()[0] for n in (1, 2, 3, 4)]
+    assert "".join("1" if v == "1.8" else "0" for v in levels) == code
+    assert f"/run/rx_ac_{setting}k.txt" in runs[k + 1]
+
+
+def test_thermometer_code_matches_the_bench():
+    """GAIN_PINS against benches/common.inc's sources."""
+    text = (ROOT / "benches/common.inc").read_text()
+    for n, at in extract.GAIN_PINS.items():
+        assert f"Vgain{n} gain{n}_s 0 {{setting >= {at} ? vdd : 0}}" in text
 
 
 # ---- the closed form ---------------------------------------------------------------
@@ -274,7 +329,7 @@ def test_servo_stages_from_a_known_record(tmp_path):
     assert p["g_vi"] == pytest.approx(VI[0], rel=1e-3)
     assert p["f_vi"] == pytest.approx(VI[1], rel=1e-2)
     assert p["g_b"] == pytest.approx(G_B, rel=1e-3)
-    assert p["c_in"] == pytest.approx(1.4e-12 + C_B, rel=1e-3)
+    assert p["c_b"] == pytest.approx(C_B, rel=1e-3)
     assert all(p[f"sign_{k}"] == 1 for k in extract.STAGES)
 
 

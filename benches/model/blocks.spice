@@ -1,35 +1,16 @@
-* model bench, part 2: the blocks one at a time, each port held by a source
-* at the whole receiver's operating point (@OPS@: the .param lines that
-* model/extract.py writes from part 1). One port of a copy at a time carries
-* an AC volt; the currents into the held ports and the voltages of the free
-* nets give the model's small-signal parameters (operating-point gm, R and C;
-* the servo's stages). Filled in and run by model/extract.py from the
-* project's root (@HEADER@, @NETLIST@, @DIR@ as in rx.spice). Each held core
-* carries the estimated wire loads of spice/tia.spice on its ports.
+* model bench, part 2: the blocks other than the core one at a time, each
+* port held by a source at the whole receiver's operating point (the .param
+* lines that model/extract.py writes from part 1). One port of a copy at a
+* time carries an AC volt; the currents into the held ports and the voltages
+* of the free nets give the model's small-signal parameters (operating-point
+* gm, R and C; the servo's stages). The core is core.spice's. Filled in and
+* run by model/extract.py from the project's root (@HEADER@, @NETLIST@, @DIR@
+* as in rx.spice).
 .include @HEADER@
 .include @NETLIST@
 .include @OPS@
 
-* ---- tia_core: five copies; copy e_P drives port P (x and xc2 joined) ----
-.subckt core_held vdd gb cas vx vxc e_in=0 e_d1=0 e_g2=0 e_x=0 e_o1=0
-Vin  in  0 dc {op_in}   ac {e_in}
-Vd1  d1  0 dc {op_d1}   ac {e_d1}
-Vg2  g2  0 dc {op_g2}   ac {e_g2}
-Vx   x   0 dc {op_x}    ac {e_x}
-Vo1  o1  0 dc {op_out1} ac {e_o1}
-Xc vdd 0 in d1 g2 x x o1 gb cas vx vxc tia_core
-@WIRES@
-.ends core_held
 Vdd vdd 0 {vdd}
-Vgb gb 0 {op_gb}
-Vcas cas 0 {op_cas}
-Vvx vx 0 {op_vx}
-Vvxc vxc 0 {op_vxc}
-Xk_in vdd gb cas vx vxc core_held e_in=1
-Xk_d1 vdd gb cas vx vxc core_held e_d1=1
-Xk_g2 vdd gb cas vx vxc core_held e_g2=1
-Xk_x  vdd gb cas vx vxc core_held e_x=1
-Xk_o1 vdd gb cas vx vxc core_held e_o1=1
 
 * ---- out_buf: input driven, the ADC's 2 pF on out ----
 Vbi bi 0 dc {op_out1} ac 1
@@ -87,19 +68,6 @@ let sv_in10 = -i(vcin)
 print sv_in10 > @DIR@/blocks_op10.txt
 print sv_vt sv_vth sv_vtl sv_vtq sv_c1 sv_v1 sv_v2 sv_is sv_gm1 sv_id1 sv_gm2 sv_id2 sv_vthk1 sv_vthk2 > @DIR@/blocks_op.txt
 ac dec 10 0.01 1e9
-* tia_core: currents into each held port (minus the source's branch current)
-let y_d1_in  = -i(v.xk_in.vd1)
-let y_in_in  = -i(v.xk_in.vin)
-let y_d1_d1  = -i(v.xk_d1.vd1)
-let y_d1_g2  = -i(v.xk_g2.vd1)
-let y_g2_g2  = -i(v.xk_g2.vg2)
-let y_o1_g2  = -i(v.xk_g2.vo1)
-let y_in_x   = -i(v.xk_x.vin)
-let y_x_x    = -i(v.xk_x.vx)
-let y_o1_x   = -i(v.xk_x.vo1)
-let y_o1_o1  = -i(v.xk_o1.vo1)
-let y_x_o1   = -i(v.xk_o1.vx)
-wrdata @DIR@/core_y.txt y_d1_in y_in_in y_d1_d1 y_d1_g2 y_g2_g2 y_o1_g2 y_in_x y_x_x y_o1_x y_o1_o1 y_x_o1
 * out_buf, bias_dist
 let h_buf = v(bo)
 let y_buf = -i(vbi)

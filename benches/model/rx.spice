@@ -5,7 +5,8 @@
 * Prints the operating point (block ports, servo nodes) and the soft limits
 * from the core's net voltages and the bench replicas' V_DSAT; writes the
 * transimpedance from 1 kHz to 1 GHz (the transistors' figure at 1 MHz, and
-* the -3 dB corner for the closed-form comparison).
+* the -3 dB corner for the closed-form comparison), at the nominal gain setting
+* (100 kOhm, benches/common.inc); then Zt at the other settings compared.
 .include @HEADER@
 .include @NETLIST@
 .include benches/common.inc
@@ -45,5 +46,9 @@ ac dec 20 1e3 1e9
 let zt_re = real(v(out))
 let zt_im = imag(v(out))
 wrdata @DIR@/rx_ac.txt zt_re zt_im
+* the gain settings the model is compared at (their lines written by
+* model/extract.py): the gain pins' sources altered to each setting's code,
+* and Zt near 1 MHz
+@SETTINGRUNS@
 .endc
 .end

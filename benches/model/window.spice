@@ -16,6 +16,9 @@ Vwin win 0 dc {op_in}
 Vwd1 wd1 0 dc {op_d1} pwl(0 {op_d1} @TLOW@ {op_d1} {@TLOW@+@EDGE@} {op_d1-@DLOW@}
 + @THIGH@ {op_d1-@DLOW@} {@THIGH@+@EDGE@} {op_d1+@DHIGH@})
 Xw vdd 0 en win wd1 srv amb_sink
+* corners every 50 ns for 3 us after each edge: time points where the windows'
+* mirrors answer (their lags are read there), 1 us steps elsewhere
+Vtick tick 0 pwl(@TICKS@)
 
 Vsd1a sd1m 0 {op_d1}
 Vsd1 sd1 sd1m dc 0
@@ -33,8 +36,7 @@ dc Vsd1 -0.45 0.45 0.005
 let iwh = @m.xs.xmwhd.msky130_fd_pr__pfet_01v8[id]
 let iwl = @m.xs.xmwld.msky130_fd_pr__pfet_01v8[id]
 wrdata @DIR@/amb_win_dc.txt iwh iwl
-* 0.1 us steps: the windows' mirrors answer within about a microsecond
-tran 0.1u @TEND@
+tran 1u @TEND@
 let is_w = -i(vwin)
 let v2_w = v(xw.v2)
 * upper window: Mwhm into c2, Mwhp into v2; lower: Mwlo, Mwlp
