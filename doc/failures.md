@@ -474,3 +474,15 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     them from spice/tia.spice: the model now reads -0.4 to -1.3 %, the closed
     form +2.2 to +3.9 %. Run: `signoff sim signoff/tia.toml model` at the five
     corners.
+59. **The model bench at every gain setting, 48 % slower.** Symptom: with the
+    receiver run at each setting through `alterparam` and `reset`, an operating
+    point at each, and the core held at five ports at each setting, the model
+    bench took 48 % longer over the five corners than at the nominal setting
+    alone. Cause: `reset` reads the deck again (the kit's models with it), and
+    most of the core's ports switch nothing. Fix: the gain pins' sources
+    altered in place, Zt only at the settings compared (25, 500 kOhm), the core
+    driven at every setting only at g2 and x, where C1's sections and the
+    follower's series resistor act (driving out1 too moved Zt at 25 kOhm by
+    0.003 dB), and the ports held at the nominal operating point (it moves
+    1.3 uV at x from 25 to 500 kOhm at tt). Run: `signoff sim signoff/tia.toml
+    model --schematic` at the five corners, 42 s with -j 2.
