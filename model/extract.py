@@ -443,7 +443,7 @@ def window_drive(run_dir, p):
     drive of a fully open window (its mirror's output over the fitted share at
     D_STEP, 3.5x larger for the lower window at tt) makes the model's
     flicker-bench record swing between its windows after the 1 uA pulses, while
-    the transistors' does not (doc/failures.md, 56)."""
+    the transistors' does not (doc/failures.md, 57)."""
     w = read(os.path.join(run_dir, "amb_win.txt"),
              ["time", "is_w", "v2_w", "iwh_c2", "iwh_v2", "iwl_c2", "iwl_v2"])
     t, i_s = w["time"], w["is_w"]
