@@ -7,14 +7,16 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Ven en_s 0 pwl(0 0 10u {vdd})
 Iph vdd pdj dc 0
-* gear integration: with trapezoidal steps the 0 V ammeter current wanders by
+* the reference current: drain current of bias_dist's input diode MIN
+.save all @m.xdut.xbias.xmin.msky130_fd_pr__nfet_01v8[id]
+* gear integration: with trapezoidal steps the reference current wanders by
 * a few % after the en edge while every node has settled
 .options method=gear
 .control
 tran 5u 10m
 let isup = -i(Vdd)
 meas tran idd avg isup from=8m to=10m
-meas tran iref find i(v.xdut.vm_iref) at=10m
+meas tran iref find @m.xdut.xbias.xmin.msky130_fd_pr__nfet_01v8[id] at=10m
 meas tran c2_end find v(xdut.xamb.c2) at=10m
 meas tran d1_end find v(xdut.d1) at=10m
 meas tran d1_5ms find v(xdut.d1) at=5m

@@ -87,8 +87,9 @@ let vout = v(out)
 let d1 = v(xdut.d1)
 let isink = @m.xdut.xamb.xms.msky130_fd_pr__nfet_01v8[id]
 wrdata wake_vstep.txt vout d1 isink
-* fall
-alterparam ts=10
+* fall (the step's corner points go before the fall's: a step of zero at 50 us)
+alterparam dv=0
+alterparam ts=0.05m
 alterparam tf=0.1m
 reset
 tran 2u 1.2m
@@ -104,6 +105,7 @@ set vsgfall = "$&vsg_fall"
 set rearma = "$&rearm_a"
 set rearmb = "$&rearm_b"
 * ref20
+alterparam ts=10
 alterparam tf=20
 alterparam a0=20u
 reset

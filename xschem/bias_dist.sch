@@ -490,49 +490,37 @@ C {devices/lab_pin.sym} 12880 2000 0 0 {name=lsg1b lab=ibn}
 C {devices/lab_pin.sym} 12920 2030 0 1 {name=lsg1c lab=vss}
 C {devices/lab_pin.sym} 12920 2000 0 1 {name=lsg1d lab=vss}
 T {MSGN W=1.6 L=2: 0.8 of an NMOS unit: sgc rises (good) once the PMOS side carries 0.8 of its current} 12960 1980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 11900 2170 0 0 {name=MSGH W=3 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 11920 2140 0 1 {name=lsg2a lab=vdd}
-C {devices/lab_pin.sym} 11880 2170 0 0 {name=lsg2b lab=ibp}
-C {devices/lab_pin.sym} 11920 2200 0 1 {name=lsg2c lab=sgh}
-C {devices/lab_pin.sym} 11920 2170 0 1 {name=lsg2d lab=vdd}
-T {MSGH W=3 L=2: 0.75 unit more pull-up while good, so it clears only below 0.46 of the PMOS current (hysteresis)} 11960 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 12900 2170 0 0 {name=MSGW W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 12920 2140 0 1 {name=lsg3a lab=sgh}
-C {devices/lab_pin.sym} 12880 2170 0 0 {name=lsg3b lab=sgb}
-C {devices/lab_pin.sym} 12920 2200 0 1 {name=lsg3c lab=sgc}
-C {devices/lab_pin.sym} 12920 2170 0 1 {name=lsg3d lab=vdd}
-T {MSGW W=0.42 L=0.15: MSGH in while sgb is low (good)} 12960 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 11900 2340 0 0 {name=MSGE W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 11920 2310 0 1 {name=lsg4a lab=sgc}
-C {devices/lab_pin.sym} 11880 2340 0 0 {name=lsg4b lab=en_b}
-C {devices/lab_pin.sym} 11920 2370 0 1 {name=lsg4c lab=vss}
-C {devices/lab_pin.sym} 11920 2340 0 1 {name=lsg4d lab=vss}
-T {MSGE W=0.42 L=0.15: en low: not good} 11960 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 12900 2340 0 0 {name=CSG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 12900 2310 0 1 {name=lsg5a lab=sgc}
-C {devices/lab_pin.sym} 12900 2370 0 1 {name=lsg5b lab=vss}
-T {CSG 10x10: 0.2 pF: a ramp with nothing biased leaves sgc low (not good)} 12960 2320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 11900 2510 0 0 {name=MSGI1 W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 11900 2170 0 0 {name=MSGE W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 11920 2140 0 1 {name=lsg2a lab=sgc}
+C {devices/lab_pin.sym} 11880 2170 0 0 {name=lsg2b lab=en_b}
+C {devices/lab_pin.sym} 11920 2200 0 1 {name=lsg2c lab=vss}
+C {devices/lab_pin.sym} 11920 2170 0 1 {name=lsg2d lab=vss}
+T {MSGE W=0.42 L=0.15: en low: not good} 11960 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 12900 2170 0 0 {name=CSG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 12900 2140 0 1 {name=lsg3a lab=sgc}
+C {devices/lab_pin.sym} 12900 2200 0 1 {name=lsg3b lab=vss}
+T {CSG 10x10: 0.2 pF: a ramp with nothing biased leaves sgc low (not good)} 12960 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 11900 2340 0 0 {name=MSGI1 W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 11920 2310 0 1 {name=lsg4a lab=vdd}
+C {devices/lab_pin.sym} 11880 2340 0 0 {name=lsg4b lab=sgc}
+C {devices/lab_pin.sym} 11920 2370 0 1 {name=lsg4c lab=sgb}
+C {devices/lab_pin.sym} 11920 2340 0 1 {name=lsg4d lab=vdd}
+T {MSGI1, MSGJ1 W=0.42 L=1 inverter: sgb high (presets and the g2 hold on) until the supply is good; L = 1 keeps the slow ramp's crowbar current small} 11960 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 12900 2340 0 0 {name=MSGJ1 W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 12920 2310 0 1 {name=lsg5a lab=sgb}
+C {devices/lab_pin.sym} 12880 2340 0 0 {name=lsg5b lab=sgc}
+C {devices/lab_pin.sym} 12920 2370 0 1 {name=lsg5c lab=vss}
+C {devices/lab_pin.sym} 12920 2340 0 1 {name=lsg5d lab=vss}
+T {MSGJ1} 12960 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 11900 2510 0 0 {name=MSGI2 W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 11920 2480 0 1 {name=lsg6a lab=vdd}
-C {devices/lab_pin.sym} 11880 2510 0 0 {name=lsg6b lab=sgc}
-C {devices/lab_pin.sym} 11920 2540 0 1 {name=lsg6c lab=sgb}
+C {devices/lab_pin.sym} 11880 2510 0 0 {name=lsg6b lab=sgb}
+C {devices/lab_pin.sym} 11920 2540 0 1 {name=lsg6c lab=sg}
 C {devices/lab_pin.sym} 11920 2510 0 1 {name=lsg6d lab=vdd}
-T {MSGI1, MSGJ1 W=0.42 L=1 inverter: sgb high (presets and the g2 hold on) until the supply is good; L = 1 keeps the slow ramp's crowbar current small} 11960 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 12900 2510 0 0 {name=MSGJ1 W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 12920 2480 0 1 {name=lsg7a lab=sgb}
-C {devices/lab_pin.sym} 12880 2510 0 0 {name=lsg7b lab=sgc}
+T {MSGI2, MSGJ2 W=0.42 L=0.15 inverter: sg high when the supply is good} 11960 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 12900 2510 0 0 {name=MSGJ2 W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 12920 2480 0 1 {name=lsg7a lab=sg}
+C {devices/lab_pin.sym} 12880 2510 0 0 {name=lsg7b lab=sgb}
 C {devices/lab_pin.sym} 12920 2540 0 1 {name=lsg7c lab=vss}
 C {devices/lab_pin.sym} 12920 2510 0 1 {name=lsg7d lab=vss}
-T {MSGJ1} 12960 2490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 11900 2680 0 0 {name=MSGI2 W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 11920 2650 0 1 {name=lsg8a lab=vdd}
-C {devices/lab_pin.sym} 11880 2680 0 0 {name=lsg8b lab=sgb}
-C {devices/lab_pin.sym} 11920 2710 0 1 {name=lsg8c lab=sg}
-C {devices/lab_pin.sym} 11920 2680 0 1 {name=lsg8d lab=vdd}
-T {MSGI2, MSGJ2 W=0.42 L=0.15 inverter: sg high when the supply is good} 11960 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 12900 2680 0 0 {name=MSGJ2 W=0.42 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 12920 2650 0 1 {name=lsg9a lab=sg}
-C {devices/lab_pin.sym} 12880 2680 0 0 {name=lsg9b lab=sgb}
-C {devices/lab_pin.sym} 12920 2710 0 1 {name=lsg9c lab=vss}
-C {devices/lab_pin.sym} 12920 2680 0 1 {name=lsg9d lab=vss}
-T {MSGJ2} 12960 2660 0 0 0.2 0.2 {}
+T {MSGJ2} 12960 2490 0 0 0.2 0.2 {}
