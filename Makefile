@@ -101,5 +101,7 @@ mc-ac: netlist
 	$(call outside,mc_ac,ac --corner tt --samples 200)
 mc-servo: netlist
 	$(call outside,mc_servo,servo --corner tt --samples 30)
+# d1's room under flicker over mismatch at tt and at the corner with the least room
+MC_FLICKER_CORNERS := tt,ff_cold
 mc-flicker: netlist
-	$(call outside,mc_flicker,flicker --corner tt --samples 30)
+	$(call outside,mc_flicker,flicker --corner $(MC_FLICKER_CORNERS) --samples 30)

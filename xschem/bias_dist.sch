@@ -400,13 +400,13 @@ C {devices/capa.sym} 900 2400 0 0 {name=Cw_pg2 m=1 value=5f footprint=1206 devic
 C {devices/lab_pin.sym} 900 2370 0 1 {name=lw_pg2_p lab=pg2}
 C {devices/lab_pin.sym} 900 2430 0 1 {name=lw_pg2_m lab=vss}
 T {estimated wire loads on the long nets (ibn, ibp, ngb, dgb, dx, pg2); they go once the block is drawn} 100 2320 0 0 0.25 0.25 {}
-T {wake: g2 held at d1 + V_SG for ~150 us after en rises, so that Cc starts with its working charge} 8900 1900 0 0 0.3 0.3 {}
+T {wake: g2 held at d1 + V_SG after supply-good rises, so that Cc starts with its working charge: 55 (ff_hot) to 85 us (ss_hot), 69 us at tt (wake bench, 10 us ramp)} 8900 1900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9000 2000 0 0 {name=MTC1 W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 9020 1970 0 1 {name=lwk1 lab=vdd}
 C {devices/lab_pin.sym} 8980 2000 0 0 {name=lwk2 lab=ibp}
 C {devices/lab_pin.sym} 9020 2030 0 1 {name=lwk3 lab=ntm}
 C {devices/lab_pin.sym} 9020 2000 0 1 {name=lwk4 lab=vdd}
-T {MTC1, MTC2 in series (L = 40 in all) ~25 nA from the reference into CTC: the wake hold of g2 ends ~150 us after en rises} 9060 1980 0 0 0.2 0.2 {}
+T {MTC1, MTC2 in series (L = 40 in all) ~25 nA from the reference into CTC: the wake hold of g2 ends 55-85 us after supply-good rises (wake bench)} 9060 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 10000 2000 0 0 {name=MTC2 W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 10020 1970 0 1 {name=lwk5 lab=ntm}
 C {devices/lab_pin.sym} 9980 2000 0 0 {name=lwk6 lab=ibp}

@@ -433,3 +433,41 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     Kit facts met in the same work: pfet_01v8 has no model bin at L = 40
     (two L = 20 devices in series instead), and pfet_01v8_lvt none under
     L = 0.35.
+55. **Power-up wake took 2-5 ms (R4-1).** Symptom: with en tied high, pulses
+    read within 1 dB only 1.6 ms (tt) to 3.8 ms (ss_cold) after a 10 us ramp;
+    the new wake bench read every plateau as never recovered (1.99-2 ms of a
+    2 ms plateau) at tt and ss_cold. Cause: C_z1 was returned to vss while c1
+    works near vdd - 0.45 V, and the presets started with the reference, at
+    vdd ~ 1.0 V, ending mid-ramp. Fixes, each run with `signoff sim
+    signoff/tia.toml wake` (extracted core, other blocks as schematics):
+    a. C_z1 to vdd alone: 10 us ramp 0.22 / 0.36 ms (0 / 20 uA) at tt and
+       0.26 / 0.88 ms at ss_cold; 1 ms ramp 0.68 / 1.07 ms (tt) and
+       1.56 / 1.84 ms (ss_cold); supply step of +0.1 V 0.09 / 0.14 ms.
+    b. Supply-good from a stack in amb_sink (PMOS copy of Mpm into res_high_po
+       and an NMOS diode, its current against 0.65-0.85 of the reference):
+       ratiometric, so it tripped as soon as the reference started (1.02 V at
+       tt, at 38 % of its current), when every drop in the stack is small.
+    c. Supply-good in bias_dist, the ibp line's current against 0.8 of the ibn
+       line's: the PMOS lines reach their current only near 1.4 V at every
+       corner (the NMOS side near 1.2 V), so it trips at 1.27-1.33 V over the
+       five corners, 1.32 V at ss_cold_rclow (scratch ramp), with the
+       reference at 93-96 % of its current. With the presets and the g2 hold
+       started from it: every wake row met at the five corners (worst
+       wake_ramp1ms_20u 0.98 ms at ss_cold).
+    Run: `signoff sim signoff/tia.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
+56. **Supply-good hysteresis and the operating point (G5, not met).**
+    Symptom: with hysteresis (0.3 unit of pull-down switched out, or 0.75 unit
+    of pull-up switched in, once good; 70-114 mV on a 2 ms ramp), `op` at
+    ss_cold with zero ambient failed gmin and source stepping and fell to a
+    transient op that ends with the preset timers mid-way (presets on, d1
+    wrong); the wake bench's DC line then reads `presets-on` and the run is
+    void. Without the switch the same op solves by source stepping at the five
+    corners. Cause: a hysteresis is a fold of the DC solution at the trip, which
+    source stepping cannot cross, and gmin stepping already fails on this
+    receiver at ss_cold. A latch holding each timer's end (PMOS from vdd,
+    gate on the timer's output) failed the same way at ff. Kept: no
+    hysteresis device; the wake bench prints 3-5 mV (the 1 ms ramp's rise
+    against a 1 ms fall). The presets do re-arm when supply-good falls
+    (rearm_a_v, rearm_b_v = the supply at the fall's end: the presets on).
+    Run: scratch op decks at the five corners at 0, 10 and 20 uA (build/, not
+    kept).
