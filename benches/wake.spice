@@ -7,12 +7,14 @@
 *  r1m_0u, r1m_20u: supply 0 -> vdd in 1 ms, en following, to 3 ms;
 *  refup: supply at vdd + 0.1 V, zero ambient, to 0.5 ms (settled state);
 *  vstep: supply vdd -> vdd + 0.1 V in 1 us at 0.2 ms, zero ambient, to 1.2 ms;
-*  fall: supply vdd -> 0.8 V in 1 ms from 0.1 ms, zero ambient, to 1.2 ms.
+*  fall: supply vdd -> 0.8 V in 1 ms from 0.1 ms, zero ambient, to 1.2 ms
+*    (rearm_hold_v: the supply less wcb at the end, the supply when the g2
+*    hold is armed again).
 * meas.step holds each plateau to the settled state at its ambient and supply.
 * Supply-good (bias_dist's sg, high = good) is read against v(vdd): its rising
 * trip on the 1 ms ramp at zero ambient, its falling trip in fall; the preset
-* timers' lengths from the 10 us ramp at zero ambient (sg rising to the end of
-* each preset, and the g2 hold in bias_dist). Timing here and in the post's
+* timers' lengths from the 10 us ramp at zero ambient (amb_sink's two from the
+* end of the ramp, bias_dist's g2 hold from sg rising). Timing here and in the post's
 * arguments (signoff/tia.toml) go together.
 .include benches/common.inc
 .param a0=0 f0=0 tr=10u g=0 ts=10 dv=0.1 tf=20 vf=0.8
@@ -96,14 +98,11 @@ tran 2u 1.2m
 let sgx = v(xdut.xbias.sg) - 0.5*v(vdd)
 meas tran tsg_fall when sgx=0 fall=1
 meas tran vsg_fall find v(vdd) at=tsg_fall
-meas tran wab_rearm find v(xdut.xamb.wab) at=1.2m
-meas tran wbb_rearm find v(xdut.xamb.wbb) at=1.2m
+meas tran wcb_rearm find v(xdut.xbias.wcb) at=1.2m
 meas tran vdd_rearm find v(vdd) at=1.2m
-let rearm_a = vdd_rearm - wab_rearm
-let rearm_b = vdd_rearm - wbb_rearm
+let rearm_c = vdd_rearm - wcb_rearm
 set vsgfall = "$&vsg_fall"
-set rearma = "$&rearm_a"
-set rearmb = "$&rearm_b"
+set rearmc = "$&rearm_c"
 * ref20
 alterparam ts=10
 alterparam tf=20
@@ -159,8 +158,8 @@ let d1 = v(xdut.d1)
 let isink = @m.xdut.xamb.xms.msky130_fd_pr__nfet_01v8[id]
 wrdata wake_r10u_0u.txt vout d1 isink
 let sg_hyst_mv = ($vsgrise - $vsgfall)*1e3
-let preset_a_us = (ta_end - tsg_10u)*1e6
-let preset_b_us = (tb_end - tsg_10u)*1e6
+let preset_a_us = (ta_end - 10e-6)*1e6
+let preset_b_us = (tb_end - 10e-6)*1e6
 let hold_g2_us = (tc_end - tsg_10u)*1e6
 echo "sg_rise_v = $vsgrise"
 echo "sg_fall_v = $vsgfall"
@@ -168,7 +167,6 @@ echo "sg_hyst_mv = $&sg_hyst_mv"
 echo "preset_a_us = $&preset_a_us"
 echo "preset_b_us = $&preset_b_us"
 echo "hold_g2_us = $&hold_g2_us"
-echo "rearm_a_v = $rearma"
-echo "rearm_b_v = $rearmb"
+echo "rearm_hold_v = $rearmc"
 .endc
 .end

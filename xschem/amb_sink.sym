@@ -26,8 +26,5 @@ T {d1s} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=ib_srv dir=inout}
 T {ib_srv} -75 94 0 0 0.2 0.2 {}
-L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=sgb dir=in}
-T {sgb} -75 114 0 0 0.2 0.2 {}
 T {@symname} -60 145 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

@@ -22,7 +22,6 @@ C {devices/opin.sym} -400 100 0 0 {name=p11 lab=ib_srv}
 C {devices/opin.sym} -400 140 0 0 {name=p12 lab=vg2}
 C {devices/iopin.sym} -400 180 0 0 {name=p13 lab=g2}
 C {devices/ipin.sym} -400 220 0 0 {name=p14 lab=d1}
-C {devices/opin.sym} -400 260 0 0 {name=p15 lab=sgb}
 T {enable} -60 -330 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MEP W=0.84 L=0.15 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l1 lab=en_b}
@@ -400,13 +399,13 @@ C {devices/capa.sym} 900 2400 0 0 {name=Cw_pg2 m=1 value=5f footprint=1206 devic
 C {devices/lab_pin.sym} 900 2370 0 1 {name=lw_pg2_p lab=pg2}
 C {devices/lab_pin.sym} 900 2430 0 1 {name=lw_pg2_m lab=vss}
 T {estimated wire loads on the long nets (ibn, ibp, ngb, dgb, dx, pg2); they go once the block is drawn} 100 2320 0 0 0.25 0.25 {}
-T {wake: g2 held at d1 + V_SG after supply-good rises, so that Cc starts with its working charge: 55 (ff_hot) to 85 us (ss_hot), 69 us at tt (wake bench, 10 us ramp)} 8900 1900 0 0 0.3 0.3 {}
+T {wake: g2 held at d1 + V_SG after supply-good rises, so that Cc starts with its working charge: 55 (ff_hot) to 86 us (ss_hot), 69 us at tt (wake bench, 10 us ramp)} 8900 1900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9000 2000 0 0 {name=MTC1 W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 9020 1970 0 1 {name=lwk1 lab=vdd}
 C {devices/lab_pin.sym} 8980 2000 0 0 {name=lwk2 lab=ibp}
 C {devices/lab_pin.sym} 9020 2030 0 1 {name=lwk3 lab=ntm}
 C {devices/lab_pin.sym} 9020 2000 0 1 {name=lwk4 lab=vdd}
-T {MTC1, MTC2 in series (L = 40 in all) ~25 nA from the reference into CTC: the wake hold of g2 ends 55-85 us after supply-good rises (wake bench)} 9060 1980 0 0 0.2 0.2 {}
+T {MTC1, MTC2 in series (L = 40 in all) ~25 nA from the reference into CTC: the wake hold of g2 ends 55-86 us after supply-good rises (wake bench)} 9060 1980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 10000 2000 0 0 {name=MTC2 W=0.42 L=20 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 10020 1970 0 1 {name=lwk5 lab=ntm}
 C {devices/lab_pin.sym} 9980 2000 0 0 {name=lwk6 lab=ibp}
@@ -422,7 +421,7 @@ C {devices/lab_pin.sym} 10020 2140 0 1 {name=lwk11 lab=ntc}
 C {devices/lab_pin.sym} 9980 2170 0 0 {name=lwk12 lab=sgb}
 C {devices/lab_pin.sym} 10020 2200 0 1 {name=lwk13 lab=vss}
 C {devices/lab_pin.sym} 10020 2170 0 1 {name=lwk14 lab=vss}
-T {MRC: empties CTC (hold on) until amb_sink finds the supply good, and again when it fails or en falls} 10060 2150 0 0 0.2 0.2 {}
+T {MRC: empties CTC (hold on) until the supply is good (sgb low), and again when it fails or en falls} 10060 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 9000 2340 0 0 {name=MIC1 W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 9020 2310 0 1 {name=lwk15 lab=vdd}
 C {devices/lab_pin.sym} 8980 2340 0 0 {name=lwk16 lab=ntc}
@@ -477,7 +476,7 @@ C {devices/lab_pin.sym} 8980 3020 0 0 {name=lwk48 lab=wc}
 C {devices/lab_pin.sym} 9020 3050 0 1 {name=lwk49 lab=gq}
 C {devices/lab_pin.sym} 9020 3020 0 1 {name=lwk50 lab=vss}
 T {MGWN: passes the low levels (d1 near 0 V with light)} 9060 3000 0 0 0.2 0.2 {}
-T {supply-good: the reference running and the PMOS lines with room (sgc high); sgb to amb_sink} 11800 1900 0 0 0.3 0.3 {}
+T {supply-good: the reference running and the PMOS lines with room (sgc high): starts the g2 hold} 11800 1900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 11900 2000 0 0 {name=MSGP W=4 L=2 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 11920 1970 0 1 {name=lsg0a lab=vdd}
 C {devices/lab_pin.sym} 11880 2000 0 0 {name=lsg0b lab=ibp}
@@ -505,7 +504,7 @@ C {devices/lab_pin.sym} 11920 2310 0 1 {name=lsg4a lab=vdd}
 C {devices/lab_pin.sym} 11880 2340 0 0 {name=lsg4b lab=sgc}
 C {devices/lab_pin.sym} 11920 2370 0 1 {name=lsg4c lab=sgb}
 C {devices/lab_pin.sym} 11920 2340 0 1 {name=lsg4d lab=vdd}
-T {MSGI1, MSGJ1 W=0.42 L=1 inverter: sgb high (presets and the g2 hold on) until the supply is good; L = 1 keeps the slow ramp's crowbar current small} 11960 2320 0 0 0.2 0.2 {}
+T {MSGI1, MSGJ1 W=0.42 L=1 inverter: sgb high (g2 hold on) until the supply is good; L = 1 keeps the slow ramp's crowbar current small} 11960 2320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 12900 2340 0 0 {name=MSGJ1 W=0.42 L=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 12920 2310 0 1 {name=lsg5a lab=sgb}
 C {devices/lab_pin.sym} 12880 2340 0 0 {name=lsg5b lab=sgc}

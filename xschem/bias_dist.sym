@@ -50,8 +50,5 @@ T {g2} 75 134 0 1 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=d1 dir=in}
 T {d1} -75 94 0 0 0.2 0.2 {}
-L 4 80 160 100 160 {}
-B 5 97.5 157.5 102.5 162.5 {name=sgb dir=out}
-T {sgb} 75 154 0 1 0.2 0.2 {}
 T {@symname} -50 -40 0 0 0.3 0.3 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}

@@ -437,9 +437,9 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     read within 1 dB only 1.6 ms (tt) to 3.8 ms (ss_cold) after a 10 us ramp;
     the new wake bench read every plateau as never recovered (1.99-2 ms of a
     2 ms plateau) at tt and ss_cold. Cause: C_z1 was returned to vss while c1
-    works near vdd - 0.45 V, and the presets started with the reference, at
-    vdd ~ 1.0 V, ending mid-ramp. Fixes, each run with `signoff sim
-    signoff/tia.toml wake` (extracted core, other blocks as schematics):
+    works near vdd - 0.45 V, and the presets start with the reference, at
+    vdd ~ 1.0 V, ending mid-ramp on a slow one. Each step run with `signoff
+    sim signoff/tia.toml wake` (extracted core, other blocks as schematics):
     a. C_z1 to vdd alone: 10 us ramp 0.22 / 0.36 ms (0 / 20 uA) at tt and
        0.26 / 0.88 ms at ss_cold; 1 ms ramp 0.68 / 1.07 ms (tt) and
        1.56 / 1.84 ms (ss_cold); supply step of +0.1 V 0.09 / 0.14 ms.
@@ -450,10 +450,10 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     c. Supply-good in bias_dist, the ibp line's current against 0.8 of the ibn
        line's: the PMOS lines reach their current only near 1.4 V at every
        corner (the NMOS side near 1.2 V), so it trips at 1.27-1.33 V over the
-       five corners, 1.32 V at ss_cold_rclow (scratch ramp), with the
-       reference at 93-96 % of its current. With the presets and the g2 hold
-       started from it: every wake row met at the five corners (worst
-       wake_ramp1ms_20u 0.98 ms at ss_cold).
+       five corners and 1.32 V at ss_cold_rclow (scratch ramp), with the
+       reference at 93-96 % of its current. With amb_sink's presets and the g2
+       hold started from it, every wake row was met at the five corners
+       (worst wake_ramp1ms_20u 0.98 ms at ss_cold), but see 56 and 57.
     Run: `signoff sim signoff/tia.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`.
 56. **Supply-good hysteresis and the operating point (G5, not met).**
     Symptom: with hysteresis (0.3 unit of pull-down switched out, or 0.75 unit
@@ -461,13 +461,30 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     ss_cold with zero ambient failed gmin and source stepping and fell to a
     transient op that ends with the preset timers mid-way (presets on, d1
     wrong); the wake bench's DC line then reads `presets-on` and the run is
-    void. Without the switch the same op solves by source stepping at the five
-    corners. Cause: a hysteresis is a fold of the DC solution at the trip, which
-    source stepping cannot cross, and gmin stepping already fails on this
-    receiver at ss_cold. A latch holding each timer's end (PMOS from vdd,
+    void. Without the switch the same op solves by source stepping. Cause: a
+    hysteresis is a fold of the DC solution at the trip, which source stepping
+    (it scales the supply) cannot cross, and gmin stepping already fails on
+    this receiver at ss_cold. A latch holding each timer's end (PMOS from vdd,
     gate on the timer's output) failed the same way at ff. Kept: no
     hysteresis device; the wake bench prints 3-5 mV (the 1 ms ramp's rise
-    against a 1 ms fall). The presets do re-arm when supply-good falls
-    (rearm_a_v, rearm_b_v = the supply at the fall's end: the presets on).
-    Run: scratch op decks at the five corners at 0, 10 and 20 uA (build/, not
-    kept).
+    against a 1 ms fall). Run: scratch op decks at the five corners at 0, 10
+    and 20 uA (build/, not kept).
+57. **amb_sink's presets from supply-good and the operating point (R4-1, the
+    1 ms ramp rows).** Symptom: `signoff sim signoff/tia.toml servo` at
+    ss_cold: `|T| never crosses 1 (max -66.6 dB)` at 1 uA; its op fell to a
+    transient op with the presets on. Cause: with the timers emptied while
+    supply-good is low, source stepping passes the trip (~0.8 of the supply)
+    with the presets switching from on to off, which moves c1 and c2 by
+    hundreds of mV inside the servo's high DC gain; the step fails. Reset by en
+    (as before) with the same op solves. A pulse at supply-good's rise
+    (0.4 pF into a 20 nA sink) to restart the timers, with no static path,
+    still failed the same op (the margin of this op is that thin). Kept:
+    amb_sink's presets start with en as before; supply-good starts only
+    bias_dist's g2 hold, whose reset from it leaves the op solving.
+    Result, this state at the five corners (`signoff sim signoff/tia.toml
+    servo wake`): servo rows met (pm_servo 63.7-67.5 deg); wake after a 10 us
+    ramp 0.19-0.34 ms (0 uA) and 0.24-0.88 ms (20 uA), met; after a 1 ms ramp
+    0.19-1.60 ms (0 uA, ss_cold over) and 0.33-1.85 ms (20 uA; tt 1.07,
+    ss_hot 1.30, ss_cold 1.85), missed: wake_ramp1ms_0u and wake_ramp1ms_20u
+    stay open. Supply-good trips at 1.27-1.32 V; the supply step of +0.1 V
+    recovers in 0.06-0.14 ms.
