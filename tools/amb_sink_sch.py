@@ -101,15 +101,15 @@ def timer(what, names, node, out, outb, cap_w, cap_pf, lasts):
     inverters give out (high) and outb (low) while the ramp is under the threshold.
     Its length goes as C vdd / I_ref."""
     src, cap, rst, ip1, in1, ip2, in2 = names
-    m(P,src,node,'pm','vdd','vdd',0.42,20,1,f"{src} ~20 nA into {cap}: preset {what} ends {lasts} us after a 10 us supply ramp (wake bench)")
+    m(P,src,node,'pm','vdd','vdd',0.42,20,1,f"{src} ~20 nA into {cap}: preset {what} ends {lasts} after a 10 us supply ramp (wake bench)")
     c(cap,node,'vss',cap_w,f"{cap} {cap_pf} pF")
     m(N,rst,node,'enb','vss','vss',0.42,0.15,1,f"{rst}: en low empties {cap} (preset on)")
     m(P,ip1,out,node,'vdd','vdd',0.42,1,1,f"{ip1}, {in1} inverter: {out} high while {node} is low; L = 1 keeps the crowbar current of the slow ramp to a few uA")
     m(N,in1,out,node,'vss','vss',0.42,1,1,in1)
     m(P,ip2,outb,out,'vdd','vdd',0.42,0.15,1,f"{ip2}, {in2} inverter: {outb} low while preset {what} is on")
     m(N,in2,outb,out,'vss','vss',0.42,0.15,1,in2)
-timer("A (c2, v2; once the bias lines have settled)", ('Mta','Cta','Mra','Mia','Mna','Mib','Mnb'), 'nta', 'wa', 'wab', 29, 1.7, "37 (ff_cold) to 58 (ss_hot), 43 at tt")
-timer("B (c1; once vth has settled)", ('Mtb','Ctb','Mrb2','Mic','Mnc','Mid','Mnd2'), 'ntb', 'wb', 'wbb', 52, 5.4, "120 (ff_cold) to 186 (ss_hot), 139 at tt")
+timer("A (c2, v2; once the bias lines have settled)", ('Mta','Cta','Mra','Mia','Mna','Mib','Mnb'), 'nta', 'wa', 'wab', 29, 1.7, "37 us (ff_cold) to 58 us (ss_hot), 43 us at tt,")
+timer("B (c1; once vth has settled)", ('Mtb','Ctb','Mrb2','Mic','Mnc','Mid','Mnd2'), 'ntb', 'wb', 'wbb', 52, 5.4, "120 us (ff_cold) to 186 us (ss_hot), 139 us at tt,")
 r('Rvr','svr','vdd',20,"Rvr, Mvr, Mor, Ror: replica of the V->I at its offset current, on only during preset A (1.9 uA): nr is v2 at the zero-sink edge")
 m(PL,'Mvr','nr','nr','svr','svr',64,1,8,"Mvr diode, as Mvi: its gm (~30 uS) settles C_z2 in ~5 us")
 m(N,'Mor','nr','goff','sor','vss',8,4,1,"Mor, as Moff")
