@@ -33,7 +33,7 @@ let op_vxc = v(xdut.vbn_xc)
 let op_vbuf = v(xdut.vbn_buf)
 let op_srv = v(xdut.ib_srv)
 let op_vg2 = v(xdut.vg2)
-let op_ibn = v(xdut.ibn_d)
+let op_ibn = v(xdut.ibn)
 let op_ibp = v(xdut.ibp)
 let op_en = v(en)
 * soft limits: where M4 and M3 leave saturation (d1), where M5's cascode does (x)
