@@ -8,11 +8,9 @@
 * The loops are joined through probe elements set by parameters, zero in
 * normal use: x-xc2 (capacitive feedback loop) and d1-d1s (ambient servo), so
 * the loop and servo benches break them on any netlist of the core (F4).
-* The Vm_iref element is a 0 V ammeter in the reference's output line.
 .subckt tia vdd vss en in out gain1 gain2 gain3 gain4 prb_xv=0 prb_xi=0 prb_dv=0 prb_di=0
 Xref  vdd vss en ibn ibp cgm_ref
-Vm_iref ibn ibn_d dc 0
-Xbias vdd vss en ibn_d ibp vbp_gb vbn_cas vbn_x vbn_xc vbn_buf ib_srv vg2 g2 d1 bias_dist
+Xbias vdd vss en ibn ibp vbp_gb vbn_cas vbn_x vbn_xc vbn_buf ib_srv vg2 g2 d1 bias_dist
 Xcore vdd vss in d1 g2 x xc2 out1 vbp_gb vbn_cas vbn_x vbn_xc gain1 gain2 gain3 gain4 tia_core
 Xamb  vdd vss en in d1s ib_srv amb_sink
 Xbuf  vdd vss out1 out vbn_buf out_buf
@@ -33,4 +31,5 @@ Cw_vx   vbn_x   vss 20f
 Cw_vxc  vbn_xc  vss 20f
 Cw_buf  vbn_buf vss 20f
 Cw_srv  ib_srv  vss 20f
+Cw_d1   d1      vss 15f
 .ends tia
