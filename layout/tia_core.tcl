@@ -77,7 +77,7 @@ proc strap_fingers {center fingers pitch y} {
 
 # ---- C1/C2 array: units and plates ----
 # Units of each section. S1..S4 switch at their bottom plates p1..p4.
-set unit_counts {c2 7 s0 0 s1 10 s2 18 s3 36 s4 110}
+set unit_counts {c2 7 s0 0 s1 10 s2 22 s3 44 s4 138}
 set plates {c2 {in xc2} s0 {x vss} s1 {x p1} s2 {x p2} s3 {x p3} s4 {x p4} dummy {vss vss}}
 # bottom-plate lines in a channel, in this order from the unit outwards
 set channel_order {vss xc2 p1 p2 p3 p4}
@@ -442,6 +442,7 @@ pin s5 m2 [expr {($m5_x+$m5c_x)/2}] [expr {$y-1}]
 foreach k {0 2 4} { via 1 [strip $m2_x 4 0.79 $k] [expr {$y+1.2}] 0.8 }
 foreach k {1 3} { via 1 [strip $m2_x 4 0.79 $k] [expr {$m2_y-1.3}] 1.4 }
 rect m2 [expr {[strip $m5c_x 1 0.79 1]-0.2}] [expr {$y+0.8}] [expr {[strip $m2_x 4 0.79 4]+0.2}] [expr {$y+1.6}]
+pin xs m2 [expr {([strip $m5c_x 1 0.79 1]+[strip $m2_x 4 0.79 4])/2}] [expr {$y+1.2}]
 rect m2 [expr {[strip $m2_x 4 0.79 1]-0.2}] [expr {$m2_y-2.0}] [expr {$r2_x+0.3}] [expr {$m2_y-0.6}]
 # gates: top bars
 rect m1 [expr {$m5_x-1.98}] [expr {$y+2.16}] [expr {$m5_x+1.98}] [expr {$y+2.56}]
@@ -463,7 +464,7 @@ rect m1 [expr {$m5_x+2.5}] [expr {$y-2.9}] [expr {$m2_x+2.1}] [expr {$y-2.67}]
 rect m1 [expr {$m5_x+2.5}] [expr {$y-2.9}] [expr {$m5_x+3.0}] [expr {$y-2.36}]
 stack $vss_trunk_x [expr {$y-2.475}] 1 3
 # R2: vdd on top, out1 below
-set r2_end [load_resistor $r2_x $y 24.3]
+set r2_end [load_resistor $r2_x $y 19.5]
 rect m2 [expr {$r2_x-0.3}] [expr {$r2_end-0.3}] [expr {$r2_x+0.3}] [expr {$m2_y-0.6}]
 
 # ---- gain devices: sizes (W, L, fingers; W of all fingers) ----

@@ -6,10 +6,11 @@ import sys
 from schematic import C, N, NL, P, Table
 
 # C1 units per section: S0 always on, S1-S4 switched by gain1-gain4. At 25 kOhm C1 is
-# the off plates' capacitance to substrate and the switches' junctions alone (~1.1 pF
-# extracted, G2), so S0 is empty; S4 carries a few units more for the 500 kOhm
-# setting's roll-off at 1 MHz.
-SECTIONS = {0: 0, 1: 10, 2: 18, 3: 36, 4: 110}
+# the off plates' capacitance to substrate, x's wiring and the switches' junctions
+# alone (~2.3 pF extracted, G2), so S0 is empty and the other settings are set four
+# times above it: G ~ 6.6 at 100 kOhm, with R2 shortened to match. S4 carries a few
+# units more for the 500 kOhm setting's roll-off at 1 MHz.
+SECTIONS = {0: 0, 1: 10, 2: 22, 3: 44, 4: 138}
 C2_UNITS = 7
 # main switch of each section: W (um) and fingers, R_on C_section <= 1/(2 pi 10 f_c)
 SWITCH = {1: (8, 2), 2: (12, 2), 3: (20, 4), 4: (40, 8)}
@@ -36,7 +37,8 @@ t.c('Cc', 'g2', 'd1', 50,
 t.m(NL, 'M2', 'out1', 'g2', 'xs', 'vss', 20, 0.5, 4,
     "M2 follower: I2 ~11 uA at gm/ID ~20 (gm2 ~210 uS) puts the loop pole gm2/(2pi(C1+C2)) near 2 MHz, "
     "f_c ~ T0 x that ~ 30 MHz; lvt for room under out1")
-t.r('R2', 'out1', 'vdd', 24.3, "R2 24 kOhm: Zt = G R2 eta Ab ~ 99 dBOhm with G = 5; V_R2 = I2 R2 ~ 0.26 V of output room")
+t.r('R2', 'out1', 'vdd', 19.5,
+    "R2 20 kOhm: Zt = G R2 eta Ab ~ 100.5 dBOhm with G ~ 6.6 (extracted); V_R2 = I2 R2 ~ 0.21 V of output room")
 t.m(N, 'M5c', 'xs', 'vbn_xc', 's5', 'vss', 4, 0.5, 1,
     "M5c cascode of the x sink: keeps r_x high so r_x C1 stays far below f_L (F7); holds M5 drain at ~0.3 V")
 t.m(N, 'M5', 's5', 'vbn_x', 'vss', 'vss', 4, 4, 1,
@@ -56,7 +58,8 @@ t.m(P, 'Mbb', 'x', 'gb1', 'xm', 'x', 20, 0.15, 4, "Mbb: shorts Rsb at 50 kOhm, i
 t.group("C1 and C2: one array of 0.5 pF units")
 notes = {0: f"C1 S0: {SECTIONS[0]} units always on",
          1: f"C1 S1: {SECTIONS[1]} units, on from 50 kOhm",
-         2: f"C1 S2: {SECTIONS[2]} units, on from 100 kOhm (C1 = 14 pF, G = 5 with S0 and S1)",
+         2: f"C1 S2: {SECTIONS[2]} units, on from 100 kOhm: with S1 and the off plates C1 ~19 pF extracted, "
+            "G ~ 6.6, four times the 25 kOhm setting's",
          3: f"C1 S3: {SECTIONS[3]} units, on from 200 kOhm",
          4: f"C1 S4: {SECTIONS[4]} units, on at 500 kOhm (G ~ 25)"}
 for k, units in SECTIONS.items():
