@@ -572,3 +572,69 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     by 0.01 um. Fix: the line 1.1 um under the row, the corner drawn to the
     far edges, the tap a solid m3 block from the line over its pad. LVS
     matched from the first build.
+65. **The follower's series resistor bypass at ss_cold (gain settings).**
+    Symptom: with R_s shorted at 100 kOhm by a transmission gate (PMOS 30/0.15
+    with its well on vdd, NMOS 10/0.15), the 100 kOhm setting's upper corner
+    fell from 12.6 to 8.3 MHz at ss_cold and the loop's crossing at 200 and
+    500 kOhm to 4.9 and 1.9 MHz. Cause: x sits near 0.9 V at 1.62 V; the NMOS
+    had 0.73 V of gate drive and the PMOS, with 0.7 V of body bias, about as
+    little, so the gate was kOhms in series with 1/gm2. Fix: one PMOS, 120/0.15,
+    with its well on x (11.8 MHz at ss_cold on the schematic; 12.9 MHz
+    extracted after the trim of 70). Run: `signoff sim signoff/tia.toml ac
+    ac_gain loop_gain --corner ss_cold --schematic`.
+66. **The gain bench collapsed the receiver at 25 kOhm (a bench fault).**
+    Symptom: in the first gain runs every pulse after the 500 -> 25 kOhm edge
+    drove in to 1.1-2.2 V and d1 to 15 mV within 0.1 us, and the 25 -> 100 kOhm
+    stretch read 10.8 dB low. Causes: the B source's pwl carries its last
+    segment's slope on past its last point (a step of 0.1 uA in 10 ns became
+    100 uA by 230 us), and pulses of 1.5 uA every 20 us stack 75 nA of mean
+    current on C2 at 25 kOhm. Fix: a final pwl point at 1 s, and 0.2 uA pulses
+    at 25 and 100 kOhm (0.1 uA at 500). Run: `signoff sim signoff/tia.toml
+    gain --corner tt --schematic` with d1, in, x and the plates written out.
+67. **A section's turn-on kicked the loop and the servo.** Symptom: at the
+    100 -> 500 kOhm edge out1 fell 0.4 V (17 uA drawn through M2), g2 rose to
+    2.16 V, d1 left the servo's window and x then wandered 0.83-1.21 V for
+    150 us. Causes: the switch's starved pull-up, a 0.42/20 PMOS on M3's line,
+    carries ~0.6 uA, because M3 runs in strong inversion; its NMOS gate
+    capacitor is in depletion below threshold, a third of its oxide value; so
+    the gate reached threshold in 5 us, before the soft start (a fixed
+    0.42/16 NMOS, 4.8 uA, one per section, all switching together) had emptied
+    the plate. Fix: the gate's pull-up from a diode in weak inversion (Mrb,
+    Mrd; ~25 nA), a PMOS capacitor to vdd (inverted through the threshold), and
+    each soft start a copy of M5 sized to its section (0.02-0.25 I2, ~20 us per
+    section). Result: the switch closes ~30 us after the edge; out1 moves at
+    most 0.45 of its room (ss_cold, extracted) and each setting reads within
+    1 dB 11-51 us after its edge. Run: `signoff sim signoff/tia.toml gain`
+    at the five corners.
+68. **A released plate climbed back too slowly.** Symptom: after the
+    500 -> 25 kOhm edge S4's plate was at 28 mV 10 us later, so the next
+    pulse's dip of x could take it below vss (G1). Cause: the hold PMOS, 0.42/1
+    with its well on vdd, had 0.7 V of body bias at a source near 1.07 V and
+    passed ~0.15 uA. Fix: 1/1 with its well on x. Its current returns through
+    the section's MIM, so x does not feel it. Run: as 67.
+69. **An NMOS 0.42/20 lost every operating point at ss_cold.** Symptom: with
+    the soft starts drawn 0.42/20, `signoff sim ... ac --corner ss_cold`
+    failed gmin and source stepping ("trouble with xpd:dpd"); 0.42/16 and
+    every other change of the same commit solve. Cause not traced (the model's
+    length bin ends at 20 um). Fix: the longest soft start is 0.42/16. Run:
+    bisection of the core generator's changes, `ac` at ss_cold.
+70. **The gain ratios on the extracted core (G2, larger than planned).**
+    Symptom: first extraction with S0 0, S1 10, S2 18, S3 36, S4 110 and R2
+    24.3 um: ratios -10.9 to -11.5 dB (25 kOhm), -5.3 to -5.4 (50), 5.56 to
+    5.65 (200), 13.2 to 13.3 (500), and Zt at 100 kOhm up 0.75 dB. Cause: at
+    25 kOhm C1 is 2.0-2.3 pF of parasitics (model bench: x's wiring 0.38 pF,
+    the plates to substrate 1.1 pF, the switches' junctions, the plates'
+    coupling), not the 0.9 pF planned, and it does not follow the MIM's
+    corner, so the 25 kOhm ratio spreads 0.5 dB over the corners. Fix: every
+    setting set four times above it: S2 22, S3 44, S4 138 (G ~ 6.6 at
+    100 kOhm), R2 19.5 um to hold Zt there. Result: -11.71 to -12.20, -6.07 to
+    -6.27, 5.90 to 6.02 and 13.86 to 14.00 dB. Run: `signoff sim
+    signoff/tia.toml ac_gain ac model` at the five corners, extracted core.
+71. **Noise at 25 kOhm over its row on the schematic.** Symptom: `noise_gain`
+    at ff_hot: 2.06 pA/rtHz at 25 kOhm and 1.27 at 50 kOhm. Cause: every
+    source after x counts four times at 25 kOhm (G3): M5 1.38, R2 0.73 and the
+    reference's devices 1.17 together, the last mostly through the buffer
+    sink's gate line, whose filter sat at 1.8 MHz. Fix: RUB 60 -> 600 um
+    (180 kHz): 1.86 and 1.18 on the schematic; 1.69 and 1.09 extracted after
+    70, where G is larger. Run: `signoff sim signoff/tia.toml noise_gain
+    --corner ff_hot`, contributions from noise_contrib_<setting>k.txt.
