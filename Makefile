@@ -107,18 +107,26 @@ mc-flicker: netlist
 	$(call outside,mc_flicker,flicker --corner $(MC_FLICKER_CORNERS) --samples 30)
 
 # the gain settings outside CI, at tt: linearity (1 us pulses at every setting,
-# 0.5 us at 25 and 50 kOhm) and the flicker bench at 25 and 500 kOhm
+# 0.5 us at 25 and 50 kOhm) and the flicker bench at 25 and 500 kOhm. The rows of
+# the 100 kOhm setting (absolute Zt) do not apply at the others, so only the
+# figures are kept (build/outside/gain_*.log).
+comma := ,
+LOW_SETTINGS := 25,50
+define figures
+	@mkdir -p build/outside
+	set -o pipefail; signoff sim -j 2 --out build/outside/$(1) $(OUTSIDE) $(2) 2>&1 | tee build/outside/$(1).log
+endef
 gain-records: netlist layout
-	$(call outside,gain_linearity_low,linearity --corner tt --samples 0 --at setting=25,50)
-	$(call outside,gain_linearity_short,linearity_short --corner tt --samples 0 --at setting=25,50 --at width_us=0.5 --at amp_scale=2)
-	$(call outside,gain_linearity_200k,linearity_half --corner tt --samples 0 --at setting=200 --at amp_scale=0.5)
-	$(call outside,gain_linearity_500k,linearity_fifth --corner tt --samples 0 --at setting=500 --at amp_scale=0.2)
-	$(call outside,gain_flicker_25k,flicker --corner tt --samples 0 --at setting=25)
-	$(call outside,gain_flicker_500k,flicker_fifth --corner tt --samples 0 --at setting=500 --at pulse_scale=0.2)
+	$(call figures,gain_linearity_low,linearity --corner tt --samples 0 --at setting=$(LOW_SETTINGS))
+	$(call figures,gain_linearity_short,linearity_short --corner tt --samples 0 --at setting=$(LOW_SETTINGS) --at width_us=0.5 --at amp_scale=2)
+	$(call figures,gain_linearity_200k,linearity_half --corner tt --samples 0 --at setting=200 --at amp_scale=0.5)
+	$(call figures,gain_linearity_500k,linearity_fifth --corner tt --samples 0 --at setting=500 --at amp_scale=0.2)
+	$(call figures,gain_flicker_25k,flicker --corner tt --samples 0 --at setting=25)
+	$(call figures,gain_flicker_500k,flicker_fifth --corner tt --samples 0 --at setting=500 --at pulse_scale=0.2)
 
 # the deepest 120 Hz flicker on 10 uA at which every pulse still reads within 1 dB:
 # the flicker bench at rising peaks, tt and ss_cold. The flicker rows' misses at the
 # deeper peaks are what is looked for, so they are not checked here.
+DEPTHS := 0,2u,4u,6u,8u,10u
 flicker-depth: netlist layout
-	@mkdir -p build/outside
-	set -o pipefail; signoff sim -j 2 --out build/outside/flicker_depth $(OUTSIDE) flicker --corner tt,ss_cold --samples 0 --at fl=0,2u,4u,6u,8u,10u 2>&1 | tee build/outside/flicker_depth.log
+	$(call figures,flicker_depth,flicker --corner tt$(comma)ss_cold --samples 0 --at fl=$(DEPTHS))

@@ -5,8 +5,9 @@ listed. The pulses are S times the listed amplitudes (the deck's amp_scale).
 
 Prints zt_<A>ua_dbohm for each pulse (as in meas.pulse, '.' in <A> written 'p', A the
 listed amplitude) and
-lin_1db_ua, the amplitude at which the transimpedance has fallen 1 dB below the
-reference's, interpolated linearly in amplitude between the two pulses around it.
+lin_1db_ua, the amplitude at which the transimpedance has moved 1 dB from the
+reference's, interpolated linearly in amplitude between the two pulses around it, and
+lin_1db_sign, -1 where it fell (compression) and +1 where it rose (expansion).
 Where no pulse of the sweep falls 1 dB, lin_1db_ua is not printed and
 lin_1db_beyond_ua gives the largest amplitude swept."""
 import os
@@ -35,13 +36,14 @@ def amplitudes(text):
 
 
 def compression_point(amps, zt, drop=DROP_DB):
-    """First amplitude at which zt[0] - zt has reached `drop` dB, interpolated linearly
-    in amplitude; None if no amplitude of the sweep reaches it."""
-    fall = [zt[0] - z for z in zt]
+    """First amplitude at which zt has moved `drop` dB from zt[0], down (compression)
+    or up (expansion), interpolated linearly in amplitude: (amplitude, -1 or +1), or
+    None if no amplitude of the sweep reaches it."""
+    off = [abs(z - zt[0]) for z in zt]
     for k in range(1, len(amps)):
-        if fall[k] >= drop:
-            a0, a1, f0, f1 = amps[k - 1], amps[k], fall[k - 1], fall[k]
-            return a0 + (drop - f0) / (f1 - f0) * (a1 - a0)
+        if off[k] >= drop:
+            a0, a1, f0, f1 = amps[k - 1], amps[k], off[k - 1], off[k]
+            return a0 + (drop - f0) / (f1 - f0) * (a1 - a0), (1 if zt[k] > zt[0] else -1)
     return None
 
 
@@ -65,7 +67,7 @@ def compute(argv):
     point = compression_point([v for _, v in sweep], zt)
     if point is None:
         return figures + [("lin_1db_beyond_ua", sweep[-1][1])]
-    return figures + [("lin_1db_ua", point)]
+    return figures + [("lin_1db_ua", point[0]), ("lin_1db_sign", point[1])]
 
 
 if __name__ == "__main__":

@@ -178,7 +178,7 @@ def records():
     point = compression_point([amp for amp, _ in LINEARITY], zt)
     if point is None:
         raise MeasError(f"linearity: no 1 dB point up to {LINEARITY[-1][0]} uA")
-    out.append(("linearity_1db_ua", point))
+    out.append(("linearity_1db_ua", point[0]))
     return out
 
 

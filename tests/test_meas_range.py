@@ -28,6 +28,7 @@ def test_linearity_compression(tmp_path, sign):
     lin_files(tmp_path, zt, sign)
     figs = figures(lin_post(tmp_path))
     assert figs["lin_1db_ua"] == pytest.approx(1.5, abs=0.01)
+    assert figs["lin_1db_sign"] == -1
     assert "lin_1db_beyond_ua" not in figs
     for text, z in zip(AMPS, zt):
         assert figs[f"zt_{text.replace('.', 'p')}ua_dbohm"] == pytest.approx(z, abs=0.01)
@@ -38,6 +39,14 @@ def test_linearity_first_crossing(tmp_path):
     zt = [100.0, 99.8, 98.8, 99.5, 95.0]
     lin_files(tmp_path, zt)
     assert figures(lin_post(tmp_path))["lin_1db_ua"] == pytest.approx(0.5 + 0.8 / 1.0 * 0.5, abs=0.01)
+
+
+def test_linearity_expansion(tmp_path):
+    # rises 0.5 dB at 1 uA and 2 dB at 2 uA: 1 dB up at 1.33 uA
+    lin_files(tmp_path, [100.0, 100.0, 100.5, 102.0, 95.0])
+    figs = figures(lin_post(tmp_path))
+    assert figs["lin_1db_ua"] == pytest.approx(1 + 0.5 / 1.5, abs=0.01)
+    assert figs["lin_1db_sign"] == 1
 
 
 def test_linearity_scale(tmp_path):
