@@ -4,35 +4,43 @@ The photodiode receiver of a wrist-worn pulse-oximetry and heart-rate chip, on
 SKY130 transistors: a capacitive-feedback transimpedance amplifier. A cascoded
 common-source input stage holds the photodiode's anode at a virtual ground, the
 signal current flows through C2, and the follower drives C1 so that the current
-into R2 is G = 1 + C1/C2 = 5 times the photocurrent. The gain G adds no noise:
+into R2 is G = 1 + C1/C2 times the photocurrent. The gain G adds no noise:
 R2's noise reaches the input divided by G (after "A design methodology for
-programmable-gain low-noise TIA in CMOS", section 2, eq. 1, 2 and 11). Around
-the core sit a constant-gm reference with a start-up that senses the DC state,
-bias distribution with filtered gate lines and a pseudo-resistor, a type-2
-ambient-current servo that sinks up to 20 uA of DC photocurrent at the input and
-holds the receiver through 120 Hz lamp flicker, and a source-follower buffer into
-the ADC's 2 pF sampling capacitor. Supply 1.62 to 1.98 V, 0 to 70 C; `en` is a
-pin. The core `tia_core` is drawn in Magic (`layout/tia_core.tcl`,
-`doc/layout.png`) and every row is judged with it extracted; the other four
-blocks are schematics. A Verilog-A model (`model/tia.va`, OpenVAF) takes its
-parameters from block simulations at each corner and carries the records too
-long for the transistors.
+programmable-gain low-noise TIA in CMOS", section 2, eq. 1, 2 and 11). C1 is
+built in four switched sections, so the thermometer pins `gain1`-`gain4` pick
+25, 50, 100, 200 or 500 kOhm (100 kOhm with `gain1` and `gain2` high, where the
+specification's rows hold); at 25 and 50 kOhm a series resistor at the
+follower's source holds the loop's crossing where it is at 100 kOhm. Around the
+core sit a constant-gm reference with a start-up that senses the DC state, bias
+distribution with filtered gate lines, a pseudo-resistor and a supply-good
+detector, a type-2 ambient-current servo that sinks up to 20 uA of DC
+photocurrent at the input and holds the receiver through 120 Hz lamp flicker,
+and a source-follower buffer into the ADC's 2 pF sampling capacitor. Supply 1.62
+to 1.98 V, 0 to 70 C; `en` is a pin. The core `tia_core` is drawn in Magic
+(`layout/tia_core.tcl`, `doc/layout.png`) and every row is judged with it
+extracted; the other four blocks are schematics. A Verilog-A model
+(`model/tia.va`, OpenVAF) takes its parameters from block simulations at each
+corner and setting and carries the records too long for the transistors.
 
 ```
                  vdd
                   |   photodiode (2 pF; photocurrent flows into in)
                   |
   in ---+--[M1 + M4 cascode]-- d1 --||Cc-- g2 --[M2 follower]-- out1 --[out_buf]--> out (ADC 2 pF)
-        |   load R1 (1/5) + M3 (4/5)            |  x                R2 to vdd,
-        +-- C2 -- xc2 ==probe== x -- C1 -- vss  +-- M5/M5c sink     Cb to vss (band limit)
-        |
+        |   load R1 (1/5) + M3 (4/5)            | xs               R2 to vdd,
+        |                                       +-- M5/M5c sink    Cb to vss (band limit)
+        |                                       R_s (Rsa + Rsb; shorted from 100 kOhm up,
+        |                                       |    Rsb shorted at 50 kOhm)
+        +-- C2 -- xc2 ==probe== x --------------+-- C1: S1..S4 (10, 22, 44, 138 units of 0.5 pF),
+        |                                            each plate switched to vss by gain1..gain4
+        |                                            (soft start, ramped switch, held at x when off)
         +-- amb_sink: R_B from V_b1; type-2 servo senses d1 ==probe== d1s
             (OTA1 -> R_z1 C_z1 -> OTA2 -> R_z2 C_z2 -> V->I -> 1:1 sink at in),
             window path for large steps; en low clamps in to vss
 
   cgm_ref --ibn/ibp--> bias_dist --RC-filtered gate lines--> tia_core, out_buf, amb_sink
-  (start-up, en)        vg2 --pseudo-resistor--> g2; after en rises, g2 held at d1 + V_SG
-                        (~0.1 ms) and the servo's integrators preset, for a fast wake
+  (start-up, en)        vg2 --pseudo-resistor--> g2; supply-good from the bias lines' currents
+                        holds g2 at d1 + V_SG (~0.07 ms) after power-up or an en edge
 ```
 
 ## Results
