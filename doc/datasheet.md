@@ -71,6 +71,57 @@ the response peaks by 1.5 dB at tt (1.0 to 2.2 dB over the corners, at
 ![pulse](pulse.png)
 ![pulse train](train.png)
 
+## Gain settings
+
+Four thermometer pins switch C1's sections (pins in the table below); each pin
+drives its own section through an inverter, a soft start and a ramped switch,
+with no decoder. The 100 kOhm setting is the receiver of the main figures. From
+the whole run named at the top (extracted core), benches `ac_gain`,
+`noise_gain`, `loop_gain`, `pulse_gain` and `gain`; linear ranges from `make
+gain-records` (tt, extracted core).
+
+| setting | gain1-4 | Zt at 1 MHz minus 100 kOhm's (row +-0.5 dB) | upper corner, tt (worst) | noise 0.1-10 MHz, tt (worst) | loop margin, worst crossing | 1 dB point, 1 us (0.5 us) pulses, tt | settles after a change |
+|---|---|---|---|---|---|---|---|
+| 25 kOhm | 0000 | -11.97 dB (-12.20 to -11.71) | 14.1 MHz (12.1, ss_cold) | 1.54 pA/rtHz (1.69, ff_hot) | 62.3 deg (ff_hot) | 3.45 uA, gain rising (7.7 uA) | 11 us |
+| 50 kOhm | 1000 | -6.18 dB (-6.27 to -6.07) | 15.2 MHz (11.4, ss_cold) | 1.00 (1.09, ff_hot) | 62.1 deg (ff_hot) | 3.70 uA (4.29 uA) | - |
+| 100 kOhm | 1100 | 100.4 dBOhm (99.3 to 101.3) | 16.5 MHz (12.9, ss_cold) | 0.82 (0.90, ss_hot) | 61.9 deg (ff_hot) | 2.58 uA | 31-51 us |
+| 200 kOhm | 1110 | +5.96 dB (5.90 to 6.02) | 11.2 MHz (8.4, ss_cold) | 0.79 (0.88, ss_hot) | 62.3 deg (ff_hot) | 1.07 uA | - |
+| 500 kOhm | 1111 | +13.94 dB (13.86 to 14.00) | 5.3 MHz (4.0, ss_cold) | 0.78 (0.89, ss_hot) | 63.2 deg (ff_hot) | 0.42 uA | 31-51 us |
+
+A code that is not a thermometer code gives a gain between its neighbours. The
+test pulses (1.5 uA x 1 us and 3 uA x 0.5 us at 25 kOhm, 1 uA at 50, 0.25 uA at
+200, 0.1 uA at 500 kOhm) read within 0.22 dB of each setting's Zt at 1 MHz at
+every corner. The last column is the `gain` bench: pulses every 20 us while the
+setting steps 100 -> 500 -> 25 -> 100 kOhm, from the edge to the pulse after
+which every pulse reads within 1 dB. While a section switches on, the charge it
+draws through the follower moves out1 by at most 0.45 of its room (ss_cold).
+
+**C1 sections.** S1-S4 hold 10, 22, 44 and 138 units of 0.5 pF (S0, always on,
+is empty), each spread over the one 13 x 17 array so that its centroid is the
+array's. At 25 kOhm C1 is only parasitics: x's wiring, the off plates' 6 fF a
+unit to substrate, the switches' junctions, 2.0-2.3 pF in the model bench's
+block runs. The other settings are set four times above it, so G is ~6.6 at
+100 kOhm and R2 is 20 kOhm. An off plate rests at x's DC level (1.07 V at tt)
+through a PMOS whose well is on x, so that a 2 pC pulse (0.6 V on x) leaves it
+clear of vss. A section turns on through a soft start, a copy of M5 sized to the
+section (0.02-0.25 of I2), which empties its plate in ~20 us; the switch's gate
+then ramps from ~25 nA into a 1.6 pF PMOS capacitor and closes ~30 us after the
+edge. Past the rated charge the 25 kOhm setting's gain rises: above ~3 uA x 1 us
+(3 pC) x falls far enough to turn the off sections on, as planned for G1.
+
+**Loop at 25 and 50 kOhm.** A plain cut of C1 would speed the follower's pole
+2.6x (50 kOhm) and ~6x (25 kOhm), past the d1 pole. A series resistor R_s (6 and
+24 kOhm of res_high_po) between M2's source and x holds 1/gm2 + R_s times C_x,
+and so the crossing, where it is at 100 kOhm; M5 sinks at M2's source, so no DC
+crosses R_s and out keeps its DC level at every setting. A PMOS with its well on
+x shorts R_s from 100 kOhm up. Its analysis is in doc/design_review.rst (G-L).
+
+**Input bias.** One R_B serves every setting: R_B, C2 and the servo set the low
+end, and none of them follows C1. On the extracted core the lower corner is
+within 3 % of the 100 kOhm setting's at every setting and corner (4.5 kHz at tt),
+and the servo's margin within 1 deg (63.6-67.2 deg at 25, 100 and 500 kOhm, tt and
+ff_hot; bench `servo` with `--at setting`).
+
 ## Output band and whole-band noise
 
 The feedback loop and the buffer alone give the receiver a 36-56 MHz upper
@@ -152,7 +203,7 @@ schematic simulation; this design's are from the whole run named at the top
 |---|---|---|---|
 | band | upper corner about 1.0 GHz (section 3, table 2, and section 4), lower cut-off 100 kHz (section 2) | 15.5 MHz at tt, 12.6 to 19.4 MHz over the corners, set by a pole at out1 (45 MHz at tt without it), and a lower corner of 4.6 kHz, 2.9 to 7.5 kHz (ac) | A 1 us pulse needs a settled top, which 10 MHz gives, and noise is counted over 100 kHz to 10 MHz. The lower corner sits far under the pulse, because a first-order corner at 5 kHz already droops a 1 us top by about 3 % |
 | photodiode | C_T of 0.7 pF as designed, and 391 MHz estimated at 2 pF (section 3, table 3) | 2 pF bench model with 10 ns edges, cathode on vdd, and 0.855 pA/rtHz at tt (noise) against the paper's below 1.8 (section 3) | A wrist sensor needs a large-area diode. By eq. 11 the amplifier's voltage noise reaches the input through C_T + C2, so M1 is large and is still the largest share (0.56 of 0.84 pA/rtHz in the noise breakdown below, schematic core) |
-| gain | 10 kOhm base (83/80 dBOhm in table 4), switched to 25-500 kOhm by C1 and R_bias,1 (sections 2 and 3, table 1) | 100.5 dBOhm at 1 MHz, 99.4 to 101.5 (ac), fixed, with G = 1 + C1/C2 = 5 from 28 and 7 MIM units | A low LED current saves the battery, and at 100 dBOhm a 0.5 uA pulse still reaches the ADC as 50 mV. The switched sections are not built |
+| gain | 10 kOhm base (83/80 dBOhm in table 4), switched to 25-500 kOhm by C1 and R_bias,1 (sections 2 and 3, table 1) | 100.4 dBOhm at 1 MHz at the 100 kOhm setting, 99.3 to 101.3 (ac), and 25, 50, 200 and 500 kOhm by four C1 sections of 0.5 pF units (ac_gain); R_B is not switched | A low LED current saves the battery, and at 100 dBOhm a 0.5 uA pulse still reaches the ADC as 50 mV. The paper's C1 cuts would move the loop's crossing 6x at 25 kOhm past the d1 pole, so the low settings add a series resistor at the follower's source instead (Gain settings). R_B here sets only the low end, which does not follow C1, so one value serves every setting |
 | input bias | R_bias,1 a 16 kOhm resistor at 10 kOhm gain, transistors at the higher gains (sections 2 and 3, table 1) | R_B, a res_high_po of about 0.6 MOhm from V_b1 (amb_sink schematic), with 0.16 pA/rtHz of the noise (noise breakdown, schematic core) and the loop's low crossing f_L at 8.1 kHz (loop) | R_B's noise enters the input undivided, and 16 kOhm alone would make 1.0 pA/rtHz, the whole budget. The large R_B also puts the low corner in the kHz range |
 | ambient | dark current only, taken by a transistor pair at M1's gate after earlier designs (section 2) | type-2 servo sinking up to 20 uA, Zt shift of -0.006 dB at 10 uA (ambient), and pulses on 1 uA of 120 Hz flicker at 100.4-100.5 dBOhm at tt, 99.2-101.5 over the corners (flicker) | Through R_B, 20 uA would need 12 V. Ambient is 40 times the 0.5 uA pulse and moves at 120 Hz, so the sink must follow it (\|G_s(120 Hz)\| is 42 uS at tt and 18 uS at ss_cold, ambient) |
 | current | 11.7 mA, 21 mW from 1.8 V (abstract, sections 3 and 4) | 502 uA at tt and 1.8 V, 401 to 668 uA over the corners (supply) | The receiver runs from a battery (at most 600 uA at tt), and a band of tens of MHz needs far less current than 1 GHz. The headroom is budgeted at 1.62 V, the low end of the supply |
@@ -321,18 +372,19 @@ near I2/G, where M2 runs out of current. Recovery from larger pulses is in
 ## Drawn core
 
 From `signoff run signoff/tia_core.toml` (2026-12-22): DRC clean in KLayout's
-deck and in Magic's full rules, LVS matched, and zt_core met on the extracted
-core at the five corners (99.36 to 101.47 dBOhm).
+deck and in Magic's full rules, LVS matched (280 devices), and zt_core met on the
+extracted core at the five corners.
 
 | figure | value |
 |---|---|
-| area | 192.7 um x 175.5 um (33,816 um2) |
-| extracted wiring capacitance (all nets) | 1459 fF |
-| capacitor array | 35 MIM units of 15.65 um (C2: 7, C1: 28) with a ring of 28 dummies |
+| area | 380.5 um x 349.9 um (0.133 mm2) |
+| capacitor array | 221 MIM units of 15.65 um in 13 x 17 (C2: 7, C1: S1 10, S2 22, S3 44, S4 138) in a ring of dummies |
+| extracted wiring capacitance, all nets | 9.34 pF; 5.37 pF of it is Magic counting each MIM's metal4 over its own metal3 (~23.6 fF a unit, 218 fF under Cc), which the capm plate shields in silicon, so the real wiring is ~3.97 pF |
+| capacitance to vss of the plate nets p1-p4 and of x | 116, 148, 250, 793 and 400 fF |
 
-About 1.1 pF of the wiring capacitance is Magic's metal4-over-metal3 overlap
-counted under every MIM plate (~20 fF a unit, 218 fF under Cc); C1 and C2 grow
-alike, so their ratio and the gain hold (+0.05 dB against the schematic).
+C1 and C2 grow alike under that overlap, so their ratio and the gain hold. The
+array and the gain devices take most of the area; the devices of the 100 kOhm
+receiver fit in one column to its right.
 
 ![layout](layout.png)
 
