@@ -10,9 +10,9 @@
 * the loop and servo benches break them on any netlist of the core (F4).
 .subckt tia vdd vss en in out gain1 gain2 gain3 gain4 prb_xv=0 prb_xi=0 prb_dv=0 prb_di=0
 Xref  vdd vss en ibn ibp cgm_ref
-Xbias vdd vss en ibn ibp vbp_gb vbn_cas vbn_x vbn_xc vbn_buf ib_srv vg2 g2 d1 bias_dist
+Xbias vdd vss en ibn ibp vbp_gb vbn_cas vbn_x vbn_xc vbn_buf ib_srv vg2 g2 d1 wake bias_dist
 Xcore vdd vss in d1 g2 x xc2 out1 vbp_gb vbn_cas vbn_x vbn_xc gain1 gain2 gain3 gain4 tia_core
-Xamb  vdd vss en in d1s ib_srv amb_sink
+Xamb  vdd vss en in d1s ib_srv wake amb_sink
 Xbuf  vdd vss out1 out vbn_buf out_buf
 * loop probes (Middlebrook double injection): series V, shunt I into the
 * forward node; both zero unless a bench sets their AC magnitudes

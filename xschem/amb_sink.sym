@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 160 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {d1s} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=ib_srv dir=inout}
 T {ib_srv} -75 94 0 0 0.2 0.2 {}
-T {@symname} -60 145 0 0 0.3 0.3 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=wake dir=in}
+T {wake} -75 114 0 0 0.2 0.2 {}
+T {@symname} -60 165 0 0 0.3 0.3 {}
 T {@name} -60 -40 0 0 0.2 0.2 {}

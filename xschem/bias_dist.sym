@@ -50,5 +50,8 @@ T {g2} 75 134 0 1 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=d1 dir=in}
 T {d1} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=wake dir=out}
+T {wake} -75 114 0 0 0.2 0.2 {}
 T {@symname} -50 -40 0 0 0.3 0.3 {}
 T {@name} 60 -40 0 0 0.2 0.2 {}
