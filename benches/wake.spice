@@ -7,21 +7,21 @@
 *  r1m_0u, r1m_20u: supply 0 -> vdd in 1 ms, en following, to 3 ms;
 *  refup: supply at vdd + 0.1 V, zero ambient, to 0.5 ms (settled state);
 *  vstep: supply vdd -> vdd + 0.1 V in 1 us at 0.2 ms, zero ambient, to 1.2 ms;
-*  fall: supply vdd -> 0.8 V in 1 ms from 0.1 ms, zero ambient, to 1.2 ms
-*    (rearm_hold_v: the supply less wcb at the end, the supply when the g2
-*    hold is armed again).
+*  dip: supply vdd -> 0.8 V in 1 ms from 0.1 ms, back to vdd in 10 us at
+*    1.2 ms, zero ambient, to 1.5 ms: supply-good's falling trip, and the
+*    presets running again after the return (rearm_*_us, each from sg's rise).
 * meas.step holds each plateau to the settled state at its ambient and supply.
 * Supply-good (bias_dist's sg, high = good) is read against v(vdd): its rising
-* trip on the 1 ms ramp at zero ambient, its falling trip in fall; the preset
+* trip on the 1 ms ramp at zero ambient, its falling trip in dip; the preset
 * timers' lengths from the 10 us ramp at zero ambient (amb_sink's two from the
 * end of the ramp, bias_dist's g2 hold from sg rising). Timing here and in the post's
 * arguments (signoff/tia.toml) go together.
 .include benches/common.inc
-.param a0=0 f0=0 tr=10u g=0 ts=10 dv=0.1 tf=20 vf=0.8
+.param a0=0 f0=0 tr=10u g=0 ts=10 dv=0.1 tf=20 vf=0.8 tb=30
 * f0: the run starts at f0 x vdd; g = 1: the whole run at vdd + dv; a supply
-* step of dv at ts; a fall to vf from tf over 1 ms
-Vdd vdd 0 dc {vdd+g*dv} pwl(0 {f0*vdd+g*dv} {tr} {vdd+g*dv} {ts} {vdd+g*dv} {ts+1u} {vdd+dv} {tf} {vdd} {tf+1m} {vf})
-Ven en_s 0 dc {vdd+g*dv} pwl(0 {f0*vdd+g*dv} {tr} {vdd+g*dv} {ts} {vdd+g*dv} {ts+1u} {vdd+dv} {tf} {vdd} {tf+1m} {vf})
+* step of dv at ts; a fall to vf from tf over 1 ms, back to vdd at tb in 10 us
+Vdd vdd 0 dc {vdd+g*dv} pwl(0 {f0*vdd+g*dv} {tr} {vdd+g*dv} {ts} {vdd+g*dv} {ts+1u} {vdd+dv} {tf} {vdd} {tf+1m} {vf} {tb} {vf} {tb+10u} {vdd})
+Ven en_s 0 dc {vdd+g*dv} pwl(0 {f0*vdd+g*dv} {tr} {vdd+g*dv} {ts} {vdd+g*dv} {ts+1u} {vdd+dv} {tf} {vdd} {tf+1m} {vf} {tb} {vf} {tb+10u} {vdd})
 Iph vdd pdj dc {a0}
 Ipl vdd pdj pulse(0 0.5u 50u 10n 10n 0.99u 100u)
 .save v(out) v(vdd) v(xdut.d1) @m.xdut.xamb.xms.msky130_fd_pr__nfet_01v8[id]
@@ -89,23 +89,34 @@ let vout = v(out)
 let d1 = v(xdut.d1)
 let isink = @m.xdut.xamb.xms.msky130_fd_pr__nfet_01v8[id]
 wrdata wake_vstep.txt vout d1 isink
-* fall (the step's corner points go before the fall's: a step of zero at 50 us)
+* dip (the step's corner points go before the fall's: a step of zero at 50 us)
 alterparam dv=0
 alterparam ts=0.05m
 alterparam tf=0.1m
+alterparam tb=1.2m
 reset
-tran 2u 1.2m
+tran 2u 1.5m
 let sgx = v(xdut.xbias.sg) - 0.5*v(vdd)
+let wax = v(xdut.xamb.wab) - 0.5*v(vdd)
+let wbx = v(xdut.xamb.wbb) - 0.5*v(vdd)
+let wcx = v(xdut.xbias.wcb) - 0.5*v(vdd)
 meas tran tsg_fall when sgx=0 fall=1
 meas tran vsg_fall find v(vdd) at=tsg_fall
-meas tran wcb_rearm find v(xdut.xbias.wcb) at=1.2m
-meas tran vdd_rearm find v(vdd) at=1.2m
-let rearm_c = vdd_rearm - wcb_rearm
+meas tran tsg_back when sgx=0 rise=last
+meas tran ta_back when wax=0 rise=last
+meas tran tb_back when wbx=0 rise=last
+meas tran tc_back when wcx=0 rise=last
 set vsgfall = "$&vsg_fall"
+let rearm_a = (ta_back - tsg_back)*1e6
+let rearm_b = (tb_back - tsg_back)*1e6
+let rearm_c = (tc_back - tsg_back)*1e6
+set rearma = "$&rearm_a"
+set rearmb = "$&rearm_b"
 set rearmc = "$&rearm_c"
 * ref20
 alterparam ts=10
 alterparam tf=20
+alterparam tb=30
 alterparam a0=20u
 reset
 tran 2u 0.5m
@@ -167,6 +178,8 @@ echo "sg_hyst_mv = $&sg_hyst_mv"
 echo "preset_a_us = $&preset_a_us"
 echo "preset_b_us = $&preset_b_us"
 echo "hold_g2_us = $&hold_g2_us"
-echo "rearm_hold_v = $rearmc"
+echo "rearm_a_us = $rearma"
+echo "rearm_b_us = $rearmb"
+echo "rearm_hold_us = $rearmc"
 .endc
 .end
