@@ -562,3 +562,61 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     ss_hot 1.30, ss_cold 1.85), missed: wake_ramp1ms_0u and wake_ramp1ms_20u
     stay open. Supply-good trips at 1.27-1.32 V; the supply step of +0.1 V
     recovers in 0.06-0.14 ms.
+64. **Supply-good with hysteresis, and the presets restarted by its edge
+    (G5, R4-1; met on the schematic).** Symptom: notes 62 and 63, the
+    operating point lost to a hysteresis or to a preset switched by
+    supply-good. Cause: a level from supply-good (timers held empty while it
+    is low) makes the whole servo jump where source stepping crosses the trip.
+    Fix: supply-good keeps its hysteresis (MSGH, 0.3 of an NMOS unit, switched
+    out once good: rises at 0.8 of the PMOS line's current, falls under 0.5),
+    and every timer (amb_sink's A and B, bias_dist's g2 hold) is emptied by a
+    pulse, 1 pF from sg into a 0.25 uA sink (net wake, new port of both
+    blocks), besides en. At DC the pulse is absent, so the operating point
+    sees the timers run out, and source stepping crosses the hysteresis with
+    only the comparator flipping. Fresh operating points at 0, 1, 10 and
+    20 uA solve with the presets off at the five corners (scratch op decks,
+    ngspice notes read). No .nodeset was needed; one on the timer and
+    supply-good nodes changed nothing where an op did fail (note 66).
+    Result (`signoff sim signoff/tia.toml wake --corner
+    tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`): trip 1.23-1.32 V,
+    hysteresis 66-107 mV, presets running again after a dip to 0.8 V (A 78-120
+    us from sg's return); the 1 ms ramp rows first read 0.03-1.13 ms (ss_cold,
+    20 uA, over): see 65.
+65. **The presets could not move c2 on a slow ramp (R4-1).** Symptom: after
+    note 64, wake_ramp1ms_20u 1.13 ms at ss_cold. Cause: on the 1 ms ramp the
+    presets start at ~1.3 V with c2 near 1.07 V; Msc2 (PMOS 0.42/1, its body
+    at vdd) passed ~0.1 uA there at ss_cold, so c2 stayed 0.3 V from nr (the
+    zero-sink edge) through the whole preset, and the sink began to rise only
+    0.06 ms after the ramp's end. Fix: Msc2, Msv2 and Msc1 2/0.5; preset A
+    3.4 pF (77-119 us; 1.7 pF alone moved the row by 0.01 ms). Result, five
+    corners, schematic: wake_ramp10u_0u 0.18-0.52 ms, wake_ramp10u_20u
+    0.29-0.77 ms, wake_ramp1ms_0u 0.05-0.29 ms, wake_ramp1ms_20u 0.004-0.69
+    ms, all met; servo (pm_servo 63.9-68.7 deg), startup, supply (idd 504 uA
+    at tt) met. On the schematic, step_recovery_down (2.85 ms at ss_cold and
+    ss_hot) and flicker_room_d1 (16.1 mV at ff_cold) are missed, as on main
+    before these changes (14.0 mV and 2.85 ms, same runs on main's netlists).
+    Run: `signoff sim signoff/tia.toml wake servo startup supply step flicker
+    --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2`.
+66. **d1's target from a follower replica of M3 (R4-2, not landed).**
+    Tried in amb_sink (new port vbp_gb): a PMOS follower from vbp_gb (fingers
+    as M3's, W = 10, L = 2, own well) puts vth = vbp_gb + V_SG a near-constant
+    distance under M3's saturation edge vdd - V_DSAT, and vt = vth - 0.14 V
+    and the window, clamp and preset levels hang from vth on the two strings
+    (only 0.14 V of I R left to carry the bias current's spread, not 0.6 V).
+    Measured edge - vth (op, zero ambient): W = 2 at 2 uA -2 to -24 mV; W = 60
+    at ~0.3 uA -146 to -162 mV; W = 120 at ~1 uA -125 (ff_cold) to -167 mV
+    (ss_hot); W = 200 -146 (ff_cold) to -188 mV (ss_hot). The static room of
+    M3 then reads 273-355 mV over the corners for W = 200 (277 at ff_cold,
+    against ~237 with vt = vdd - 0.6 V), which would leave ~56 mV under
+    flicker there. Not landed: fed from a PMOS copy of Mpm (4 uA), fresh
+    operating points at 20 uA failed at ss_cold and 10-20 uA at ff_hot; fed
+    from a resistor to vdd (142 kOhm), the fresh op at 20 uA still failed at
+    ss_hot (gmin and source stepping, then a transient op with the presets
+    on), for W = 60, 120, 240 alike, though d1 there matched the old level;
+    with the same devices present but the strings back on vdd it solves
+    (true gmin stepping). A .nodeset of vt and vth did not help. The
+    wake bench solves its 20 uA line afresh, so the wake rows would be void
+    at ss_hot. Kept: vt = vdd - 0.6 V; mc-flicker-room stays open. Next: find
+    what makes true gmin stepping fail with vt tied to vbp_gb (scratch op
+    decks, fresh op at 20 uA at ss_hot), or reach 20 uA by continuation in
+    the benches that solve it afresh.
