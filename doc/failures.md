@@ -573,9 +573,10 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     pulse, 1 pF from sg into a 0.25 uA sink (net wake, new port of both
     blocks), besides en. At DC the pulse is absent, so the operating point
     sees the timers run out, and source stepping crosses the hysteresis with
-    only the comparator flipping. Fresh operating points at 0, 1, 10 and
-    20 uA solve with the presets off at the five corners (scratch op decks,
-    ngspice notes read). No .nodeset was needed; one on the timer and
+    only the comparator flipping. Operating points at 0, 1, 10 and 20 uA,
+    each after a reset as the wake bench solves them, and a first one at
+    20 uA at ss_hot, solve with the presets off at the five corners (scratch
+    op decks, ngspice notes read). No .nodeset was needed; one on the timer and
     supply-good nodes changed nothing where an op did fail (note 66).
     Result (`signoff sim signoff/tia.toml wake --corner
     tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`): trip 1.23-1.32 V,
