@@ -578,6 +578,11 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     20 uA at ss_hot, solve with the presets off at the five corners (scratch
     op decks, ngspice notes read). No .nodeset was needed; one on the timer and
     supply-good nodes changed nothing where an op did fail (note 66).
+    Open: benches/model/blocks.spice and window.spice still instantiate
+    bias_dist and amb_sink without the port wake (ngspice: "Too few
+    parameters for subcircuit type"), so the model rows read not measured
+    until wake is added there (tied to vss: no pulse); `signoff sim
+    signoff/tia.toml model --corner tt --schematic`.
     Result (`signoff sim signoff/tia.toml wake --corner
     tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`): trip 1.23-1.32 V,
     hysteresis 66-107 mV, presets running again after a dip to 0.8 V (A 78-120
@@ -617,7 +622,12 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     with the same devices present but the strings back on vdd it solves
     (true gmin stepping). A .nodeset of vt and vth did not help. The
     wake bench solves its 20 uA line afresh, so the wake rows would be void
-    at ss_hot. Kept: vt = vdd - 0.6 V; mc-flicker-room stays open. Next: find
-    what makes true gmin stepping fail with vt tied to vbp_gb (scratch op
-    decks, fresh op at 20 uA at ss_hot), or reach 20 uA by continuation in
-    the benches that solve it afresh.
+    at ss_hot. Reaching 20 uA in 1 uA steps does not save it: at ss_hot the
+    step bench's continuation lands on d1 = vdd (1.62 V, the state of note
+    53) and the wake bench's, so changed, on a transient op with the presets
+    on, for W = 120 (d1 at zero ambient 0.928 V, as with vt = vdd - 0.6 V)
+    and W = 200 (0.903 V); run `signoff sim signoff/tia.toml wake step
+    --corner ss_hot --schematic`. A second DC state with d1 at vdd near 20 uA
+    at ss_hot is what has to be removed first. Shorting RGF (vbp_gb's 0.5
+    MOhm filter) or tying Mrf's well to vdd changed nothing. Kept: vt = vdd -
+    0.6 V; mc-flicker-room stays open.
