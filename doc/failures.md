@@ -628,6 +628,10 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     on, for W = 120 (d1 at zero ambient 0.928 V, as with vt = vdd - 0.6 V)
     and W = 200 (0.903 V); run `signoff sim signoff/tia.toml wake step
     --corner ss_hot --schematic`. A second DC state with d1 at vdd near 20 uA
-    at ss_hot is what has to be removed first. Shorting RGF (vbp_gb's 0.5
+    at ss_hot is what has to be removed first. Each op in such steps starts
+    afresh: with the follower, gmin stepping fails at every ambient level
+    (with vt = vdd - 0.6 V, true gmin stepping solves them), and source
+    stepping alone carries ss_hot only to 14 uA (scratch deck, W = 120,
+    1 uA steps, ngspice notes read). Shorting RGF (vbp_gb's 0.5
     MOhm filter) or tying Mrf's well to vdd changed nothing. Kept: vt = vdd -
     0.6 V; mc-flicker-room stays open.
