@@ -576,8 +576,7 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     only the comparator flipping. Operating points at 0, 1, 10 and 20 uA,
     each after a reset as the wake bench solves them, and a first one at
     20 uA at ss_hot, solve with the presets off at the five corners (scratch
-    op decks, ngspice notes read). No .nodeset was needed; one on the timer and
-    supply-good nodes changed nothing where an op did fail (note 66).
+    op decks, ngspice notes read). No .nodeset was needed.
     Open: benches/model/blocks.spice and window.spice still instantiate
     bias_dist and amb_sink without the port wake (ngspice: "Too few
     parameters for subcircuit type"), so the model rows read not measured
@@ -620,15 +619,15 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     ss_hot (gmin and source stepping, then a transient op with the presets
     on), for W = 60, 120, 240 alike, though d1 there matched the old level;
     with the same devices present but the strings back on vdd it solves
-    (true gmin stepping). A .nodeset of vt and vth did not help. The
+    (true gmin stepping). The
     wake bench solves its 20 uA line afresh, so the wake rows would be void
     at ss_hot. Reaching 20 uA in 1 uA steps does not save it: at ss_hot the
     step bench's continuation lands on d1 = vdd (1.62 V, the state of note
     53) and the wake bench's, so changed, on a transient op with the presets
     on, for W = 120 (d1 at zero ambient 0.928 V, as with vt = vdd - 0.6 V)
     and W = 200 (0.903 V); run `signoff sim signoff/tia.toml wake step
-    --corner ss_hot --schematic`. A second DC state with d1 at vdd near 20 uA
-    at ss_hot is what has to be removed first. Each op in such steps starts
+    --corner ss_hot --schematic`. Whether d1 = vdd there is a second DC
+    state of the receiver or only where the solver ends is not known. Each op in such steps starts
     afresh: with the follower, gmin stepping fails at every ambient level
     (with vt = vdd - 0.6 V, true gmin stepping solves them), and source
     stepping alone carries ss_hot only to 14 uA (scratch deck, W = 120,
