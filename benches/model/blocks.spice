@@ -24,17 +24,17 @@ Vibn ibn 0 {op_ibn}
 Vibp ibp 0 {op_ibp}
 Vbg2 bg2 0 dc {op_g2} ac 1
 Vdd1 bd1d 0 {op_d1}
-Xd vdd 0 en ibn ibp dgb dcas dvx dvxc dbuf dsrv dvg2 bg2 bd1d bias_dist
+Xd vdd 0 en ibn ibp dgb dcas dvx dvxc dbuf dsrv dvg2 bg2 bd1d dwake bias_dist
 
 * ---- amb_sink: copy a (d1s driven: the servo), copy b (in driven: R_B), copy c
 * (the servo at 10 uA: the V->I's conductance there)
 Vsrv srv 0 {op_srv}
 Vain ain 0 dc {op_in}
 Vad1 ad1 0 dc {op_d1} ac 1
-Xa vdd 0 en ain ad1 srv amb_sink
+Xa vdd 0 en ain ad1 srv 0 amb_sink
 Vbin bin 0 dc {op_in} ac 1
 Vbd1 bd1 0 dc {op_d1}
-Xbb vdd 0 en bin bd1 srv amb_sink
+Xbb vdd 0 en bin bd1 srv 0 amb_sink
 * copy c at 10 uA of ambient: at DC its d1s follows what it sinks at in as the
 * receiver's d1 would (10 mV per uA short of 10 uA), so its own servo settles
 * there; for AC d1s is driven through 1 F and that path is open (1 GH)
@@ -43,7 +43,7 @@ Bcdc cdc 0 v = {op_d1} - 1e4 * (i(Vcin) + 10u)
 Lcdc cdc cd1 1e9
 Ccac cd1 cac 1
 Vcac cac 0 dc 0 ac 1
-Xcc vdd 0 en cin cd1 srv amb_sink
+Xcc vdd 0 en cin cd1 srv 0 amb_sink
 .control
 set wr_singlescale
 set wr_vecnames

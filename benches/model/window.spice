@@ -15,7 +15,7 @@ Vsrv srv 0 {op_srv}
 Vwin win 0 dc {op_in}
 Vwd1 wd1 0 dc {op_d1} pwl(0 {op_d1} @TLOW@ {op_d1} {@TLOW@+@EDGE@} {op_d1-@DLOW@}
 + @THIGH@ {op_d1-@DLOW@} {@THIGH@+@EDGE@} {op_d1+@DHIGH@})
-Xw vdd 0 en win wd1 srv amb_sink
+Xw vdd 0 en win wd1 srv 0 amb_sink
 * corners every 50 ns for 3 us after each edge: time points where the windows'
 * mirrors answer (their lags are read there), 1 us steps elsewhere
 Vtick tick 0 pwl(@TICKS@)
@@ -23,7 +23,7 @@ Vtick tick 0 pwl(@TICKS@)
 Vsd1a sd1m 0 {op_d1}
 Vsd1 sd1 sd1m dc 0
 Vsin sin 0 dc {op_in}
-Xs vdd 0 en sin sd1 srv amb_sink
+Xs vdd 0 en sin sd1 srv 0 amb_sink
 
 .control
 set wr_singlescale
