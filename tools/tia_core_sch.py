@@ -53,7 +53,11 @@ t.r('Rsb', 'x', 'xm', 18, "Rsb: added at 25 kOhm (C_x 6x smaller); res_high_po l
 t.m(P, 'Mba', 'x', 'gb2', 'xs', 'x', 120, 0.15, 24,
     "Mba: shorts R_s from 100 kOhm up. Its well is on x, not vdd: with x near 0.9 V at ss_cold the body "
     "effect would leave it a few kOhm; ~0.15 kOhm beside 1/gm2 ~5 kOhm")
+t.m(N, 'Mbn', 'x', 'gain2', 'xs', 'vss', 20, 0.15, 4,
+    "Mbn, Mbm: NMOS beside Mba and Mbb, for x low: after a 20 -> 0 uA ambient step the pseudo-resistor "
+    "leaves g2, and x with it, ~0.4 V low for seconds (0.52 V at ss_cold), where the PMOS turn off")
 t.m(P, 'Mbb', 'x', 'gb1', 'xm', 'x', 20, 0.15, 4, "Mbb: shorts Rsb at 50 kOhm, its well on x as Mba's")
+t.m(N, 'Mbm', 'x', 'gain1', 'xm', 'vss', 8, 0.15, 2, "")
 
 t.group("C1 and C2: one array of 0.5 pF units")
 notes = {0: f"C1 S0: {SECTIONS[0]} units always on",
