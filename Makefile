@@ -107,7 +107,7 @@ mc-flicker: netlist
 	$(call outside,mc_flicker,flicker --corner $(MC_FLICKER_CORNERS) --samples 30)
 
 # the gain settings outside CI, at tt: linearity (1 us pulses at every setting,
-# 0.5 us at 25 and 50 kOhm) and the flicker bench at 25 and 500 kOhm. The rows of
+# 0.5 us at 25 and 50 kOhm) and the flicker and step benches at 25 and 500 kOhm. The rows of
 # the 100 kOhm setting (absolute Zt) do not apply at the others, so only the
 # figures are kept (build/outside/gain_*.log).
 comma := ,
@@ -123,6 +123,8 @@ gain-records: netlist layout
 	$(call figures,gain_linearity_500k,linearity_fifth --corner tt --samples 0 --at setting=500 --at amp_scale=0.2)
 	$(call figures,gain_flicker_25k,flicker --corner tt --samples 0 --at setting=25)
 	$(call figures,gain_flicker_500k,flicker_fifth --corner tt --samples 0 --at setting=500 --at pulse_scale=0.2)
+	$(call figures,gain_step_25k,step --corner tt --samples 0 --at setting=25)
+	$(call figures,gain_step_500k,step_fifth --corner tt --samples 0 --at setting=500 --at pulse_scale=0.2)
 
 # the deepest 120 Hz flicker on 10 uA at which every pulse still reads within 1 dB:
 # the flicker bench at rising peaks, tt and ss_cold. The flicker rows' misses at the

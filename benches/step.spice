@@ -13,11 +13,11 @@
 * current is XMs's drain current in amb_sink. Timing here and in the post's
 * arguments (signoff/tia.toml) go together.
 .include benches/common.inc
-.param a0=0 a1=20u e0=1
+.param a0=0 a1=20u e0=1 pulse_scale=1
 Vdd vdd 0 {vdd}
 Ven en_s 0 pwl(0 {e0*vdd} 0.5m {e0*vdd} 0.50001m {vdd})
 Iph vdd pdj dc 0 pwl(0 {a0} 0.5m {a0} 0.6m {a1} 3.5m {a1} 3.6m {a0})
-Ipl vdd pdj pulse(0 0.5u 50u 10n 10n 0.99u 100u)
+Ipl vdd pdj pulse(0 {0.5u*pulse_scale} 50u 10n 10n 0.99u 100u)
 .save v(out) v(xdut.d1) @m.xdut.xamb.xms.msky130_fd_pr__nfet_01v8[id]
 * gear: trapezoidal steps of 2 us ring point to point on out (see flicker)
 .options method=gear
