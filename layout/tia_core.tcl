@@ -477,6 +477,7 @@ set gate_cap {14 14}
 set ramp_sink {0.42 4} ; set ramp_diode {2 1}
 set rsa_length 6 ; set rsb_length 18
 set bypass_a {120 0.15 24} ; set bypass_b {20 0.15 4}
+set bypass_a_nmos {20 0.15 4} ; set bypass_b_nmos {8 0.15 2}
 
 # kit MOS centred at (x, y) with w per finger; without bottom gate contacts
 # the generator centres the ring, not the device
@@ -567,6 +568,51 @@ hwire m2 $rsb_x $rsa_x [expr {$y+$rsb_end}]
 vwire m2 $xm_x [expr {$y+$half-0.4}] [expr {$y+$rsb_end}] 0.4
 via 1 $rsa_x [expr {$y+$half/2}]
 set gb1_x $gate_x($mbb_x) ; set gb2_x $gate_x($mba_x)
+
+# NMOS beside the bypass, below it: Mbm (x, xm; gate gain1), Mbn (x, xs;
+# gate gain2), each in its p-tap ring to vss. Even strips x (lower band,
+# from the x track), odd strips up (xm to Mbb's band, xs to the xs line);
+# gates down on m4 to the gain bands of slices 1 and 2.
+set nmos_y [expr {$group_y - 16.0}]
+set mbm_x [expr {$in_track_x + 9.78}]
+set mbn_x [expr {$in_track_x + 17.58}]
+set nmos_vss_y [expr {$nmos_y - 4.2}]
+foreach {x spec} [list $mbm_x $bypass_b_nmos $mbn_x $bypass_a_nmos] {
+    lassign $spec width length fingers
+    set finger [expr {double($width)/$fingers}]
+    mos n $x $nmos_y $finger $length $fingers viagb 100
+    split_strips $x $nmos_y $finger $fingers
+    join_gates $x $nmos_y $finger $fingers
+    set gate_x($x) [expr {[strip $x $fingers 0.48 $fingers]+0.9}]
+    set nmos_gate_y($x) [expr {$nmos_y+$finger/2+0.36}]
+    stack $gate_x($x) $nmos_gate_y($x) 1 4
+    set right($x) [strip $x $fingers 0.48 $fingers]
+    set nmos_half($x) [expr {$finger/2}]
+    # p-tap ring down to the vss line
+    via 1 $x [expr {$nmos_y-[guard_offset n $finger]}]
+    vwire m2 $x [expr {$nmos_y-[guard_offset n $finger]}] $nmos_vss_y 0.26
+}
+hwire m2 [expr {$vss_trunk_x-0.3}] [expr {$mbn_x+0.2}] $nmos_vss_y 0.4
+via 2 $vss_trunk_x $nmos_vss_y
+# x band across both, from the x track
+rect m2 [expr {$x_track_x-0.3}] [expr {$nmos_y-$nmos_half($mbn_x)+0.3}] [expr {$right($mbn_x)+0.2}] [expr {$nmos_y-0.3}]
+stack $x_track_x [expr {$nmos_y-1.25}] 2 5
+# xs band over Mbn to the xs line, the line down to it
+set xs_band_y [expr {$nmos_y+$nmos_half($mbn_x)/2}]
+rect m2 [expr {[strip $mbn_x [lindex $bypass_a_nmos 2] 0.48 1]-0.2}] [expr {$nmos_y+0.3}] [expr {$xs_track_x+0.3}] [expr {$nmos_y+$nmos_half($mbn_x)-0.3}]
+via 2 $xs_track_x $xs_band_y
+vwire m3 $xs_track_x $xs_band_y [expr {$y+$half/2}]
+# xm: Mbm's odd strip up on m3, over its gate stack, to Mbb's xm band
+set xm_low_x [strip $mbm_x [lindex $bypass_b_nmos 2] 0.48 1]
+set xm_band_y [expr {$nmos_y+$nmos_half($mbm_x)/2}]
+set xm_jog_y [expr {$nmos_y+$nmos_half($mbm_x)+1.6}]
+rect m2 [expr {$xm_low_x-0.2}] [expr {$nmos_y+0.3}] [expr {$xm_low_x+0.2}] [expr {$nmos_y+$nmos_half($mbm_x)-0.3}]
+via 2 $xm_low_x $xm_band_y
+vwire m3 $xm_low_x $xm_band_y $xm_jog_y
+hwire m3 [expr {$xm_low_x-0.15}] [expr {$mbb_x+0.15}] $xm_jog_y 0.3
+vwire m3 $mbb_x $xm_jog_y [expr {$y+$half/2}]
+via 2 $mbb_x [expr {$y+$half/2}]
+set gain1_x $gate_x($mbm_x) ; set gain2_x $gate_x($mbn_x)
 
 # ---- gain slices, section 4 lowest: switch, soft start and its gate pair,
 # hold, inverter, ramp and gate capacitor; bands gon, gb, gain between the
@@ -777,6 +823,15 @@ foreach k {4 3 2 1} {
         stack $gb1_x $gb_y 2 4
         vwire m4 $gb1_x $gb_y [expr {$group_y+2.86}] 0.5
         set slices_top [expr {$base + $slice_pitch}]
+    }
+    # gates of the NMOS beside it: gain1 from slice 1, gain2 from slice 2
+    if {$k == 1} {
+        stack $gain1_x $gain_y 2 4
+        vwire m4 $gain1_x $gain_y $nmos_gate_y($mbm_x) 0.5
+    }
+    if {$k == 2} {
+        stack $gain2_x $gain_y 2 4
+        vwire m4 $gain2_x $gain_y $nmos_gate_y($mbn_x) 0.5
     }
     if {$k == 2} {
         stack $gb2_x $gb_y 2 4
