@@ -521,6 +521,21 @@ proc split_strips {x y w nf} {
     }
 }
 
+# multi-finger L 0.15 device centred at (x, y), spec {W L fingers}: strips
+# split, gates joined and stacked up to m4 at the right; returns finger
+# width, gate stack x and y, last strip x
+proc split_device {type x y spec} {
+    lassign $spec width length fingers
+    set finger [expr {double($width)/$fingers}]
+    mos $type $x $y $finger $length $fingers viagb 100
+    split_strips $x $y $finger $fingers
+    join_gates $x $y $finger $fingers
+    set right [strip $x $fingers 0.48 $fingers]
+    set gate_x [expr {$right+0.9}] ; set gate_y [expr {$y+$finger/2+0.36}]
+    stack $gate_x $gate_y 1 4
+    list $finger $gate_x $gate_y $right
+}
+
 # ---- follower series resistor and its bypass, under row C ----
 # x: Rsb, the bypasses' even strips and their wells; xs: Rsa, Mba's odd
 # strips, M2 and M5c; xm: Rsa, Rsb, Mbb's odd strips. Gates come up from
@@ -531,14 +546,7 @@ set mbb_x [expr {$in_track_x + 11.44}]
 set rsa_x [expr {$in_track_x + 15.5}]
 set mba_x [expr {$in_track_x + 27.72}]
 foreach {x spec} [list $mbb_x $bypass_b $mba_x $bypass_a] {
-    lassign $spec width length fingers
-    set finger [expr {double($width)/$fingers}]
-    mos p $x $y $finger $length $fingers viagb 100
-    split_strips $x $y $finger $fingers
-    join_gates $x $y $finger $fingers
-    set gate_x($x) [expr {[strip $x $fingers 0.48 $fingers]+0.9}]
-    stack $gate_x($x) [expr {$y+$finger/2+0.36}] 1 4
-    set right($x) [strip $x $fingers 0.48 $fingers]
+    lassign [split_device p $x $y $spec] finger gate_x($x) - right($x)
     # well ring to the x band
     via 1 $x [expr {$y-[guard_offset p $finger]}]
     vwire m2 $x [expr {$y-[guard_offset p $finger]}] [expr {$y-$finger/4}] 0.26
@@ -578,15 +586,7 @@ set mbm_x [expr {$in_track_x + 9.78}]
 set mbn_x [expr {$in_track_x + 17.58}]
 set nmos_vss_y [expr {$nmos_y - 4.2}]
 foreach {x spec} [list $mbm_x $bypass_b_nmos $mbn_x $bypass_a_nmos] {
-    lassign $spec width length fingers
-    set finger [expr {double($width)/$fingers}]
-    mos n $x $nmos_y $finger $length $fingers viagb 100
-    split_strips $x $nmos_y $finger $fingers
-    join_gates $x $nmos_y $finger $fingers
-    set gate_x($x) [expr {[strip $x $fingers 0.48 $fingers]+0.9}]
-    set nmos_gate_y($x) [expr {$nmos_y+$finger/2+0.36}]
-    stack $gate_x($x) $nmos_gate_y($x) 1 4
-    set right($x) [strip $x $fingers 0.48 $fingers]
+    lassign [split_device n $x $nmos_y $spec] finger gate_x($x) nmos_gate_y($x) right($x)
     set nmos_half($x) [expr {$finger/2}]
     # p-tap ring down to the vss line
     via 1 $x [expr {$nmos_y-[guard_offset n $finger]}]
