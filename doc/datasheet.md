@@ -229,17 +229,23 @@ drives three times the lower one's current: a lower window as strong overshoots
 d1 into M3's edge after each 1 uA pulse under flicker (`doc/failures.md`, 51).
 
 Wake. While `en` is low nothing is biased, d1 and g2 sit at vdd, and c1 rests
-wherever leakage leaves it. After `en` rises, three timers (a nA copy of the
-bias into a MIM, then two inverters) hold the working levels for a short time:
-c2 and v2 at a replica of the V->I at its offset current (the zero-sink edge,
-~60 us), c1 at vtc = vth - 30 mV, where it rests at 10 uA (~200 us), and, in
+wherever leakage leaves it. C_z1 and C_z2 return to vdd, the rail their nodes
+work nearest, so a power-up starts them near their levels. Supply-good, in
+bias_dist, compares the current of the PMOS gate lines with 0.8 of the NMOS
+lines' (the PMOS lines reach theirs last, near 1.3 V at every corner); it rises
+at 1.23-1.32 V and falls again 66-107 mV lower (wake bench, schematic). Each
+rising edge of supply-good, and `en` rising, restart three timers (a nA copy of
+the bias into a MIM, then two inverters) that hold the working levels for a
+short time: c2 and v2 at a replica of the V->I at its offset current (the
+zero-sink edge), c1 at vtc = vth - 30 mV, where it rests at 10 uA, and, in
 bias_dist, g2 at d1 + V_SG of an lvt PMOS follower of d1 through a transmission
-gate (~100 us), so that Cc starts with about its working charge whatever light
-pulls d1 to. Without the last, Cc holds no charge after `en` low (g2 = d1 = vdd),
-g2 returns only through the pseudo-resistor, and at ss_hot the pulses were not
-back within 3 ms. bias_dist has a pin `d1` for this, beside those of
-`../shared/architecture.md`. The follower, the replica and the timers draw no
-current in operation or with `en` low.
+gate, so that Cc starts with about its working charge whatever light pulls d1
+to. The restart is a short pulse on the edge, not a level, so the operating
+point sees the timers run out; a dip of the supply below the falling trip runs
+them again when it returns. Measured lengths (wake bench, five corners,
+schematic): 84-120 us (c2, v2), 131-190 us (c1) and 73-89 us (g2) from the end
+of a 10 us ramp. The follower, the replica and the timers draw no current in
+operation or with `en` low.
 
 | figure | tt | worst corner |
 |---|---|---|
