@@ -3,7 +3,7 @@ generated: edit the table, then run `python3 tools/tia_core_sch.py xschem/tia_co
 and `make netlist`). layout/tia_core.tcl draws the same unit counts."""
 import sys
 
-from schematic import C, N, NL, P, Table
+from schematic import N, NL, P, Table
 
 # C1 units per section: S0 always on, S1-S4 switched by gain1-gain4. At 25 kOhm C1 is
 # the off plates' capacitance to substrate, x's wiring and the switches' junctions

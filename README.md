@@ -121,7 +121,9 @@ Runs too long for CI are recorded in `doc/outside_ci.md`: `make overload`
 200 samples of `ac`, 30 of `servo` and of `flicker`); the model's records are
 in `doc/records.md`: `make records` (one second of pulses under 120 and 100 Hz
 flicker, linearity to 5 uA and an ambient ramp to 20 uA, on the model, beside the
-transistors' flicker and linearity benches). They use `recorded/tia_outside.toml`,
+transistors' flicker and linearity benches); `make gain-records` (linearity at
+each gain setting, the flicker and step benches at 25 and 500 kOhm) and `make
+flicker-depth` (the flicker bench at deeper 120 Hz modulation). They use `recorded/tia_outside.toml`,
 which adds corners, benches and sampled rows to `signoff/tia.toml` and lies
 outside `signoff/`, so CI never runs it.
 
@@ -130,12 +132,15 @@ outside `signoff/`, so CI never runs it.
 - `xschem/`: the five leaf blocks as xschem schematics (`tia_core`, `cgm_ref`,
   `bias_dist`, `amb_sink`, `out_buf`), each with a symbol; every device has the
   reason for its size beside it.
-  `xschem/amb_sink.sch` is generated from the device table in
-  `tools/amb_sink_sch.py` (edit the table, then run it).
+  `xschem/tia_core.sch` and `xschem/amb_sink.sch` are generated from the device
+  tables in `tools/tia_core_sch.py` and `tools/amb_sink_sch.py` through
+  `tools/schematic.py` (edit a table, then run its script); a test checks that
+  the committed schematics are their output.
 - `layout/tia_core.tcl`: the core in Magic: the kit's device generators,
-  wiring painted; C1/C2 as one common-centroid array of 35 MIM units with a
-  dummy ring, Cc beside it. `signoff/tia_core.toml` holds its DRC, LVS and
-  the zt_core row.
+  wiring painted; C1's four sections and C2 as one common-centroid array of
+  221 MIM units with a dummy ring (the script checks every section's centroid),
+  Cc and the gain devices beside it. `signoff/tia_core.toml` holds its DRC,
+  LVS and the zt_core row.
 - `spice/tia.spice`: the top level, hand-written, with the loop probes.
 - `benches/`: plain ngspice decks, one per bench; `benches/photodiode.spice` is
   the bench photodiode; `benches/blocks/` holds block decks used while a block

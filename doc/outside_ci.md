@@ -8,8 +8,10 @@ sampled rows for the servo and the flicker bench. It lies outside `signoff/`, so
 core extracted from its layout and the other four blocks as schematics with
 estimated wire loads, run with `signoff sim -j 2`. Each section names its run:
 the crossings, the overload and the servo and flicker mismatch runs are from the
-final design (2026-12-22); the 200 ac samples are from 2026-12-21 and 2026-12-22
-as their section says. The model's records are in `doc/records.md`.
+design before the gain settings and the wake repairs (2026-12-22) and were not
+rerun on the present one; the 200 ac samples are from 2026-12-21 and 2026-12-22
+as their section says. The gain settings' own runs are in the last section. The
+model's records are in `doc/records.md`.
 
 ## Overload (`make overload`)
 
@@ -128,5 +130,42 @@ wider (sigma 38 mV), because its target vt = vdd - I R follows the mismatch of
 the bias current that reaches the servo. In two of the 30 flicker samples M3
 comes within 20 mV of the edge of saturation at the flicker's peaks (2.5 mV in
 the worst; the row asks for 20 mV; before the wake changes one sample, 5.3 mV).
-This is listed in `signoff/pending`; the attempts are in doc/failures.md, 40
-and 53.
+This is listed in `signoff/pending`; the attempts are in doc/failures.md, 40,
+53 and 74. The present design keeps the same target, so these samples were not
+rerun.
+
+## Gain settings (`make gain-records`, `make flicker-depth`)
+
+At tt, 2026-12-22. The linearity and the 25 kOhm flicker runs are on the
+extracted core of the final unit counts, before the NMOS beside the R_s bypass
+and the restarted wake presets were added (neither acts at zero ambient in a
+settled receiver); the step runs, the 500 kOhm flicker run and the flicker
+depths were run with `--schematic` after them. On the schematic the 25 kOhm
+setting reads ~3 dB low (85.4 against 88.5 dBOhm), since the schematic has no
+plate-to-substrate capacitance, which is most of C1 there; its recovery times
+are the figures taken from it.
+
+Linear range: the amplitude at which a pulse's transimpedance has moved 1 dB
+from that of the smallest (meas.linearity), extracted core:
+
+| setting | 1 us pulses | 0.5 us pulses |
+|---|---|---|
+| 25 kOhm | 3.45 uA (the gain rises: x falls ~1 V and the off sections join) | 7.7 uA (falls) |
+| 50 kOhm | 3.70 uA | 4.29 uA |
+| 100 kOhm | 2.12 uA (`signoff sim ... linearity`, tt; 1.70-2.72 over the corners) | - |
+| 200 kOhm | 1.07 uA | - |
+| 500 kOhm | 0.42 uA | - |
+
+Flicker bench (10 uA with 1 uA peak of 120 Hz, 136 pulses): at 25 kOhm with the
+bench's own pulses the readings span 88.36-88.45 dBOhm (extracted), M3's room
+103 mV and x's 56 mV; at 500 kOhm with the pulses scaled by 0.2 they span
+114.43-114.50 dBOhm (schematic), rooms 202 and 58 mV.
+
+Step bench (0 -> 20 -> 0 uA with 100 us edges, and an `en` edge in 20 uA):
+
+| setting | pulses | recovery after 0 -> 20 uA | after 20 -> 0 uA | after an en edge |
+|---|---|---|---|---|
+| 25 kOhm | 0.5 uA x 1 us | 0.39 ms | 0.41 ms | 0.46 ms |
+| 500 kOhm | 0.1 uA x 1 us | 0.34 ms | 0.39 ms | 0.46 ms |
+
+FLICKERDEPTH
