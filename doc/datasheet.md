@@ -16,7 +16,8 @@ of that run. A figure marked "model" comes from the model, one marked
 | pin | function |
 |---|---|
 | vdd, vss | 1.62-1.98 V supply |
-| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss; after it rises, timers hold the servo's integrators and g2 at their working levels for 0.1-0.2 ms (Ambient servo, wake) |
+| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss; after it rises, and after supply-good rises, timers hold the servo's integrators and g2 at their working levels for 0.07-0.19 ms (Ambient servo, wake) |
+| gain1-gain4 | gain setting, thermometer code: none high 25 kOhm, gain1 50, gain1-2 100, gain1-3 200, all four 500 kOhm (Gain settings); CMOS inputs, no static current |
 | in | photodiode anode (cathode at vdd); photocurrent flows into `in` |
 | out | to the ADC's 2 pF sampling capacitor |
 
@@ -336,16 +337,16 @@ Bench psrr, zero ambient, an AC source on vdd and two receivers: one with the
 photodiode's cathode on vdd as in use, one with it on a quiet source at the same
 DC level. PSRR here is 20 log10 |v(vdd)/v(out)|, so 0 dB means `out` follows the
 supply one to one and a negative figure means it moves more than the supply.
-From `signoff sim signoff/tia.toml psrr` at the five corners with Cb in place
-(2026-12-22, extracted core, other blocks schematic), tt with the range over the
-corners:
+From `signoff sim signoff/tia.toml psrr` at the five corners (2026-12-22, 100 kOhm
+setting, extracted core of the final unit counts, other blocks schematic), tt with
+the range over the corners:
 
 | frequency | cathode on vdd | cathode on a quiet node |
 |---|---|---|
-| 1 kHz | 0.45 dB (0.30 to 0.64) | 0.45 dB (0.30 to 0.64) |
-| 100 kHz | 0.52 dB (0.34 to 0.74) | 0.69 dB (0.52 to 0.94) |
-| 1 MHz | -3.82 dB (-4.38 to -3.21) | 0.59 dB (0.40 to 0.79) |
-| 10 MHz | -20.4 dB (-20.7 to -19.8) | -1.05 dB (-1.32 to -0.78) |
+| 1 kHz | 0.50 dB (0.32 to 0.71) | 0.50 dB (0.32 to 0.71) |
+| 100 kHz | 0.86 dB (0.70 to 1.05) | 0.99 dB (0.80 to 1.21) |
+| 1 MHz | -3.83 dB (-4.34 to -3.28) | 0.54 dB (0.37 to 0.72) |
+| 10 MHz | -20.6 dB (-20.9 to -20.0) | -0.99 dB (-0.99 to -0.79) |
 
 R2 hangs from vdd and vg2 follows it, so `out` follows the supply below 1 MHz
 whatever the photodiode does. At tt, 1 mV of supply ripple below 100 kHz reads as
@@ -356,24 +357,25 @@ planned remedy.
 
 ## Linear input range
 
-Bench linearity, zero ambient: one 1 us pulse a run, 0.1 to 6 uA. The
-transimpedance of each pulse is taken as in the pulse bench, and the 1 dB point
-is where it has fallen 1 dB below that of the 0.1 uA pulse (interpolated
-linearly in amplitude). From `signoff sim signoff/tia.toml linearity` at the
-five corners (2026-12-22, with Cb; extracted core, other blocks schematics), in dBOhm:
+Bench linearity, zero ambient, 100 kOhm setting: one 1 us pulse a run, 0.1 to
+6 uA. The transimpedance of each pulse is taken as in the pulse bench, and the
+1 dB point is where it has moved 1 dB from that of the 0.1 uA pulse
+(interpolated linearly in amplitude). From `signoff sim signoff/tia.toml
+linearity` at the five corners (2026-12-22, extracted core, other blocks
+schematics), in dBOhm:
 
 | corner | 0.1 uA | 2 uA | 3 uA | 5 uA | 1 dB point |
 |---|---|---|---|---|---|
-| tt | 100.46 | 100.53 | 98.13 | 93.70 | 2.58 uA |
-| ss_cold | 101.12 | 100.61 | 97.09 | 92.65 | 2.13 uA |
-| ss_hot | 101.45 | 101.51 | 99.41 | 94.98 | 2.67 uA |
-| ff_cold | 99.28 | 99.33 | 97.26 | 92.83 | 2.68 uA |
-| ff_hot | 99.61 | 99.48 | 99.32 | 95.12 | 3.31 uA |
+| tt | 100.35 | 99.82 | 96.30 | 91.86 | 2.12 uA |
+| ss_cold | 100.92 | 98.78 | 95.25 | 90.82 | 1.70 uA |
+| ss_hot | 101.26 | 100.90 | 97.58 | 93.14 | 2.18 uA |
+| ff_cold | 99.27 | 98.95 | 95.43 | 90.99 | 2.17 uA |
+| ff_hot | 99.60 | 99.42 | 97.72 | 93.28 | 2.72 uA |
 
-Up to 2 uA the pulse reads within 0.15 dB of its small-signal value (0.5 dB at
-ss_cold). The follower M2 carries G times the pulse out of R2, so the range ends
-near I2/G, where M2 runs out of current. Recovery from larger pulses is in
-`doc/outside_ci.md`.
+The follower M2 carries G times the pulse out of R2, so the range ends near
+I2/G, where M2 runs out of current; with G at ~6.6 it is ~20 % narrower than the
+first cut's (2.58 uA at tt with G = 5). The other settings' ranges are in Gain
+settings. Recovery from larger pulses is in `doc/outside_ci.md`.
 
 ## Drawn core
 
@@ -481,7 +483,22 @@ whole run.
   M3's room at flicker peaks falls under 20 mV in two of 30 samples at tt
   (2.5 mV at worst; listed in `signoff/pending`).
 - The model is a behavioural model for records: it agrees with the transistors
-  within 0.07 dB at 1 MHz and 4 % in bandwidth at every corner, and on the
-  flicker case at tt within 0.05 dB (`doc/records.md`), but its servo takes the
-  V->I's conductance and pole from the zero-ambient operating point, scaled
-  with the sink current by a fitted square law.
+  within 0.1 dB at 1 MHz at every corner and at 25, 100 and 500 kOhm, and within
+  4.4-6.8 % in bandwidth; on the flicker case at tt its pulses agree one by one
+  within 0.07 dB and d1's 120 Hz component within 3 % (`doc/records.md`). Its
+  V->I law goes through the V->I's conductance at 10 uA. Its window drive is the
+  sink's, read from a ramp, which understates the lower window about 3.5x near
+  its edge; the full drive makes the model's windows ring where the transistors
+  do not (doc/failures.md, 57).
+- At 25 kOhm C1 is the off sections' parasitic capacitance, which does not follow
+  the MIM's corner, so the 25 kOhm ratio spreads 0.5 dB over the corners
+  (-12.2 to -11.7 dB against -12.04 +- 0.5) and reads ~3 dB low on the
+  schematic, which has no plate-to-substrate capacitance: it is judged on the
+  extracted core only.
+- A strong, long pulse at 25 kOhm (above ~3 pC) pulls x down far enough that the
+  off sections' plates conduct and join C1 mid-pulse; the gain then rises
+  (1 dB at 3.45 uA x 1 us).
+- After a 20 -> 0 uA ambient step the pseudo-resistor leaves g2, and x with it,
+  ~0.4 V low for seconds (x 0.52 V at ss_cold); the NMOS beside the R_s bypass
+  keeps the follower's loop as it is there, but the rooms at x are smaller
+  until g2 returns.
