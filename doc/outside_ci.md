@@ -168,4 +168,19 @@ Step bench (0 -> 20 -> 0 uA with 100 us edges, and an `en` edge in 20 uA):
 | 25 kOhm | 0.5 uA x 1 us | 0.39 ms | 0.41 ms | 0.46 ms |
 | 500 kOhm | 0.1 uA x 1 us | 0.34 ms | 0.39 ms | 0.46 ms |
 
-FLICKERDEPTH
+Deepest flicker (`make flicker-depth`, with `--schematic`, 100 kOhm): the flicker
+bench on 10 uA with the 120 Hz peak raised in steps of 2 uA; every pulse
+(0.1-1 uA, 136 of them over two flicker periods) must read within 1 dB of the
+run without flicker.
+
+| peak of the 120 Hz flicker on 10 uA | tt: least and greatest pulse | ss_cold |
+|---|---|---|
+| 0 | 99.58 to 99.67 dBOhm | 100.24 to 100.33 dBOhm |
+| 2 uA (20 %) | 99.56 to 99.67 | 100.19 to 100.33 |
+| 4 uA (40 %) | 99.50 to 99.67 | 98.19 to 101.40 (out) |
+| 6 uA (60 %) | 93.44 to 99.67 (out) | pulses lost |
+
+So every pulse reads within 1 dB up to 40 % modulation at tt and 20 % at
+ss_cold (the steps are 20 % apart); beyond, M3 and then M5 leave saturation at
+the flicker's peaks (d1's room 32 mV at 60 % at tt, negative at 40 % at
+ss_cold).
