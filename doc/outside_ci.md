@@ -181,6 +181,7 @@ run without flicker.
 | 6 uA (60 %) | 93.44 to 99.67 (out) | pulses lost |
 
 So every pulse reads within 1 dB up to 40 % modulation at tt and 20 % at
-ss_cold (the steps are 20 % apart); beyond, M3 and then M5 leave saturation at
-the flicker's peaks (d1's room 32 mV at 60 % at tt, negative at 40 % at
-ss_cold).
+ss_cold (the steps are 20 % apart). At ss_cold and 40 % the x sink leaves
+saturation at the flicker's peaks (least room at x -18 mV); at tt and 60 % the
+rooms at d1 and x stay positive (32 and 54 mV) but d1 swings 0.69 V peak to
+peak and the pulses met at its extremes read up to 6 dB low.
