@@ -1,15 +1,16 @@
 """Datasheet curves from the typical-corner runs of a signoff run.
 
 Reads the bench outputs in RUNROOT/<bench>/tt/ (written by ngspice wrdata) and
-writes small PNGs into doc/: transimpedance vs frequency, input noise density,
+writes small PNGs into doc/: transimpedance vs frequency (at 100 kOhm and at each
+gain setting), input noise density,
 the noise at out over the whole band, the pulse, the pulse train and the pulses
 under 120 Hz flicker.
 Usage: python3 tools/plots.py [RUNROOT [FIGURE ...]].
 
 RUNROOT is the spec folder of a run (build/signoff/tia/spec after `signoff run`,
 the default) or the folder above it (build/signoff/tia, or the --out folder of
-`signoff sim`). FIGURE names the plots to make (zt, noise, noise_out, pulse,
-train, flicker); all of them by default. A missing run folder or file is an error."""
+`signoff sim`). FIGURE names the plots to make (zt, zt_gain, noise, noise_out,
+pulse, train, flicker); all of them by default. A missing run folder or file is an error."""
 import os
 import sys
 
@@ -60,6 +61,19 @@ def plot_zt(root):
            title="Zt, tt, extracted core (bench ac)")
     ax.grid(True, which="both", alpha=0.3)
     save(fig, "zt.png")
+
+
+def plot_zt_gain(root):
+    fig, ax = plt.subplots(figsize=(5, 3))
+    for setting in (500, 200, 100, 50, 25):
+        c = lib.read(os.path.join(run(root, "ac_gain"), f"ac_{setting}k.txt"), ["frequency", "zt_re", "zt_im"])
+        ax.semilogx(c["frequency"], 20 * np.log10(np.abs(c["zt_re"] + 1j * c["zt_im"])), label=f"{setting} kOhm")
+    ax.set(xlabel="frequency (Hz)", ylabel="|Zt| (dBOhm)", ylim=(60, 120),
+           title="Zt at each gain setting, tt, extracted core (bench ac_gain)")
+    ax.title.set_fontsize(9)
+    ax.legend(fontsize=7, loc="lower center")
+    ax.grid(True, which="both", alpha=0.3)
+    save(fig, "zt_gain.png")
 
 
 def plot_noise(root):
@@ -116,6 +130,7 @@ def plot_flicker(root):
 
 FIGURES = {
     "zt": (plot_zt, "ac"),
+    "zt_gain": (plot_zt_gain, "ac_gain"),
     "noise": (plot_noise, "noise"),
     "noise_out": (plot_noise_out, "noise"),
     "pulse": (lambda root: plot_out(root, "pulse", "0.5 uA pulse"), "pulse"),

@@ -46,55 +46,74 @@ corner and setting and carries the records too long for the transistors.
 ## Results
 
 From the last whole runs of `signoff run signoff/tia.toml` and
-`signoff run signoff/tia_core.toml` (2026-12-22): the core extracted from its
-layout (capacitance only), the other four blocks as schematics with junction
-areas and estimated wire loads; five corners (tt 1.8 V 27 C, ss_cold 1.62 V 0 C,
-ss_hot 1.62 V 70 C, ff_cold 1.98 V 0 C, ff_hot 1.98 V 70 C); mismatch 30 fixed
-seeds at tt. The model rows judge `model/tia.va` with parameters from block
-simulations of those same netlists. Verdicts: `tia` SIGNOFF PASS, `tia_core`
-SIGNOFF PASS. `signoff/pending` still lists one figure of a run outside CI (M3's
-room under flicker over mismatch, below).
+`signoff run signoff/tia_core.toml` (2026-12-22, the final design): the core
+extracted from its layout (capacitance only), the other four blocks as
+schematics with junction areas and estimated wire loads; five corners (tt 1.8 V
+27 C, ss_cold 1.62 V 0 C, ss_hot 1.62 V 70 C, ff_cold 1.98 V 0 C, ff_hot 1.98 V
+70 C); mismatch 30 fixed seeds at tt. The locked rows hold at the 100 kOhm
+setting. The model rows judge `model/tia.va` with parameters from block
+simulations of those same netlists. Verdicts: `tia` SIGNOFF PASS, `tia_core` SIGNOFF PASS. `signoff/pending` lists
+one figure of a run outside CI (M3's room under flicker over mismatch, below).
 
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|
-| zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
-| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.33 to 100.65 | - | ac | extracted core |
-| bw_upper: upper -3 dB corner | >= 10 MHz | 15.5 | 12.6 (ss_hot) | ac | extracted core |
-| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.855 | 0.928 (ff_hot) | noise | extracted core |
-| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | -0.006 | -0.016 (ff_cold) | ambient | extracted core |
-| pm_tia: loop phase margin, every crossing | >= 55 deg | 63.9 | 60.9 (ff_hot) | loop | extracted core |
-| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 66.7 | 63.7 (ff_hot) | servo | extracted core |
-| startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.004 | 0.011 (ss_cold) | startup | extracted core |
+| zt_mid: transimpedance at 1 MHz | 94 to 103 dBOhm | 100.4 | 99.4 (ff_cold), 101.3 (ss_hot) | ac | extracted core |
+| zt_mid_mismatch: the same, 30 samples | 94 to 103 dBOhm | 100.3 to 100.6 | - | ac | extracted core |
+| bw_upper: upper -3 dB corner | >= 10 MHz | 16.5 | 12.9 (ss_cold) | ac | extracted core |
+| noise_in: RMS input noise 100 kHz-10 MHz | <= 1 pA/rtHz | 0.821 | 0.903 (ss_hot) | noise | extracted core |
+| zt_ambient: shift with 10 uA ambient | -1 to 1 dB | -0.007 | -0.019 (ff_cold) | ambient | extracted core |
+| pm_tia: loop phase margin, every crossing | >= 55 deg | 64.8 | 61.9 (ff_hot) | loop | extracted core |
+| pm_servo: servo phase margin, 0-10 uA | >= 55 deg | 66.5 | 63.6 (ff_hot) | servo | extracted core |
+| startup: reference error 20 us after a 10 us ramp | <= 2 % | 0.0001 | 0.002 (ss_cold) | startup | extracted core |
 | startup_final: reference current | >= 0.5 uA | 5.03 | 4.07 (ss_cold) | startup | extracted core |
-| idd: supply current (rated at tt only) | <= 600 uA | 502 | tt only | supply | extracted core |
-| pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.5 | 99.3 (ff_cold), 101.5 (ss_hot) | pulse | extracted core |
+| idd: supply current (rated at tt only) | <= 600 uA | 505 | tt only | supply | extracted core |
+| pulse: 0.5 uA x 1 us pulse | 94 to 103 dBOhm | 100.4 | 99.3 (ff_cold), 101.3 (ss_hot) | pulse | extracted core |
 | train_min: lowest pulse on 10 uA (tt) | >= 94 dBOhm | 100.4 | tt only | train | extracted core |
-| train_max: highest pulse on 10 uA (tt) | <= 103 dBOhm | 100.5 | tt only | train | extracted core |
-| model_zt: the model's transimpedance at 1 MHz | 94 to 103 dBOhm | 100.57 | 99.42 (ff_cold), 101.52 (ss_hot) | model | model |
-| model_agree: model minus transistors at 1 MHz | -1 to 1 dB | +0.059 | +0.066 (ff_hot) | model | model and extracted core |
-| zt_core: transimpedance, tia_core configuration | 94 to 103 dBOhm | 100.5 | 99.4 (ff_cold), 101.5 (ss_hot) | ac | extracted core |
-| f_low (stretch): lower -3 dB corner | <= 5 kHz | 4.6 | 7.6 (ff_hot), missed | ac | extracted core |
-| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 2.27 | 2.66 (ff_hot) | noise | extracted core |
+| train_max: highest pulse on 10 uA (tt) | <= 103 dBOhm | 100.4 | tt only | train | extracted core |
+| model_zt: the model's transimpedance at 1 MHz | 94 to 103 dBOhm | 100.48 | 99.43 (ff_cold), 101.36 (ss_hot) | model | model |
+| model_agree: model minus transistors at 1 MHz | -1 to 1 dB | +0.055 | +0.063 (ff_hot) | model | model and extracted core |
+| zt_core: transimpedance, tia_core configuration | 94 to 103 dBOhm | 100.4 | 99.4 (ff_cold), 101.3 (ss_hot) | ac | extracted core |
+| f_low (stretch): lower -3 dB corner | <= 5 kHz | 4.5 | 7.4 (ff_hot), missed | ac | extracted core |
+| noise_ambient (stretch): noise with 10 uA | <= 3 pA/rtHz | 2.25 | 2.64 (ff_hot) | noise | extracted core |
+
+The gain settings' own rows (`signoff/tia.toml`, every corner, extracted core):
+
+| setting | Zt at 1 MHz minus 100 kOhm's (limit) | upper corner (limit) | noise 0.1-10 MHz (limit) | loop margin, every crossing (>= 55 deg) | test pulse minus Zt at 1 MHz (+-0.5 dB) | bench |
+|---|---|---|---|---|---|---|
+| 25 kOhm | -11.92, -12.16 to -11.66 dB (-12.04 +-0.5) | 14.3, >= 12.3 MHz (>= 10) | 1.53, <= 1.68 pA/rtHz (<= 2) | 65.0, >= 62.3 deg | +0.05 (1.5 uA x 1 us), +0.09 (3 uA x 0.5 us); within 0.11 | ac_gain, noise_gain, loop_gain, pulse_gain |
+| 50 kOhm | -6.16, -6.25 to -6.06 (-6.02 +-0.5) | 15.2, >= 11.5 (>= 10) | 1.00, <= 1.09 (<= 1.2) | 64.9, >= 62.1 | +0.02 (1 uA); within 0.07 | as above |
+| 200 kOhm | +5.95, 5.89 to 6.01 (+6.02 +-0.5) | 11.2, >= 8.5 (>= 6) | 0.79, <= 0.88 (<= 1) | 65.1, >= 62.3 | -0.02 (0.25 uA); within 0.05 | as above |
+| 500 kOhm | +13.92, 13.84 to 13.99 (+13.98 +-0.5) | 5.3, >= 4.0 (>= 2.5) | 0.78, <= 0.89 (<= 1) | 65.8, >= 63.2 | +0.08 (0.1 uA); within 0.22 | as above |
+
+A change of setting between pulses (100 -> 500 -> 25 -> 100 kOhm, pulses every
+20 us; bench `gain`) reads within 1 dB 31-51, 11 and 31-51 us after its edge
+(rows at most 100 us), and the charge the sections draw moves out1 by at most
+0.45 of its room (row at most 0.5). The model agrees with the transistors at 25
+and 500 kOhm within 0.08 dB (`model`).
 
 The project's own rows (design review, `doc/design_review.rst`) are in
 `signoff/tia.toml`. From the same run: pulses on 1 uA of 120 Hz flicker read
-99.2 to 101.5 dBOhm at every corner (`flicker`), the servo's offset referred to
-d1 is -16.3 to +16.8 mV over 30 samples (`servo`), after a 0 -> 20 -> 0 uA step
-with 100 us edges the receiver reads pulses within 1 dB again in 0.15 to 0.77 ms
-and after an `en` edge in 20 uA in 0.26 to 0.78 ms (`step`; the sink peaks at
-21.1 uA), and the noise at `out` over 1 kHz-1 GHz,
-which one ADC sample sees, is 1.02 mV rms at tt and at most 1.22 mV (ff_hot;
-own row noise_out_wb, at most 1.5 mV): a 0.5 uA pulse stands 34.3 dB above it.
-A 340 fF MIM (Cb) on out1 in `out_buf` puts the pole outside the loop that sets
-the upper corner (45.3 MHz at tt without it). Outside CI and listed: over 30
-mismatch samples of the flicker bench (`make mc`) M3 keeps under 20 mV of room at
-the flicker's peaks in two samples (2.5 mV at worst), since the d1 target follows
-the bias current (`doc/failures.md`, 40 and 53). All three planted faults are caught (start-up cut,
-pseudo-resistor short, Cb drawn for 3.4 pF; the layout fault in `tia_core`). The
-drawn core is 192.7 um x 175.5 um (33,816 um2) with 1459 fF of extracted wiring
-capacitance. The datasheet (`doc/datasheet.md`) has the curves, the noise
-breakdown, the closed-form comparison and the figures that are not rows; the
-model's records are in `doc/records.md`.
+99.2 to 101.3 dBOhm at every corner (`flicker`); the servo's offset referred to
+d1 is -16.8 to +15.8 mV over 30 samples (`offset`); after a 0 -> 20 -> 0 uA step
+with 100 us edges the receiver reads pulses within 1 dB again in 0.16 to 0.77 ms
+and after an `en` edge in 20 uA in 0.29 to 0.75 ms (`step`; the sink peaks at
+21.0 uA); with `en` tied high it reads pulses within 1 dB and d1 within 50 mV
+0.30-0.78 ms after the end of a 10 us supply ramp and 0.004-0.69 ms after the
+end of a 1 ms ramp, at 0 and 20 uA (`wake`); supply-good rises at 1.23-1.32 V with
+68-107 mV of hysteresis; and the noise at `out` over 1 kHz-1 GHz, which one ADC
+sample sees, is 0.97 mV rms at tt and at most 1.17 mV (ff_hot; own row
+noise_out_wb, at most 1.5 mV). Outside CI and listed: over 30 mismatch samples
+of the flicker bench (`make mc`, run on the design before the gain settings) M3
+keeps under 20 mV of room at the flicker's peaks in two samples (2.5 mV at
+worst), since the d1 target follows the bias current (`doc/failures.md`, 40, 53
+and 74). All planted faults are caught: start-up cut, pseudo-resistor short, Cb
+drawn for 3.4 pF (twice: the transistors' bandwidth and the model's), a C1
+section one unit short (caught by the 25 kOhm ratio, at the ff corners only; the
+margin is in `doc/design_review.rst`, G2), and the layout fault in `tia_core`.
+The drawn core is 380.5 um x 349.9 um (0.133 mm2). The datasheet
+(`doc/datasheet.md`) has the curves, the noise breakdown, the closed-form
+comparison and the figures that are not rows; the model's records are in
+`doc/records.md`; runs outside CI in `doc/outside_ci.md`.
 
 ## Commands
 
