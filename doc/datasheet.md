@@ -25,38 +25,40 @@ of that run. A figure marked "model" comes from the model, one marked
 
 | figure | tt | range over the five corners | bench |
 |---|---|---|---|
-| transimpedance at 1 MHz | 100.5 dBOhm | 99.4 (ff_cold) to 101.5 (ss_hot) | ac |
+| transimpedance at 1 MHz (100 kOhm setting) | 100.4 dBOhm | 99.4 (ff_cold) to 101.3 (ss_hot) | ac |
 | transimpedance, 30 mismatch samples at tt | 100.3 to 100.6 dBOhm | - | ac |
-| upper -3 dB corner | 15.5 MHz | 12.6 (ss_hot) to 19.4 | ac |
-| lower -3 dB corner | 4.6 kHz | 2.9 (ss_cold) to 7.5 (ff_hot) | ac |
-| input noise, RMS 100 kHz-10 MHz, no ambient | 0.855 pA/rtHz | 0.837 to 0.928 (ff_hot) | noise |
-| input noise with 10 uA ambient, photocurrent shot noise excluded | 2.27 pA/rtHz | 2.02 to 2.66 (ff_hot) | noise |
-| noise at out, RMS 1 kHz-1 GHz, no ambient | 1.02 mV | 0.88 to 1.22 (ff_hot) | noise |
-| single-sample SNR of a 0.5 uA x 1 us pulse (step over the noise at out) | 34.3 dB | - | pulse, noise |
-| Zt shift at 10 uA ambient | -0.006 dB | -0.016 to -0.001 | ambient |
-| ambient photocurrent taken by the servo (DC; step and flicker benches run to 20 uA) | 0 to 20 uA | all corners; sink peak 20.5-21.1 uA in a 0 -> 20 -> 0 uA step | step, ambient |
-| feedback loop: phase margin, worst crossing | 63.9 deg | 60.9 (ff_hot, low crossing) to 65.9 | loop |
-| feedback loop: unity crossing f_c | 33.4 MHz | 27.1 (ss_cold) to 41.7 | loop |
-| feedback loop: low crossing f_L | 8.1 kHz | 5.2 (ss_cold) to 13.0 | loop |
-| d1 pole | 74 MHz | 63 (ss_hot) to 88 | loop |
-| servo phase margin, 0-10 uA | 66.7 deg | 63.7 (ff_hot) to 67.5 | servo |
-| servo phase margin, 20 uA | 71.7 deg | 65.5 (ff_hot) to 76.8 | servo |
-| servo crossover at 0 / 20 uA | 6.0 / 13.7 kHz | 3.4 (ss_cold) to 23.4 kHz (ff_hot, 20 uA) | servo |
-| servo offset, d1 minus its target, 30 samples at tt | -16.3 to +16.8 mV | - | servo |
+| upper -3 dB corner | 16.5 MHz | 12.9 (ss_cold) to 20.5 | ac |
+| lower -3 dB corner | 4.5 kHz | 2.8 (ss_cold) to 7.4 (ff_hot) | ac |
+| input noise, RMS 100 kHz-10 MHz, no ambient | 0.821 pA/rtHz | 0.786 to 0.903 (ss_hot) | noise |
+| input noise with 10 uA ambient, photocurrent shot noise excluded | 2.25 pA/rtHz | 2.01 to 2.64 (ff_hot) | noise |
+| noise at out, RMS 1 kHz-1 GHz, no ambient | 0.97 mV | 0.79 to 1.17 (ff_hot) | noise |
+| single-sample SNR of a 0.5 uA x 1 us pulse (step over the noise at out) | 34.6 dB | - | pulse, noise |
+| Zt shift at 10 uA ambient | -0.007 dB | -0.019 to -0.003 | ambient |
+| ambient photocurrent taken by the servo (DC; step and flicker benches run to 20 uA) | 0 to 20 uA | all corners; sink peak 20.5-21.0 uA in a 0 -> 20 -> 0 uA step | step, ambient |
+| feedback loop: phase margin, worst crossing | 64.8 deg | 61.9 (ff_hot) to 66.8 | loop |
+| feedback loop: unity crossing f_c | 26.1 MHz | 19.4 (ss_cold) to 32.6 | loop |
+| feedback loop: low crossing f_L | 8.0 kHz | 5.2 (ss_cold) to 12.9 | loop |
+| d1 pole | 71 MHz | 61 (ss_hot) to 84 | loop |
+| servo phase margin, 0-10 uA | 66.5 deg | 63.6 (ff_hot) to 67.1 | servo |
+| servo phase margin, 20 uA | 71.8 deg | 65.8 (ff_hot) to 76.7 | servo |
+| servo crossover at 0 / 20 uA | 5.9 / 13.5 kHz | 3.3 (ss_cold) to 23.0 kHz (ff_hot, 20 uA) | servo |
+| servo offset, d1 minus its target, 30 samples at tt | -16.8 to +15.8 mV | - | offset |
 | \|V(d1)/I\| at 120 Hz, 10 uA | 87.5 dBOhm | 80.2 (ff_hot) to 94.8 (ss_cold) | ambient |
-| pulse, 0.5 uA x 1 us | 100.5 dBOhm | 99.3 to 101.5 | pulse |
-| pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.4 to 100.5 dBOhm | 99.2 to 101.5 (locked rows at tt only) | train |
-| pulses on 10 uA with 1 uA of 120 Hz flicker | 100.4 to 100.5 dBOhm | 99.2 to 101.5 | flicker |
-| supply current, zero ambient | 502 uA | 401 (ss_cold) to 668 (ff_hot) | supply |
+| pulse, 0.5 uA x 1 us | 100.4 dBOhm | 99.3 to 101.3 | pulse |
+| pulse train on 10 uA (0.1, 0.3, 1 uA) | 100.36 to 100.43 dBOhm | 99.29 to 101.3 (locked rows at tt only) | train |
+| pulses on 10 uA with 1 uA of 120 Hz flicker | 100.32 to 100.42 dBOhm | 99.20 to 101.32 | flicker |
+| supply current, zero ambient | 505 uA | 403 (ss_cold) to 673 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
-| reference settling after a 10 us ramp, a 1 ms ramp, an en edge | under 0.02 % error from 20 us on | all corners | startup |
-| wake-up after power-up, zero ambient (d1 within 50 mV of its final value) | 2.1 ms | 0.48 (ff_cold) to 4.9 ms (ss_cold) | supply |
-| wake-up after an en edge in 20 uA (pulses within 1 dB, d1 within 50 mV) | 0.37 ms | 0.26 (ff_hot) to 0.78 ms (ss_cold) | step |
+| reference settling after a 10 us ramp, a 1 ms ramp, an en edge | under 0.01 % error from 20 us on | all corners | startup |
+| wake-up after a 10 us supply ramp, en tied high (pulses within 1 dB, d1 within 50 mV), 0 / 20 uA | 0.42 / 0.46 ms | 0.30 to 0.59 / 0.29 to 0.78 ms (ss_cold) | wake |
+| wake-up after the end of a 1 ms supply ramp, 0 / 20 uA | 0.29 / 0.31 ms | 0.10 to 0.29 / 0.004 to 0.69 ms (ss_cold) | wake |
+| wake-up after an en edge in 20 uA | 0.46 ms | 0.29 (ff_hot) to 0.75 ms (ss_cold) | step |
+| supply-good: rising trip, hysteresis | 1.28 V, 83 mV | 1.23 to 1.32 V, 68 to 107 mV | wake |
 | en low, 10 uA of light: V(in) | 24 mV | 18 to 34 mV | ambient |
-| model: transimpedance at 1 MHz | 100.57 dBOhm | 99.42 (ff_cold) to 101.52 (ss_hot) | model |
-| model minus transistors at 1 MHz | +0.059 dB | +0.053 to +0.066 (ff_hot) | model |
-| linear input range: 1 dB compression of a 1 us pulse | 2.58 uA | 2.13 (ss_cold) to 3.32 | linearity |
-| core area (drawn) | 192.7 um x 175.5 um | - | tia_core layout |
+| model: transimpedance at 1 MHz | 100.48 dBOhm | 99.43 (ff_cold) to 101.36 (ss_hot) | model |
+| model minus transistors at 1 MHz | +0.055 dB | +0.042 to +0.063 (ff_hot) | model |
+| linear input range: 1 dB compression of a 1 us pulse | 2.12 uA | 1.70 (ss_cold) to 2.72 | linearity |
+| core area (drawn) | 380.5 um x 349.9 um | - | tia_core layout |
 
 The low crossing f_L of the feedback loop reads 5-13 kHz here because the
 servo's own crossing (3-23 kHz) now lies above R_B's corner: below it the servo
@@ -137,6 +139,10 @@ noise across the input capacitance), so most of the noise at `out` lies above
 of which 0.37 mV lay below 10 MHz, 2.46 mV between 10 and 100 MHz and 1.19 mV
 above.
 
+The figures in this paragraph and the next come from the design before the gain
+settings (R2 25 kOhm, G = 5); the table above is the final whole run's, where R2
+is 20 kOhm and the corner 16.5 MHz at tt.
+
 One pole therefore sits outside the loop, at out1. Cb is a cap_mim_m3_1 of
 12.8 um x 12.8 um (340 fF at tt) in `out_buf`, from its input inp (out1) to vss.
 R2 (25.1 kOhm at tt) and Cb with the ~55 fF already on out1 set a pole at 16 MHz,
@@ -160,12 +166,12 @@ deliberately below it (the review case R3-1 in `doc/design_review.rst`).
 
 | corner | bw_upper (MHz) | zt_mid (dBOhm) | noise_in (pA/rtHz) | pm_tia (deg) | pulse (dBOhm) | noise at out, 1 kHz-1 GHz (mV rms) | the same at the input (nA rms) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.5 | 100.51 | 0.855 | 63.9 | 100.49 | 1.02 | 9.6 |
-| ss_cold | 12.6 | 101.14 | 0.837 | 65.9 | 101.15 | 0.88 | 7.7 |
-| ss_hot | 12.6 | 101.47 | 0.920 | 64.3 | 101.48 | 1.08 | 9.1 |
-| ff_cold | 19.4 | 99.36 | 0.841 | 62.6 | 99.32 | 0.99 | 10.7 |
-| ff_hot | 19.3 | 99.68 | 0.928 | 60.9 | 99.64 | 1.21 | 12.6 |
-| tt without Cb | 45.3 | 100.53 | 0.860 | 63.8 | 100.49 | 2.76 | 26.0 |
+| tt | 16.5 | 100.43 | 0.821 | 64.8 | 100.41 | 0.97 | 9.3 |
+| ss_cold | 12.9 | 100.97 | 0.818 | 66.8 | 100.98 | 0.79 | 7.1 |
+| ss_hot | 13.5 | 101.31 | 0.903 | 65.1 | 101.31 | 1.01 | 8.7 |
+| ff_cold | 20.4 | 99.37 | 0.786 | 63.7 | 99.34 | 0.96 | 10.4 |
+| ff_hot | 20.5 | 99.69 | 0.875 | 61.9 | 99.65 | 1.17 | 12.1 |
+| tt without Cb, before the gain settings | 45.3 | 100.53 | 0.860 | 63.8 | 100.49 | 2.76 | 26.0 |
 
 The corner rows are from the whole run (benches ac, noise, loop and pulse;
 extracted core, other blocks schematics). The row without Cb is from `signoff
@@ -300,27 +306,30 @@ room.
 
 ## Noise breakdown (bench noise, RMS density over 100 kHz-10 MHz, zero ambient)
 
-From ngspice's integrated-noise listing (`nc_*` figures) of
-`signoff sim signoff/tia.toml noise --corner tt,ss_hot --schematic` (2026-12-22,
-with Cb): the core as its schematic (schematic core), because extraction
-renumbers the core's devices (M1's fingers appear one by one). Totals there are
-0.840 (tt) and 0.903 (ss_hot) against 0.855 and 0.920 with the extracted core.
+From ngspice's integrated-noise listing (`nc_*` figures, those of 0.05 pA/rtHz or
+more) of `signoff sim signoff/tia.toml noise --corner tt,ss_hot --schematic`
+(2026-12-22, the final design at 100 kOhm): the core as its schematic (schematic
+core), because extraction renumbers the core's devices. Totals there are 0.809
+(tt) and 0.886 (ss_hot) against 0.821 and 0.903 with the extracted core.
 
 | source | tt | ss_hot |
 |---|---|---|
-| M1, input device (thermal and flicker) | 0.56 | 0.66 |
-| M5, x sink | 0.34 | 0.35 |
-| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.21 | 0.18 |
+| M1, input device (thermal and flicker) | 0.57 | 0.67 |
+| M5, x sink | 0.30 | 0.31 |
 | Ms, ambient sink at idle current | 0.22 | 0.24 |
 | R2 (divided by G) | 0.17 | 0.17 |
 | R_B, input bias | 0.16 | 0.16 |
-| M3, gain-boost source | 0.15 | 0.18 |
-| servo loop: every amb_sink device but Ms, R_B and R_B's bias diode Mb1 (largest: OTA2's pair, R_z2, the tail mirrors), root sum of squares | 0.20 | 0.18 |
-| total | 0.84 | 0.91 |
+| M3, gain-boost source | 0.16 | 0.19 |
+| cgm_ref M1 (reaches the input through the reference-derived lines) | 0.15 | 0.13 |
+| Msw2, the 100 kOhm section's switch (its channel in series with 9 pF of C1) | 0.08 | 0.11 |
+| M2, follower | 0.07 | 0.08 |
+| servo loop: the printed amb_sink devices but Ms, R_B and R_B's bias diode Mb1 (OTA2's pair and mirror, R_z2), root sum of squares | 0.16 | 0.12 |
+| total | 0.81 | 0.89 |
 
 The servo's own share is above the plan's 0.1 pA/rtHz target: OTA2's noise
 current flows in R_z2, and the pole at v2 (~60 kHz) is as low as the fast
-corners' phase margin allows. A lone R2 (res_high_po_0p35, L = 24.3 um) makes
+corners' phase margin allows. A lone R2 (res_high_po_0p35, L = 24.3 um, the noise
+bench's own check resistor) makes
 the same thermal noise as an ideal resistor of its measured value in every
 corner (ratio 1.000, F10).
 
