@@ -212,13 +212,13 @@ schematic simulation; this design's are from the whole run named at the top
 
 | item | paper (section) | this design | why |
 |---|---|---|---|
-| band | upper corner about 1.0 GHz (section 3, table 2, and section 4), lower cut-off 100 kHz (section 2) | 15.5 MHz at tt, 12.6 to 19.4 MHz over the corners, set by a pole at out1 (45 MHz at tt without it), and a lower corner of 4.6 kHz, 2.9 to 7.5 kHz (ac) | A 1 us pulse needs a settled top, which 10 MHz gives, and noise is counted over 100 kHz to 10 MHz. The lower corner sits far under the pulse, because a first-order corner at 5 kHz already droops a 1 us top by about 3 % |
-| photodiode | C_T of 0.7 pF as designed, and 391 MHz estimated at 2 pF (section 3, table 3) | 2 pF bench model with 10 ns edges, cathode on vdd, and 0.855 pA/rtHz at tt (noise) against the paper's below 1.8 (section 3) | A wrist sensor needs a large-area diode. By eq. 11 the amplifier's voltage noise reaches the input through C_T + C2, so M1 is large and is still the largest share (0.56 of 0.84 pA/rtHz in the noise breakdown below, schematic core) |
+| band | upper corner about 1.0 GHz (section 3, table 2, and section 4), lower cut-off 100 kHz (section 2) | 16.5 MHz at tt, 12.9 to 20.5 MHz over the corners, set by a pole at out1, and a lower corner of 4.5 kHz, 2.8 to 7.4 kHz (ac) | A 1 us pulse needs a settled top, which 10 MHz gives, and noise is counted over 100 kHz to 10 MHz. The lower corner sits far under the pulse, because a first-order corner at 5 kHz already droops a 1 us top by about 3 % |
+| photodiode | C_T of 0.7 pF as designed, and 391 MHz estimated at 2 pF (section 3, table 3) | 2 pF bench model with 10 ns edges, cathode on vdd, and 0.821 pA/rtHz at tt (noise) against the paper's below 1.8 (section 3) | A wrist sensor needs a large-area diode. By eq. 11 the amplifier's voltage noise reaches the input through C_T + C2, so M1 is large and is still the largest share (0.57 of 0.81 pA/rtHz in the noise breakdown below, schematic core) |
 | gain | 10 kOhm base (83/80 dBOhm in table 4), switched to 25-500 kOhm by C1 and R_bias,1 (sections 2 and 3, table 1) | 100.4 dBOhm at 1 MHz at the 100 kOhm setting, 99.3 to 101.3 (ac), and 25, 50, 200 and 500 kOhm by four C1 sections of 0.5 pF units (ac_gain); R_B is not switched | A low LED current saves the battery, and at 100 dBOhm a 0.5 uA pulse still reaches the ADC as 50 mV. The paper's C1 cuts would move the loop's crossing 6x at 25 kOhm past the d1 pole, so the low settings add a series resistor at the follower's source instead (Gain settings). R_B here sets only the low end, which does not follow C1, so one value serves every setting |
-| input bias | R_bias,1 a 16 kOhm resistor at 10 kOhm gain, transistors at the higher gains (sections 2 and 3, table 1) | R_B, a res_high_po of about 0.6 MOhm from V_b1 (amb_sink schematic), with 0.16 pA/rtHz of the noise (noise breakdown, schematic core) and the loop's low crossing f_L at 8.1 kHz (loop) | R_B's noise enters the input undivided, and 16 kOhm alone would make 1.0 pA/rtHz, the whole budget. The large R_B also puts the low corner in the kHz range |
-| ambient | dark current only, taken by a transistor pair at M1's gate after earlier designs (section 2) | type-2 servo sinking up to 20 uA, Zt shift of -0.006 dB at 10 uA (ambient), and pulses on 1 uA of 120 Hz flicker at 100.4-100.5 dBOhm at tt, 99.2-101.5 over the corners (flicker) | Through R_B, 20 uA would need 12 V. Ambient is 40 times the 0.5 uA pulse and moves at 120 Hz, so the sink must follow it (\|G_s(120 Hz)\| is 42 uS at tt and 18 uS at ss_cold, ambient) |
-| current | 11.7 mA, 21 mW from 1.8 V (abstract, sections 3 and 4) | 502 uA at tt and 1.8 V, 401 to 668 uA over the corners (supply) | The receiver runs from a battery (at most 600 uA at tt), and a band of tens of MHz needs far less current than 1 GHz. The headroom is budgeted at 1.62 V, the low end of the supply |
-| output | a buffer with 1/gm = 50 Ohm for 50 Ohm loads (section 2) | source follower with a cascoded sink into the ADC's 2 pF, with 854 mV of V_DS - V_DSAT and 489 mV of sink room at tt, 184 mV at ss_hot (ac), and a band-limiting pole at out1 (Cb, 340 fF with R2: 15.5 MHz at tt, next section) | The ADC is on chip, so there is no line to match, only 2 pF to charge |
+| input bias | R_bias,1 a 16 kOhm resistor at 10 kOhm gain, transistors at the higher gains (sections 2 and 3, table 1) | R_B, a res_high_po of about 0.6 MOhm from V_b1 (amb_sink schematic), with 0.16 pA/rtHz of the noise (noise breakdown, schematic core) and the loop's low crossing f_L at 8.0 kHz (loop) | R_B's noise enters the input undivided, and 16 kOhm alone would make 1.0 pA/rtHz, the whole budget. The large R_B also puts the low corner in the kHz range |
+| ambient | dark current only, taken by a transistor pair at M1's gate after earlier designs (section 2) | type-2 servo sinking up to 20 uA, Zt shift of -0.007 dB at 10 uA (ambient), and pulses on 1 uA of 120 Hz flicker at 100.3-100.4 dBOhm at tt, 99.2-101.3 over the corners (flicker) | Through R_B, 20 uA would need 12 V. Ambient is 40 times the 0.5 uA pulse and moves at 120 Hz, so the sink must follow it (\|G_s(120 Hz)\| is 42 uS at tt and 18 uS at ss_cold, ambient) |
+| current | 11.7 mA, 21 mW from 1.8 V (abstract, sections 3 and 4) | 505 uA at tt and 1.8 V, 403 to 673 uA over the corners (supply) | The receiver runs from a battery (at most 600 uA at tt), and a band of tens of MHz needs far less current than 1 GHz. The headroom is budgeted at 1.62 V, the low end of the supply |
+| output | a buffer with 1/gm = 50 Ohm for 50 Ohm loads (section 2) | source follower with a cascoded sink into the ADC's 2 pF, with 808 mV of V_DS - V_DSAT and 535 mV of sink room at tt, 238 mV at ss_hot (ac), and a band-limiting pole at out1 (Cb, 340 fF with R2: 16.5 MHz at tt, next section) | The ADC is on chip, so there is no line to match, only 2 pF to charge |
 
 
 ## Ambient servo
@@ -423,9 +423,11 @@ transistors, compiled by OpenVAF (continuous-time constructs only). It holds:
   pseudo-resistor);
 - the type-2 servo as built: OTA1 (with its mirror's pole and tail) into
   R_z1 C_z1, the clamp on c1, OTA2 into R_z2 C_z2 and C_p, the V->I with its
-  square law and pole, and the window path (threshold, width and bleed fitted
-  to each window's DC transfer, lag, drive into C_z2 with a tenth into v2, and
-  the hold of OTA1);
+  conductance at 10 uA and pole, and the window path (threshold, width and
+  bleed fitted to each window's DC transfer, lag, drive into C_z2 and the share
+  into v2, read from each window's mirror: ~0.21 of the upper window's output
+  and ~0.13 of the lower's, not the tenth the first cut planned, and the hold
+  of OTA1); each servo stage keeps its sign, checked from its phase at 10 Hz;
 - soft limits: d1 between the edges of M4's and M3's saturation, x above M5's
   cascode's edge, M2's current never below zero (out1 at vdd) and the sink never
   below its idle current.
@@ -434,23 +436,26 @@ Its parameters come from the bench `model` (`model/extract.py`), a command
 bench that runs at every corner on the netlists under test: the whole receiver's
 operating point, soft limits (net voltages and bench replicas) and Zt; then each
 block alone with its ports held at that operating point (five copies of the
-core, each driving one port; out_buf; bias_dist at g2; amb_sink for its stages,
-its input admittance, a DC sweep of d1 for the windows and two steps of d1 for
-their drive and lag). It prints `zt_1meg_dbohm` and `zt_err_db` (rows model_zt
-and model_agree), its bandwidth beside the transistors', and every parameter.
-Whole run: the model reads 99.42 (ff_cold) to 101.52 dBOhm (ss_hot) at 1 MHz,
-+0.053 to +0.066 dB from the transistors, and its upper corner is 2 to 4 % above
-theirs (table below).
+core, each driving one port, and the core again at each gain setting for its C1
+and follower; out_buf; bias_dist at g2; amb_sink for its stages, its input
+admittance, a copy settled at 10 uA for the V->I, a DC sweep of d1 for the
+windows and two steps of d1 for their drive and lag), with the top level's wire
+loads. It prints `zt_1meg_dbohm` and `zt_err_db` (rows model_zt and
+model_agree), its upper corner (row model_bw_upper), Zt at every setting and its
+error against the transistors at 25 and 500 kOhm (rows model_agree_25k,
+model_agree_500k), and every parameter; a stage of the wrong sign or a fit off by
+more than 1 dB stops it. Whole run: the model reads 99.43 (ff_cold) to 101.36
+dBOhm (ss_hot) at 1 MHz, +0.042 to +0.063 dB from the transistors, within 0.08 dB
+at 25 and 500 kOhm, and its upper corner is 4-7 % above theirs (table below;
+before the gain settings it was within 1.3 %, since the model's follower and C1
+are now read per setting).
 
-The second planted circuit fault, `tests/faults/band_limit_cap_slip.patch`,
-draws Cb for 3.4 pF in place of 0.34 pF. Run on a patched copy (`signoff sim
-signoff/tia.toml ac model --corner tt,ss_cold`, 2026-12-22, before the wake
-changes of the servo): the transistors'
-upper corner falls to 2.30 MHz at tt and 2.05 MHz at ss_cold (bw_upper fails),
-and the model, which reads the larger capacitance at out1 through its block
-simulation of out_buf, follows: 99.45 dBOhm at 1 MHz at tt (100.57 without the
-fault) and a 2.31 MHz corner, still within 0.07 dB of the transistors. The whole
-run's faults check catches it with the other two.
+The planted circuit faults that move the model: `band_limit_cap_slip.patch`
+draws Cb for 3.4 pF in place of 0.34 pF; the whole run's faults check finds both
+bw_upper (transistors) and model_bw_upper (the model reads the larger
+capacitance at out1 through its block simulation of out_buf) failing, at a
+2.0-2.7 MHz corner. `section_unit_short.patch` leaves S2 of C1 one unit short;
+the model reads C1 per setting from its block simulation of the patched core.
 
 The model's long records (one second of pulses under 120 Hz and 100 Hz flicker,
 a linearity sweep to 5 uA, an ambient ramp to 20 uA) and its comparison with the
