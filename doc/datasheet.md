@@ -455,7 +455,10 @@ draws Cb for 3.4 pF in place of 0.34 pF; the whole run's faults check finds both
 bw_upper (transistors) and model_bw_upper (the model reads the larger
 capacitance at out1 through its block simulation of out_buf) failing, at a
 2.0-2.7 MHz corner. `section_unit_short.patch` leaves S2 of C1 one unit short;
-the model reads C1 per setting from its block simulation of the patched core.
+on a patched copy at tt (`signoff sim signoff/tia.toml model ac_gain`) the
+model's C1 at 100 kOhm reads 18.69 pF against 19.21 pF, one unit less, and its Zt
+there 100.28 against 100.48 dBOhm, as the transistors move from 100.43 to 100.23;
+the 25 kOhm ratio moves from -11.92 to -11.73 dB.
 
 The model's long records (one second of pulses under 120 Hz and 100 Hz flicker,
 a linearity sweep to 5 uA, an ambient ramp to 20 uA) and its comparison with the
