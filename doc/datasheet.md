@@ -16,7 +16,7 @@ of that run. A figure marked "model" comes from the model, one marked
 | pin | function |
 |---|---|
 | vdd, vss | 1.62-1.98 V supply |
-| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss; after it rises, and after supply-good rises, timers hold the servo's integrators and g2 at their working levels for 0.07-0.19 ms (Ambient servo, wake) |
+| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss; after it rises, and after supply-good rises, timers hold the servo's integrators and g2 at their working levels for 0.06-0.19 ms (Ambient servo, wake) |
 | gain1-gain4 | gain setting, thermometer code: none high 25 kOhm, gain1 50, gain1-2 100, gain1-3 200, all four 500 kOhm (Gain settings); CMOS inputs, no static current |
 | in | photodiode anode (cathode at vdd); photocurrent flows into `in` |
 | out | to the ADC's 2 pF sampling capacitor |
@@ -244,7 +244,7 @@ wherever leakage leaves it. C_z1 and C_z2 return to vdd, the rail their nodes
 work nearest, so a power-up starts them near their levels. Supply-good, in
 bias_dist, compares the current of the PMOS gate lines with 0.8 of the NMOS
 lines' (the PMOS lines reach theirs last, near 1.3 V at every corner); it rises
-at 1.23-1.32 V and falls again 66-107 mV lower (wake bench, schematic). Each
+at 1.23-1.32 V and falls again 68-107 mV lower (wake bench, extracted core). Each
 rising edge of supply-good, and `en` rising, restart three timers (a nA copy of
 the bias into a MIM, then two inverters) that hold the working levels for a
 short time: c2 and v2 at a replica of the V->I at its offset current (the
@@ -254,8 +254,9 @@ gate, so that Cc starts with about its working charge whatever light pulls d1
 to. The restart is a short pulse on the edge, not a level, so the operating
 point sees the timers run out; a dip of the supply below the falling trip runs
 them again when it returns. Measured lengths (wake bench, five corners,
-schematic): 84-120 us (c2, v2), 131-190 us (c1) and 73-89 us (g2) from the end
-of a 10 us ramp. The follower, the replica and the timers draw no current in
+extracted core): 76-119 us (c2, v2), 122-189 us (c1) and 58-89 us (g2) from the
+end of a 10 us ramp. A supply step of +0.1 V at zero ambient recovers (pulses
+within 1 dB, d1 within 50 mV) in 0.06-0.14 ms. The follower, the replica and the timers draw no current in
 operation or with `en` low.
 
 | figure | tt | worst corner |
