@@ -710,3 +710,17 @@ are `signoff sim signoff/tia.toml BENCH --corner C` on the receiver as it then w
     1 uA steps, ngspice notes read). Shorting RGF (vbp_gb's 0.5
     MOhm filter) or tying Mrf's well to vdd changed nothing. Kept: vt = vdd -
     0.6 V; mc-flicker-room stays open.
+75. **Recovery after 20 -> 0 uA lost with the gain sections (ss_cold,
+    ss_hot).** Symptom: whole run of `signoff run signoff/tia.toml`:
+    step_recovery_down 2.85 ms at ss_cold and ss_hot (0.77 ms before the gain
+    work); after the step d1 settled with pulses swinging it 0.23 V instead of
+    0.15 V, 90 mV from its settled template. Cause: while d1 sits at vdd the
+    pseudo-resistor takes charge off Cc, so afterwards g2, and x with it, sit
+    ~0.4 V low for seconds (x 0.52 V at ss_cold, as in the earlier design:
+    same step run on it). At 0.52 V the PMOS that shorts R_s has too little
+    gate drive, so the follower drove C1 through R_s's 24 kOhm and the loop
+    ran ~6x slower. Fix: an NMOS beside each bypass PMOS (Mbn 20/0.15 on gain2,
+    Mbm 8/0.15 on gain1), which conducts where the PMOS does not. Result:
+    0.77 ms (ss_cold) and 0.55 ms (ss_hot), extracted core. Run: `signoff sim
+    signoff/tia.toml step --corner ss_cold,ss_hot` with g2, x, in, c1 and c2
+    written out, on this design and on the one before the gain settings.
