@@ -17,7 +17,7 @@ of that run. A figure marked "model" comes from the model, one marked
 |---|---|
 | vdd, vss | 1.62-1.98 V supply |
 | en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss; after it rises, and after supply-good rises, timers hold the servo's integrators and g2 at their working levels for 0.06-0.19 ms (Ambient servo, wake) |
-| gain1-gain4 | gain setting, thermometer code: none high 25 kOhm, gain1 50, gain1-2 100, gain1-3 200, all four 500 kOhm (Gain settings); CMOS inputs, no static current |
+| gain1-gain4 | gain setting, thermometer code: none high 25 kOhm, gain1 50, gain1-2 100, gain1-3 200, all four 500 kOhm (Gain settings); CMOS inputs, no static current: with `en` low the whole receiver draws 0.01 uA at tt and at most 0.52 uA (ff_hot, leakage) at 500 and at 25 kOhm (bench `enoff`, own rows at most 1 uA) |
 | in | photodiode anode (cathode at vdd); photocurrent flows into `in` |
 | out | to the ADC's 2 pF sampling capacitor |
 
