@@ -88,8 +88,10 @@ The gain settings' own rows (`signoff/tia.toml`, every corner, extracted core):
 A change of setting between pulses (100 -> 500 -> 25 -> 100 kOhm, pulses every
 20 us; bench `gain`) reads within 1 dB 31-51, 11 and 31-51 us after its edge
 (rows at most 100 us), and the charge the sections draw moves out1 by at most
-0.45 of its room (row at most 0.5). The model agrees with the transistors at 25
-and 500 kOhm within 0.08 dB (`model`).
+0.45 of its room (row at most 0.5). With `en` low the receiver draws 0.01 uA at
+tt and at most 0.52 uA (ff_hot) at 500 and at 25 kOhm (`enoff`, rows at most
+1 uA). The model agrees with the transistors at 25 and 500 kOhm within 0.08 dB
+(`model`).
 
 The project's own rows (design review, `doc/design_review.rst`) are in
 `signoff/tia.toml`. From the same run: pulses on 1 uA of 120 Hz flicker read

@@ -85,11 +85,11 @@ gain-records` (tt, extracted core).
 
 | setting | gain1-4 | Zt at 1 MHz minus 100 kOhm's (row +-0.5 dB) | upper corner, tt (worst) | noise 0.1-10 MHz, tt (worst) | loop margin, worst crossing | 1 dB point, 1 us (0.5 us) pulses, tt | settles after a change |
 |---|---|---|---|---|---|---|---|
-| 25 kOhm | 0000 | -11.97 dB (-12.20 to -11.71) | 14.1 MHz (12.1, ss_cold) | 1.54 pA/rtHz (1.69, ff_hot) | 62.3 deg (ff_hot) | 3.45 uA, gain rising (7.7 uA) | 11 us |
-| 50 kOhm | 1000 | -6.18 dB (-6.27 to -6.07) | 15.2 MHz (11.4, ss_cold) | 1.00 (1.09, ff_hot) | 62.1 deg (ff_hot) | 3.70 uA (4.29 uA) | - |
-| 100 kOhm | 1100 | 100.4 dBOhm (99.3 to 101.3) | 16.5 MHz (12.9, ss_cold) | 0.82 (0.90, ss_hot) | 61.9 deg (ff_hot) | 2.58 uA | 31-51 us |
-| 200 kOhm | 1110 | +5.96 dB (5.90 to 6.02) | 11.2 MHz (8.4, ss_cold) | 0.79 (0.88, ss_hot) | 62.3 deg (ff_hot) | 1.07 uA | - |
-| 500 kOhm | 1111 | +13.94 dB (13.86 to 14.00) | 5.3 MHz (4.0, ss_cold) | 0.78 (0.89, ss_hot) | 63.2 deg (ff_hot) | 0.42 uA | 31-51 us |
+| 25 kOhm | 0000 | -11.92 dB (-12.16 to -11.66) | 14.3 MHz (12.3, ss_cold) | 1.53 pA/rtHz (1.68, ff_hot) | 62.3 deg (ff_hot) | 3.45 uA, gain rising (7.7 uA) | 11 us |
+| 50 kOhm | 1000 | -6.16 dB (-6.25 to -6.06) | 15.2 MHz (11.5, ss_cold) | 1.00 (1.09, ff_hot) | 62.1 deg (ff_hot) | 3.70 uA (4.29 uA) | - |
+| 100 kOhm | 1100 | 100.4 dBOhm (99.4 to 101.3) | 16.5 MHz (12.9, ss_cold) | 0.82 (0.90, ss_hot) | 61.9 deg (ff_hot) | 2.12 uA | 31-51 us |
+| 200 kOhm | 1110 | +5.95 dB (5.89 to 6.01) | 11.2 MHz (8.5, ss_cold) | 0.79 (0.88, ss_hot) | 62.3 deg (ff_hot) | 1.07 uA | - |
+| 500 kOhm | 1111 | +13.92 dB (13.84 to 13.99) | 5.3 MHz (4.0, ss_cold) | 0.78 (0.89, ss_hot) | 63.2 deg (ff_hot) | 0.42 uA | 31-51 us |
 
 A code that is not a thermometer code gives a gain between its neighbours. The
 test pulses (1.5 uA x 1 us and 3 uA x 0.5 us at 25 kOhm, 1 uA at 50, 0.25 uA at
