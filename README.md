@@ -53,7 +53,9 @@ schematics with junction areas and estimated wire loads; five corners (tt 1.8 V
 70 C); mismatch 30 fixed seeds at tt. The locked rows hold at the 100 kOhm
 setting. The model rows judge `model/tia.va` with parameters from block
 simulations of those same netlists. Verdicts: `tia` SIGNOFF PASS, `tia_core` SIGNOFF PASS. `signoff/pending` lists
-one figure of a run outside CI (M3's room under flicker over mismatch, below).
+two items of runs outside CI: M3's room under flicker over mismatch (below), and
+the 20 uA operating point at the corner crossing ss, 1.98 V, 70 C, which falls to
+a transient op with the wake presets on (`doc/outside_ci.md`).
 
 | row | limit | tt | worst corner | bench | view |
 |---|---|---|---|---|---|

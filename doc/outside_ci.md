@@ -8,8 +8,8 @@ sampled rows for the servo and the flicker bench. It lies outside `signoff/`, so
 core extracted from its layout and the other four blocks as schematics with
 estimated wire loads, run with `signoff sim -j 2`. Each section names its run:
 the crossings, the overload and the servo and flicker mismatch runs are from the
-design before the gain settings and the wake repairs (2026-12-22) and were not
-rerun on the present one; the 200 ac samples are from 2026-12-21 and 2026-12-22
+design before the gain settings and the wake repairs (2026-12-22) and, but for
+the crossings' rerun named in their section, were not rerun on the present one; the 200 ac samples are from 2026-12-21 and 2026-12-22
 as their section says. The gain settings' own runs are in the last section. The
 model's records are in `doc/records.md`.
 
@@ -88,6 +88,27 @@ most 5 kHz) reads 5.6 and 6.8 kHz at ss_hot_rclow and ff_hot_1v62, where the
 servo's loop gain is highest; `make crossings` prints that miss but, as a
 stretch row's, does not count it as a failure. The follower keeps at least 279 mV
 (ff_hot_1v62).
+
+### Rerun on the final design
+
+`signoff sim recorded/tia_outside.toml startup ac servo pulse wake` at ss_cold
+and the six crossings (2026-12-22, extracted core; `make crossings` runs the
+first four). Met at all seven, but at ss, 1.98 V, 70 C, res and cap high
+(ss_hot_1v98): zt_mid 98.6-102.1 dBOhm, bw_upper >= 12.9 MHz, pulse 98.5-102.1
+dBOhm, every startup row, the follower's and the buffer's rooms (>= 155 mV),
+pm_servo >= 63.8 deg (66.8 deg at 20 uA), and the wake rows: after a 10 us ramp
+in 20 uA at most 0.79 ms, after a 1 ms ramp at most 0.81 ms (ss_cold_rclow);
+supply-good rises at 1.23-1.32 V with 68-107 mV of hysteresis. The stretch row
+f_low reads up to 6.7 kHz (ff_hot_1v62).
+
+At ss_hot_1v98 the operating point at 20 uA of ambient fails gmin and source
+stepping and falls to a transient operating point that ends with the wake
+presets on, so the servo bench reads no loop there and the wake bench voids
+its run (its DC line reads `presets-on`). Before supply-good got its hysteresis
+and the presets their edge restart, the same servo bench solved there
+(pm_servo 66.2 deg, pm_servo_20u 72.5 deg; checkout of the commit before that
+merge). A `.nodeset` of the three timer nodes did not help (scratch run). This
+crossing is listed in `signoff/pending` (`crossing-ss-hot-1v98`).
 
 ## Mismatch (`make mc`)
 
