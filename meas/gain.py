@@ -12,14 +12,16 @@ loop: loop_<s>k_<a>_v.txt and _i.txt at a = 0 and 10 uA; prints pm_<s>k_deg (wor
 margin over every crossing at both points) and fc_<s>k_mhz (highest crossing, 0 uA).
 
 pulse: pulse_<s>k.txt (time, vout) with a test pulse at 5 us (and at 25 kOhm a second,
-shorter one at 25 us), and ac1m_<s>k.txt, the same setting's Zt at 1 MHz; prints pulse_<s>k_dbohm and pulse_err_<s>k_db (pulse minus ac), and
-pulse_short_25k_dbohm, pulse_err_short_25k_db.
+shorter one at 25 us), and ac1m_<s>k.txt, the same setting's Zt at 1 MHz; prints
+pulse_<s>k_dbohm and pulse_err_<s>k_db (pulse minus ac), and pulse_short_25k_dbohm,
+pulse_err_short_25k_db.
+
 switch: gain.txt (time, vout, out1, vsup): pulses of 1 us every 20 us while the setting
 steps 100 -> 500 -> 25 -> 100 kOhm, and ac1m_<s>k.txt for those settings. For each edge
 it prints settle_to<s>k_us, the time from the edge to the end of the first pulse from
 which every pulse up to the next edge reads within 1 dB of Zt at 1 MHz, and
-draw_to<s>k, out1's largest move (1 us average) between pulses in the 60 us after the edge over its
-room vdd - out1 before it (the sections' charge drawn through M2, against I2). A
+draw_to<s>k, out1's largest move (1 us average) between pulses in the 60 us after the
+edge over its room vdd - out1 before it (the sections' charge drawn through M2, against I2). A
 stretch whose last pulse is still off by more than 1 dB is an error."""
 import os
 
@@ -80,6 +82,13 @@ def loop(argv):
     return out
 
 
+def ac_reference(setting):
+    path = os.path.join(run_dir(), f"ac1m_{setting}k.txt")
+    f, (zt,) = read_complex(path, "frequency", ["zt"])
+    with about(path):
+        return db_at(f, zt, F_MID)
+
+
 # (name, start, amplitude, width) of each setting's test pulses
 PULSES = {25: [("", 5e-6, 1.5e-6, 1e-6), ("short_", 25e-6, 3e-6, 0.5e-6)],
           50: [("", 5e-6, 1e-6, 1e-6)],
@@ -90,10 +99,7 @@ PULSES = {25: [("", 5e-6, 1.5e-6, 1e-6), ("short_", 25e-6, 3e-6, 0.5e-6)],
 def pulse(argv):
     out = []
     for s, pulses in PULSES.items():
-        path = os.path.join(run_dir(), f"ac1m_{s}k.txt")
-        f, (zt,) = read_complex(path, "frequency", ["zt"])
-        with about(path):
-            ref = db_at(f, zt, F_MID)
+        ref = ac_reference(s)
         path = os.path.join(run_dir(), f"pulse_{s}k.txt")
         cols = read(path, ["time", "vout"])
         with about(path):
@@ -120,13 +126,6 @@ def setting_at(t):
         if t >= edge:
             setting = new
     return setting
-
-
-def ac_reference(setting):
-    path = os.path.join(run_dir(), f"ac1m_{setting}k.txt")
-    f, (zt,) = read_complex(path, "frequency", ["zt"])
-    with about(path):
-        return db_at(f, zt, F_MID)
 
 
 def settle_time(edge, end, starts, errors, width):

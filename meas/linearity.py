@@ -8,7 +8,7 @@ listed amplitude) and
 lin_1db_ua, the amplitude at which the transimpedance has moved 1 dB from the
 reference's, interpolated linearly in amplitude between the two pulses around it, and
 lin_1db_sign, -1 where it fell (compression) and +1 where it rose (expansion).
-Where no pulse of the sweep falls 1 dB, lin_1db_ua is not printed and
+Where no pulse of the sweep moves 1 dB, lin_1db_ua is not printed and
 lin_1db_beyond_ua gives the largest amplitude swept."""
 import os
 
