@@ -11,7 +11,3 @@ Vgain1 gain1_s 0 {setting >= 50 ? vdd : 0}
 Vgain2 gain2_s 0 {setting >= 100 ? vdd : 0}
 Vgain3 gain3_s 0 {setting >= 200 ? vdd : 0}
 Vgain4 gain4_s 0 {setting >= 500 ? vdd : 0}
-Rgain1 gain1_s gain1 1k
-Rgain2 gain2_s gain2 1k
-Rgain3 gain3_s gain3 1k
-Rgain4 gain4_s gain4 1k
