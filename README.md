@@ -96,28 +96,29 @@ tt and at most 0.52 uA (ff_hot) at 500 and at 25 kOhm (`enoff`, rows at most
 (`model`).
 
 The project's own rows (design review, `doc/design_review.rst`) are in
-`signoff/tia.toml`. From the same run: pulses on 1 uA of 120 Hz flicker read
-99.2 to 101.3 dBOhm at every corner (`flicker`); the servo's offset referred to
-d1 is -16.8 to +15.8 mV over 30 samples (`offset`); after a 0 -> 20 -> 0 uA step
-with 100 us edges the receiver reads pulses within 1 dB again in 0.16 to 0.77 ms
-and after an `en` edge in 20 uA in 0.29 to 0.75 ms (`step`; the sink peaks at
-21.0 uA); with `en` tied high it reads pulses within 1 dB and d1 within 50 mV
-0.30-0.78 ms after the end of a 10 us supply ramp and 0.004-0.69 ms after the
-end of a 1 ms ramp, at 0 and 20 uA (`wake`); supply-good rises at 1.23-1.32 V with
-68-107 mV of hysteresis; and the noise at `out` over 1 kHz-1 GHz, which one ADC
-sample sees, is 0.97 mV rms at tt and at most 1.17 mV (ff_hot; own row
-noise_out_wb, at most 1.5 mV). Outside CI and listed: over 30 mismatch samples
-of the flicker bench (`make mc`, run on the design before the gain settings) M3
-keeps under 20 mV of room at the flicker's peaks in two samples (2.5 mV at
-worst), since the d1 target follows the bias current (`doc/failures.md`, 40, 53
-and 74). All planted faults are caught: start-up cut, pseudo-resistor short, Cb
-drawn for 3.4 pF (twice: the transistors' bandwidth and the model's), a C1
-section one unit short (caught by the 25 kOhm ratio, at the ff corners only; the
-margin is in `doc/design_review.rst`, G2), and the layout fault in `tia_core`.
-The drawn core is 380.5 um x 349.9 um (0.133 mm2). The datasheet
-(`doc/datasheet.md`) has the curves, the noise breakdown, the closed-form
-comparison and the figures that are not rows; the model's records are in
-`doc/records.md`; runs outside CI in `doc/outside_ci.md`.
+`signoff/tia.toml`. From the same run, at the 100 kOhm setting: pulses on 1 uA
+of 120 Hz flicker read 99.2 to 101.3 dBOhm at every corner (`flicker`); the
+servo's offset referred to d1 is -16.8 to +15.8 mV over 30 samples (`offset`);
+after a 0 -> 20 -> 0 uA step with 100 us edges the receiver reads pulses within
+1 dB again in 0.16 to 0.77 ms and after an `en` edge in 20 uA in 0.29 to 0.75 ms
+(`step`; the sink peaks at 21.0 uA); with `en` tied high it reads 0.5 uA pulses
+within 1 dB and d1 within 50 mV 0.30-0.78 ms after the end of a 10 us supply
+ramp and 0.004-0.69 ms after the end of a 1 ms ramp, at 0 and 20 uA (`wake`);
+supply-good rises at 1.23-1.32 V with 68-107 mV of hysteresis; and the noise at
+`out` over 1 kHz-1 GHz, which one ADC sample sees, is 0.97 mV rms at tt and at
+most 1.17 mV (ff_hot; own row noise_out_wb, at most 1.5 mV). Outside CI and
+listed: over 30 mismatch samples of the flicker bench (`make mc`, run on the
+design before the gain settings) M3 keeps under 20 mV of room at the flicker's
+peaks in two samples (2.5 mV at worst), since the d1 target follows the bias
+current (`doc/failures.md`, 40, 53 and 74). All planted faults are caught:
+start-up cut, pseudo-resistor short, Cb drawn for 3.4 pF (twice: the
+transistors' bandwidth and the model's), a C1 section one unit short (caught by
+the 25 kOhm ratio, at the ff corners only; the margin is in
+`doc/design_review.rst`, G2), and the layout fault in `tia_core`. The drawn core
+is 380.5 um x 349.9 um (0.133 mm2). The datasheet (`doc/datasheet.md`) has the
+curves, the noise breakdown, the closed-form comparison and the figures that are
+not rows; the model's records are in `doc/records.md`; runs outside CI in
+`doc/outside_ci.md`.
 
 ## Commands
 

@@ -16,7 +16,7 @@ of that run. A figure marked "model" comes from the model, one marked
 | pin | function |
 |---|---|
 | vdd, vss | 1.62-1.98 V supply |
-| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss; after it rises, and after supply-good rises, timers hold the servo's integrators and g2 at their working levels for 0.06-0.19 ms (Ambient servo, wake) |
+| en | high = on; low stops the reference, pulls every gate line off, parks the servo at zero sink and clamps `in` to vss; after it rises, and after supply-good rises, timers preset the servo's integrators and g2 for 0.06-0.19 ms; g2's preset lies below its working level (Ambient servo, Wake) |
 | gain1-gain4 | gain setting, thermometer code: none high 25 kOhm, gain1 50, gain1-2 100, gain1-3 200, all four 500 kOhm (Gain settings); CMOS inputs, no static current: with `en` low the whole receiver draws 0.01 uA at tt and at most 0.52 uA (ff_hot, leakage) at 500 and at 25 kOhm (bench `enoff`, own rows at most 1 uA) |
 | in | photodiode anode (cathode at vdd); photocurrent flows into `in` |
 | out | to the ADC's 2 pF sampling capacitor |
@@ -50,9 +50,9 @@ of that run. A figure marked "model" comes from the model, one marked
 | supply current, zero ambient | 505 uA | 403 (ss_cold) to 673 (ff_hot) | supply |
 | reference current | 5.03 uA | 4.07 (ss_cold) to 6.63 (ff_hot) | startup |
 | reference settling after a 10 us ramp, a 1 ms ramp, an en edge | under 0.01 % error from 20 us on | all corners | startup |
-| wake-up after a 10 us supply ramp, en tied high (pulses within 1 dB, d1 within 50 mV), 0 / 20 uA | 0.42 / 0.46 ms | 0.30 to 0.59 / 0.29 to 0.78 ms (ss_cold) | wake |
-| wake-up after the end of a 1 ms supply ramp, 0 / 20 uA | 0.29 / 0.31 ms | 0.10 to 0.29 / 0.004 to 0.69 ms (ss_cold) | wake |
-| wake-up after an en edge in 20 uA | 0.46 ms | 0.29 (ff_hot) to 0.75 ms (ss_cold) | step |
+| wake-up at the 100 kOhm setting after a 10 us supply ramp, en tied high (0.5 uA pulses within 1 dB, d1 within 50 mV), 0 / 20 uA | 0.42 / 0.46 ms | 0.30 to 0.59 / 0.29 to 0.78 ms (ss_cold) | wake |
+| wake-up at 100 kOhm after the end of a 1 ms supply ramp, 0 / 20 uA | 0.29 / 0.31 ms | 0.10 to 0.29 / 0.004 to 0.69 ms (ss_cold) | wake |
+| wake-up at 100 kOhm after an en edge in 20 uA | 0.46 ms | 0.29 (ff_hot) to 0.75 ms (ss_cold) | step |
 | supply-good: rising trip, hysteresis | 1.28 V, 83 mV | 1.23 to 1.32 V, 68 to 107 mV | wake |
 | en low, 10 uA of light: V(in) | 24 mV | 18 to 34 mV | ambient |
 | model: transimpedance at 1 MHz | 100.48 dBOhm | 99.43 (ff_cold) to 101.36 (ss_hot) | model |
@@ -91,13 +91,23 @@ gain-records` (tt, extracted core).
 | 200 kOhm | 1110 | +5.95 dB (5.89 to 6.01) | 11.2 MHz (8.5, ss_cold) | 0.79 (0.88, ss_hot) | 62.3 deg (ff_hot) | 1.07 uA | - |
 | 500 kOhm | 1111 | +13.92 dB (13.84 to 13.99) | 5.3 MHz (4.0, ss_cold) | 0.78 (0.89, ss_hot) | 63.2 deg (ff_hot) | 0.42 uA | 31-51 us |
 
-A code that is not a thermometer code gives a gain between its neighbours. The
-test pulses (1.5 uA x 1 us and 3 uA x 0.5 us at 25 kOhm, 1 uA at 50, 0.25 uA at
-200, 0.1 uA at 500 kOhm) read within 0.22 dB of each setting's Zt at 1 MHz at
-every corner. The last column is the `gain` bench: pulses every 20 us while the
-setting steps 100 -> 500 -> 25 -> 100 kOhm, from the edge to the pulse after
-which every pulse reads within 1 dB. While a section switches on, the charge it
-draws through the follower moves out1 by at most 0.45 of its room (ss_cold).
+These linear ranges hold from the operating point. Until g2 has returned after
+power-up or an `en` edge (seconds), the 25 and 50 kOhm settings compress much
+earlier: 2 uA x 1 us pulses fail to read within 1 dB there, since x starts low
+with g2 (Ambient servo, Wake) and a smaller charge pulls it to where the off
+sections' plates join C1 (tt, extracted core, zero ambient, 0.5 ms after a 10 us
+supply ramp: 5.4 dB high at 25 kOhm and 3.1 dB at 50 kOhm against the same
+pulses from the operating point; a run outside CI that no bench of the project
+repeats).
+
+A code that is not a thermometer code gives a gain between its neighbours. From
+the operating point, the test pulses (1.5 uA x 1 us and 3 uA x 0.5 us at 25
+kOhm, 1 uA at 50, 0.25 uA at 200, 0.1 uA at 500 kOhm) read within 0.22 dB of
+each setting's Zt at 1 MHz at every corner. The last column is the `gain` bench:
+pulses every 20 us while the setting steps 100 -> 500 -> 25 -> 100 kOhm, from
+the edge to the pulse after which every pulse reads within 1 dB. While a section
+switches on, the charge it draws through the follower moves out1 by at most 0.45
+of its room (ss_cold).
 
 **C1 sections.** S1-S4 hold 10, 22, 44 and 138 units of 0.5 pF (S0, always on,
 is empty), each spread over the one 13 x 17 array so that its centroid is the
@@ -109,8 +119,9 @@ through a PMOS whose well is on x, so that a 2 pC pulse (0.6 V on x) leaves it
 clear of vss. A section turns on through a soft start, a copy of M5 sized to the
 section (0.02-0.25 of I2), which empties its plate in ~20 us; the switch's gate
 then ramps from ~25 nA into a 1.6 pF PMOS capacitor and closes ~30 us after the
-edge. Past the rated charge the 25 kOhm setting's gain rises: above ~3 uA x 1 us
-(3 pC) x falls far enough to turn the off sections on, as planned for G1.
+edge. Past the rated charge the 25 kOhm setting's gain rises: from the operating
+point, above ~3 uA x 1 us (3 pC) x falls far enough to turn the off sections on,
+as planned for G1.
 
 **Loop at 25 and 50 kOhm.** A plain cut of C1 would speed the follower's pole
 2.6x (50 kOhm) and ~6x (25 kOhm), past the d1 pole. A series resistor R_s (6 and
@@ -244,20 +255,21 @@ wherever leakage leaves it. C_z1 and C_z2 return to vdd, the rail their nodes
 work nearest, so a power-up starts them near their levels. Supply-good, in
 bias_dist, compares the current of the PMOS gate lines with 0.8 of the NMOS
 lines' (the PMOS lines reach theirs last, near 1.3 V at every corner); it rises
-at 1.23-1.32 V and falls again 68-107 mV lower (wake bench, extracted core). Each
-rising edge of supply-good, and `en` rising, restart three timers (a nA copy of
-the bias into a MIM, then two inverters) that hold the working levels for a
-short time: c2 and v2 at a replica of the V->I at its offset current (the
-zero-sink edge), c1 at vtc = vth - 30 mV, where it rests at 10 uA, and, in
-bias_dist, g2 at d1 + V_SG of an lvt PMOS follower of d1 through a transmission
-gate, so that Cc starts with about its working charge whatever light pulls d1
-to. The restart is a short pulse on the edge, not a level, so the operating
-point sees the timers run out; a dip of the supply below the falling trip runs
-them again when it returns. Measured lengths (wake bench, five corners,
-extracted core): 76-119 us (c2, v2), 122-189 us (c1) and 58-89 us (g2) from the
-end of a 10 us ramp. A supply step of +0.1 V at zero ambient recovers (pulses
-within 1 dB, d1 within 50 mV) in 0.06-0.14 ms. The follower, the replica and the timers draw no current in
-operation or with `en` low.
+at 1.23-1.32 V and falls again 68-107 mV lower (wake bench, extracted core).
+Each rising edge of supply-good, and `en` rising, restart three timers (a nA
+copy of the bias into a MIM, then two inverters) that preset, for a short time,
+c2 and v2 at a replica of the V->I at its offset current (the zero-sink edge),
+c1 at vtc = vth - 30 mV, where it rests at 10 uA, and, in bias_dist, g2 at d1 +
+V_SG of an lvt PMOS follower of d1 through a transmission gate, which leaves Cc
+short of its working charge, so g2, and x with it, start low and return through
+the pseudo-resistor over seconds. The restart is a short pulse on the edge, not
+a level, so the operating point sees the timers run out; a dip of the supply
+below the falling trip runs them again when it returns. Measured lengths (wake
+bench, five corners, extracted core): 76-119 us (c2, v2), 122-189 us (c1) and
+58-89 us (g2) from the end of a 10 us ramp. A supply step of +0.1 V at zero
+ambient recovers (pulses within 1 dB, d1 within 50 mV) in 0.06-0.14 ms. The
+follower, the replica and the timers draw no current in operation or with `en`
+low.
 
 | figure | tt | worst corner |
 |---|---|---|
@@ -517,10 +529,11 @@ whole run.
   (-12.2 to -11.7 dB against -12.04 +- 0.5) and reads ~3 dB low on the
   schematic, which has no plate-to-substrate capacitance: it is judged on the
   extracted core only.
-- A strong, long pulse at 25 kOhm (above ~3 pC) pulls x down far enough that the
-  off sections' plates conduct and join C1 mid-pulse; the gain then rises
-  (1 dB at 3.45 uA x 1 us).
-- After a 20 -> 0 uA ambient step the pseudo-resistor leaves g2, and x with it,
-  ~0.4 V low for seconds (x 0.52 V at ss_cold); the NMOS beside the R_s bypass
-  keeps the follower's loop as it is there, but the rooms at x are smaller
-  until g2 returns.
+- A strong, long pulse at 25 kOhm (above ~3 pC, from the operating point: Gain
+  settings) pulls x down far enough that the off sections' plates conduct and
+  join C1 mid-pulse; the gain then rises (1 dB at 3.45 uA x 1 us).
+- After power-up, after an `en` edge and after a 20 -> 0 uA ambient step the
+  pseudo-resistor leaves g2, and x with it, low for seconds (~0.4 V after the
+  step, x 0.52 V at ss_cold; after power-up, Gain settings); the NMOS beside the
+  R_s bypass keeps the follower's loop as it is there, but the rooms at x are
+  smaller until g2 returns.

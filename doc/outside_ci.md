@@ -167,7 +167,9 @@ plate-to-substrate capacitance, which is most of C1 there; its recovery times
 are the figures taken from it.
 
 Linear range: the amplitude at which a pulse's transimpedance has moved 1 dB
-from that of the smallest (meas.linearity), extracted core:
+from that of the smallest (meas.linearity), extracted core, each run from the
+operating point (after power-up or an `en` edge the 25 and 50 kOhm ranges are
+narrower: `doc/datasheet.md`, Gain settings):
 
 | setting | 1 us pulses | 0.5 us pulses |
 |---|---|---|
